@@ -1,0 +1,150 @@
+"""npn_array: groups of npn13G2 unit instances at equal emitter current density.
+
+Every unit has the same Nx, le and we. A group is a set of units sharing collector, base
+and emitter nets; groups with the same net share that net's straps. The pattern is one
+string per row (bottom row first): the i-th capital letter is the i-th group, 'x' a dummy
+(all terminals on the substrate net). `array_params` validates; `npn_array` returns the
+laygo2 design and the netlist parameters.
+"""
+from __future__ import annotations
+
+import dataclasses
+import string
+
+from .params import ParamError
+
+PRIM = "npn_array"
+NX_RANGE = (1, 10)            # npn13G2 PCell and model: Nx 1 to 10 per instance
+ICMAX_MA = 3.5                # SG13G2 Process Specification, npn13G2 ICMAX per emitter
+DUMMY = "x"
+MAX_NETS_PER_KIND = 2         # two strap slots per terminal kind (section "layout" below)
+LE_UM = 0.9                   # the only emitter length the npn13G2 model and PCell are drawn for
+WE_UM = 0.07
+
+
+@dataclasses.dataclass(frozen=True)
+class Group:
+    name: str
+    c: str
+    b: str
+    e: str
+    strap_ma_per_emitter: float   # current the straps are sized for, per emitter
+
+
+@dataclasses.dataclass(frozen=True)
+class ArrayParams:
+    name: str
+    nx: int
+    groups: tuple[Group, ...]
+    pattern: tuple[str, ...]      # bottom row first
+    sub: str = "GND"
+    le_um: float = LE_UM
+    we_um: float = WE_UM
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    name: str
+    row: int
+    col: int
+    group: Group | None           # None: dummy
+
+    @property
+    def dummy(self) -> bool:
+        return self.group is None
+
+
+def array_params(name: str, nx, groups, pattern, sub: str = "GND",
+                 le_um: float = LE_UM, we_um: float = WE_UM) -> ArrayParams:
+    """Validate and freeze; raise ParamError naming the first illegal parameter."""
+    if not isinstance(nx, int) or isinstance(nx, bool) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
+        raise ParamError(PRIM, "nx", nx, f"integer {NX_RANGE[0]} to {NX_RANGE[1]}")
+    if abs(le_um - LE_UM) > 1e-9 or abs(we_um - WE_UM) > 1e-9:
+        raise ParamError(PRIM, "le_um/we_um", (le_um, we_um), f"{LE_UM} um / {WE_UM} um (npn13G2)")
+    groups = tuple(groups)
+    if len(groups) < 1:
+        raise ParamError(PRIM, "groups", len(groups), ">= 1 group")
+    if len(groups) > 26:
+        raise ParamError(PRIM, "groups", len(groups), "1 to 26 groups (one capital letter each)")
+    for g in groups:
+        if not 0 < g.strap_ma_per_emitter <= ICMAX_MA:
+            raise ParamError(PRIM, f"groups[{g.name}].strap_ma_per_emitter", g.strap_ma_per_emitter,
+                             f"above 0 and at most {ICMAX_MA} mA per emitter (ICMAX)")
+        for net in (g.c, g.b, g.e):
+            if not net or not all(ch.isalnum() or ch == "_" for ch in net) or net == sub:
+                raise ParamError(PRIM, f"groups[{g.name}] net", net,
+                                 f"a name of letters, digits and '_', not the substrate net {sub}")
+    for kind in "cbe":
+        nets = sorted({getattr(g, kind) for g in groups})
+        if len(nets) > MAX_NETS_PER_KIND:
+            raise ParamError(PRIM, f"groups ({kind.upper()} nets)", nets,
+                             f"at most {MAX_NETS_PER_KIND} distinct {kind.upper()} nets per array")
+    letters = string.ascii_uppercase[:len(groups)]
+    pattern = tuple(pattern)
+    if not pattern or any(not isinstance(r, str) or not r for r in pattern):
+        raise ParamError(PRIM, "pattern", pattern, "one or more non-empty row strings")
+    if len({len(r) for r in pattern}) != 1:
+        raise ParamError(PRIM, "pattern", pattern, "rows of equal length")
+    used = set("".join(pattern))
+    bad = used - set(letters) - {DUMMY}
+    if bad:
+        raise ParamError(PRIM, "pattern", "".join(sorted(bad)),
+                         f"letters {letters} for the {len(groups)} groups, '{DUMMY}' for a dummy")
+    for r in pattern:
+        if DUMMY in r.strip(DUMMY):
+            raise ParamError(PRIM, "pattern", r, f"dummies '{DUMMY}' only at the ends of a row (they are tied to the ring there)")
+    missing = set(letters) - used
+    if missing:
+        raise ParamError(PRIM, "pattern", "".join(sorted(missing)), "every group's letter placed at least once")
+    return ArrayParams(name=name, nx=nx, groups=groups, pattern=pattern, sub=sub, le_um=le_um, we_um=we_um)
+
+
+def units(p: ArrayParams) -> list[Unit]:
+    """Units in pattern order, bottom row first, left to right; named XQ<n> and XD<n> (dummies)."""
+    out, nq, nd = [], 0, 0
+    for r, row in enumerate(p.pattern):
+        for c, ch in enumerate(row):
+            if ch == DUMMY:
+                nd += 1
+                out.append(Unit(f"XD{nd}", r, c, None))
+            else:
+                nq += 1
+                out.append(Unit(f"XQ{nq}", r, c, p.groups[string.ascii_uppercase.index(ch)]))
+    return out
+
+
+def ports(p: ArrayParams) -> list[str]:
+    """Subcircuit ports: collector nets, then base nets, then emitter nets, in group order; substrate last."""
+    seen: list[str] = []
+    for kind in "cbe":
+        for g in p.groups:
+            net = getattr(g, kind)
+            if net not in seen:
+                seen.append(net)
+    return seen
+
+
+def emitters(p: ArrayParams, group: str) -> int:
+    return p.nx * sum(1 for u in units(p) if u.group is not None and u.group.name == group)
+
+
+def group_current_ma(p: ArrayParams, g: Group) -> float:
+    """Current the group's straps are sized for."""
+    return g.strap_ma_per_emitter * emitters(p, g.name)
+
+
+def from_design(design: dict, name: str = "npn_array_mirror") -> ArrayParams:
+    """The pa_output mirror array as design/pa_output.toml sizes it (groups ref and out)."""
+    m, u = design["mirror"], design["unit"]
+    groups = (
+        Group("ref", c="C_REF", b="B", e="E", strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
+        Group("out", c="C_OUT", b="B", e="E", strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
+    )
+    return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"])
+
+
+def npn_array(p: ArrayParams, cell: str | None = None):
+    """The entry function: validated parameters in, (laygo2 design, strap network, sizes, netlist parameters) out."""
+    from . import npn_array_layout
+    canvas, sizes = npn_array_layout.draw(p, cell)
+    return canvas.dsn, canvas.nets, sizes, {"ports": ports(p) + [p.sub], "units": units(p)}

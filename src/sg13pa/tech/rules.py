@@ -1,0 +1,34 @@
+"""Layout rules (um) from the kit's PCell technology file, read at run time.
+
+Names are those of the SG13G2 Layout Rules (M1.a -> 'M1_a', Mn.b -> 'Mn_b', TV1.a -> 'TV1_a').
+"""
+from __future__ import annotations
+
+import functools
+import json
+
+from .kit import KitError, PCELL_TECH_JSON, kit_file
+
+
+@functools.lru_cache(maxsize=1)
+def _params() -> dict:
+    data = json.loads(kit_file(PCELL_TECH_JSON).read_text())
+    try:
+        return data["techParams"]
+    except KeyError:
+        raise KitError("the kit's PCell technology file has no techParams") from None
+
+
+def rule(name: str) -> float:
+    value = _params().get(name)
+    if not isinstance(value, (int, float)):
+        raise KitError(f"layout rule {name} not found in the kit's PCell technology file")
+    return float(value)
+
+
+GRID_UM = 0.005   # manufacturing grid; checked against the kit in tests
+
+
+def snap(x_um: float) -> float:
+    """Round to the manufacturing grid."""
+    return round(round(x_um / GRID_UM) * GRID_UM, 6)
