@@ -10,28 +10,31 @@ from .prims import npn_array as na
 from .prims.params import ParamError
 from .tech import export
 
+# test cell -> whether the reference and output emitters are split (pa_output's topology)
+NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
 
-def build_t_npn_array(build=design.BUILD_DIR) -> dict:
-    p = na.from_design(design.load("pa_output"))
-    dsn, nets, sizes, _ = na.npn_array(p, "t_npn_array")
+
+def build_npn_array_cell(cell: str, split: bool, build=design.BUILD_DIR) -> dict:
+    p = na.from_design(design.load("pa_output"), split_emitters=split)
+    dsn, nets, sizes, _ = na.npn_array(p, cell)
     (build / "netlist").mkdir(parents=True, exist_ok=True)
     (build / "layout").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / "t_npn_array.spice").write_text(testcells.t_npn_array(p))
-    export.write_gds(dsn, build / "gds" / "t_npn_array.gds")
-    (build / "layout" / "t_npn_array.straps.json").write_text(
-        json.dumps({"cell": "t_npn_array", "generator": "src/sg13pa/prims/npn_array_layout.py", "nets": nets},
-                   indent=1))
-    (build / "layout" / "t_npn_array.sizes.json").write_text(json.dumps(sizes, indent=1))
+    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell))
+    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
+    (build / "layout" / f"{cell}.straps.json").write_text(
+        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/npn_array_layout.py", "nets": nets}, indent=1))
+    (build / "layout" / f"{cell}.sizes.json").write_text(json.dumps(sizes, indent=1))
     return sizes
 
 
 def main() -> int:
     try:
-        sizes = build_t_npn_array()
+        for cell, split in NPN_ARRAY_CELLS.items():
+            sizes = build_npn_array_cell(cell, split)
+            print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
-    print(f"t_npn_array: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_npn_array.gds")
     return 0
 
 

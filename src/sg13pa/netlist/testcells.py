@@ -5,11 +5,11 @@ from ..prims import npn_array as na
 from . import npn_array as nn
 
 
-def t_npn_array(p: na.ArrayParams) -> str:
-    """t_npn_array: the pa_output mirror array; ports C_REF C_OUT B E GND (GND: substrate ties)."""
+def npn_array_cell(p: na.ArrayParams, cell: str) -> str:
+    """A test cell around an npn_array: ports are the array's nets and the substrate (ring) net."""
     ports = na.ports(p) + [p.sub]
     return (nn.render(p, "pa_output")
-            + "\n* t_npn_array: test cell of npn_array, sized as pa_output's mirror\n"
-            + f".subckt t_npn_array {' '.join(ports)}\n"
+            + f"\n* {cell}: test cell of npn_array, sized as pa_output's mirror\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
             + f"X1 {' '.join(ports)} {p.name}\n"
-            + ".ends t_npn_array\n")
+            + f".ends {cell}\n")

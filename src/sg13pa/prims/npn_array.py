@@ -133,12 +133,17 @@ def group_current_ma(p: ArrayParams, g: Group) -> float:
     return g.strap_ma_per_emitter * emitters(p, g.name)
 
 
-def from_design(design: dict, name: str = "npn_array_mirror") -> ArrayParams:
-    """The pa_output mirror array as design/pa_output.toml sizes it (groups ref and out)."""
+def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bool = False) -> ArrayParams:
+    """The pa_output mirror array as design/pa_output.toml sizes it (groups ref and out).
+
+    split_emitters: the reference emitters on E_REF and the output emitters on E_OUT, as in
+    pa_output, where the output emitters feed the emitter line and the reference's go to ground.
+    """
     m, u = design["mirror"], design["unit"]
+    e_ref, e_out = ("E_REF", "E_OUT") if split_emitters else ("E", "E")
     groups = (
-        Group("ref", c="C_REF", b="B", e="E", strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
-        Group("out", c="C_OUT", b="B", e="E", strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
+        Group("ref", c="C_REF", b="B", e=e_ref, strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
+        Group("out", c="C_OUT", b="B", e=e_out, strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
     )
     return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"])
 
@@ -148,3 +153,39 @@ def npn_array(p: ArrayParams, cell: str | None = None):
     from . import npn_array_layout
     canvas, sizes = npn_array_layout.draw(p, cell)
     return canvas.dsn, canvas.nets, sizes, {"ports": ports(p) + [p.sub], "units": units(p)}
+
+
+def params_from_toml(path) -> ArrayParams:
+    """Parameters from a TOML file: name, nx, pattern, [[group]] name c b e strap_ma_per_emitter."""
+    import tomllib
+    with open(path, "rb") as f:
+        d = tomllib.load(f)
+    try:
+        groups = [Group(g["name"], g["c"], g["b"], g["e"], g["strap_ma_per_emitter"]) for g in d.get("group", [])]
+        return array_params(d["name"], d["nx"], groups, d["pattern"], sub=d.get("sub", "GND"))
+    except KeyError as err:
+        raise ParamError(PRIM, str(err.args[0]), None, "a required key of the parameter file") from None
+
+
+def main(argv=None) -> int:
+    """python -m sg13pa.prims.npn_array PARAMS.toml OUT.gds: an illegal parameter exits 2 and writes nothing."""
+    import pathlib
+    import sys
+    from ..tech import export
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print("usage: python -m sg13pa.prims.npn_array PARAMS.toml OUT.gds", file=sys.stderr)
+        return 2
+    try:
+        p = params_from_toml(args[0])
+    except ParamError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    dsn, _, sizes, _ = npn_array(p)
+    export.write_gds(dsn, pathlib.Path(args[1]))
+    print(f"{p.name}: {sizes['width_um']:.2f} x {sizes['height_um']:.2f} um -> {args[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

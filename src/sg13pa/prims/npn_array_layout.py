@@ -57,8 +57,14 @@ def unit_geometry(nx: int) -> UnitGeom:
                 return bx
         raise ValueError(f"npn13G2 Nx={nx}: no {key} shape under the emitter pin")
 
+    em2 = holding(("Metal2", "drawing"))
+    # the Metal1 emitter contacts lie inside the emitter pad's height; the first one takes the dummy short
+    em1 = min((Box(*b) for b in g["boxes"][("Metal1", "drawing")] if em2.y0 <= b[1] and b[3] <= em2.y1),
+              key=lambda b: b.x0, default=None)
+    if em1 is None:
+        raise ValueError(f"npn13G2 Nx={nx}: no Metal1 emitter contact")
     return UnitGeom(bb=Box(*g["bbox"]), cpin=Box(*g["pins"]["C"][2]), bpin=Box(*g["pins"]["B"][2]),
-                    em2=holding(("Metal2", "drawing")), em1=holding(("Metal1", "drawing")))
+                    em2=em2, em1=em1)
 
 
 def _fill(cut: str, box: Box, enc: float) -> tuple[int, int, float]:

@@ -1,0 +1,51 @@
+# sg13pa: SG13G2 mm-wave PA primitives and the 60 GHz output stage.
+#   make         venv, every layout and netlist of the default design, hand-analysis summary
+#   make check   make; unit tests; signoff run of every configuration; cross-checks; pending list
+PY311   ?= python3.11
+VENV    := .venv
+PY      := $(VENV)/bin/python
+NPROC   := $(shell nproc)
+CONFIGS := signoff/prims.toml
+
+.PHONY: all venv layout hand figures test signoff crosscheck check pending clean
+all: layout figures hand
+
+$(VENV)/.installed: pyproject.toml
+	$(PY311) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip==24.3.1
+	$(PY) -m pip install --quiet -e .
+	touch $@
+venv: $(VENV)/.installed
+
+layout: venv
+	$(PY) -m sg13pa.build
+
+hand: layout
+	$(PY) -m sg13pa.hand.summary
+
+figures: layout
+	for c in t_npn_array t_npn_array_split; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+
+test: all
+	$(PY) -m pytest -q -m "not after_signoff"
+
+# Each configuration whole; a last line other than SIGNOFF PASS or SIGNOFF OPEN fails the target.
+signoff: all
+	@for c in $(CONFIGS); do \
+	  t0=$$(date +%s); \
+	  signoff run $$c -j $(NPROC) | tee build/$$(basename $$c .toml).signoff.txt; \
+	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s on $(NPROC) cores"; \
+	  tail -n 1 build/$$(basename $$c .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+crosscheck:
+	$(PY) -m pytest -q -m after_signoff
+
+pending:
+	@echo "== signoff/pending: open items =="
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+check: test signoff crosscheck pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+# sg13pa: mm-wave HBT primitives and a 60 GHz PA output stage on IHP SG13G2
+
+A primitive library for millimetre-wave transmitters on the open IHP SG13G2 process (npn13G2
+HBTs, sg13_lv CMOS for bias), and from it `pa_output`, the common-base output stage of a
+current-clamping PA sized at 60 GHz. Each primitive is a Python generator that draws its layout
+(laygo2 over the kit's SG13_dev PCells, klayout.db where laygo2 cannot place) and writes its
+netlist (Jinja2) from one set of sizes in `design/`; each has a test cell that is signed off for
+DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs/prims/`.
+
+| primitive | state | datasheet |
+|---|---|---|
+| npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md) |
+| wilson_bias, mirror_cc, guard_ring, cmim_array, rppd, tm_stub | not built: see `signoff/pending` | |
+| pa_output | not built: see `signoff/pending` | |
+
+## Commands
+
+    make          # the main job: venv, every layout and netlist of the default design, hand analysis
+    make check    # the tests: make, unit tests, signoff run of every configuration, cross-checks,
+                  # then the open items of signoff/pending
+
+`make` needs Python 3.11, and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
+copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and the sign-off
+command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (`signoff help`). It judges DRC, LVS,
+extraction and every specification row over corners and mismatch on the extracted netlists.
+Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing
+item is on the pending list `signoff/pending`, which CI prints and which is the one list of
+unmet figures.
+
+## Layout of the repository
+
+    design/          one TOML per block: every size shared by netlist, layout and hand analysis
+    src/sg13pa/      tech/ (laygo2 technology for SG13G2), prims/, netlist/, hand/, build.py
+    benches/prims/   ngspice decks of the primitives
+    signoff/         sign-off configurations, the locked limits, pending
+    tests/           pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs
+    docs/            datasheets, the review table (docs/review.md), figures (generated, saying so)
+    build/           everything generated (ignored)
