@@ -38,11 +38,13 @@ def test_rules_and_grid():
         rules.rule("NoSuchRule_z")
 
 
-def test_em_densities_and_sizing():
+def test_em_densities_and_sizing(tmp_path):
     assert em.limit("TopMetal1") == 15.0 and em.limit("Via1") == 0.4
     assert draw.cuts_needed("Via1", 3.2) == 8            # 3.2 mA / 0.4 mA per cut
     assert draw.cuts_needed("Via1", 3.21) == 9
     assert draw.width_for("TopMetal1", 30.0) == pytest.approx(2.0)   # 30 mA / 15 mA/um
     assert draw.width_for("TopMetal1", 3.0) == pytest.approx(1.64)   # the minimum width binds
-    with pytest.raises(kit.KitError):
-        em.parse_lef("LAYER Metal1\n  WIDTH 0.16 ;\nEND Metal1\n")
+    lef = tmp_path / "tech.lef"
+    lef.write_text("LAYER Metal1\n  TYPE ROUTING ;\n  WIDTH 0.16 ;\nEND Metal1\n")
+    with pytest.raises(kit.KitError, match="no DCCURRENTDENSITY"):
+        em.read_lef_current_density(lef)

@@ -5,13 +5,14 @@ import json
 import sys
 
 from . import design
-from .netlist import testcells
+from .netlist import benches, testcells
 from .prims import npn_array as na
 from .prims.params import ParamError
 from .tech import export
 
 # test cell -> whether the reference and output emitters are split (pa_output's topology)
 NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
+NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their own design/<cell>.toml
 
 
 def build_npn_array_cell(cell: str, split: bool, build=design.BUILD_DIR) -> dict:
@@ -27,11 +28,26 @@ def build_npn_array_cell(cell: str, split: bool, build=design.BUILD_DIR) -> dict
     return sizes
 
 
+def build_npn_array_variant(cell: str, build=design.BUILD_DIR) -> dict:
+    """A generator test cell whose parameters are design/<cell>.toml."""
+    p = na.params_from_toml(design.DESIGN_DIR / f"{cell}.toml")
+    dsn, _, sizes, _ = na.npn_array(p, cell)
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell, block=cell))
+    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
+    return sizes
+
+
 def main() -> int:
     try:
         for cell, split in NPN_ARRAY_CELLS.items():
             sizes = build_npn_array_cell(cell, split)
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        for cell in NPN_ARRAY_VARIANTS:
+            sizes = build_npn_array_variant(cell)
+            print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
+        print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -5,11 +5,11 @@ from ..prims import npn_array as na
 from . import npn_array as nn
 
 
-def npn_array_cell(p: na.ArrayParams, cell: str) -> str:
+def npn_array_cell(p: na.ArrayParams, cell: str, block: str = "pa_output") -> str:
     """A test cell around an npn_array: ports are the array's nets and the substrate (ring) net."""
     ports = na.ports(p) + [p.sub]
-    return (nn.render(p, "pa_output")
-            + f"\n* {cell}: test cell of npn_array, sized as pa_output's mirror\n"
+    return (nn.render(p, block)
+            + f"\n* {cell}: test cell of npn_array, sizes from design/{block}.toml\n"
             + f".subckt {cell} {' '.join(ports)}\n"
             + f"X1 {' '.join(ports)} {p.name}\n"
             + f".ends {cell}\n")

@@ -40,6 +40,7 @@ class ArrayParams:
     sub: str = "GND"
     le_um: float = LE_UM
     we_um: float = WE_UM
+    e_bus_scale: float = 1.0      # emitter bus width over what EM needs
 
 
 @dataclasses.dataclass(frozen=True)
@@ -54,8 +55,11 @@ class Unit:
         return self.group is None
 
 
+E_BUS_SCALE_RANGE = (1.0, 10.0)
+
+
 def array_params(name: str, nx, groups, pattern, sub: str = "GND",
-                 le_um: float = LE_UM, we_um: float = WE_UM) -> ArrayParams:
+                 le_um: float = LE_UM, we_um: float = WE_UM, e_bus_scale: float = 1.0) -> ArrayParams:
     """Validate and freeze; raise ParamError naming the first illegal parameter."""
     if not isinstance(nx, int) or isinstance(nx, bool) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
         raise ParamError(PRIM, "nx", nx, f"integer {NX_RANGE[0]} to {NX_RANGE[1]}")
@@ -96,7 +100,10 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
     missing = set(letters) - used
     if missing:
         raise ParamError(PRIM, "pattern", "".join(sorted(missing)), "every group's letter placed at least once")
-    return ArrayParams(name=name, nx=nx, groups=groups, pattern=pattern, sub=sub, le_um=le_um, we_um=we_um)
+    if not isinstance(e_bus_scale, (int, float)) or not E_BUS_SCALE_RANGE[0] <= e_bus_scale <= E_BUS_SCALE_RANGE[1]:
+        raise ParamError(PRIM, "e_bus_scale", e_bus_scale, f"{E_BUS_SCALE_RANGE[0]:g} to {E_BUS_SCALE_RANGE[1]:g}")
+    return ArrayParams(name=name, nx=nx, groups=groups, pattern=pattern, sub=sub, le_um=le_um, we_um=we_um,
+                       e_bus_scale=float(e_bus_scale))
 
 
 def units(p: ArrayParams) -> list[Unit]:
@@ -145,7 +152,8 @@ def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bo
         Group("ref", c="C_REF", b="B", e=e_ref, strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
         Group("out", c="C_OUT", b="B", e=e_out, strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
     )
-    return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"])
+    return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"],
+                        e_bus_scale=m["emitter_bus_scale"])
 
 
 def npn_array(p: ArrayParams, cell: str | None = None):
@@ -162,7 +170,8 @@ def params_from_toml(path) -> ArrayParams:
         d = tomllib.load(f)
     try:
         groups = [Group(g["name"], g["c"], g["b"], g["e"], g["strap_ma_per_emitter"]) for g in d.get("group", [])]
-        return array_params(d["name"], d["nx"], groups, d["pattern"], sub=d.get("sub", "GND"))
+        return array_params(d["name"], d["nx"], groups, d["pattern"], sub=d.get("sub", "GND"),
+                            e_bus_scale=d.get("e_bus_scale", 1.0))
     except KeyError as err:
         raise ParamError(PRIM, str(err.args[0]), None, "a required key of the parameter file") from None
 

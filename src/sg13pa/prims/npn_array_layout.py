@@ -233,7 +233,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
         ye = y + pl.y_e[g.e]
         pad = Box(em2.x0, snap(ye - em2.h / 2), em2.x1, snap(ye + em2.h / 2))
         cv.rect("Metal5", Box(em2.x0, min(em2.y0, pad.y0), em2.x1, max(em2.y1, pad.y1)))
-        if abs(ye - em2.yc) > 1e-6:
+        if abs(ye - em2.yc) > 0.01:                 # a jog, not the grid snap of the pad's centre
             cv.seg(g.e, node, f"{node}:jog", "Metal5", abs(ye - em2.yc), em2.w)
             node = f"{node}:jog"
         cols, rows, pitch = pl.tv1_fill
@@ -293,82 +293,102 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
         cv.via(g.b, f"{node}:drop", tap, "Via1", 1)
         taps.setdefault(("b", g.b, u.row), []).append((xb, tap))
 
-    # buses: slot 0 on the left, slot 1 on the right, stepping outwards: emitter, collector, base
+    # Buses. A kind with two nets: slot 0 on the left, slot 1 on the right. A kind with one net:
+    # both sides, joined by a bar over the top with the port at its centre, so that every row
+    # strap is fed from both ends. Outwards from the array: emitter, collector (clear of the
+    # emitter bus), base.
     real = [u for u in units if not u.dummy]
     c_min, c_max = min(u.col for u in real), max(u.col for u in real)
     tm1_s, tm2_s = metal_rules("TopMetal1")[1], metal_rules("TopMetal2")[1]
     e_half = max(pl.c_tm1, max(array_extent("TopVia1", *pl.tv1_fill)) + 2 * v["TopVia1"]["enc_hi"]) / 2
     c_half = max(pl.c_tm1, max(pl.w_c.values())) / 2
     inset = max(e_half, c_half) + max(tm1_s, tm2_s)      # clear of the other slot's strap ends
-    x_left_e = snap(c_min * pl.px + ug.em2.xc - inset)
-    x_right_e = snap(c_max * pl.px + ug.em2.xc + inset)
-    x_left_b = snap(ug.bb.x0 - 0.3)
-    x_right_b = snap((ncols - 1) * pl.px + ug.bb.x1 + 0.3)
-    y_lo = min(min(pl.y_b.values()) - B_STRAP_W, min(pl.y_e[n] - pl.w_e[n] / 2 for n in pl.y_e)) - 0.5
+    x_in = {0: snap(c_min * pl.px + ug.em2.xc - inset), 1: snap(c_max * pl.px + ug.em2.xc + inset)}
+    x_b_in = {0: snap(ug.bb.x0 - 0.3), 1: snap((ncols - 1) * pl.px + ug.bb.x1 + 0.3)}
+    y_lo = snap(min(min(pl.y_b.values()) - B_STRAP_W, min(pl.y_e[n] - pl.w_e[n] / 2 for n in pl.y_e)) - 0.5)
     y_top = (nrows - 1) * pl.py + max(pl.y_c[n] + max(pl.w_c[n], pl.c_tm1) / 2 for n in pl.y_c)
-    y_pin1 = snap(y_top + 1.0 + PIN_H)
-    buses, pins, outer = {}, [], {0: x_left_b, 1: x_right_b}
-
-    def bus(kind, net, layer, width, x_edge, side):
-        xb0, xb1 = (snap(x_edge - width), x_edge) if side == 0 else (x_edge, snap(x_edge + width))
-        box = Box(xb0, snap(y_lo), xb1, y_pin1)
-        cv.rect(layer, box)
-        pins.append((layer, Box(xb0, snap(y_pin1 - PIN_H), xb1, y_pin1), net))
-        buses[(kind, net)] = (layer, box)
-        outer[side] = min(outer[side], xb0) if side == 0 else max(outer[side], xb1)
-        return box
-
-    for net, s in slot["e"].items():
-        w = width_for("TopMetal1", _net_current(p, units, "e", net))
-        eb = bus("e", net, "TopMetal1", w, x_left_e if s == 0 else x_right_e, s)
-        net_c = [n for n, k in slot["c"].items() if k == s]
-        for n in net_c:
-            wc = width_for("TopMetal2", _net_current(p, units, "c", n))
-            bus("c", n, "TopMetal2", wc, snap(eb.x0 - BUS_GAP_CE) if s == 0 else snap(eb.x1 + BUS_GAP_CE), s)
-    for net, s in slot["c"].items():
-        if ("c", net) not in buses:
-            wc = width_for("TopMetal2", _net_current(p, units, "c", net))
-            bus("c", net, "TopMetal2", wc, x_left_e if s == 0 else x_right_e, s)
-    for net, s in slot["b"].items():
-        bus("b", net, "Metal2", 0.5, x_left_b if s == 0 else x_right_b, s)
+    layer_of = {"e": "TopMetal1", "c": "TopMetal2", "b": "Metal2"}
+    strap_layer = {"e": "TopMetal1", "c": "TopMetal2", "b": "Metal1"}
+    sides = {(k, n): ((0, 1) if len(slot[k]) == 1 else (s,)) for k in "ecb" for n, s in slot[k].items()}
+    width = {(k, n): (0.5 if k == "b" else width_for(layer_of[k], _net_current(p, units, k, n)))
+             for (k, n) in sides}
+    # Emitter buses: e_bus_scale x the EM width, and the same width per unit on every emitter net,
+    # so that at equal emitter density the bus drops of reference and output match.
+    n_units = {n: sum(1 for u in real if u.group.e == n) for n in slot["e"]}
+    per_unit = max(width[("e", n)] * p.e_bus_scale / n_units[n] for n in slot["e"])
+    for n in slot["e"]:
+        width[("e", n)] = snap(math.ceil(per_unit * n_units[n] / 0.005) * 0.005)
+    y_bar = snap(y_top + max(tm1_s, tm2_s))          # clear of the top row's collector pads and straps
+    bar_h = max((width[kn] for kn, sd in sides.items() if len(sd) == 2), default=0.0)
+    y_pin1 = snap(y_bar + bar_h + 1.0 + PIN_H)
+    buses, pins, outer = {}, [], dict(x_b_in)
+    for side in (0, 1):
+        edge = x_in[side]
+        for kind in ("e", "c"):
+            for net in [n for n in slot[kind] if side in sides[(kind, n)]]:
+                w = width[(kind, net)]
+                x0, x1 = (snap(edge - w), edge) if side == 0 else (edge, snap(edge + w))
+                buses[(kind, net, side)] = Box(x0, y_lo, x1, y_pin1 if len(sides[(kind, net)]) == 1
+                                               else snap(y_bar + w))
+                edge = snap(x0 - BUS_GAP_CE) if side == 0 else snap(x1 + BUS_GAP_CE)
+                outer[side] = min(outer[side], x0) if side == 0 else max(outer[side], x1)
+        for net in [n for n in slot["b"] if side in sides[("b", n)]]:
+            w = width[("b", net)]
+            x0, x1 = (snap(x_b_in[side] - w), x_b_in[side]) if side == 0 else (x_b_in[side], snap(x_b_in[side] + w))
+            buses[("b", net, side)] = Box(x0, y_lo, x1, y_pin1 if len(sides[("b", net)]) == 1 else snap(y_bar + w))
+            outer[side] = min(outer[side], x0) if side == 0 else max(outer[side], x1)
+    for (kind, net, side), box in buses.items():
+        cv.rect(layer_of[kind], box)
+        if len(sides[(kind, net)]) == 1:
+            pins.append((layer_of[kind], Box(box.x0, snap(y_pin1 - PIN_H), box.x1, y_pin1), net))
+    port_y = {}
+    for (kind, net), sd in sides.items():
+        if len(sd) == 2:
+            left, right, w = buses[(kind, net, 0)], buses[(kind, net, 1)], width[(kind, net)]
+            bar = Box(left.x0, y_bar, right.x1, snap(y_bar + w))
+            cv.rect(layer_of[kind], bar)
+            pins.append((layer_of[kind], Box.centred(bar.xc, bar.yc, min(PIN_H, bar.w), w), net))
+            port_y[(kind, net)] = bar.yc
+            for side, bb_ in ((0, left), (1, right)):
+                cv.seg(net, f"{net}:bus{side}:top", f"{net}:port", layer_of[kind], abs(bar.xc - bb_.xc), w)
+        else:
+            port_y[(kind, net)] = y_pin1 - PIN_H / 2
 
     # straps per row, and their network
+    ystrap = {"e": pl.y_e, "c": pl.y_c, "b": pl.y_b}
     for (kind, net, row), pts in sorted(taps.items()):
         pts.sort()
-        layer, bbox = buses[(kind, net)]
-        s = slot[kind][net]
-        if kind == "e":
-            ys, w, sl = row * pl.py + pl.y_e[net], pl.w_e[net], "TopMetal1"
-            end_half = e_half
-        elif kind == "c":
-            ys, w, sl = row * pl.py + pl.y_c[net], pl.w_c[net], "TopMetal2"
-            end_half = max(pl.c_tm1, w) / 2
-        else:
-            ys, w, sl = row * pl.py + pl.y_b[net], B_STRAP_W, "Metal1"
-            end_half = (v["Via1"]["a"] / 2 + v["Via1"]["enc_lo"])
-        if s == 0:
-            x0, x1 = bbox.x0, pts[-1][0] + end_half
-        else:
-            x0, x1 = pts[0][0] - end_half, bbox.x1
-        cv.rect(sl, Box(snap(x0), snap(ys - w / 2), snap(x1), snap(ys + w / 2)))
-        bnode = f"{net}:bus:r{row}"
+        sd = sides[(kind, net)]
+        ys = row * pl.py + ystrap[kind][net]
+        w = {"e": pl.w_e.get(net), "c": pl.w_c.get(net), "b": B_STRAP_W}[kind]
+        end_half = {"e": e_half, "c": max(pl.c_tm1, w) / 2,
+                    "b": v["Via1"]["a"] / 2 + v["Via1"]["enc_lo"]}[kind]
+        x0 = buses[(kind, net, 0)].x0 if 0 in sd else pts[0][0] - end_half
+        x1 = buses[(kind, net, 1)].x1 if 1 in sd else pts[-1][0] + end_half
+        cv.rect(strap_layer[kind], Box(snap(x0), snap(ys - w / 2), snap(x1), snap(ys + w / 2)))
         for (xa, na_), (xb_, nb_) in zip(pts, pts[1:]):
-            cv.seg(net, na_, nb_, sl, xb_ - xa, w)
-        near = pts[0] if s == 0 else pts[-1]
-        if kind == "b":
-            cv.cut_array("Via1", bbox.xc, ys, 1, 1, 0)
-            cv.seg(net, near[1], f"{bnode}:m1", sl, abs(near[0] - bbox.xc), w)
-            cv.via(net, f"{bnode}:m1", bnode, "Via1", 1)
-        else:
-            cv.seg(net, near[1], bnode, sl, abs(near[0] - bbox.xc), w)
-    for (kind, net), (layer, bbox) in buses.items():
+            cv.seg(net, na_, nb_, strap_layer[kind], xb_ - xa, w)
+        for side in sd:
+            bx = buses[(kind, net, side)]
+            near = pts[0] if side == 0 else pts[-1]
+            bnode = f"{net}:bus{side}:r{row}"
+            if kind == "b":
+                cv.cut_array("Via1", bx.xc, ys, 1, 1, 0)
+                cv.seg(net, near[1], f"{bnode}:m1", strap_layer[kind], abs(near[0] - bx.xc), w)
+                cv.via(net, f"{bnode}:m1", bnode, "Via1", 1)
+            else:
+                cv.seg(net, near[1], bnode, strap_layer[kind], abs(near[0] - bx.xc), w)
+    for (kind, net, side), bx in buses.items():
         rows_with = sorted({r for (k, n, r) in taps if k == kind and n == net})
-        ys = {r: r * pl.py + (pl.y_e[net] if kind == "e" else pl.y_c[net] if kind == "c" else pl.y_b[net])
-              for r in rows_with}
+        ys = {r: r * pl.py + ystrap[kind][net] for r in rows_with}
         for ra, rb in zip(rows_with, rows_with[1:]):
-            cv.seg(net, f"{net}:bus:r{ra}", f"{net}:bus:r{rb}", layer, ys[rb] - ys[ra], bbox.w)
+            cv.seg(net, f"{net}:bus{side}:r{ra}", f"{net}:bus{side}:r{rb}", layer_of[kind], ys[rb] - ys[ra], bx.w)
         top = rows_with[-1]
-        cv.seg(net, f"{net}:bus:r{top}", f"{net}:port", layer, (y_pin1 - PIN_H / 2) - ys[top], bbox.w)
+        if len(sides[(kind, net)]) == 2:
+            cv.seg(net, f"{net}:bus{side}:r{top}", f"{net}:bus{side}:top", layer_of[kind],
+                   port_y[(kind, net)] - ys[top], bx.w)
+        else:
+            cv.seg(net, f"{net}:bus{side}:r{top}", f"{net}:port", layer_of[kind], port_y[(kind, net)] - ys[top], bx.w)
 
     # substrate ring of ptap1 strips, Metal1 on top; dummies tied onto it
     rx0, rx1 = snap(outer[0] - RING_GAP - RING_W), snap(outer[1] + RING_GAP)
@@ -400,5 +420,5 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     summary = dict(unit_pitch_x_um=pl.px, row_pitch_y_um=pl.py, unit_strap_ma=pl.i_unit_ma,
                    width_um=snap(rx1 + RING_W - rx0), height_um=snap(ry1 + RING_W - ry0),
                    emitter_strap_w_um=pl.w_e, collector_strap_w_um=pl.w_c,
-                   bus_w_um={f"{k}:{n}": b[1].w for (k, n), b in buses.items()})
+                   bus_w_um={f"{k}:{n}:{'left' if sd == 0 else 'right'}": b_.w for (k, n, sd), b_ in buses.items()})
     return cv, summary

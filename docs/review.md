@@ -1,0 +1,37 @@
+# Review table
+
+Every finding of the design reviews of the plan (*SG13G2 mm-wave PA primitives and 60 GHz output
+stage: architecture*, and its *Design review of the architecture, round 1*), with the test or run
+that covers it, or "open" with the part that will. A finding is covered only where the named
+test or run exists and runs in `make check`; otherwise it is open and its part stands in
+`signoff/pending`.
+
+## Round 1
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| DR-1 | stub trace capacitance must be explicit capacitors in the own extraction | the tm_stub part: stitcher test against Magic's capacitance on t_tm_stub | open (`library:tm_stub`) |
+| DR-2 | no base ballast; a hot or thermally matched reference; VB must sink the reversed base current; avalanche base current in the hand IQ model | t_npn_array interleaves the reference units among the output units (one common-centroid grid, design/pa_output.toml `mirror.pattern`), so the reference shares the output units' heat; the sinking bias output and the hand IQ model come with wilson_bias and pa_output | open (`library:wilson_bias`, `block:pa_output`) |
+| DR-3 | step-down load line and a low 2f0 impedance at the collector | pa_output's network and ls bench | open (`block:pa_output`) |
+| DR-4 | separate collector feed VCCO; iq_ma = I(VCCO); the ratio counts I(VCC) + I(VCCO) | pa_output's dc and ls benches | open (`block:pa_output`) |
+| DR-5 | Psat only where the output has flattened; the Rapp p = 2.4 sweep must fail | measure/large_signal and its tests | open (`block:pa_output`) |
+| DR-6 | faults planted in the shared source so that every view changes together | the npn_array netlist and layout both read design/pa_output.toml (`sg13pa.prims.npn_array.from_design`); the faults themselves come with guard_ring and pa_output | open (`fault:*`) |
+| DR-7 | 10 % area sigma per npn13G2 instance; build mirrors of many unit instances, sigma(IQ) <= 4 % | t_npn_array: 12 reference and 24 output units of Nx = 1; row `npn_array_ratio_mismatch` (30 fixed-seed samples, sigma <= 4 %) in `signoff run signoff/prims.toml`; the hand mismatch figure held to it by `tests/test_crosscheck_npn_array.py` | covered for the array; pa_output's IQ row open |
+| DR-8 | the stitcher renames nets to the schematic's names so that probes resolve | the own extraction with tm_stub | open (`library:tm_stub`) |
+| DR-9 | the hand class-A cross-check at the clamped operating point | pa_output's hand analysis | open (`block:pa_output`) |
+| DR-10 | zbias at 100 points per decade or more | the zbias bench of wilson_bias and pa_output | open (`library:wilson_bias`, `block:pa_output`) |
+| DR-11 | the load chosen by hand analysis and load-pull; G_P, ratio and Psat - P1dB together | pa_output's design issue | open (`block:pa_output`) |
+| DR-12 | ICMAX 3.5 mA per emitter, Nx <= 10, straps by the process densities | the npn_array generator refuses Nx outside 1 to 10 and more than 3.5 mA per emitter (`tests/test_npn_array_params.py`); straps, buses and via counts are sized from the kit's DC densities (`sg13pa.tech.em`, `tests/test_tech.py`); the SOA and Tj rows come with pa_output | open for pa_output (`block:pa_output`) |
+| DR-13 | ls budget 20 s; cross-checks after signoff, reading report.json | `make check` runs the cross-checks after `signoff run` (Makefile target `crosscheck`); a missing or garbled report.json fails them (`tests/test_crosscheck_npn_array.py`); the ls budget comes with pa_output | open for pa_output |
+| DR-14 | pending rows per item, never per check; the guard-ring fault also in prims | `signoff/pending` holds item rows and own rows only, and `signoff run` fails a row under which nothing fails; the prims guard-ring fault comes with guard_ring | open (`fault:guard_ring_removed`) |
+
+## Round 2: cases from a second reading of the plan
+
+Each case was run as the shortest simulation that would show it (toy decks at typ, 27 degC;
+`make -C studies/review2`, figures in studies/review2/probes.md). pa_output is not built, so
+each case that holds is a rule in docs/pa_output.md and a row of `signoff/pending`.
+
+| id | case | probe run and result | disposition | covered by, or will be |
+|---|---|---|---|---|
+| R2-1 | The ls run settles 50 periods (0.83 ns) from the quiescent point, so the thermal nodes hardly move and P1dB, Psat, the current ratio, SOA and Tj describe a cold stage. | The kit's npn13G2: tau = rth x cth = 5.4 ns at Nx = 8, 11.4 ns at Nx = 1 (ngspice holds cth at 1 pF or more); a current step is 14.7 % (Nx = 8) and 7.2 % (Nx = 1) settled at 0.83 ns. Toy CB stage, cold against balanced start: P1dB 17.14 / 17.62 dBm, ratio 4.00 / 4.42, Tj at P1dB 40.2 / 72.0 degC; the balanced start agreed with an 80 ns run within 0.02 dB and 0.7 K. The case holds; its 100 ns estimate is wrong (5 to 11 ns). The bias-core part was not run. | not built yet | rule "Thermal balance in the benches" in docs/pa_output.md; `block:pa_output:ls_thermal_balance` |
+| R2-2 | The own extracted netlist has devices, stub models and wiring capacitance only; base inductance decides K and mu, unshared emitter resistance decides IQ, VB strap resistance adds to Z(VB). | Toy CB stage (24 x Nx = 1, 10 mA): mu_min 1.09 at 0 pH, 0.49 at 10 pH, 0.02 at 20 pH, -0.52 at 40 pH. Mirror 12 : 24: 0.5 ohm in the output emitters' path alone moves IQ by -13.4 % (2.0 V) and -11.0 % (0.85 V), 0.1 ohm by -3.1 %. VB strap by hand 0.4 to 9.6 ohm against the 2 ohm row. Magic gives npn13G2 wiring no resistance (seen on t_npn_array with parasitics "rc"). The case holds (IQ to about 8.9 mA, not 8.5 mA). Not run: sign-off's match on a netlist with added R and L. | not built yet; for the array, the hand strap-resistance analysis stands in | rule "Wiring resistance and inductance in the own extraction" in docs/pa_output.md; `block:pa_output:extracted_wiring_rl`; for npn_array, `sg13pa.hand.straps` on the drawn straps and its ratio-error estimate in the datasheet |
