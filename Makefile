@@ -10,6 +10,8 @@ CONFIGS := signoff/prims.toml
 .PHONY: all venv layout hand figures test signoff crosscheck check pending clean
 all: layout figures hand
 
+SOURCES := pyproject.toml $(shell find src design -name '*.py' -o -name '*.toml' -o -name '*.j2')
+
 $(VENV)/.installed: pyproject.toml
 	$(PY311) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip==24.3.1
@@ -17,14 +19,21 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 venv: $(VENV)/.installed
 
-layout: venv
+# Stamps: a second `make` with nothing changed does no work again.
+build/.layout: $(VENV)/.installed $(SOURCES)
 	$(PY) -m sg13pa.build
+	touch $@
+layout: build/.layout
 
-hand: layout
-	$(PY) -m sg13pa.hand.summary
+build/.hand: build/.layout
+	$(PY) -m sg13pa.hand.summary > build/hand_summary.txt && cat build/hand_summary.txt
+	touch $@
+hand: build/.hand
 
-figures: layout
+build/.figures: build/.layout
 	for c in t_npn_array t_npn_array_split; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+	touch $@
+figures: build/.figures
 
 test: all
 	$(PY) -m pytest -q -m "not after_signoff"

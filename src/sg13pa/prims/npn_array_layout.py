@@ -148,7 +148,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
             raise na.ParamError(na.PRIM, "strap_ma_per_emitter x nx", i_u,
                                 f"at most what the emitter pad's {c * r} {cut} cuts carry")
     tv1_ext = array_extent("TopVia1", *tv1_fill)
-    e_strap_min = snap(max(tv1_ext) + 2 * tv1["enc_hi"])
+    e_strap_min = snap(tv1_ext[1] + 2 * tv1["enc_hi"])        # the strap runs along x: its width holds the array's height
 
     e_nets = _slots(p, "e")
     w_e = {n: max(e_strap_min, width_for("TopMetal1", _row_current(p, units, "e", n))) for n in e_nets}
@@ -300,7 +300,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     real = [u for u in units if not u.dummy]
     c_min, c_max = min(u.col for u in real), max(u.col for u in real)
     tm1_s, tm2_s = metal_rules("TopMetal1")[1], metal_rules("TopMetal2")[1]
-    e_half = max(pl.c_tm1, max(array_extent("TopVia1", *pl.tv1_fill)) + 2 * v["TopVia1"]["enc_hi"]) / 2
+    e_half = max(pl.c_tm1, array_extent("TopVia1", *pl.tv1_fill)[0] + 2 * v["TopVia1"]["enc_hi"]) / 2
     c_half = max(pl.c_tm1, max(pl.w_c.values())) / 2
     inset = max(e_half, c_half) + max(tm1_s, tm2_s)      # clear of the other slot's strap ends
     x_in = {0: snap(c_min * pl.px + ug.em2.xc - inset), 1: snap(c_max * pl.px + ug.em2.xc + inset)}

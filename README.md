@@ -38,5 +38,7 @@ unmet figures.
     benches/prims/   ngspice decks of the primitives
     signoff/         sign-off configurations, the locked limits, pending
     tests/           pytest; cases/ own inputs, fixtures/ files from elsewhere, faults/ planted bugs
-    docs/            datasheets, the review table (docs/review.md), figures (generated, saying so)
+    docs/            datasheets, the review table (docs/review.md), pa_output's design rules,
+                     figures (generated, saying so)
+    studies/         probe studies that docs quote (re-run with make -C studies/<name>; not CI)
     build/           everything generated (ignored)
