@@ -42,7 +42,7 @@ test: all
 signoff: all
 	@for c in $(CONFIGS); do \
 	  t0=$$(date +%s); \
-	  signoff run $$c -j $(NPROC) | tee build/$$(basename $$c .toml).signoff.txt; \
+	  signoff run $$c -j $(NPROC) -v | tee build/$$(basename $$c .toml).signoff.txt; \
 	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s on $(NPROC) cores"; \
 	  tail -n 1 build/$$(basename $$c .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done

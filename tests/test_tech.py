@@ -48,3 +48,30 @@ def test_em_densities_and_sizing(tmp_path):
     lef.write_text("LAYER Metal1\n  TYPE ROUTING ;\n  WIDTH 0.16 ;\nEND Metal1\n")
     with pytest.raises(kit.KitError, match="no DCCURRENTDENSITY"):
         em.read_lef_current_density(lef)
+
+
+def test_placement_and_routing_grids(tmp_path):
+    import klayout.db as kdb
+    from laygo2.object.database import Design
+
+    from sg13pa.tech import export, grids
+    pg = grids.placement_grid("p", 6.7, 11.5)
+    assert list(pg[2, 3]) == [13400, 34500]
+    g = grids.m1m2_grid("r", [1.0], (0.0, 6.7), [2.0, 5.0], (0.0, 11.5), 0.3, [0.3, 0.24])
+    objs = g.route(mn=[[1, 3], [1, 2]], via_tag=[True, True])      # column 1, row 1: y 16.5 down to 13.5 um
+    vias = [o for o in objs if type(o).__name__ == "Instance"]
+    assert [list(v.xy) for v in vias] == [[7700, 16500], [7700, 13500]]
+    assert all(v.cellname == "via_stack" and v.params["vn_columns"] == 1 for v in vias)
+    dsn = Design(name="routed", libname="t")
+    for o in objs:
+        dsn.append(o)
+    ly, top = export.to_layout(dsn)
+    m2 = kdb.Region(top.shapes(ly.layer(*layers.layer("Metal2"))))
+    # a routed wire keeps its width (0.3 um) and covers both vias with their end-caps
+    assert m2.bbox() == kdb.Box(7550, 13355, 7850, 16645)
+
+
+def test_narrow_track_refused():
+    from sg13pa.tech import grids
+    with pytest.raises(ValueError, match="narrower"):
+        grids.m1m2_grid("r", [1.0], (0.0, 6.7), [2.0], (0.0, 11.5), 0.19, [0.3])

@@ -19,9 +19,7 @@ from __future__ import annotations
 import dataclasses
 import math
 
-from laygo2.object.grid import OneDimGrid, PlacementGrid
-
-from ..tech import pcells
+from ..tech import grids, pcells
 from ..tech.draw import (Box, Canvas, array_extent, cut_rules, cuts_needed, metal_rules, width_for)
 from ..tech.rules import rule, snap
 from ..tech.templates import NPN13G2, PTAP1, nm
@@ -203,9 +201,21 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     cv = Canvas(cell or p.name)
     units = na.units(p)
     nrows, ncols = len(p.pattern), len(p.pattern[0])
-    pg = PlacementGrid(name="npn_array_units",
-                       vgrid=OneDimGrid(name="cols", scope=[0, nm(pl.px)], elements=[0]),
-                       hgrid=OneDimGrid(name="rows", scope=[0, nm(pl.py)], elements=[0]))
+    pg = grids.placement_grid("npn_array_units", pl.px, pl.py)
+    # base routing grid: a Metal2 track at x_b in every column, Metal1 tracks at the B pin and at
+    # each base strap of every row
+    # (laygo2's grids repeat from 0, so tracks are taken modulo the row pitch)
+    b_offsets = [ug.bpin.yc] + list(pl.y_b.values())
+    b_tracks = sorted(snap(t % pl.py) for t in b_offsets)
+    b_grid = grids.m1m2_grid("npn_array_base", [pl.x_b % pl.px], (0.0, pl.px), b_tracks, (0.0, pl.py),
+                             B_STUB_W, [ug.bpin.h if t == snap(ug.bpin.yc % pl.py) else B_STRAP_W
+                                        for t in b_tracks])
+
+    def b_track(row: int, offset: float) -> int:
+        """Index on b_grid of the track `offset` um above row `row`'s origin."""
+        return (row + math.floor(offset / pl.py)) * len(b_tracks) + b_tracks.index(snap(offset % pl.py))
+
+    b_col = math.floor(pl.x_b / pl.px)
     v = {c: cut_rules(c) for c in ("Via1", "Via2", "TopVia1", "TopVia2")}
     slot = {k: {n: i for i, n in enumerate(_slots(p, k))} for k in "ceb"}
     taps: dict[tuple, list] = {}           # (kind, net, row) -> [(x, node)]
@@ -281,11 +291,11 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
         xb = x + pl.x_b
         a1, e1 = v["Via1"]["a"], v["Via1"]["enc_lo"]
         cv.rect("Metal1", Box(snap(xb - a1 / 2 - e1), bpin.y0, bpin.x0 + 0.05, bpin.y1))
-        cv.cut_array("Via1", xb, bpin.yc, 1, 1, 0)
         ybs = y + pl.y_b[g.b]
-        cv.rect("Metal2", Box(snap(xb - B_STUB_W / 2), snap(ybs - B_STUB_W / 2),
-                              snap(xb + B_STUB_W / 2), snap(bpin.yc + a1 / 2 + e1)))
-        cv.cut_array("Via1", xb, ybs, 1, 1, 0)
+        # Metal2 drop with a Via1 at each end, on the base routing grid
+        k_pin, k_strap = b_track(u.row, ug.bpin.yc), b_track(u.row, pl.y_b[g.b])
+        for obj in b_grid.route(mn=[[u.col + b_col, k_pin], [u.col + b_col, k_strap]], via_tag=[True, True]):
+            cv.dsn.append(obj)
         cv.seg(g.b, node, f"{node}:m1", "Metal1", bpin.x0 - xb, bpin.h)
         cv.via(g.b, f"{node}:m1", f"{node}:Metal2", "Via1", 1)
         tap = f"{g.b}:r{u.row}:c{u.col}"

@@ -13,10 +13,6 @@ from . import em
 from .rules import rule, snap
 from .templates import nm
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2"}
-
 
 def cut_rules(cut: str) -> dict:
     """size, space, space in large arrays, enclosure below, enclosure above (um)."""
@@ -45,18 +41,6 @@ def cuts_needed(cut: str, i_ma: float) -> int:
 def width_for(metal: str, i_ma: float) -> float:
     """Smallest legal width that carries i_ma by the kit's DC density."""
     return snap(max(metal_rules(metal)[0], math.ceil(i_ma / em.limit(metal) / 0.005) * 0.005))
-
-
-def array_shape(cut: str, n: int, max_w: float) -> tuple[int, int, float]:
-    """(columns, rows, pitch) of the most compact array of at least n cuts at most max_w wide."""
-    r = cut_rules(cut)
-    for space in (r["b"], r["b1"]):
-        pitch = r["a"] + space
-        cols = max(1, min(n, int((max_w - r["a"]) / pitch + 1e-9) + 1))
-        rows = math.ceil(n / cols)
-        if space == r["b1"] or not (cols > r["nr"] and rows > r["nr"]):
-            return cols, rows, pitch
-    raise AssertionError
 
 
 def array_extent(cut: str, cols: int, rows: int, pitch: float) -> tuple[float, float]:

@@ -40,7 +40,9 @@ def to_layout(dsn, ly: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
             c = box.center()
             top.shapes(li(name, "label")).insert(db.Text(obj.netname, db.Trans(c.x, c.y)))
         elif isinstance(obj, Rect):
-            top.shapes(li(obj.layer[0], obj.layer[1])).insert(_box(obj.xy))
+            # a routed wire is a centre line with extensions: half its width across, end-caps along
+            box = _box(obj.xy).enlarged(int(obj.hextension), int(obj.vextension))
+            top.shapes(li(str(obj.layer[0]), str(obj.layer[1]))).insert(box)
         elif isinstance(obj, Text):
             x, y = obj.xy[0]
             top.shapes(li(obj.layer[0], obj.layer[1])).insert(db.Text(obj.text, db.Trans(int(x), int(y))))

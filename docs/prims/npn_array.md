@@ -7,7 +7,9 @@ grid, ratioed by count, so that the kit's per-instance mismatch averages down an
 shares the output units' heat.
 
 Generator: `sg13pa.prims.npn_array` (parameters, validation, netlist parameters) and
-`sg13pa.prims.npn_array_layout` (laygo2 placement over the SG13_dev npn13G2 and ptap1 PCells).
+`sg13pa.prims.npn_array_layout`: units placed on a laygo2 placement grid as templates over the
+SG13_dev npn13G2 PCell, base drops routed on a laygo2 Metal1/Metal2 grid whose vias are the kit's
+via_stack PCell, straps and via stacks drawn as laygo2 rectangles sized by current, a ptap1 ring.
 Netlist: `src/sg13pa/netlist/templates/npn_array.spice.j2`. Sizes: design/pa_output.toml
 `[unit]`, `[mirror]`, `[bias]`, read by netlist, layout, bench and hand analysis alike.
 
