@@ -22,8 +22,9 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 `make` needs Python 3.11, and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
 copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and the sign-off
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
-prints the time of `make` and of each sign-off run. On a clean clone held to two cores (commit
-cdd6df0): `make` 60 s with the venv, `signoff run signoff/prims.toml` 35 s, `.ci/run` 121 s.
+prints the time of `make` and of each sign-off run. On a clean clone held to two cores with an empty
+HOME (commit 93e429a): `make` 66 s with the venv, `signoff run signoff/prims.toml` 35 s, `.ci/run`
+131 s.
 
 ## Sign-off
 

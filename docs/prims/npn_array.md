@@ -67,8 +67,8 @@ the bias core must turn IREF around with gain (a rule for wilson_bias and pa_out
 
 ## Figures
 
-Run: `signoff run signoff/prims.toml -j 2` in `.ci/run` on a clean clone of commit cdd6df0,
-held to two cores (`taskset -c 0,1`): SIGNOFF PASS in 35 s; on the extracted netlist (Magic,
+Run: `signoff run signoff/prims.toml -j 2` in `.ci/run` on a clean clone of commit 93e429a,
+held to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF PASS in 35 s; on the extracted netlist (Magic,
 parasitics "c"); bench
 benches/prims/npn_array.sp: reference diode-connected and fed I_ref = 5 mA, output collector held
 at VBE (equal VCE), `ratio_error_pct = 100 (I_out / (M I_ref) - 1)`. The figure does not move
