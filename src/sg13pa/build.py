@@ -15,12 +15,12 @@ NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
 NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their own design/<cell>.toml
 
 
-def build_npn_array_cell(cell: str, split: bool, build=design.BUILD_DIR) -> dict:
-    p = na.from_design(design.load("pa_output"), split_emitters=split)
+def write_npn_array_cell(p: na.ArrayParams, cell: str, block: str, build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS, strap network and sizes of one npn_array test cell into build/."""
     dsn, nets, sizes, _ = na.npn_array(p, cell)
     (build / "netlist").mkdir(parents=True, exist_ok=True)
     (build / "layout").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell))
+    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell, block=block))
     export.write_gds(dsn, build / "gds" / f"{cell}.gds")
     (build / "layout" / f"{cell}.straps.json").write_text(
         json.dumps({"cell": cell, "generator": "src/sg13pa/prims/npn_array_layout.py", "nets": nets}, indent=1))
@@ -28,23 +28,13 @@ def build_npn_array_cell(cell: str, split: bool, build=design.BUILD_DIR) -> dict
     return sizes
 
 
-def build_npn_array_variant(cell: str, build=design.BUILD_DIR) -> dict:
-    """A generator test cell whose parameters are design/<cell>.toml."""
-    p = na.params_from_toml(design.DESIGN_DIR / f"{cell}.toml")
-    dsn, _, sizes, _ = na.npn_array(p, cell)
-    (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell, block=cell))
-    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
-    return sizes
-
-
 def main() -> int:
     try:
-        for cell, split in NPN_ARRAY_CELLS.items():
-            sizes = build_npn_array_cell(cell, split)
-            print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
-        for cell in NPN_ARRAY_VARIANTS:
-            sizes = build_npn_array_variant(cell)
+        cells = [(na.from_design(design.load("pa_output"), split_emitters=split), cell, "pa_output")
+                 for cell, split in NPN_ARRAY_CELLS.items()]
+        cells += [(na.params_from_toml(design.DESIGN_DIR / f"{cell}.toml"), cell, cell) for cell in NPN_ARRAY_VARIANTS]
+        for p, cell, block in cells:
+            sizes = write_npn_array_cell(p, cell, block)
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")

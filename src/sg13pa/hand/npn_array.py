@@ -71,9 +71,7 @@ def bench(design: dict) -> Bench:
     p = na.from_design(design)
     k_ref = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "ref")
     k_out = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "out")
-    m = na.emitters(p, "out") / na.emitters(p, "ref")
-    if abs(float(design["bias"]["ratio_m"]) - m) > 1e-9 * m:
-        raise ValueError(f"bias.ratio_m = {design['bias']['ratio_m']} but the drawn emitter ratio is {m:g}")
+    m = na.mirror_ratio(p, design)
     return Bench(float(design["bias"]["iq_ma"]) / float(design["bias"]["ratio_m"]) * 1e-3, m, k_ref, k_out, p.nx)
 
 

@@ -12,8 +12,6 @@ from ..prims.params import ParamError
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("sg13pa.netlist", "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
-RATIO_TOL = 1e-9              # ratio_m must be the drawn emitter ratio, not close to it
-
 
 def npn_array_bench(design: dict, p: na.ArrayParams, block: str = "pa_output") -> str:
     """build/bench/npn_array.inc: i_ref (A) and m_ratio for benches/prims/npn_array.sp.
@@ -25,11 +23,8 @@ def npn_array_bench(design: dict, p: na.ArrayParams, block: str = "pa_output") -
     iq_ma, ratio_m = float(bias["iq_ma"]), float(bias["ratio_m"])
     if not iq_ma > 0:
         raise ParamError(na.PRIM, "bias.iq_ma", iq_ma, "above 0 mA")
+    m_ratio = na.mirror_ratio(p, design)
     e_ref, e_out = na.emitters(p, "ref"), na.emitters(p, "out")
-    m_ratio = e_out / e_ref
-    if abs(ratio_m - m_ratio) > RATIO_TOL * m_ratio:
-        raise ParamError(na.PRIM, "bias.ratio_m", ratio_m,
-                         f"the drawn emitters_out / emitters_ref = {e_out} / {e_ref} = {m_ratio:g}")
     i_ref_ma = iq_ma / ratio_m
     return _ENV.get_template("bench_npn_array.inc.j2").render(
         cell="t_npn_array", block=block, iq_ma=iq_ma, ratio_m=ratio_m, i_ref_ma=i_ref_ma,

@@ -58,6 +58,15 @@ class Unit:
 E_BUS_SCALE_RANGE = (1.0, 10.0)
 
 
+def nets(groups, kind: str) -> list[str]:
+    """Distinct nets of one terminal kind ('c', 'b' or 'e'), in group order."""
+    out: list[str] = []
+    for g in groups:
+        if getattr(g, kind) not in out:
+            out.append(getattr(g, kind))
+    return out
+
+
 def array_params(name: str, nx, groups, pattern, sub: str = "GND",
                  le_um: float = LE_UM, we_um: float = WE_UM, e_bus_scale: float = 1.0) -> ArrayParams:
     """Validate and freeze; raise ParamError naming the first illegal parameter."""
@@ -79,9 +88,8 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
                 raise ParamError(PRIM, f"groups[{g.name}] net", net,
                                  f"a name of letters, digits and '_', not the substrate net {sub}")
     for kind in "cbe":
-        nets = sorted({getattr(g, kind) for g in groups})
-        if len(nets) > MAX_NETS_PER_KIND:
-            raise ParamError(PRIM, f"groups ({kind.upper()} nets)", nets,
+        if len(nets(groups, kind)) > MAX_NETS_PER_KIND:
+            raise ParamError(PRIM, f"groups ({kind.upper()} nets)", nets(groups, kind),
                              f"at most {MAX_NETS_PER_KIND} distinct {kind.upper()} nets per array")
     letters = string.ascii_uppercase[:len(groups)]
     pattern = tuple(pattern)
@@ -122,22 +130,22 @@ def units(p: ArrayParams) -> list[Unit]:
 
 def ports(p: ArrayParams) -> list[str]:
     """Subcircuit ports: collector nets, then base nets, then emitter nets, in group order; substrate last."""
-    seen: list[str] = []
-    for kind in "cbe":
-        for g in p.groups:
-            net = getattr(g, kind)
-            if net not in seen:
-                seen.append(net)
-    return seen
+    return [n for kind in "cbe" for n in nets(p.groups, kind)]
 
 
 def emitters(p: ArrayParams, group: str) -> int:
     return p.nx * sum(1 for u in units(p) if u.group is not None and u.group.name == group)
 
 
-def group_current_ma(p: ArrayParams, g: Group) -> float:
-    """Current the group's straps are sized for."""
-    return g.strap_ma_per_emitter * emitters(p, g.name)
+def mirror_ratio(p: ArrayParams, design: dict) -> float:
+    """M = emitters_out / emitters_ref as drawn; design [bias] ratio_m must equal it."""
+    e_ref, e_out = emitters(p, "ref"), emitters(p, "out")
+    m = e_out / e_ref
+    ratio_m = float(design["bias"]["ratio_m"])
+    if abs(ratio_m - m) > 1e-9 * m:
+        raise ParamError(PRIM, "bias.ratio_m", ratio_m,
+                         f"the drawn emitters_out / emitters_ref = {e_out} / {e_ref} = {m:g}")
+    return m
 
 
 def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bool = False) -> ArrayParams:

@@ -108,15 +108,6 @@ class Plan:
     x_b: float
 
 
-def _slots(p: na.ArrayParams, kind: str) -> list[str]:
-    out = []
-    for g in p.groups:
-        net = getattr(g, kind)
-        if net not in out:
-            out.append(net)
-    return out
-
-
 def _row_current(p: na.ArrayParams, units, kind: str, net: str) -> float:
     worst = 0.0
     for r in range(len(p.pattern)):
@@ -148,7 +139,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
     tv1_ext = array_extent("TopVia1", *tv1_fill)
     e_strap_min = snap(tv1_ext[1] + 2 * tv1["enc_hi"])        # the strap runs along x: its width holds the array's height
 
-    e_nets = _slots(p, "e")
+    e_nets = na.nets(p.groups, "e")
     w_e = {n: max(e_strap_min, width_for("TopMetal1", _row_current(p, units, "e", n))) for n in e_nets}
     if len(e_nets) == 1:
         y_e = {e_nets[0]: snap(ug.em2.yc)}
@@ -174,7 +165,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
         raise na.ParamError(na.PRIM, "strap_ma_per_emitter x nx", i_u, "at most what a Metal2 riser as wide as the C pin carries")
     c_via_y0 = snap(max(ug.cpin.y0 + cut_rules("Via1")["enc_lo"], ug.em2.y1 + mn_s + cut_rules("Via1")["enc_hi"]))
 
-    c_nets = _slots(p, "c")
+    c_nets = na.nets(p.groups, "c")
     w_c = {n: snap(max(tm2_w, tv2_min_tm2, width_for("TopMetal2", _row_current(p, units, "c", n)))) for n in c_nets}
     y_c, prev = {}, None
     for n in c_nets:
@@ -185,7 +176,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
         y_c[n], prev = snap(y + 0.005), n
     c_top = y_c[prev] + max(c_tm1, w_c[prev]) / 2
 
-    b_nets = _slots(p, "b")
+    b_nets = na.nets(p.groups, "b")
     y_b = {n: snap(ug.bb.y0 - 0.5 - k * B_SLOT_PITCH) for k, n in enumerate(b_nets)}
 
     py = snap(math.ceil((c_top + tm1_s - e_bot) / 0.1) * 0.1)
@@ -217,7 +208,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
 
     b_col = math.floor(pl.x_b / pl.px)
     v = {c: cut_rules(c) for c in ("Via1", "Via2", "TopVia1", "TopVia2")}
-    slot = {k: {n: i for i, n in enumerate(_slots(p, k))} for k in "ceb"}
+    slot = {k: {n: i for i, n in enumerate(na.nets(p.groups, k))} for k in "ceb"}
     taps: dict[tuple, list] = {}           # (kind, net, row) -> [(x, node)]
 
     for u in units:
