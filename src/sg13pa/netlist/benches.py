@@ -7,7 +7,6 @@ import jinja2
 
 from .. import design
 from ..prims import npn_array as na
-from ..prims.params import ParamError
 
 _ENV = jinja2.Environment(loader=jinja2.PackageLoader("sg13pa.netlist", "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -19,11 +18,9 @@ def npn_array_bench(design: dict, p: na.ArrayParams, block: str = "pa_output") -
     I_ref = iq_ma / ratio_m sets the reference group at the output stage's emitter density;
     m_ratio is the drawn emitters_out / emitters_ref, which must equal [bias] ratio_m.
     """
-    bias = design["bias"]
-    iq_ma, ratio_m = float(bias["iq_ma"]), float(bias["ratio_m"])
-    if not iq_ma > 0:
-        raise ParamError(na.PRIM, "bias.iq_ma", iq_ma, "above 0 mA")
+    iq_ma = na.design_iq_ma(design)
     m_ratio = na.mirror_ratio(p, design)
+    ratio_m = float(design["bias"]["ratio_m"])
     e_ref, e_out = na.emitters(p, "ref"), na.emitters(p, "out")
     i_ref_ma = iq_ma / ratio_m
     return _ENV.get_template("bench_npn_array.inc.j2").render(

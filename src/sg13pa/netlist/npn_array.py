@@ -15,4 +15,4 @@ def render(p: na.ArrayParams, block: str) -> str:
                   e=u.group.e if u.group else None) for u in na.units(p)]
     return _ENV.get_template("npn_array.spice.j2").render(
         name=p.name, block=block, pattern=p.pattern, ports=na.ports(p), sub=p.sub,
-        units=units, nx=p.nx, le=f"{p.le_um:g}u", we=f"{p.we_um:g}u")
+        units=units, pcell=na.pcell_params(p.nx, p.le_um, p.we_um))

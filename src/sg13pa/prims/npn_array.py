@@ -5,6 +5,11 @@ and emitter nets; groups with the same net share that net's straps. The pattern 
 string per row (bottom row first): the i-th capital letter is the i-th group, 'x' a dummy
 (all terminals on the substrate net). `array_params` validates; `npn_array` returns the
 laygo2 design and the netlist parameters.
+
+Common centroid: where an array declares it (design/pa_output.toml [mirror] common_centroid),
+the centroid of every group, in unit pitches, must lie within centroid_tol_pitch of every other
+group's in x and in y, or the pattern is refused: a linear gradient across the array then moves
+every group alike.
 """
 from __future__ import annotations
 
@@ -16,10 +21,13 @@ from .params import ParamError
 PRIM = "npn_array"
 NX_RANGE = (1, 10)            # npn13G2 PCell and model: Nx 1 to 10 per instance
 ICMAX_MA = 3.5                # SG13G2 Process Specification, npn13G2 ICMAX per emitter
+                              # (the PCell's own emitter Via1 may carry less: emitter_limit_ma)
 DUMMY = "x"
 MAX_NETS_PER_KIND = 2         # two strap slots per terminal kind (section "layout" below)
 LE_UM = 0.9                   # the only emitter length the npn13G2 model and PCell are drawn for
 WE_UM = 0.07
+CENTROID_TOL_PITCH = 0.05     # default: group centroids within 1/20 of a unit pitch in x and in y
+CENTROID_TOL_RANGE = (0.0, 0.5)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -41,6 +49,8 @@ class ArrayParams:
     le_um: float = LE_UM
     we_um: float = WE_UM
     e_bus_scale: float = 1.0      # emitter bus width over what EM needs
+    common_centroid: bool = False
+    centroid_tol_pitch: float = CENTROID_TOL_PITCH
 
 
 @dataclasses.dataclass(frozen=True)
@@ -67,8 +77,42 @@ def nets(groups, kind: str) -> list[str]:
     return out
 
 
+def pcell_params(nx: int, le_um: float, we_um: float) -> dict:
+    """The npn13G2 PCell's and model's instance parameters: read by both layout and netlist."""
+    return {"Nx": nx, "le": f"{le_um:g}u", "we": f"{we_um:g}u"}
+
+
+def emitter_limit_ma(nx: int, le_um: float = LE_UM, we_um: float = WE_UM) -> tuple[float, str]:
+    """Largest current per emitter: the smaller of ICMAX and what the PCell's own emitter Via1
+    cuts carry at the kit's DC density (8 cuts x 0.4 mA = 3.2 mA per emitter in SG13G2 0.3.0)."""
+    from ..tech import em
+    from .npn_array_layout import unit_geometry
+    ug = unit_geometry(pcell_params(nx, le_um, we_um))
+    cuts = ug.e_via1_cuts / nx
+    via1_ma = cuts * em.limit("Via1")
+    if via1_ma < ICMAX_MA:
+        return via1_ma, f"the PCell's {cuts:g} emitter Via1 cuts per emitter at {em.limit('Via1'):g} mA each"
+    return ICMAX_MA, "ICMAX"
+
+
+def centroids(pattern, letters: str) -> dict[str, tuple[float, float]]:
+    """Centroid (column, row) of each group's units, in unit pitches from the bottom-left unit."""
+    out = {}
+    for ch in letters:
+        pts = [(c, r) for r, row in enumerate(pattern) for c, x in enumerate(row) if x == ch]
+        out[ch] = (sum(c for c, _ in pts) / len(pts), sum(r for _, r in pts) / len(pts))
+    return out
+
+
+def centroid_offset(pattern, letters: str) -> tuple[float, float]:
+    """Largest distance between two groups' centroids, in pitches, in x and in y."""
+    cs = list(centroids(pattern, letters).values())
+    return (max(c[0] for c in cs) - min(c[0] for c in cs), max(c[1] for c in cs) - min(c[1] for c in cs))
+
+
 def array_params(name: str, nx, groups, pattern, sub: str = "GND",
-                 le_um: float = LE_UM, we_um: float = WE_UM, e_bus_scale: float = 1.0) -> ArrayParams:
+                 le_um: float = LE_UM, we_um: float = WE_UM, e_bus_scale: float = 1.0,
+                 common_centroid: bool = False, centroid_tol_pitch: float = CENTROID_TOL_PITCH) -> ArrayParams:
     """Validate and freeze; raise ParamError naming the first illegal parameter."""
     if not isinstance(nx, int) or isinstance(nx, bool) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
         raise ParamError(PRIM, "nx", nx, f"integer {NX_RANGE[0]} to {NX_RANGE[1]}")
@@ -79,10 +123,11 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
         raise ParamError(PRIM, "groups", len(groups), ">= 1 group")
     if len(groups) > 26:
         raise ParamError(PRIM, "groups", len(groups), "1 to 26 groups (one capital letter each)")
+    i_max, why = emitter_limit_ma(nx, le_um, we_um)
     for g in groups:
-        if not 0 < g.strap_ma_per_emitter <= ICMAX_MA:
+        if not isinstance(g.strap_ma_per_emitter, (int, float)) or not 0 < g.strap_ma_per_emitter <= i_max + 1e-9:
             raise ParamError(PRIM, f"groups[{g.name}].strap_ma_per_emitter", g.strap_ma_per_emitter,
-                             f"above 0 and at most {ICMAX_MA} mA per emitter (ICMAX)")
+                             f"above 0 and at most {i_max:g} mA per emitter ({why})")
         for net in (g.c, g.b, g.e):
             if not net or not all(ch.isalnum() or ch == "_" for ch in net) or net == sub:
                 raise ParamError(PRIM, f"groups[{g.name}] net", net,
@@ -110,8 +155,22 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
         raise ParamError(PRIM, "pattern", "".join(sorted(missing)), "every group's letter placed at least once")
     if not isinstance(e_bus_scale, (int, float)) or not E_BUS_SCALE_RANGE[0] <= e_bus_scale <= E_BUS_SCALE_RANGE[1]:
         raise ParamError(PRIM, "e_bus_scale", e_bus_scale, f"{E_BUS_SCALE_RANGE[0]:g} to {E_BUS_SCALE_RANGE[1]:g}")
+    if not isinstance(common_centroid, bool):
+        raise ParamError(PRIM, "common_centroid", common_centroid, "true or false")
+    lo, hi = CENTROID_TOL_RANGE
+    if isinstance(centroid_tol_pitch, bool) or not isinstance(centroid_tol_pitch, (int, float)) \
+            or not lo <= centroid_tol_pitch <= hi:
+        raise ParamError(PRIM, "centroid_tol_pitch", centroid_tol_pitch, f"{lo:g} to {hi:g} of a unit pitch")
+    if common_centroid:
+        dx, dy = centroid_offset(pattern, letters)
+        if max(dx, dy) > centroid_tol_pitch + 1e-9:
+            at = ", ".join(f"{ch} ({x:.3f}, {y:.3f})" for ch, (x, y) in centroids(pattern, letters).items())
+            raise ParamError(PRIM, "pattern", list(pattern),
+                             f"group centroids within {centroid_tol_pitch:g} pitch of each other in x and y, as"
+                             f" common_centroid declares; centroids (column, row) {at}: {dx:.3f} x, {dy:.3f} y apart")
     return ArrayParams(name=name, nx=nx, groups=groups, pattern=pattern, sub=sub, le_um=le_um, we_um=we_um,
-                       e_bus_scale=float(e_bus_scale))
+                       e_bus_scale=float(e_bus_scale), common_centroid=common_centroid,
+                       centroid_tol_pitch=float(centroid_tol_pitch))
 
 
 def units(p: ArrayParams) -> list[Unit]:
@@ -137,11 +196,48 @@ def emitters(p: ArrayParams, group: str) -> int:
     return p.nx * sum(1 for u in units(p) if u.group is not None and u.group.name == group)
 
 
+# The keys of design/pa_output.toml that this primitive reads, and only these: a size written
+# there that nothing reads (a unit count beside the pattern, say) is refused, not ignored.
+DESIGN_KEYS = {
+    "bias": {"iq_ma", "ratio_m"},
+    "unit": {"nx", "le_um", "we_um"},
+    "mirror": {"pattern", "common_centroid", "centroid_tol_pitch", "strap_ma_per_emitter_ref",
+               "strap_ma_per_emitter_out", "emitter_bus_scale"},
+}
+DESIGN_OPTIONAL = {"mirror": {"common_centroid", "centroid_tol_pitch"}}
+
+
+def _section(design: dict, name: str) -> dict:
+    """One section of the design, every key known and every required key present."""
+    sec = design.get(name)
+    if not isinstance(sec, dict):
+        raise ParamError(PRIM, f"[{name}]", sec, "a section of the design file")
+    unknown = sorted(set(sec) - DESIGN_KEYS[name])
+    if unknown:
+        raise ParamError(PRIM, f"{name}.{unknown[0]}", sec[unknown[0]],
+                         f"no such key; [{name}] holds {', '.join(sorted(DESIGN_KEYS[name]))}"
+                         + ("; unit counts are the pattern's" if name == "mirror" else ""))
+    missing = sorted(DESIGN_KEYS[name] - DESIGN_OPTIONAL.get(name, set()) - set(sec))
+    if missing:
+        raise ParamError(PRIM, f"{name}.{missing[0]}", None, "a required key of the design file")
+    return sec
+
+
+def design_iq_ma(design: dict) -> float:
+    """[bias] iq_ma, refused outside the specification's iq_quiescent window."""
+    from .. import design as design_mod
+    iq = _section(design, "bias")["iq_ma"]
+    lo, hi = design_mod.spec_window("pa_output", "iq_quiescent")
+    if isinstance(iq, bool) or not isinstance(iq, (int, float)) or not lo <= iq <= hi:
+        raise ParamError(PRIM, "bias.iq_ma", iq, f"{lo:g} to {hi:g} mA, the specification's iq_quiescent window")
+    return float(iq)
+
+
 def mirror_ratio(p: ArrayParams, design: dict) -> float:
     """M = emitters_out / emitters_ref as drawn; design [bias] ratio_m must equal it."""
     e_ref, e_out = emitters(p, "ref"), emitters(p, "out")
     m = e_out / e_ref
-    ratio_m = float(design["bias"]["ratio_m"])
+    ratio_m = float(_section(design, "bias")["ratio_m"])
     if abs(ratio_m - m) > 1e-9 * m:
         raise ParamError(PRIM, "bias.ratio_m", ratio_m,
                          f"the drawn emitters_out / emitters_ref = {e_out} / {e_ref} = {m:g}")
@@ -154,14 +250,16 @@ def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bo
     split_emitters: the reference emitters on E_REF and the output emitters on E_OUT, as in
     pa_output, where the output emitters feed the emitter line and the reference's go to ground.
     """
-    m, u = design["mirror"], design["unit"]
+    m, u = _section(design, "mirror"), _section(design, "unit")
+    _section(design, "bias")
     e_ref, e_out = ("E_REF", "E_OUT") if split_emitters else ("E", "E")
     groups = (
         Group("ref", c="C_REF", b="B", e=e_ref, strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
         Group("out", c="C_OUT", b="B", e=e_out, strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
     )
     return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"],
-                        e_bus_scale=m["emitter_bus_scale"])
+                        e_bus_scale=m["emitter_bus_scale"], common_centroid=m.get("common_centroid", False),
+                        centroid_tol_pitch=m.get("centroid_tol_pitch", CENTROID_TOL_PITCH))
 
 
 def npn_array(p: ArrayParams, cell: str | None = None):
@@ -171,15 +269,23 @@ def npn_array(p: ArrayParams, cell: str | None = None):
     return canvas.dsn, canvas.nets, sizes, {"ports": ports(p) + [p.sub], "units": units(p)}
 
 
+TOML_KEYS = {"name", "nx", "pattern", "sub", "e_bus_scale", "common_centroid", "centroid_tol_pitch", "group"}
+
+
 def params_from_toml(path) -> ArrayParams:
-    """Parameters from a TOML file: name, nx, pattern, [[group]] name c b e strap_ma_per_emitter."""
+    """Parameters from a TOML file: name, nx, pattern, [[group]] name c b e strap_ma_per_emitter;
+    optional sub, e_bus_scale, common_centroid, centroid_tol_pitch."""
     import tomllib
     with open(path, "rb") as f:
         d = tomllib.load(f)
+    unknown = sorted(set(d) - TOML_KEYS)
+    if unknown:
+        raise ParamError(PRIM, unknown[0], d[unknown[0]], f"no such key; the file holds {', '.join(sorted(TOML_KEYS))}")
     try:
         groups = [Group(g["name"], g["c"], g["b"], g["e"], g["strap_ma_per_emitter"]) for g in d.get("group", [])]
         return array_params(d["name"], d["nx"], groups, d["pattern"], sub=d.get("sub", "GND"),
-                            e_bus_scale=d.get("e_bus_scale", 1.0))
+                            e_bus_scale=d.get("e_bus_scale", 1.0), common_centroid=d.get("common_centroid", False),
+                            centroid_tol_pitch=d.get("centroid_tol_pitch", CENTROID_TOL_PITCH))
     except KeyError as err:
         raise ParamError(PRIM, str(err.args[0]), None, "a required key of the parameter file") from None
 

@@ -42,10 +42,13 @@ class UnitGeom:
     bpin: Box
     em2: Box        # Metal2 emitter pad
     em1: Box        # Metal1 emitter contact
+    e_via1_cuts: int  # the PCell's own Via1 cuts from the emitter Metal1 to the Metal2 pad
 
 
-def unit_geometry(nx: int) -> UnitGeom:
-    g = pcells.geometry("npn13G2", (("Nx", nx), ("le", "0.9u"), ("we", "0.07u")))
+def unit_geometry(params: dict) -> UnitGeom:
+    """Pins, emitter pads and the emitter Via1 count of one npn13G2 variant (na.pcell_params)."""
+    nx = params["Nx"]
+    g = pcells.geometry("npn13G2", tuple(sorted(params.items())))
     epin = Box(*g["pins"]["E"][2])
 
     def holding(key):
@@ -61,8 +64,12 @@ def unit_geometry(nx: int) -> UnitGeom:
               key=lambda b: b.x0, default=None)
     if em1 is None:
         raise ValueError(f"npn13G2 Nx={nx}: no Metal1 emitter contact")
+    cuts = sum(1 for b in g["boxes"].get(("Via1", "drawing"), [])
+               if em2.x0 <= b[0] and b[2] <= em2.x1 and em2.y0 <= b[1] and b[3] <= em2.y1)
+    if cuts < 1:
+        raise ValueError(f"npn13G2 Nx={nx}: no Via1 under the emitter's Metal2 pad")
     return UnitGeom(bb=Box(*g["bbox"]), cpin=Box(*g["pins"]["C"][2]), bpin=Box(*g["pins"]["B"][2]),
-                    em2=em2, em1=em1)
+                    em2=em2, em1=em1, e_via1_cuts=cuts)
 
 
 def _fill(cut: str, box: Box, enc: float) -> tuple[int, int, float]:
@@ -179,7 +186,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
     b_nets = na.nets(p.groups, "b")
     y_b = {n: snap(ug.bb.y0 - 0.5 - k * B_SLOT_PITCH) for k, n in enumerate(b_nets)}
 
-    py = snap(math.ceil((c_top + tm1_s - e_bot) / 0.1) * 0.1)
+    py = snap(math.ceil((c_top + tm1_s - e_bot) / 0.1 - 1e-9) * 0.1)
     return Plan(px=snap(ug.bb.w), py=py, i_unit_ma=i_u, y_e=y_e, w_e=w_e, y_c=y_c, w_c=w_c, y_b=y_b,
                 e_fill=e_fill, tv1_fill=tv1_fill, c_v1=c_v1, c_via=c_via, c_tv1=c_tv1, c_tv2=c_tv2,
                 c_m5=c_m5, c_m34=c_m34, c_tm1=c_tm1, c_via_y0=c_via_y0, x_b=snap(ug.bb.x0 + 0.9))
@@ -187,7 +194,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
 
 def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     """Draw the array; returns the canvas (laygo2 design + strap network) and a summary of sizes."""
-    ug = unit_geometry(p.nx)
+    ug = unit_geometry(na.pcell_params(p.nx, p.le_um, p.we_um))
     pl = plan(p, ug)
     cv = Canvas(cell or p.name)
     units = na.units(p)
@@ -212,7 +219,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     taps: dict[tuple, list] = {}           # (kind, net, row) -> [(x, node)]
 
     for u in units:
-        inst = NPN13G2.generate(name=u.name, params={"Nx": p.nx, "le": "0.9u", "we": "0.07u"})
+        inst = NPN13G2.generate(name=u.name, params=na.pcell_params(p.nx, p.le_um, p.we_um))
         cv.dsn.place(inst=inst, grid=pg, mn=[u.col, u.row])
         x, y = u.col * pl.px, u.row * pl.py
         em2, cpin, bpin = ug.em2.moved(x, y), ug.cpin.moved(x, y), ug.bpin.moved(x, y)
@@ -221,10 +228,12 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
             cv.rect("Metal1", Box(em1.x0, bpin.y0, em1.x1, cpin.y1))     # C, B, E shorted
             continue
         g = u.group
-        # emitter stack
+        # emitter stack, from the PCell's emitter Metal1 through its own Via1 to the Metal2 pad
         ne = cv.net(g.e, "E")
         node = f"{g.e}:{u.name}"
         ne["taps"][u.name] = node
+        cv.via(g.e, node, f"{node}:Metal2", "Via1", ug.e_via1_cuts)
+        node = f"{node}:Metal2"
         cols, rows, pitch = pl.e_fill
         for lo, cut, hi in (("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
             cv.cut_array(cut, em2.xc, em2.yc, cols, rows, pitch)
@@ -318,7 +327,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     n_units = {n: sum(1 for u in real if u.group.e == n) for n in slot["e"]}
     per_unit = max(width[("e", n)] * p.e_bus_scale / n_units[n] for n in slot["e"])
     for n in slot["e"]:
-        width[("e", n)] = snap(math.ceil(per_unit * n_units[n] / 0.005) * 0.005)
+        width[("e", n)] = snap(math.ceil(per_unit * n_units[n] / 0.005 - 1e-9) * 0.005)
     y_bar = snap(y_top + max(tm1_s, tm2_s))          # clear of the top row's collector pads and straps
     bar_h = max((width[kn] for kn, sd in sides.items() if len(sd) == 2), default=0.0)
     y_pin1 = snap(y_bar + bar_h + 1.0 + PIN_H)

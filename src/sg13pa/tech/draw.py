@@ -40,7 +40,8 @@ def cuts_needed(cut: str, i_ma: float) -> int:
 
 def width_for(metal: str, i_ma: float) -> float:
     """Smallest legal width that carries i_ma by the kit's DC density."""
-    return snap(max(metal_rules(metal)[0], math.ceil(i_ma / em.limit(metal) / 0.005) * 0.005))
+    # the 1e-9 keeps float noise (76.8 / 15 / 0.005 = 1024.0000000000002) from adding a grid step
+    return snap(max(metal_rules(metal)[0], math.ceil(i_ma / em.limit(metal) / 0.005 - 1e-9) * 0.005))
 
 
 def array_extent(cut: str, cols: int, rows: int, pitch: float) -> tuple[float, float]:

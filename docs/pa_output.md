@@ -14,8 +14,8 @@ R2-2). The probe figures below come from toy decks with ideal surroundings, not 
 |---|---|---|
 | quiescent collector current of the output units | 10 mA | design/pa_output.toml `bias.iq_ma` |
 | mirror ratio emitters_out / emitters_ref | 2 | `bias.ratio_m` |
-| reference and output units (npn13G2, Nx = 1) | 12 and 24, one common-centroid grid | `mirror.k_ref`, `mirror.k_out`, `mirror.pattern` |
-| emitter current density at quiescent | 0.417 mA per emitter | iq_ma / k_out |
+| reference and output units (npn13G2, Nx = 1) | 12 and 24, one common-centroid grid | `mirror.pattern` (the counts are the pattern's; `mirror.common_centroid`, `mirror.centroid_tol_pitch`) |
+| emitter current density at quiescent | 0.417 mA per emitter | iq_ma / 24 output emitters |
 
 The array is the primitive npn_array with split emitters (test cell t_npn_array_split): the
 reference emitters on their own net to ground, the output emitters on the net that feeds the
