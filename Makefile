@@ -7,8 +7,8 @@ PY      := $(VENV)/bin/python
 NPROC   := $(shell nproc)
 CONFIGS := signoff/prims.toml
 
-.PHONY: all venv layout hand figures test signoff crosscheck check pending clean
-all: layout figures hand
+.PHONY: all venv layout hand figures doc test signoff crosscheck check pending clean
+all: layout figures doc hand
 
 SOURCES := pyproject.toml $(shell find src design -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
@@ -25,8 +25,9 @@ build/.layout: $(VENV)/.installed $(SOURCES)
 	touch $@
 layout: build/.layout
 
+# The summary is printed whatever the outcome; a figure past its limit or a missing input fails.
 build/.hand: build/.layout
-	$(PY) -m sg13pa.hand.summary > build/hand_summary.txt && cat build/hand_summary.txt
+	$(PY) -m sg13pa.hand.summary > build/hand_summary.txt; s=$$?; cat build/hand_summary.txt; exit $$s
 	touch $@
 hand: build/.hand
 
@@ -34,6 +35,11 @@ build/.figures: build/.layout
 	for c in t_npn_array t_npn_array_split; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
 	touch $@
 figures: build/.figures
+
+# Generated datasheet tables; docs/prims/npn_array_figures.md is the committed copy (signoff's rebuilt check)
+build/doc/npn_array_figures.md: build/.layout
+	$(PY) -m sg13pa.hand.npn_array_doc $@
+doc: build/doc/npn_array_figures.md
 
 test: all
 	$(PY) -m pytest -q -m "not after_signoff"
@@ -47,7 +53,7 @@ signoff: all
 	  tail -n 1 build/$$(basename $$c .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-crosscheck:
+crosscheck: signoff
 	$(PY) -m pytest -q -m after_signoff
 
 pending:

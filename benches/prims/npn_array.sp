@@ -1,7 +1,9 @@
 npn_array bench: output-to-reference current ratio of t_npn_array at equal VCE and emitter density
 * The reference group is diode-connected and fed I_ref; the output group's collector is held at
 * V(B) by ECOL, so both groups sit at VCE = VBE: Early effect and self-heating cancel, and only
-* base currents (and, extracted, emitter strap drops) are left in the ratio.
+* base currents are left in the ratio. Sign-off's extracted netlist (Magic) holds wiring
+* capacitance but no wiring resistance, so strap drops do not enter this figure either; the
+* npn_array datasheet's hand strap analysis estimates them.
 * i_ref (A) and m_ratio (emitters_out / emitters_ref) come from design/pa_output.toml through
 * the include that `python -m sg13pa.build` writes; a missing include is an error, not a default.
 .include "$ROOT/build/bench/npn_array.inc"

@@ -5,18 +5,27 @@ Reads build/signoff/prims/report.json and the per-point table spec/values.csv be
   extraction gives npn wiring no resistance, so the simulated figure, schematic or extracted,
   holds only that term: the hand emitter-drop term is left out of this comparison.
 - the 30-sample sigma of the ratio against 10 % x sqrt(1/K_ref + 1/K_out).
-A missing or garbled file, or a figure that is not there, is a failed check.
+A compared figure counts only if its spec item in checks.spec (ROW, or ROW/schematic for the
+schematic figure) has status "pass", and only if the report's inputs (path -> sha256) hold, for the
+bench include, the test cell netlist and the bench deck, what the current design builds now.
+A missing or garbled file, or a figure, item or input entry that is not there, is a failed check.
 Usage: python -m sg13pa.hand.crosscheck build/signoff/prims/report.json
 """
 from __future__ import annotations
 
 import csv
+import hashlib
 import json
 import math
 import pathlib
+import re
 import sys
+import tomllib
 
 from .. import design as design_mod
+from ..netlist import benches, testcells
+from ..prims import npn_array as na
+from ..prims.params import ParamError
 from . import npn_array as hand
 
 TOL = 0.30                                  # architecture section 12: hand against simulation
@@ -24,6 +33,11 @@ ROW_ERROR = "npn_array_ratio_error"
 ROW_MISMATCH = "npn_array_ratio_mismatch"
 TYP_WHERE = "typ temp=27 vdd=2.0"           # the typ corner at its own vdd and temperature
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+NETLISTS = ("layout", "schematic")          # values.csv netlist column of a cell's spec rows
+INCLUDE = "build/bench/npn_array.inc"       # the report's input paths, relative to the project root
+NETLIST = f"build/netlist/{hand.CELL}.spice"
+DECK = "benches/prims/npn_array.sp"
+SHA256 = re.compile(r"[0-9a-f]{64}")
 
 
 class ReportError(ValueError):
@@ -70,7 +84,10 @@ def simulated_ratio_error(rows: list[dict]) -> tuple[float, str]:
     hits = [r for r in rows if r["row"] == ROW_ERROR and r["where"] == TYP_WHERE]
     if not hits:
         raise ReportError(f"no {ROW_ERROR} value at '{TYP_WHERE}' in spec/values.csv")
-    hit = next((r for r in hits if r["netlist"] != "schematic"), hits[0])
+    odd = sorted({r["netlist"] for r in hits} - set(NETLISTS))
+    if odd:
+        raise ReportError(f"{ROW_ERROR} at '{TYP_WHERE}': netlist {odd[0]!r}, expected one of {list(NETLISTS)}")
+    hit = next((r for r in hits if r["netlist"] == "layout"), hits[0])
     if hit["unit"] != "%":
         raise ReportError(f"{ROW_ERROR} in {hit['unit']!r}, expected '%'")
     return _number(hit["value"], f"{ROW_ERROR} at {TYP_WHERE}"), hit["netlist"]
@@ -85,6 +102,65 @@ def simulated_sigma(report: dict) -> tuple[float, str]:
     raise ReportError(f"report has no figure spec.{ROW_MISMATCH} (nor .schematic)")
 
 
+def item_name(row: str, netlist: str) -> str:
+    """Signoff's spec item for a row's figure: ROW after extraction, ROW/schematic before a layout exists."""
+    return f"{row}/schematic" if netlist == "schematic" else row
+
+
+def item_status(report: dict, row: str, netlist: str) -> tuple[bool, str]:
+    """Whether checks.spec.items holds the compared figure's item once, with status "pass"."""
+    name = item_name(row, netlist)
+    spec = report["checks"].get("spec")
+    items = spec.get("items") if isinstance(spec, dict) else None
+    if not isinstance(items, list):
+        return False, f"FAIL spec item {name}: the report has no checks.spec items"
+    found = [i for i in items if isinstance(i, dict) and i.get("name") == name]
+    if len(found) != 1:
+        return False, f"FAIL spec item {name}: {len(found)} entries in checks.spec items, expected 1"
+    status = found[0].get("status")
+    ok = status == "pass"
+    return ok, (f"{'PASS' if ok else 'FAIL'} spec item {name}: status {status!r}"
+                f" ({netlist} figure compared{'' if ok else '; a figure signoff did not pass is not cross-checked'})")
+
+
+def _sha256(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+def current_inputs(design: dict, root: pathlib.Path) -> dict[str, str]:
+    """sha256 of what the current design builds: include and netlist texts as build.py writes them,
+    and the bench deck as a file under root. Raises ReportError if the deck is missing."""
+    p = na.from_design(design)
+    deck = root / DECK
+    if not deck.is_file():
+        raise ReportError(f"no bench deck {deck}")
+    return {
+        INCLUDE: _sha256(benches.npn_array_bench(design, p).encode("utf-8")),
+        NETLIST: _sha256(testcells.npn_array_cell(p, hand.CELL, block=hand.BLOCK).encode("utf-8")),
+        DECK: _sha256(deck.read_bytes()),
+    }
+
+
+def input_status(report: dict, current: dict[str, str]) -> list[tuple[bool, str]]:
+    """One line per input: the report's sha256 against the current design's build."""
+    recorded = report.get("inputs")
+    if not isinstance(recorded, dict):
+        return [(False, "FAIL inputs: the report has no 'inputs' object, so the build signoff read is unknown")]
+    lines = []
+    for path, now in current.items():
+        was = recorded.get(path)
+        if was is None:
+            lines.append((False, f"FAIL input {path}: no entry in the report's inputs"))
+        elif not isinstance(was, str) or not SHA256.fullmatch(was):
+            lines.append((False, f"FAIL input {path}: report entry {was!r} is not a sha256 hex digest"))
+        elif was != now:
+            lines.append((False, f"FAIL input {path}: stale, signoff read sha256 {was[:12]}, the current build is"
+                                 f" {now[:12]}: run make and signoff again"))
+        else:
+            lines.append((True, f"PASS input {path}: sha256 {now[:12]}, as signoff read it"))
+    return lines
+
+
 def compare(name: str, hand_value: float, sim_value: float, how: str) -> tuple[bool, str]:
     if sim_value == 0.0:
         return False, f"FAIL {name}: simulated value is 0, no relative comparison ({how})"
@@ -94,19 +170,29 @@ def compare(name: str, hand_value: float, sim_value: float, how: str) -> tuple[b
                 f" ({how}), {100 * rel:.1f} % apart (limit {100 * TOL:.0f} %)")
 
 
-def check(report_path: pathlib.Path, design: dict | None = None) -> list[tuple[bool, str]]:
-    """(passed, line) per comparison; a report that cannot be read is one failed line."""
+def check(report_path: pathlib.Path, design: dict | None = None,
+          root: pathlib.Path | None = None) -> list[tuple[bool, str]]:
+    """(passed, line) per compared item, input and comparison; a report that cannot be read is one
+    failed line. Reads the report, spec/values.csv beside it, design/pa_output.toml (unless a design
+    is given) and the bench deck under root (the project root unless given)."""
     try:
         report, rows = load(report_path)
         sim_err, err_net = simulated_ratio_error(rows)
         sim_sigma, sigma_net = simulated_sigma(report)
     except ReportError as err:
         return [(False, f"FAIL npn_array cross-check: {err}")]
-    design = design or design_mod.load(hand.BLOCK)
-    b = hand.bench(design)
+    lines = [item_status(report, ROW_ERROR, err_net), item_status(report, ROW_MISMATCH, sigma_net)]
+    try:
+        design = design_mod.load(hand.BLOCK) if design is None else design
+        current = current_inputs(design, design_mod.ROOT if root is None else pathlib.Path(root))
+        b = hand.bench(design)
+    except (OSError, tomllib.TOMLDecodeError, KeyError, ParamError, ReportError) as err:
+        # without the current design's build there is nothing to hold the report to
+        return lines + [(False, f"FAIL npn_array cross-check: the current design does not build: {err}")]
+    lines += input_status(report, current)
     base = hand.base_current_error(b, hand.TYP_TEMP_C)
     sigma = hand.mismatch_sigma_pct(b.k_ref, b.k_out)
-    return [
+    return lines + [
         compare("npn_array ratio error, typ 27 degC 2.0 V", base.pct, sim_err,
                 f"{err_net}; base-current term only, as signoff's extraction gives npn wiring no resistance;"
                 f" beta {base.beta:.0f}"),
@@ -123,7 +209,9 @@ def main(argv: list[str] | None = None) -> int:
     results = check(pathlib.Path(argv[0]))
     for _, line in results:
         print(line)
-    return 0 if all(ok for ok, _ in results) else 1
+    failed = sum(not ok for ok, _ in results)
+    print(f"npn_array cross-check: FAIL, {failed} of {len(results)} lines" if failed else "npn_array cross-check: PASS")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ from __future__ import annotations
 import dataclasses
 import math
 import pathlib
+import sys
 import tomllib
 
 from .. import design as design_mod
@@ -38,8 +39,7 @@ ITER = 20                                   # count bound of the I_C / beta fixe
 K_MAX = 1000                                # search bound for the smallest K_ref
 EM_FULL = 1.0 + 1e-9                        # a strap sized exactly to the LEF density is within it
 
-# Reference budget assumptions, each with its source.
-IQ_MA = 10.0                                # architecture section 2: iq_quiescent 8.5 to 11.5 mA, centre
+# Reference budget assumptions, each with its source. IQ is the design's [bias] iq_ma.
 M_CHOICES = (1.5, 2.0, 3.0)
 SUPPLY_RATIO_MIN = 3.0                      # architecture section 2: supply_current_ratio_p1db >= 3
 I_P1DB_MA = (45.0, 50.0)                    # mean collector current at P1dB: architecture section 14 toy
@@ -65,14 +65,20 @@ class Bench:
     def a_per_emitter(self) -> float:
         return self.i_ref_a / (self.k_ref * self.nx)
 
+    @property
+    def iq_ma(self) -> float:
+        """The output group's design current, M I_ref."""
+        return self.m * self.i_ref_a * 1e3
+
 
 def bench(design: dict) -> Bench:
-    """The bench's I_ref and M from design/pa_output.toml, as build/bench/npn_array.inc has them."""
+    """The bench's I_ref and M from design/pa_output.toml, as build/bench/npn_array.inc has them;
+    K_ref and K_out are counted in the pattern."""
     p = na.from_design(design)
     k_ref = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "ref")
     k_out = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "out")
     m = na.mirror_ratio(p, design)
-    return Bench(float(design["bias"]["iq_ma"]) / float(design["bias"]["ratio_m"]) * 1e-3, m, k_ref, k_out, p.nx)
+    return Bench(na.design_iq_ma(design) / m * 1e-3, m, k_ref, k_out, p.nx)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -127,14 +133,14 @@ def smallest_k_ref(m: float, sigma_max_pct: float = SIGMA_LIMIT_PCT, margin: flo
     raise ValueError(f"no K_ref up to {K_MAX} meets {sigma_max_pct} % at M = {m}")
 
 
-def supply_ratio(i_ref_ma: float, i_p1db_ma: float, iq_ma: float = IQ_MA,
+def supply_ratio(i_ref_ma: float, i_p1db_ma: float, iq_ma: float,
                  turnaround: float = TURNAROUND_PER_IREF, bleed_ma: float = BLEED_MA) -> float:
     """(I_P1dB + I_bias) / (IQ + I_bias), I_bias = I_ref (1 + turnaround) + bleed."""
     i_bias = i_ref_ma * (1 + turnaround) + bleed_ma
     return (i_p1db_ma + i_bias) / (iq_ma + i_bias)
 
 
-def budget(iq_ma: float = IQ_MA, ms=M_CHOICES) -> list[dict]:
+def budget(iq_ma: float, ms=M_CHOICES) -> list[dict]:
     """Rows of the reference budget: I_ref, smallest K_ref (plain and with the 30-sample margin),
     density per emitter (Nx = 1) and the supply-current ratio at each assumed I_P1dB."""
     s = vbic.area_sigma()
@@ -151,7 +157,7 @@ def budget(iq_ma: float = IQ_MA, ms=M_CHOICES) -> list[dict]:
     return rows
 
 
-def max_bias_ma(i_p1db_ma: float, iq_ma: float = IQ_MA, ratio: float = SUPPLY_RATIO_MIN) -> float:
+def max_bias_ma(i_p1db_ma: float, iq_ma: float, ratio: float = SUPPLY_RATIO_MIN) -> float:
     """The largest I_bias that leaves (I_P1dB + I_bias) / (IQ + I_bias) >= ratio."""
     return (i_p1db_ma - ratio * iq_ma) / (ratio - 1)
 
@@ -160,8 +166,9 @@ def max_bias_ma(i_p1db_ma: float, iq_ma: float = IQ_MA, ratio: float = SUPPLY_RA
 class StrapFigures:
     r_eff_ohm: dict[str, dict[str, float]]      # net -> unit -> V_tap / I_unit
     spread_ohm: dict[str, dict[str, float]]     # net -> group -> max - min
-    emitter_error_pct: float | None             # from the E net, None if no E net
-    base_error_pct: float | None                # from the B net at I_C / beta, None if no B net
+    unit_spread_pct: dict[str, float]           # E and B nets: the largest spread as unit current, %
+    emitter_error_pct: float                    # from the E nets
+    base_error_pct: float                       # from the B nets at I_C / beta
     em_worst: dict[str, tuple[str, float]]      # net -> (element, I / I_max) at the strap currents
 
     @property
@@ -170,18 +177,31 @@ class StrapFigures:
         return all(use <= EM_FULL for _, use in self.em_worst.values())
 
 
-def strap_figures(p: na.ArrayParams, b: Bench, path: pathlib.Path, temp_c: float = TYP_TEMP_C) -> StrapFigures:
+def strap_figures(p: na.ArrayParams, b: Bench, source, temp_c: float = TYP_TEMP_C) -> StrapFigures:
     """Per-unit strap resistance with every unit of a net carrying the bench's I_C (density x Nx),
-    the spread within each group, the emitter-drop ratio error, and the worst EM use with each
-    unit at its group's strap_ma_per_emitter x Nx (C and E nets; B carries 1/beta of that)."""
-    nets = straps.load(path)
+    the spread within each group, the ratio error from the emitter and base drops, and the worst
+    EM use with each unit at its group's strap_ma_per_emitter x Nx (C and E nets; B carries 1/beta
+    of that). source: a straps.json path or parsed nets. Every group's C, B and E net must be in it,
+    and groups ref and out must both be there: a missing one is an error, never a dropped term."""
+    nets = source if isinstance(source, dict) else straps.load(source)
+    names = {g.name for g in p.groups}
+    if not {"ref", "out"} <= names:
+        raise straps.StrapError(f"groups {sorted(names)}: the ratio needs groups ref and out")
+    for g in p.groups:
+        for kind in "CBE":
+            name = getattr(g, kind.lower())
+            if name not in nets:
+                raise straps.StrapError(f"no {kind} net {name} (group {g.name}) in the strap network")
+            if nets[name].kind != kind:
+                raise straps.StrapError(f"net {name} is of kind {nets[name].kind}, group {g.name} has it as {kind}")
     em = tech_em.read_lef_current_density()
     active = [u for u in na.units(p) if not u.dummy]
     i_unit = b.a_per_emitter * b.nx
     card = vbic.read_card(b.nx)
     base = base_current_error(b, temp_c, card=card)
     nvt = card.p["nf"] * vbic.K_OVER_Q * (vbic.T0_K + base.tj_c)
-    r_eff, spread, em_worst = {}, {}, {}
+    scale = {"E": 1.0, "B": 1.0 / base.beta}          # the B straps carry I_C / beta: the network is linear
+    r_eff, spread, unit_spread, em_worst = {}, {}, {}, {}
     drops = {"E": {"ref": [], "out": []}, "B": {"ref": [], "out": []}}   # V_tap per unit, by group
     for name, net in nets.items():
         members = [u for u in active if getattr(u.group, net.kind.lower()) == name]
@@ -201,6 +221,7 @@ def strap_figures(p: na.ArrayParams, b: Bench, path: pathlib.Path, temp_c: float
             # split emitters (E_REF, E_OUT) count alike: their ports sit at the same 0 V
             for u in members:
                 drops[net.kind].setdefault(u.group.name, []).append(v[net.taps[u.name]])
+            unit_spread[name] = 100.0 * max(spread[name].values()) * i_unit * scale[net.kind] / nvt
         if net.kind in ("C", "E"):
             vs = straps.solve(net, {u.name: u.group.strap_ma_per_emitter * 1e-3 * p.nx for u in members})
             worst = ("", 0.0)
@@ -212,15 +233,9 @@ def strap_figures(p: na.ArrayParams, b: Bench, path: pathlib.Path, temp_c: float
             em_worst[name] = worst
     err = {}
     for kind, by_group in drops.items():
-        if not any(by_group.values()):
-            continue
-        if not by_group["ref"] or not by_group["out"]:
-            raise straps.StrapError(f"{kind} straps: taps of only one group; the ratio needs both")
-        # the B straps carry I_C / beta, not I_C: the network is linear
-        scale = 1.0 if kind == "E" else 1.0 / base.beta
-        mean = {g: sum(vs) / len(vs) for g, vs in by_group.items() if g in ("ref", "out")}
-        err[kind] = 100.0 * scale * (mean["ref"] - mean["out"]) / nvt
-    return StrapFigures(r_eff, spread, err.get("E"), err.get("B"), em_worst)
+        mean = {g: sum(by_group[g]) / len(by_group[g]) for g in ("ref", "out")}
+        err[kind] = 100.0 * scale[kind] * (mean["ref"] - mean["out"]) / nvt
+    return StrapFigures(r_eff, spread, unit_spread, err["E"], err["B"], em_worst)
 
 
 def hbt_sections(limits: pathlib.Path | None = None) -> dict[str, str]:
@@ -231,46 +246,50 @@ def hbt_sections(limits: pathlib.Path | None = None) -> dict[str, str]:
     return {c["name"]: f"hbt_{c.get('hbt', 'typ')}" for c in corners}
 
 
-def _strap_lines(cell: str, p: na.ArrayParams, b: Bench, straps_path: pathlib.Path) -> list[str]:
-    """Printable strap figures of one test cell, from the strap network its layout recorded."""
-    lines = []
-    if straps_path.is_file():
-        lines.append(f"  {cell}:")
-        f = strap_figures(p, b, straps_path)
-        e27 = base_current_error(b)
-        nvt = vbic.read_card(b.nx).p["nf"] * vbic.K_OVER_Q * (vbic.T0_K + e27.tj_c)
-        kinds = {n.name: n.kind for n in straps.load(straps_path).values()}
-        for net, r in f.r_eff_ohm.items():
-            sp = ", ".join(f"{g} {v:.3g}" for g, v in f.spread_ohm[net].items())
-            line = (f"    straps {net}: R_eff {min(r.values()):.3g} to {max(r.values()):.3g} ohm per unit"
-                    f" (all units at the bench current); spread within group (ohm): {sp}")
-            if kinds[net] in ("E", "B"):
-                i_b = b.a_per_emitter * b.nx / (e27.beta if kinds[net] == "B" else 1.0)
-                worst = max(f.spread_ohm[net].values()) * i_b / nvt
-                line += f"; unit current spread up to {100 * worst:.2g} %"
-            lines.append(line)
-        typ = base_current_error(b).pct
-        drops = sum(x for x in (f.emitter_error_pct, f.base_error_pct) if x is not None)
-        lines.append(f"    ratio error from strap drops, (mean V_ref - mean V_out) / (nf V_T): emitter "
-                     + (f"{f.emitter_error_pct + 0.0:+.4f} %".replace("-0.0000", "+0.0000") if f.emitter_error_pct is not None else "(no E net)")
-                     + ", base " + (f"{f.base_error_pct + 0.0:+.4f} %".replace("-0.0000", "+0.0000") if f.base_error_pct is not None else "(no B net)")
-                     + f"; with base currents at typ 27 degC: {typ + drops:+.3f} % (limit +-{RATIO_ERROR_LIMIT_PCT:g} %)")
-        for net, (el, use) in f.em_worst.items():
-            lines.append(f"    EM {net} at the strap currents: worst {el} at {100 * use:.0f} % of the LEF density"
-                         + ("" if use <= EM_FULL else "  OVER"))
-    else:
-        lines.append(f"  {cell} straps: no {straps_path.relative_to(design_mod.ROOT) if straps_path.is_relative_to(design_mod.ROOT) else straps_path}:"
-                     " strap figures wait for the layout")
+def _pct(x: float) -> str:
+    return f"{x + 0.0:+.4f} %".replace("-0.0000", "+0.0000")
+
+
+def _strap_lines(cell: str, p: na.ArrayParams, b: Bench, straps_path: pathlib.Path,
+                 errors: list[str]) -> list[str]:
+    """Printable strap figures of one test cell, from the strap network its layout recorded; a
+    ratio over its limit or a strap element over the LEF density is appended to errors."""
+    nets = straps.load(straps_path)
+    f = strap_figures(p, b, nets)
+    lines = [f"  {cell}:"]
+    for net, r in f.r_eff_ohm.items():
+        sp = ", ".join(f"{g} {v:.3g}" for g, v in f.spread_ohm[net].items())
+        line = (f"    straps {net}: R_eff {min(r.values()):.3g} to {max(r.values()):.3g} ohm per unit"
+                f" (all units at the bench current); spread within group (ohm): {sp}")
+        if net in f.unit_spread_pct:
+            line += f"; unit current spread up to {f.unit_spread_pct[net]:.2g} %"
+        lines.append(line)
+    typ = base_current_error(b).pct
+    total = typ + f.emitter_error_pct + f.base_error_pct
+    lines.append(f"    ratio error from strap drops, (mean V_ref - mean V_out) / (nf V_T): emitter "
+                 f"{_pct(f.emitter_error_pct)}, base {_pct(f.base_error_pct)}; with base currents at typ 27 degC:"
+                 f" {total:+.3f} % (limit +-{RATIO_ERROR_LIMIT_PCT:g} %)" + ("" if abs(total) <= RATIO_ERROR_LIMIT_PCT else "  OVER"))
+    if abs(total) > RATIO_ERROR_LIMIT_PCT:
+        errors.append(f"{cell}: ratio error with strap drops {total:+.3f} % is over +-{RATIO_ERROR_LIMIT_PCT:g} %")
+    for net, (el, use) in f.em_worst.items():
+        over = use > EM_FULL
+        lines.append(f"    EM {net} at the strap currents: worst {el} at {100 * use:.0f} % of the LEF density"
+                     + ("  OVER" if over else ""))
+        if over:
+            errors.append(f"{cell}: EM {net}: {el} at {100 * use:.1f} % of the LEF density")
     return lines
 
 
-def summary(design: dict | None = None, straps_path: pathlib.Path | None = None) -> list[str]:
-    """Printable lines: the hand figures of npn_array at the bench's point."""
+def summary(design: dict | None = None, layout_dir: pathlib.Path | None = None) -> tuple[list[str], list[str]]:
+    """Printable lines of the hand figures of npn_array at the bench's point, and the errors: a
+    figure past its limit. A missing or garbled input raises (StrapError, ParamError, KitError)."""
     design = design or design_mod.load(BLOCK)
+    layout_dir = layout_dir or design_mod.BUILD_DIR / "layout"
     b = bench(design)
+    errors: list[str] = []
     lines = [f"npn_array hand analysis ({CELL}, design/{BLOCK}.toml, kit read from $PDK_ROOT)",
-             f"  bench: I_ref {b.i_ref_a * 1e3:g} mA into K_ref {b.k_ref} units, K_out {b.k_out}, Nx {b.nx},"
-             f" M {b.m:g}, {b.a_per_emitter * 1e3:.3f} mA per emitter, VCE = VBE",
+             f"  bench: IQ {b.iq_ma:g} mA, I_ref {b.i_ref_a * 1e3:g} mA into K_ref {b.k_ref} units, K_out {b.k_out},"
+             f" Nx {b.nx}, M {b.m:g}, {b.a_per_emitter * 1e3:.3f} mA per emitter, VCE = VBE",
              "  ratio error from base currents, -(1+M)/(beta+1+M), % (beta at the unit's I_C, VCB 0, self-heated):"]
     cards = {}
     for corner, section in hbt_sections().items():
@@ -279,41 +298,55 @@ def summary(design: dict | None = None, straps_path: pathlib.Path | None = None)
         for t in TEMPS_C:
             e = base_current_error(b, t, card=cards[section])
             cells.append(f"{t:+.0f} degC {e.pct:+.3f} (beta {e.beta:.0f})")
+            if abs(e.pct) > RATIO_ERROR_LIMIT_PCT:
+                errors.append(f"ratio error {e.pct:+.3f} % at {corner} {t:+.0f} degC is over +-{RATIO_ERROR_LIMIT_PCT:g} %")
         lines.append(f"    {corner:<20} {section:<8} " + ", ".join(cells))
     s = mismatch_sigma_pct(b.k_ref, b.k_out)
     lines.append(f"  mismatch: sigma = {100 * vbic.area_sigma():g} % x sqrt(1/{b.k_ref} + 1/{b.k_out})"
                  f" = {s:.2f} % (limit {SIGMA_LIMIT_PCT:g} %; one standard error of a {SAMPLES}-sample"
                  f" sigma is {100 * sample_margin():.1f} %)")
+    if s > SIGMA_LIMIT_PCT:
+        errors.append(f"mismatch sigma {s:.2f} % is over {SIGMA_LIMIT_PCT:g} %")
     for cell, split in CELLS.items():
-        path = straps_path if (straps_path is not None and cell == CELL) else \
-            design_mod.BUILD_DIR / "layout" / f"{cell}.straps.json"
-        lines += _strap_lines(cell, na.from_design(design, split_emitters=split), b, path)
-    lines.append(f"  reference budget, IQ {IQ_MA:g} mA, sigma <= {SIGMA_LIMIT_PCT:g} %, I_bias = (1 + {TURNAROUND_PER_IREF:g}) I_ref"
+        lines += _strap_lines(cell, na.from_design(design, split_emitters=split), b,
+                              layout_dir / f"{cell}.straps.json", errors)
+    iq = b.iq_ma
+    lines.append(f"  reference budget, IQ {iq:g} mA, sigma <= {SIGMA_LIMIT_PCT:g} %, I_bias = (1 + {TURNAROUND_PER_IREF:g}) I_ref"
                  f" + {BLEED_MA:g} mA bleed:")
     lines.append("    M    I_ref  K_ref/K_out  sigma  mA/emitter  K_ref, mA/emitter with   I_bias  "
-                 + "  ".join(f"ratio at I_P1dB" for p in I_P1DB_MA))
+                 + "  ".join("ratio at I_P1dB" for _ in I_P1DB_MA))
     lines.append("         mA                   %                  30-sample margin        mA      "
                  + "  ".join(f"{p:>6g} mA{'':<7}" for p in I_P1DB_MA))
-    for r in budget():
+    for r in budget(iq):
         lines.append(f"    {r['m']:<4g} {r['i_ref_ma']:<6.2f} {r['k_ref']:>4}/{r['k_out']:<7} {r['sigma_pct']:<6.2f}"
                      f" {r['ma_per_emitter']:<11.3f} {r['k_ref_30']:>4}, {r['ma_per_emitter_30']:<18.3f}"
                      f" {r['i_bias_ma']:<7.2f} " + "  ".join(f"{r['ratio'][p]:>6.2f}{'':<9}" for p in I_P1DB_MA))
     lines.append(f"    design/{BLOCK}.toml: M {b.m:g}, K_ref {b.k_ref}, K_out {b.k_out},"
                  f" {b.a_per_emitter * 1e3:.3f} mA per emitter: sigma {s:.2f} %, ratio "
-                 + " / ".join(f"{supply_ratio(b.i_ref_a * 1e3, p):.2f}" for p in I_P1DB_MA)
+                 + " / ".join(f"{supply_ratio(b.i_ref_a * 1e3, p, iq):.2f}" for p in I_P1DB_MA)
                  + f" at I_P1dB {' / '.join(f'{p:g}' for p in I_P1DB_MA)} mA")
     lines.append(f"    with DR-4's 1:1 turnaround (I_bias = {1 + TURNAROUND_1TO1:g} I_ref + bleed) the design's ratio would be "
-                 + " / ".join(f"{supply_ratio(b.i_ref_a * 1e3, p, turnaround=TURNAROUND_1TO1):.2f}" for p in I_P1DB_MA)
+                 + " / ".join(f"{supply_ratio(b.i_ref_a * 1e3, p, iq, turnaround=TURNAROUND_1TO1):.2f}" for p in I_P1DB_MA)
                  + ": the bias core must turn IREF around with gain")
     lines.append(f"    ratio >= {SUPPLY_RATIO_MIN:g} needs " + "; ".join(
-        f"I_bias <= {max_bias_ma(p):.1f} mA, M >= {IQ_MA * (1 + TURNAROUND_PER_IREF) / (max_bias_ma(p) - BLEED_MA):.2f}"
+        f"I_bias <= {max_bias_ma(p, iq):.1f} mA, M >= {iq * (1 + TURNAROUND_PER_IREF) / (max_bias_ma(p, iq) - BLEED_MA):.2f}"
         f" at I_P1dB {p:g} mA" for p in I_P1DB_MA))
-    return lines
+    return lines, errors
 
 
-def main() -> int:
-    print("\n".join(summary()))
-    return 0
+def main(argv: list[str] | None = None) -> int:
+    """Print the summary; exit 1 on a figure past its limit or an input that cannot be read."""
+    from ..prims.params import ParamError
+    from ..tech.kit import KitError
+    try:
+        lines, errors = summary()
+    except (straps.StrapError, ParamError, KitError, OSError) as err:
+        print(f"error: npn_array hand analysis: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for e in errors:
+        print(f"error: npn_array hand analysis: {e}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

@@ -80,19 +80,24 @@ def load(path: pathlib.Path, itf: kit.ItfTables | None = None) -> dict[str, Net]
         doc = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise StrapError(f"{path}: not JSON ({err})") from None
+    return parse(doc, str(path), itf)
+
+
+def parse(doc: dict, where: str, itf: kit.ItfTables | None = None) -> dict[str, Net]:
+    """Nets with element resistances from a strap document ({"nets": ...}) as the layout writes it."""
     itf = itf or kit.read_itf()
-    nets = _field(doc, "nets", str(path))
+    nets = _field(doc, "nets", where)
     if not isinstance(nets, dict) or not nets:
-        raise StrapError(f"{path}: 'nets' must be a non-empty object")
+        raise StrapError(f"{where}: 'nets' must be a non-empty object")
     out = {}
     for name, n in nets.items():
-        where = f"{path}: net {name}"
-        kind, port, taps, elems = (_field(n, k, where) for k in ("kind", "port", "taps", "elements"))
+        at = f"{where}: net {name}"
+        kind, port, taps, elems = (_field(n, k, at) for k in ("kind", "port", "taps", "elements"))
         if kind not in NET_KINDS:
-            raise StrapError(f"{where}: kind {kind!r}, must be one of {NET_KINDS}")
+            raise StrapError(f"{at}: kind {kind!r}, must be one of {NET_KINDS}")
         if not isinstance(taps, dict) or not taps or not isinstance(elems, list) or not elems:
-            raise StrapError(f"{where}: taps must be a non-empty object and elements a non-empty list")
-        els = tuple(_element(e, f"{where} element {i}", itf) for i, e in enumerate(elems))
+            raise StrapError(f"{at}: taps must be a non-empty object and elements a non-empty list")
+        els = tuple(_element(e, f"{at} element {i}", itf) for i, e in enumerate(elems))
         out[name] = Net(name, kind, port, dict(taps), els)
     return out
 

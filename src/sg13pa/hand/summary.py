@@ -1,4 +1,4 @@
-"""`make hand`: the hand-analysis summary of every built primitive, printed."""
+"""`make hand`: the hand-analysis summary of every built primitive, printed; exit 1 on any error."""
 from __future__ import annotations
 
 import sys
@@ -7,9 +7,7 @@ from . import npn_array
 
 
 def main() -> int:
-    for line in npn_array.summary():
-        print(line)
-    return 0
+    return npn_array.main()
 
 
 if __name__ == "__main__":
