@@ -9,7 +9,7 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 
 | primitive | state | datasheet |
 |---|---|---|
-| npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md) |
+| npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md); generated tables [docs/prims/npn_array_figures.md](docs/prims/npn_array_figures.md) |
 | wilson_bias, mirror_cc, guard_ring, cmim_array, rppd, tm_stub | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 
@@ -24,7 +24,11 @@ copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
 prints the time of `make` and of each sign-off run. On a clean clone held to two cores with an empty
 HOME (commit 93e429a): `make` 66 s with the venv, `signoff run signoff/prims.toml` 35 s, `.ci/run`
-131 s.
+131 s. On 8 cores (commit 1dfa0e3): `make` 74 s, `signoff run` 14 s, `.ci/run` 133 s.
+
+`make` fails when a hand figure of the summary leaves its limit or an input it reads is missing;
+`make crosscheck` runs the sign-off first, and fails on a report whose compared items did not
+pass or whose recorded inputs are not what the current design builds.
 
 ## Sign-off
 

@@ -21,8 +21,8 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 | DR-9 | the hand class-A cross-check at the clamped operating point | pa_output's hand analysis | open (`block:pa_output`) |
 | DR-10 | zbias at 100 points per decade or more | the zbias bench of wilson_bias and pa_output | open (`library:wilson_bias`, `block:pa_output`) |
 | DR-11 | the load chosen by hand analysis and load-pull; G_P, ratio and Psat - P1dB together | pa_output's design issue | open (`block:pa_output`) |
-| DR-12 | ICMAX 3.5 mA per emitter, Nx <= 10, straps by the process densities | the npn_array generator refuses Nx outside 1 to 10 and more than 3.5 mA per emitter (`tests/test_npn_array_params.py`); straps, buses and via counts are sized from the kit's DC densities (`sg13pa.tech.em`, `tests/test_tech.py`); the SOA and Tj rows come with pa_output | open for pa_output (`block:pa_output`) |
-| DR-13 | ls budget 20 s; cross-checks after signoff, reading report.json | `make check` runs the cross-checks after `signoff run` (Makefile target `crosscheck`); a missing or garbled report.json fails them (`tests/test_crosscheck_npn_array.py`); the ls budget comes with pa_output | open for pa_output |
+| DR-12 | ICMAX 3.5 mA per emitter, Nx <= 10, straps by the process densities | the npn_array generator refuses Nx outside 1 to 10 and more than 3.2 mA per emitter, the smaller of ICMAX and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA; `tests/test_npn_array_params.py`, 3.21 mA refused); straps, buses and via counts are sized from the kit's DC densities (`sg13pa.tech.em`, `tests/test_tech.py`), the PCell's Via1 is in the strap network's EM figures, and `make` fails on an element over the LEF density (`tests/test_hand_npn_array.py`); the SOA and Tj rows come with pa_output | open for pa_output (`block:pa_output`) |
+| DR-13 | ls budget 20 s; cross-checks after signoff, reading report.json | `make check` runs the cross-checks after `signoff run` (Makefile target `crosscheck`, which depends on `signoff`); a missing or garbled report.json, a compared item that did not pass, or a report whose recorded inputs (bench deck, bench include, netlist) differ from what the current design builds fails them (`tests/test_crosscheck_npn_array.py`); the ls budget comes with pa_output | open for pa_output |
 | DR-14 | pending rows per item, never per check; the guard-ring fault also in prims | `signoff/pending` holds item rows and own rows only, and `signoff run` fails a row under which nothing fails; the prims guard-ring fault comes with guard_ring | open (`fault:guard_ring_removed`) |
 
 ## Round 2: cases from a second reading of the plan

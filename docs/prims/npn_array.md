@@ -21,15 +21,26 @@ Netlist: `src/sg13pa/netlist/templates/npn_array.spice.j2`. Sizes: design/pa_out
 | le, we | 0.9 um, 0.07 um (the npn13G2 model's only emitter) | 0.9 um, 0.07 um |
 | groups | 1 or more; at most two distinct nets of each kind (C, B, E) | ref (C_REF, B, E), out (C_OUT, B, E) |
 | pattern | rows of equal length; the i-th capital letter is group i, `x` a dummy at a row's ends; every group placed | 6 rows x 8, below |
-| strap_ma_per_emitter (per group) | above 0, at most 3.5 mA (ICMAX) | ref 0.5 mA, out 3.2 mA |
+| strap_ma_per_emitter (per group) | above 0, at most 3.2 mA: the smaller of ICMAX (3.5 mA) and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA, the kit's tech LEF) | ref 0.5 mA, out 3.2 mA |
 | e_bus_scale | 1 to 10 x the EM width of the emitter buses | 2 |
+| common_centroid | true or false: when true, the group centroids must coincide | true |
+| centroid_tol_pitch | 0 to 0.5 unit pitch: how far apart, in x and in y, two group centroids may lie | 0.05 |
+
+The generator reads every key of design/pa_output.toml `[bias]`, `[unit]` and `[mirror]`, and
+refuses a key it does not read (a unit count written beside the pattern, say): the unit counts
+are the pattern's alone.
 
 An illegal parameter stops the generator with a message naming the parameter and its legal
 range; it exits 2 and writes no GDS (`python -m sg13pa.prims.npn_array PARAMS.toml OUT.gds`;
 tests/test_npn_array_params.py, one case just past each limit).
 
-Pattern of t_npn_array (top row first; A reference, B output, x dummy). Every row and every
-column holds two A, so the centroids of A and B both lie at the grid's centre:
+Pattern of t_npn_array (A reference, B output, x dummy; symmetric top to bottom, so the order of
+the rows does not matter). Every row holds two A; columns 1 to 6 hold two A each, and the dummy
+columns 0 and 7 none. The centroids of A and B both lie at column 3.5, row 2.5 (in unit pitches
+from the bottom-left unit); the generator computes them and, as `common_centroid` is declared,
+refuses a pattern whose centroids lie more than 0.05 pitch apart in x or y. The centroids of
+every test cell are printed in the generated tables,
+[npn_array_figures.md](npn_array_figures.md) ("Group centroids").
 
     xABBBBAx
     xBABBABx
@@ -52,12 +63,12 @@ column holds two A, so the centroids of A and B both lie at the grid's centre:
 
 | quantity | value | why |
 |---|---|---|
-| K_ref, K_out | 12, 24 units of Nx = 1 | sigma(ratio) = 10 % x sqrt(1/12 + 1/24) = 3.54 %: 4 % less one standard error of a 30-sample sigma (13 %) |
+| K_ref, K_out | 12, 24 units of Nx = 1, counted in the pattern | sigma(ratio) = 10 % x sqrt(1/12 + 1/24) = 3.54 %: 4 % less one standard error of a 30-sample sigma (13 %) |
 | M = emitters_out / emitters_ref | 2 | I_ref = IQ / M = 5 mA, what the supply-current ratio affords (budget below) |
 | density | 0.417 mA per emitter at IQ = 10 mA | fT 274 to 303 GHz at 0.4 to 0.5 mA per emitter (studies/npn13g2_ft, VCE 1.5 V, typ, 27 degC) |
-| unit via stacks | the same for every unit: Via2 to Via4 arrays of 4 x 3 cuts on the emitter pad, 2 x 2 TopVia1; collector 4 x 2 Via1, 3 x 3 Via2 to Via4, 2 x 2 TopVia1, one TopVia2 | sized for the largest group current (3.2 mA); equal stacks keep reference and output emitter resistance equal |
-| straps and buses | by the kit's DC densities (tech LEF): emitter straps 2.1 um TopMetal1, collector straps 2.0 um TopMetal2, emitter buses 11.05 um (2 x EM, both sides), C_OUT bus 4.8 um | the out group's straps carry 3.2 mA per emitter: the PCell's own emitter Via1 array (8 x 0.4 mA), under ICMAX |
-| cell | 73.5 x 90.0 um (t_npn_array), 66.8 x 100.3 um (split) | `make`, build/layout/*.sizes.json |
+| unit via stacks | the same for every unit: the PCell's own 8 emitter Via1 cuts, then Via2 to Via4 arrays of 4 x 3 cuts on the emitter pad, 2 x 2 TopVia1; collector 4 x 2 Via1, 3 x 3 Via2 to Via4, 2 x 2 TopVia1, one TopVia2 | sized for the largest group current (3.2 mA); equal stacks keep reference and output emitter resistance equal |
+| straps and buses | by the kit's DC densities (tech LEF): emitter straps 2.1 um TopMetal1, collector straps 2.0 um TopMetal2, emitter buses 11.04 um (2 x EM, both sides), C_OUT bus 4.8 um | the out group's straps carry 3.2 mA per emitter, the limit that the PCell's own emitter Via1 array sets (8 x 0.4 mA), under ICMAX |
+| cell | 73.48 x 89.96 um (t_npn_array), 66.76 x 100.30 um (split) | `make`, build/layout/*.sizes.json |
 
 Reference budget (hand, `python -m sg13pa.hand.summary`): with I_bias = I_ref (1 + 1/10) +
 0.5 mA bleed, that is IREF turned around by a 1:10 sg13_lv PMOS mirror, M = 2 leaves a
@@ -67,9 +78,8 @@ the bias core must turn IREF around with gain (a rule for wilson_bias and pa_out
 
 ## Figures
 
-Run: `signoff run signoff/prims.toml -j 2` in `.ci/run` on a clean clone of commit 93e429a,
-held to two cores (`taskset -c 0,1`) with an empty HOME: SIGNOFF PASS in 35 s; on the extracted netlist (Magic,
-parasitics "c"); bench
+Run: `signoff run signoff/prims.toml -j 8` in `.ci/run` on a clean clone of commit 1dfa0e3 with an
+empty HOME, 8 cores: SIGNOFF PASS in 14 s; on the extracted netlist (Magic, parasitics "c"); bench
 benches/prims/npn_array.sp: reference diode-connected and fed I_ref = 5 mA, output collector held
 at VBE (equal VCE), `ratio_error_pct = 100 (I_out / (M I_ref) - 1)`. The figure does not move
 with vdd (1.8, 2.0, 2.2 V give the same value to six digits), so one column per temperature.
@@ -94,14 +104,14 @@ slow HBT). The passives corners do not enter.
 
 | test cell | DRC | LVS | extraction | area | wiring C |
 |---|---|---|---|---|---|
-| t_npn_array | clean | 48 devices, 5 ports match | pass | 6623 um2 | 277 fF |
-| t_npn_array_split | clean | 48 devices, 6 ports match | pass | 6708 um2 | 305 fF |
+| t_npn_array | clean | 48 devices, 5 ports match | pass | 6620 um2 | 276 fF |
+| t_npn_array_split | clean | 48 devices, 6 ports match | pass | 6706 um2 | 305 fF |
 | t_npn_array_nx3 (generator test: Nx = 3, one net of each kind) | clean | 10 devices, 4 ports match | pass | 1650 um2 | 73 fF |
 
 Largest wiring capacitances of t_npn_array (Magic): B-GND 58 fF, E-GND 58 fF, C_OUT-E 41 fF,
 C_OUT-GND 39 fF. The C_OUT-E term comes mostly from the collector straps crossing the emitter
 buses; at 60 GHz it is 64 ohm of feedback reactance across a common-base stage, which pa_output's
-sp bench must see (it does, on the extracted netlist).
+sp bench must see on the extracted netlist (pa_output is not built yet).
 
 ## Hand analysis, held to simulation
 
@@ -113,21 +123,22 @@ build/signoff/prims/report.json` after the sign-off run (`make crosscheck`).
 | ratio error, typ 27 degC 2.0 V | -0.400 % (beta 747 from the kit's VBIC card, self-heated) | -0.400 % | 0.0 % | 30 % |
 | ratio sigma, 30 samples | 3.536 % | 3.111 % | 13.6 % | 30 % |
 
-Strap resistance per emitter, from the drawn geometry (`build/layout/<cell>.straps.json`, solved
-by `sg13pa.hand.straps` with the kit's typical sheet and via resistances; every unit at the
-bench's 0.417 mA, the effective resistance V_tap / I_unit counting the shared straps):
+What the simulated figures hold: sign-off extracts with Magic, whose netlist of these cells has
+wiring capacitance (276 fF in t_npn_array) and no resistor, so the simulated ratio error is the
+base-current term alone; no simulation here holds a strap drop.
 
-| cell, net | per unit | spread within a group | ratio error from the drops |
-|---|---|---|---|
-| t_npn_array, E | 4.21 to 5.23 ohm | ref 0.90, out 0.90 ohm (unit current within 1.4 %) | 0.000 % (the pattern's centroids cancel the drops) |
-| t_npn_array_split, E_REF / E_OUT | 3.66 to 5.56 / 3.92 to 5.87 ohm | ref 1.90, out 1.96 ohm (within 3.1 %) | -0.295 % |
-| t_npn_array, B | 188 to 287 ohm (at the base current) | 92 / 94 ohm (within 0.2 %) | 0.000 % |
-
-Magic extracts no resistance in the wires to an npn13G2 (sign-off's own note; seen on
-t_npn_array with parasitics "rc" in a scratch run), so the simulated ratio error holds the
-base-current term only, and the strap figures above stand in for the strap term. The emitter
-buses are twice the EM width and fed from both sides because, with one bus at the EM width,
-the spread within a group was 4.2 ohm (6.6 % of unit current) in the same analysis.
+The strap figures are hand figures from the drawn geometry: `build/layout/<cell>.straps.json`,
+solved by `sg13pa.hand.straps` with the kit's typical sheet and via resistances, every unit at
+the bench's 0.417 mA, the effective resistance V_tap / I_unit counting the shared straps. They are
+generated, not typed: [npn_array_figures.md](npn_array_figures.md), written by `make`
+(`python -m sg13pa.hand.npn_array_doc`) and compared with a fresh copy by every
+`signoff run signoff/prims.toml` (its rebuilt check). It tabulates, per cell and net, R_eff per
+unit, the spread within each group and the unit current spread it causes; the ratio error from
+the emitter and base drops (zero in t_npn_array, whose centroids cancel the drops; about
+-0.3 % in the split cell); the EM share of every net; and t_npn_array drawn at e_bus_scale 1
+against the design's 2, which is why the emitter buses are twice the EM width.
+`make` (the hand summary) fails when the ratio with the drops leaves +-2 % or a strap element
+exceeds the LEF density.
 
 ## Layout
 
@@ -142,13 +153,15 @@ above, base straps (Metal1) in the channel below; buses at the sides; a ptap1 ri
 
 ## Known weaknesses
 
-- At the strap currents (3.2 mA per output emitter) the collector Via1 array of a unit and the
-  C_OUT bus sit at exactly 100 % of the kit's DC density: within it, with no margin.
+- At the strap currents (3.2 mA per output emitter) the PCell's own emitter Via1 array, the
+  collector Via1 array of a unit and the C_OUT bus sit at exactly 100 % of the kit's DC density:
+  within it, with no margin. 3.2 mA per emitter is the generator's limit for that reason.
 - The dummies (every terminal on GND) make ngspice print "temperature limiting function received
   NaN" and fall back to gmin stepping in every run; the figures are the same to seven digits
   without them (a scratch run of the bench).
 - The 30-sample sigma depends on the netlist the samples are drawn on (3.26 % on the schematic,
   3.11 % extracted); at a true 3.54 % about one seed set in seven would read above 4 %.
-- Within a group the unit currents differ by up to 1.4 % at the bench's density (3.1 % in the
-  split cell) from the strap drops; at clamped currents the hottest unit carries more than the
-  mean per emitter that the ICMAX row of pa_output judges.
+- Within a group the unit currents differ from the strap drops (hand figures; 1.4 % in
+  t_npn_array and 3.1 % in the split cell at the bench's density, generated tables); at clamped
+  currents the hottest unit carries more than the mean per emitter that the ICMAX row of
+  pa_output judges.
