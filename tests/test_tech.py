@@ -75,3 +75,11 @@ def test_narrow_track_refused():
     from sg13pa.tech import grids
     with pytest.raises(ValueError, match="narrower"):
         grids.m1m2_grid("r", [1.0], (0.0, 6.7), [2.0], (0.0, 11.5), 0.19, [0.3])
+
+
+def test_ceil_to_grid():
+    # just past a grid step rounds up; float noise on an exact step does not (76.8 / 15 = 5.12)
+    assert rules.ceil_to(5.1201) == pytest.approx(5.125)
+    assert rules.ceil_to(76.8 / 15) == pytest.approx(5.12)
+    assert rules.ceil_to(11.4999, 0.1) == pytest.approx(11.5)
+    assert rules.ceil_to(11.5001, 0.1) == pytest.approx(11.6)

@@ -246,7 +246,8 @@ def hbt_sections(limits: pathlib.Path | None = None) -> dict[str, str]:
     return {c["name"]: f"hbt_{c.get('hbt', 'typ')}" for c in corners}
 
 
-def _pct(x: float) -> str:
+def signed_pct(x: float) -> str:
+    """+0.1234 %; a rounded -0 prints as +0."""
     return f"{x + 0.0:+.4f} %".replace("-0.0000", "+0.0000")
 
 
@@ -267,7 +268,7 @@ def _strap_lines(cell: str, p: na.ArrayParams, b: Bench, straps_path: pathlib.Pa
     typ = base_current_error(b).pct
     total = typ + f.emitter_error_pct + f.base_error_pct
     lines.append(f"    ratio error from strap drops, (mean V_ref - mean V_out) / (nf V_T): emitter "
-                 f"{_pct(f.emitter_error_pct)}, base {_pct(f.base_error_pct)}; with base currents at typ 27 degC:"
+                 f"{signed_pct(f.emitter_error_pct)}, base {signed_pct(f.base_error_pct)}; with base currents at typ 27 degC:"
                  f" {total:+.3f} % (limit +-{RATIO_ERROR_LIMIT_PCT:g} %)" + ("" if abs(total) <= RATIO_ERROR_LIMIT_PCT else "  OVER"))
     if abs(total) > RATIO_ERROR_LIMIT_PCT:
         errors.append(f"{cell}: ratio error with strap drops {total:+.3f} % is over +-{RATIO_ERROR_LIMIT_PCT:g} %")

@@ -78,7 +78,7 @@ def write(out: pathlib.Path, design: dict | None = None, layout_dir: pathlib.Pat
         lines += strap_rows(cell, f)
     lines += ["", "| cell | ratio error from emitter drops | from base drops |", "|---|---|---|"]
     for cell, (_, f) in figs.items():
-        lines.append(f"| {cell} | {hand._pct(f.emitter_error_pct)} | {hand._pct(f.base_error_pct)} |")
+        lines.append(f"| {cell} | {hand.signed_pct(f.emitter_error_pct)} | {hand.signed_pct(f.base_error_pct)} |")
     lines += ["", "## EM at the strap currents", "",
               "Each unit at its group's strap_ma_per_emitter ("
               + ", ".join(f"{g.name} {g.strap_ma_per_emitter:g}" for g in p0.groups) + " mA per emitter), against the"

@@ -21,7 +21,7 @@ import math
 
 from ..tech import grids, pcells
 from ..tech.draw import (Box, Canvas, array_extent, cut_rules, cuts_needed, metal_rules, width_for)
-from ..tech.rules import rule, snap
+from ..tech.rules import ceil_to, rule, snap
 from ..tech.templates import NPN13G2, PTAP1, nm
 from . import npn_array as na
 
@@ -186,7 +186,7 @@ def plan(p: na.ArrayParams, ug: UnitGeom) -> Plan:
     b_nets = na.nets(p.groups, "b")
     y_b = {n: snap(ug.bb.y0 - 0.5 - k * B_SLOT_PITCH) for k, n in enumerate(b_nets)}
 
-    py = snap(math.ceil((c_top + tm1_s - e_bot) / 0.1 - 1e-9) * 0.1)
+    py = ceil_to(c_top + tm1_s - e_bot, 0.1)
     return Plan(px=snap(ug.bb.w), py=py, i_unit_ma=i_u, y_e=y_e, w_e=w_e, y_c=y_c, w_c=w_c, y_b=y_b,
                 e_fill=e_fill, tv1_fill=tv1_fill, c_v1=c_v1, c_via=c_via, c_tv1=c_tv1, c_tv2=c_tv2,
                 c_m5=c_m5, c_m34=c_m34, c_tm1=c_tm1, c_via_y0=c_via_y0, x_b=snap(ug.bb.x0 + 0.9))
@@ -327,7 +327,7 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
     n_units = {n: sum(1 for u in real if u.group.e == n) for n in slot["e"]}
     per_unit = max(width[("e", n)] * p.e_bus_scale / n_units[n] for n in slot["e"])
     for n in slot["e"]:
-        width[("e", n)] = snap(math.ceil(per_unit * n_units[n] / 0.005 - 1e-9) * 0.005)
+        width[("e", n)] = ceil_to(per_unit * n_units[n])
     y_bar = snap(y_top + max(tm1_s, tm2_s))          # clear of the top row's collector pads and straps
     bar_h = max((width[kn] for kn, sd in sides.items() if len(sd) == 2), default=0.0)
     y_pin1 = snap(y_bar + bar_h + 1.0 + PIN_H)

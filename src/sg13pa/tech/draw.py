@@ -10,7 +10,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from . import em
-from .rules import rule, snap
+from .rules import ceil_to, rule, snap
 from .templates import nm
 
 
@@ -40,8 +40,7 @@ def cuts_needed(cut: str, i_ma: float) -> int:
 
 def width_for(metal: str, i_ma: float) -> float:
     """Smallest legal width that carries i_ma by the kit's DC density."""
-    # the 1e-9 keeps float noise (76.8 / 15 / 0.005 = 1024.0000000000002) from adding a grid step
-    return snap(max(metal_rules(metal)[0], math.ceil(i_ma / em.limit(metal) / 0.005 - 1e-9) * 0.005))
+    return snap(max(metal_rules(metal)[0], ceil_to(i_ma / em.limit(metal))))
 
 
 def array_extent(cut: str, cols: int, rows: int, pitch: float) -> tuple[float, float]:

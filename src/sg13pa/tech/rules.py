@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import functools
 import json
+import math
 
 from .kit import KitError, PCELL_TECH_JSON, kit_file
 
@@ -32,3 +33,9 @@ GRID_UM = 0.005   # manufacturing grid; checked against the kit in tests
 def snap(x_um: float) -> float:
     """Round to the manufacturing grid."""
     return round(round(x_um / GRID_UM) * GRID_UM, 6)
+
+
+def ceil_to(x_um: float, step_um: float = GRID_UM) -> float:
+    """Round up to a multiple of step_um, on the grid. The 1e-9 keeps float noise
+    (76.8 / 15 / 0.005 = 1024.0000000000002) from adding a whole step."""
+    return snap(math.ceil(x_um / step_um - 1e-9) * step_um)
