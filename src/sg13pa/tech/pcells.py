@@ -13,6 +13,12 @@ from .layers import layer
 
 LIBRARY = "SG13_dev"
 DBU_UM = 0.001
+# Layers read from a variant. Pins: the kit's MOS PCells put the gate pin on GatPoly and the
+# ntap1 its well pin on NWell; pmos and cmim draw no pin shapes at all (templates.py names
+# those from their drawn shapes).
+DRAWN = ("Metal1", "Metal2", "Metal5", "TopMetal1", "Activ", "pSD", "NWell", "GatPoly", "Cont", "Via1",
+         "EmWind", "MIM")
+PINNED = ("Metal1", "Metal2", "GatPoly", "NWell")
 
 
 @functools.lru_cache(maxsize=1)
@@ -53,7 +59,8 @@ def geometry(cellname: str, params: tuple) -> dict:
     """Bounding box, pins and per-layer boxes of one PCell variant, in um, cached per parameter set.
 
     pins: {label: (layer name, purpose, box)} from pin-purpose shapes, named by the kit's TEXT
-    label that lies on them (npn13G2: C, B, E); unlabelled pins are named by their layer.
+    label that lies on them (npn13G2: C, B, E); unlabelled pins are named by their layer
+    (templates.py names those of the PCells it uses).
     """
     ly = new_layout()
     cell = variant(ly, cellname, dict(params))
@@ -68,9 +75,9 @@ def geometry(cellname: str, params: tuple) -> dict:
                 texts.append((t.string, db.DPoint(t.x * DBU_UM, t.y * DBU_UM)))
             it.next()
     pins, boxes = {}, {}
-    for name in ("Metal1", "Metal2", "Activ", "pSD", "Cont", "Via1", "EmWind"):
+    for name in DRAWN:
         for purpose in ("drawing", "pin"):
-            if purpose == "pin" and name not in ("Metal1", "Metal2"):
+            if purpose == "pin" and name not in PINNED:
                 continue
             idx = ly.find_layer(*layer(name, purpose))
             if idx is None:
