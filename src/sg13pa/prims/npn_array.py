@@ -16,18 +16,17 @@ from __future__ import annotations
 import dataclasses
 import string
 
+from . import pattern as pat
 from .params import ParamError
+from .pattern import CENTROID_TOL_PITCH, CENTROID_TOL_RANGE, DUMMY, centroid_offset, centroids  # noqa: F401
 
 PRIM = "npn_array"
 NX_RANGE = (1, 10)            # npn13G2 PCell and model: Nx 1 to 10 per instance
 ICMAX_MA = 3.5                # SG13G2 Process Specification, npn13G2 ICMAX per emitter
                               # (the PCell's own emitter Via1 may carry less: emitter_limit_ma)
-DUMMY = "x"
 MAX_NETS_PER_KIND = 2         # two strap slots per terminal kind (section "layout" below)
 LE_UM = 0.9                   # the only emitter length the npn13G2 model and PCell are drawn for
 WE_UM = 0.07
-CENTROID_TOL_PITCH = 0.05     # default: group centroids within 1/20 of a unit pitch in x and in y
-CENTROID_TOL_RANGE = (0.0, 0.5)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -95,21 +94,6 @@ def emitter_limit_ma(nx: int, le_um: float = LE_UM, we_um: float = WE_UM) -> tup
     return ICMAX_MA, "ICMAX"
 
 
-def centroids(pattern, letters: str) -> dict[str, tuple[float, float]]:
-    """Centroid (column, row) of each group's units, in unit pitches from the bottom-left unit."""
-    out = {}
-    for ch in letters:
-        pts = [(c, r) for r, row in enumerate(pattern) for c, x in enumerate(row) if x == ch]
-        out[ch] = (sum(c for c, _ in pts) / len(pts), sum(r for _, r in pts) / len(pts))
-    return out
-
-
-def centroid_offset(pattern, letters: str) -> tuple[float, float]:
-    """Largest distance between two groups' centroids, in pitches, in x and in y."""
-    cs = list(centroids(pattern, letters).values())
-    return (max(c[0] for c in cs) - min(c[0] for c in cs), max(c[1] for c in cs) - min(c[1] for c in cs))
-
-
 def array_params(name: str, nx, groups, pattern, sub: str = "GND",
                  le_um: float = LE_UM, we_um: float = WE_UM, e_bus_scale: float = 1.0,
                  common_centroid: bool = False, centroid_tol_pitch: float = CENTROID_TOL_PITCH) -> ArrayParams:
@@ -137,37 +121,12 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
             raise ParamError(PRIM, f"groups ({kind.upper()} nets)", nets(groups, kind),
                              f"at most {MAX_NETS_PER_KIND} distinct {kind.upper()} nets per array")
     letters = string.ascii_uppercase[:len(groups)]
-    pattern = tuple(pattern)
-    if not pattern or any(not isinstance(r, str) or not r for r in pattern):
-        raise ParamError(PRIM, "pattern", pattern, "one or more non-empty row strings")
-    if len({len(r) for r in pattern}) != 1:
-        raise ParamError(PRIM, "pattern", pattern, "rows of equal length")
-    used = set("".join(pattern))
-    bad = used - set(letters) - {DUMMY}
-    if bad:
-        raise ParamError(PRIM, "pattern", "".join(sorted(bad)),
-                         f"letters {letters} for the {len(groups)} groups, '{DUMMY}' for a dummy")
-    for r in pattern:
-        if DUMMY in r.strip(DUMMY):
-            raise ParamError(PRIM, "pattern", r, f"dummies '{DUMMY}' only at the ends of a row (they are tied to the ring there)")
-    missing = set(letters) - used
-    if missing:
-        raise ParamError(PRIM, "pattern", "".join(sorted(missing)), "every group's letter placed at least once")
+    pattern = pat.check(PRIM, pattern, letters)
     if not isinstance(e_bus_scale, (int, float)) or not E_BUS_SCALE_RANGE[0] <= e_bus_scale <= E_BUS_SCALE_RANGE[1]:
         raise ParamError(PRIM, "e_bus_scale", e_bus_scale, f"{E_BUS_SCALE_RANGE[0]:g} to {E_BUS_SCALE_RANGE[1]:g}")
-    if not isinstance(common_centroid, bool):
-        raise ParamError(PRIM, "common_centroid", common_centroid, "true or false")
-    lo, hi = CENTROID_TOL_RANGE
-    if isinstance(centroid_tol_pitch, bool) or not isinstance(centroid_tol_pitch, (int, float)) \
-            or not lo <= centroid_tol_pitch <= hi:
-        raise ParamError(PRIM, "centroid_tol_pitch", centroid_tol_pitch, f"{lo:g} to {hi:g} of a unit pitch")
+    pat.check_tolerance(PRIM, common_centroid, centroid_tol_pitch)
     if common_centroid:
-        dx, dy = centroid_offset(pattern, letters)
-        if max(dx, dy) > centroid_tol_pitch + 1e-9:
-            at = ", ".join(f"{ch} ({x:.3f}, {y:.3f})" for ch, (x, y) in centroids(pattern, letters).items())
-            raise ParamError(PRIM, "pattern", list(pattern),
-                             f"group centroids within {centroid_tol_pitch:g} pitch of each other in x and y, as"
-                             f" common_centroid declares; centroids (column, row) {at}: {dx:.3f} x, {dy:.3f} y apart")
+        pat.check_centroid(PRIM, pattern, letters, centroid_tol_pitch)
     return ArrayParams(name=name, nx=nx, groups=groups, pattern=pattern, sub=sub, le_um=le_um, we_um=we_um,
                        e_bus_scale=float(e_bus_scale), common_centroid=common_centroid,
                        centroid_tol_pitch=float(centroid_tol_pitch))
