@@ -6,6 +6,7 @@ import sys
 
 from . import design
 from .netlist import benches, testcells
+from .prims import mirror_cc as mc
 from .prims import npn_array as na
 from .prims.params import ParamError
 from .tech import export
@@ -13,6 +14,8 @@ from .tech import export
 # test cell -> whether the reference and output emitters are split (pa_output's topology)
 NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
 NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their own design/<cell>.toml
+# mirror_cc test cell -> its table in design/pa_output.toml
+MIRROR_CC_CELLS = {"t_mirror_cc": "wilson.cmp_p", "t_mirror_cc_n": "wilson.cmp_n"}
 
 
 def write_npn_array_cell(p: na.ArrayParams, cell: str, block: str, build=design.BUILD_DIR) -> dict:
@@ -28,13 +31,31 @@ def write_npn_array_cell(p: na.ArrayParams, cell: str, block: str, build=design.
     return sizes
 
 
+def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS and sizes of one mirror_cc test cell into build/; drawn whole before anything is written."""
+    dsn, sizes, _ = mc.mirror_cc(p, cell)
+    netlist = testcells.mirror_cc_cell(p, cell, block=block)
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / f"{cell}.spice").write_text(netlist)
+    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
+    (build / "layout" / f"{cell}.sizes.json").write_text(
+        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/mirror_cc_layout.py", **sizes}, indent=1))
+    return sizes
+
+
 def main() -> int:
     try:
         cells = [(na.from_design(design.load("pa_output"), split_emitters=split), cell, "pa_output")
                  for cell, split in NPN_ARRAY_CELLS.items()]
         cells += [(na.params_from_toml(design.DESIGN_DIR / f"{cell}.toml"), cell, cell) for cell in NPN_ARRAY_VARIANTS]
+        mirrors = [(mc.from_design(design.load("pa_output"), path, f"mirror_cc_{path.split('.')[-1]}"), cell)
+                   for cell, path in MIRROR_CC_CELLS.items()]
         for p, cell, block in cells:
             sizes = write_npn_array_cell(p, cell, block)
+            print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        for p, cell in mirrors:
+            sizes = write_mirror_cc_cell(p, cell, "pa_output")
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")

@@ -93,14 +93,17 @@ class MosGeometry:
     strips: tuple                 # Metal1 S/D strips in x order: S, D, S, ...
     fingers: tuple                # GatPoly fingers in x order, one per gate
     bbox: tuple
+    psd: tuple | None             # pmos: extent of the PCell's pSD
 
 
 def mos_geometry(cellname: str, params: dict) -> MosGeometry:
     g = pcells.geometry(cellname, _key(params))
     act = _drawn(g, "Activ")
     activ = (min(b[0] for b in act), min(b[1] for b in act), max(b[2] for b in act), max(b[3] for b in act))
+    psd = _drawn(g, "pSD")
     return MosGeometry(activ=activ, strips=tuple(_drawn(g, "Metal1")), fingers=tuple(_drawn(g, "GatPoly")),
-                       bbox=g["bbox"])
+                       bbox=g["bbox"], psd=(min(b[0] for b in psd), min(b[1] for b in psd), max(b[2] for b in psd),
+                                            max(b[3] for b in psd)) if psd else None)
 
 
 NPN13G2 = template("npn13G2")
