@@ -118,6 +118,13 @@ def plan(p: mc.MirrorParams) -> Plan:
     y_t, w_t, top = {}, {}, p_y1
     for net in mc.strap_nets(p):
         w = snap(max(metal_rules("Metal2")[0], via_h, width_for("Metal2", _row_current(p, net))))
+        if net == p.bulk:
+            # the bulk strap drops onto each ring side through as many Via1 as its row current needs
+            r1 = cut_rules("Via1")
+            pitch = r1["a"] + r1["b1"]
+            cols = int((RING_W - 2 * V2_EDGE - r1["a"]) / pitch + 1e-9) + 1
+            rows = math.ceil(cuts_needed("Via1", _row_current(p, net)) / cols)
+            w = snap(max(w, r1["a"] + (rows - 1) * pitch + 2 * rule("V1_c")))
         y_t[net], w_t[net] = snap(top + TRACK_SPACE + w / 2), w
         top = snap(top + TRACK_SPACE + w)
     m1_top = max(y + max(via_h, grids.via1_extent(via_rows, "Metal1")[1]) / 2 + rule("V1_c1") for y in y_t.values())
@@ -294,7 +301,7 @@ def draw(p: mc.MirrorParams, cell: str | None = None) -> tuple:
     summary = dict(device=p.device, pcell=pcell, unit_pitch_x_um=pl.px, row_pitch_y_um=pl.py,
                    ma_per_unit=pl.i_unit_ma, strip_ma=round(pl.i_strip_ma, 4), strip_w_um=pl.ws,
                    strip_via1_cuts=pl.via_rows, strap_w_um=pl.w_t,
-                   bus_w_um={n: b.w for n, (_, b) in buses.items()},
+                   bus_w_um={n: snap(b.w) for n, (_, b) in buses.items()},
                    width_um=snap(rx1 + RING_W - rx0), height_um=snap(ry1 + RING_W - ry0))
     return cv.dsn, summary
 
