@@ -1,0 +1,92 @@
+"""mirror_cc layout: a pin and label on metal for every net, one PCell instance per unit with the
+same parameters, and strip, strap and bus widths from the kit's current densities, by hand."""
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES
+from sg13pa.prims import mirror_cc as mc
+from sg13pa.prims import mirror_cc_layout as lay
+from sg13pa.tech import export, layers
+
+CASE = mc.params_from_toml(CASES / "mirror_cc_two_groups.toml")
+
+
+@pytest.fixture(scope="module", params=["nmos", "pmos"])
+def gds(request, tmp_path_factory):
+    p = CASE if request.param == "nmos" else dataclasses.replace(CASE, device="pmos", bulk="VDD")
+    dsn, _, _ = mc.mirror_cc(p)
+    return p, export.write_gds(dsn, tmp_path_factory.mktemp("gds") / f"{request.param}.gds")
+
+
+def _labels(ly, top):
+    found = {}
+    for (name, purpose), (ln, dt) in layers.table().items():
+        idx = ly.find_layer(ln, dt) if purpose == "label" else None
+        if idx is None:
+            continue
+        for sh in top.shapes(idx).each():
+            if sh.is_text():
+                found.setdefault(sh.text.string, []).append((name, sh.text.trans.disp))
+    return found
+
+
+def test_every_net_pinned_on_metal(gds):
+    p, path = gds
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    found = _labels(ly, top)
+    assert sorted(found) == sorted(mc.ports(p))          # G S O and the bulk
+    for net, places in found.items():
+        assert len(places) == 1, net
+        metal, at = places[0]
+        assert metal.startswith("Metal"), net
+        point = db.Region(db.Box(at, at).enlarged(1, 1))
+        assert not (db.Region(top.shapes(ly.find_layer(*layers.layer(metal, "pin")))) & point).is_empty(), net
+        drawn = db.Region(top.begin_shapes_rec(ly.find_layer(*layers.layer(metal, "drawing"))))
+        assert not (drawn & point).is_empty(), f"{net}: no {metal} under the pin"
+
+
+def test_one_pcell_instance_per_unit(gds):
+    p, path = gds
+    ly = db.Layout()
+    ly.read(str(path))
+    names = [ly.cell(i.cell_index).name for i in ly.top_cell().each_inst()]
+    devices = [n for n in names if n.startswith(p.device)]
+    assert len(devices) == len(mc.units(p)) == 8
+    assert len(set(devices)) == 1                        # one variant: the same w, l, ng everywhere
+    tap = "ptap1" if p.device == "nmos" else "ntap1"
+    assert sum(n.startswith(tap) for n in names) == 4
+
+
+def test_pcell_and_model_take_the_total_width():
+    assert mc.pcell_params("nmos", 2.0, 0.5, 2) == {"w": "4u", "l": "0.5u", "ng": "2"}
+    assert mc.pcell_params("pmos", 0.35, 0.13, 3) == {"w": "1.05u", "l": "0.13u", "ng": "3"}
+    dsn, _, _ = mc.mirror_cc(CASE)
+    assert dsn.instances["XM1"].params == {"w": "2u", "l": "0.13u", "ng": "2"}
+
+
+def test_straps_sized_by_hand():
+    # l = 1 um, ng = 2, 1 mA a unit: the middle (drain) strip carries 1 mA -> Metal1 1.0 um at
+    # 1 mA/um, 3 Via1 cuts at 0.4 mA. One unit per net in a row: 1 mA -> Metal2 0.5 um at 2 mA/um,
+    # but the 3-cut Via1 column's Metal2, 3 x 0.19 + 2 x 0.22 + 2 x 0.05 = 1.11 um, sets the strap.
+    # Two units per group: 2 mA -> Metal3 bus 1.0 um. GND (A's source, the bulk) drops onto the ring.
+    p = dataclasses.replace(CASE, l_um=1.0, ma_per_unit=1.0)
+    pl = lay.plan(p)
+    assert pl.i_strip_ma == pytest.approx(1.0)
+    assert pl.ws == pytest.approx(1.0) and pl.via_rows == 3
+    assert pl.w_t["O"] == pytest.approx(1.11) and pl.w_t["S"] == pytest.approx(1.11)
+    _, sizes, _ = mc.mirror_cc(p)
+    assert sizes["bus_w_um"]["O"] == pytest.approx(1.0)
+    assert sizes["bus_w_um"]["S"] == pytest.approx(1.0)
+    assert "GND" not in sizes["bus_w_um"]
+
+
+def test_rows_match_and_units_do_not_overlap():
+    pl = lay.plan(CASE)
+    assert pl.px >= pl.mg.activ[2] - pl.mg.activ[0] + lay.UNIT_GAP_X
+    # every strap lies between the row's fingers and the next row's gate strap
+    top = max(y + w / 2 for y, w in zip(pl.y_t.values(), pl.w_t.values()))
+    assert top + lay.TRACK_SPACE <= pl.py + pl.g_y[0] + 1e-9
