@@ -90,3 +90,16 @@ def test_rows_match_and_units_do_not_overlap():
     # every strap lies between the row's fingers and the next row's gate strap
     top = max(y + w / 2 for y, w in zip(pl.y_t.values(), pl.w_t.values()))
     assert top + lay.TRACK_SPACE <= pl.py + pl.g_y[0] + 1e-9
+
+
+@pytest.mark.parametrize("tmpl,params,pins", [
+    ("NMOS", {"w": "4u", "l": "0.5u", "ng": "2"}, {"S": "Metal1", "D": "Metal1", "G": "GatPoly"}),
+    ("PMOS", {"w": "4u", "l": "0.5u", "ng": "2"}, {"S": "Metal1", "D": "Metal1", "G": "GatPoly"}),   # no pin shapes in the PCell
+    ("NTAP1", {"w": "1u", "l": "2u"}, {"TIE": "Metal1"}),
+    ("RPPD", {}, {"P": "Metal1", "M": "Metal1"}),
+    ("CMIM", {}, {"c0": "TopMetal1", "c1": "Metal5"}),                                           # plates, no pin shapes
+])
+def test_template_pins(tmpl, params, pins):
+    from sg13pa.tech import templates
+    inst = getattr(templates, tmpl).generate(name="X", params=params)
+    assert {k: str(v.layer[0]) for k, v in inst.pins.items()} == pins

@@ -28,16 +28,12 @@ W_FINE_UM = 0.3            # under this finger width the PCell draws contacts on
 _NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
-def _kit_um(key: str) -> float:
-    from ..tech.rules import _params
-    return float(str(_params()[key]).rstrip("u"))
-
-
 def kit_limits(device: str) -> dict:
     """The kit's PCell limits (sg13g2_tech.json): w per finger and l in um, ng."""
-    return {"w": (_kit_um(f"{device}_minW"), _kit_um(f"{device}_maxW")),
-            "l": (_kit_um(f"{device}_minL"), _kit_um(f"{device}_maxL")),
-            "ng": (1, int(_kit_um(f"{device}_maxNG")))}
+    from ..tech.rules import size_um
+    return {"w": (size_um(f"{device}_minW"), size_um(f"{device}_maxW")),
+            "l": (size_um(f"{device}_minL"), size_um(f"{device}_maxL")),
+            "ng": (1, int(size_um(f"{device}_maxNG")))}
 
 
 @dataclasses.dataclass(frozen=True)

@@ -39,3 +39,16 @@ def ceil_to(x_um: float, step_um: float = GRID_UM) -> float:
     """Round up to a multiple of step_um, on the grid. The 1e-9 keeps float noise
     (76.8 / 15 / 0.005 = 1024.0000000000002) from adding a whole step."""
     return snap(math.ceil(x_um / step_um - 1e-9) * step_um)
+
+
+def size_um(name: str) -> float:
+    """A PCell size limit of the technology file, written as a string with its unit ('0.15u',
+    '10u') or as a bare number ('nmos_maxNG': 100), in um or as the number."""
+    value = _params().get(name)
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    try:
+        if isinstance(value, str) and value[-1:] in scale:
+            return float(value[:-1]) * scale[value[-1]]
+        return float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"PCell limit {name} = {value!r} in the kit's PCell technology file is not a size") from None
