@@ -44,6 +44,21 @@ def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design
     return sizes
 
 
+def write_wilson_bias_views(dsn: dict, build=design.BUILD_DIR) -> list:
+    """t_wilson_bias's netlist and the bias-core bench includes (IREF, the forced reversed base
+    current from the hand avalanche figure, the lv terminal pairs)."""
+    from .hand import wilson_bias as hw
+    from .netlist import wilson_bias as nw
+    from .prims import wilson_bias as wb
+    p, arr = wb.from_design(dsn), na.from_design(dsn, split_emitters=True)
+    wb.check_em(p, na.design_iq_ma(dsn) / float(dsn["bias"]["ratio_m"]))
+    path = build / "netlist" / "t_wilson_bias.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(nw.testcell(p, arr, wb.cb_from_design(dsn)))
+    _, sink_ma = hw.sink_need_ma(len([u for u in na.units(arr) if u.group and u.group.name == "out"]))
+    return [path] + benches.write_wilson_bench(dsn, sink_ma)
+
+
 def main() -> int:
     try:
         cells = [(na.from_design(design.load("pa_output"), split_emitters=split), cell, "pa_output")
@@ -59,6 +74,8 @@ def main() -> int:
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
+        for inc in write_wilson_bias_views(design.load("pa_output")):
+            print(f"t_wilson_bias -> {inc.relative_to(design.ROOT)}")
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -36,3 +36,41 @@ def write_npn_array_bench(p: na.ArrayParams, block: str = "pa_output") -> pathli
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+# Bench node of each net of the bias core inside t_wilson_bias instantiated as X1 (ports by name).
+WILSON_PORT_NODES = {"VCC": "vcc", "G": "iref", "VB": "vb", "GND": "0", "C_REF": "cs"}
+
+
+def wilson_node(net: str) -> str:
+    return WILSON_PORT_NODES.get(net, f"x1.xbias.{net.lower()}")
+
+
+def wilson_bench(dsn: dict, i_rev_ma: float, block: str = "pa_output") -> tuple[str, str]:
+    """build/bench/wilson_bias.inc (IREF, the forced reversed base current) and wilson_lv.inc
+    (lv_pair_max_v after the op) for benches/prims/wilson_*.sp."""
+    from ..prims import wilson_bias as wb
+    p = wb.from_design(dsn)
+    i_ref_ma = na.design_iq_ma(dsn) / float(dsn["bias"]["ratio_m"])
+    devices = []
+    for what, d, g, s, b in wb.lv_devices(p):
+        nodes = [wilson_node(n) for n in (d, g, s, b)]
+        nodes = ["0" if x == "0" else f"v({x})" for x in nodes]
+        pairs = sorted({tuple(sorted((x, y))) for i, x in enumerate(nodes) for y in nodes[i + 1:] if x != y})
+        devices.append((what, pairs))
+    common = dict(cell="t_wilson_bias", block=block, k=p.k, i_ref_ma=i_ref_ma)
+    params = _ENV.get_template("bench_wilson_bias.inc.j2").render(
+        **common, iref_a=wb.iref_ma(p, i_ref_ma) * 1e-3, i_rev_ma=i_rev_ma, i_rev_a=i_rev_ma * 1e-3)
+    lv = _ENV.get_template("bench_wilson_lv.inc.j2").render(**common, devices=devices)
+    return params, lv
+
+
+def write_wilson_bench(dsn: dict, i_rev_ma: float, block: str = "pa_output") -> list[pathlib.Path]:
+    """Write build/bench/wilson_bias.inc and wilson_lv.inc; return their paths."""
+    params, lv = wilson_bench(dsn, i_rev_ma, block)
+    out = design.BUILD_DIR / "bench"
+    out.mkdir(parents=True, exist_ok=True)
+    paths = [out / "wilson_bias.inc", out / "wilson_lv.inc"]
+    paths[0].write_text(params)
+    paths[1].write_text(lv)
+    return paths

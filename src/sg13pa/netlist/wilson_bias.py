@@ -33,18 +33,25 @@ def render(p: wb.WilsonParams, block: str = "pa_output") -> str:
 
 def testcell(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, cell: str = "t_wilson_bias",
              block: str = "pa_output") -> str:
-    """t_wilson_bias VCC VCCO IREF VB GND: the bias core, pa_output's npn_array (split emitters,
-    both on GND here; the output collectors on VCCO) and C_b (cap_cmim units, VB to GND)."""
+    """t_wilson_bias VCC VCCO IREF VB E_OUT CQ CS GND: the bias core, pa_output's npn_array (split
+    emitters: the reference's on GND, the output's on the E_OUT pin, where pa_output's emitter line
+    meets them; the output collectors on VCCO) and C_b (cap_cmim units, VB to GND).
+
+    The loop is open inside the cell between CQ, the reference group's collectors, and CS, the
+    core's sense node: a bench joins them, with a 0 V source (I_ref) or with Tian's loop probe."""
     arr_ports = na.ports(arr) + [arr.sub]
-    conn = {"C_REF": "C_REF", "C_OUT": "VCCO", "B": "VB", "E_REF": "GND", "E_OUT": "GND", "E": "GND", "GND": "GND"}
+    conn = {"C_REF": "CQ", "C_OUT": "VCCO", "B": "VB", "E_REF": "GND", "E_OUT": "E_OUT", "GND": "GND"}
     try:
         arr_nets = [conn[n] for n in arr_ports]
     except KeyError as err:
         raise ValueError(f"{cell}: npn_array net {err} has no place in the test cell") from None
     lines = [f"* {cell}: test cell of wilson_bias with pa_output's npn_array and C_b, sizes from design/{block}.toml",
-             f".subckt {cell} VCC VCCO IREF VB GND",
-             f"XBIAS VCC IREF VB C_REF GND {p.name}",
+             f".subckt {cell} {' '.join(TESTCELL_PORTS)}",
+             f"XBIAS VCC IREF VB CS GND {p.name}",
              f"XARR {' '.join(arr_nets)} {arr.name}"]
     lines += [f"XCB{i} VB GND cap_cmim w={_um(cb.w_um)} l={_um(cb.l_um)} m=1" for i in range(cb.units)]
     lines.append(f".ends {cell}")
     return render(p, block) + "\n" + nn.render(arr, block) + "\n" + "\n".join(lines) + "\n"
+
+
+TESTCELL_PORTS = ["VCC", "VCCO", "IREF", "VB", "E_OUT", "CQ", "CS", "GND"]

@@ -183,3 +183,15 @@ def check_em(p: WilsonParams, i_ref_ma: float) -> None:
     if p.runit_w_um + 1e-9 < need:
         raise ParamError(PRIM, "wilson.runit.w_um", p.runit_w_um,
                          f">= {need:.3f} um: {runit_ma(p, i_ref_ma):.3f} mA at {RPPD_MA_PER_UM} mA/um")
+
+
+def lv_devices(p: WilsonParams) -> list[tuple[str, str, str, str, str]]:
+    """Every sg13_lv device of the core as (what, d, g, s, b) on the core's nets, one row per
+    distinct terminal set (dummies, all on their bulk, carry no voltage and are left out)."""
+    out: list[tuple[str, str, str, str, str]] = []
+    for key in MIRRORS:
+        m = getattr(p, key)
+        for g in m.groups:
+            out.append((f"{key}.{g.name}", g.d, m.gate, g.s, m.bulk))
+    out += [("casc_p", "Y", "Z", "SEC", "SEC"), ("sink", "VB", "Y", "GND", "GND"), ("cd", "GND", "VD", "GND", "GND")]
+    return out

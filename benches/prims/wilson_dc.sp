@@ -1,0 +1,57 @@
+wilson_dc: operating point of t_wilson_bias with the output collectors at VCCO = VCC
+* iq_ma: the output groups' collector current I(VCCO); i_core_ma: the bias core's I(VCC), IREF's
+* path included; iref_headroom_v: the voltage across the ideal IREF sink; lv_pair_max_v: the
+* largest terminal-pair voltage of any sg13_lv device (wilson_lv.inc); sink_ma: the largest
+* current forced into VB before VB rises by 2 mV; i_ref_ma: the reference group's collector
+* current; ib_out_ua: the output groups' base current (negative: reversed, into VB).
+* iref_a and the lv pairs come from design/pa_output.toml through the includes that
+* `python -m sg13pa.build` writes; a missing include is an error, not a default.
+.include "$ROOT/build/bench/wilson_bias.inc"
+
+VCC vcc 0 {vdd}
+* VCCO follows VCC through a 0 V source, so that one supply sweep (sg13pa.measure.two_pass) moves both
+VCCO vcco vcc 0
+IREF iref 0 {iref_a}
+* the sink test source: DC only, swept by the dc analysis below
+IFORCE 0 vb dc 0
+* the output emitters through VEOUT (their current), the loop closed between CQ and CS by VJOIN (I_ref)
+VEOUT eout 0 0
+VJOIN cq cs 0
+X1 vcc vcco iref vb eout cq cs 0 t_wilson_bias
+
+.control
+set num_threads=1
+op
+let iq_ma = -1000*i(vcco)
+let i_core_ma = -1000*i(vcc) - iq_ma
+let iref_headroom_v = v(iref)
+let vb_v = v(vb)
+let i_ref_ma = -1000*i(vjoin)
+let ib_out_ua = 1e6*i(veout) - 1000*iq_ma
+echo "iq_ma = $&iq_ma"
+echo "i_core_ma = $&i_core_ma"
+echo "iref_headroom_v = $&iref_headroom_v"
+echo "vb_v = $&vb_v"
+echo "i_ref_ma = $&i_ref_ma"
+echo "ib_out_ua = $&ib_out_ua"
+.endc
+.include "$ROOT/build/bench/wilson_lv.inc"
+.control
+* sink capacity: VB's rise against a current forced into it, 0 to 10 mA in 20 uA steps; the first
+* point where VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm (loop bound: the sweep's length)
+dc IFORCE 0 10m 20u
+let dvb = v(vb) - v(vb)[0]
+let n = length(dvb)
+let sink_ma = 10
+let k = 1
+while k lt n
+  let slope = (dvb[k] - dvb[k-1]) / 20e-6
+  if (dvb[k] gt 2e-3) or (slope gt 1.5)
+    let sink_ma = (k - 1) * 0.02
+    break
+  end
+  let k = k + 1
+end
+echo "sink_ma = $&sink_ma"
+.endc
+.end

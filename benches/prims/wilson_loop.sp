@@ -1,0 +1,50 @@
+wilson_loop: loop gain of t_wilson_bias by Tian's two-run probe between CQ and CS
+* The loop opens inside the cell between CQ (the reference group's collectors, the return) and CS
+* (the core's sense node, the forward input). Run 1 drives VI (ac 1 V, series), run 2 drives II
+* (ac 1 A into CS). With Tv = -v(cq)/v(cs) from run 1 and Ti = i(VI)/i_cs from run 2, where
+* i_cs = 1 - i(VI) flows into the core, the return ratio is T = (Tv Ti - 1)/(Tv + Ti + 2)
+* (Middlebrook's double injection, as Tian et al. 2001 write it for a single loop).
+* pm_deg = 180 + phase(T) at the first fall of |T| through 1; ugf_mhz is that frequency.
+.include "$ROOT/build/bench/wilson_bias.inc"
+
+.param u_on = 1 i_on = 0
+VCC vcc 0 {vdd}
+* VCCO follows VCC through a 0 V source, so that one supply sweep (sg13pa.measure.two_pass) moves both
+VCCO vcco vcc 0
+IREF iref 0 {iref_a}
+VEOUT eout 0 0
+VI cs cq dc 0 ac {u_on}
+II 0 cs dc 0 ac {i_on}
+X1 vcc vcco iref vb eout cq cs 0 t_wilson_bias
+
+.control
+set num_threads=1
+ac dec 100 1e3 100e9
+alterparam u_on = 0
+alterparam i_on = 1
+reset
+ac dec 100 1e3 100e9
+let tv = -ac1.v(cq)/ac1.v(cs)
+let ia = ac2.i(vi)
+let ti = ia/(1 - ia)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let tp = 180*ph(t)/pi
+let f = real(frequency)
+let t_dc = real(t[0])
+echo "t_dc = $&t_dc"
+* the first point where |T| falls through 1 (loop bound: the sweep's length)
+let n = length(tm)
+let k = 1
+while k lt n
+  if (tm[k-1] ge 1) and (tm[k] lt 1)
+    let ugf_mhz = f[k] / 1e6
+    let pm_deg = (tp[k] le 0) * (180 + tp[k]) + (tp[k] gt 0) * (tp[k] - 180)
+    echo "ugf_mhz = $&ugf_mhz"
+    echo "pm_deg = $&pm_deg"
+    break
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+wilson_zbias: |Z(VB)| of t_wilson_bias, quiescent and with the P1dB reversed base current forced into VB
+* 1 A ac into VB, 1 Hz to 20 GHz at 100 points per decade (design review DR-10). z_max_ohm is the worst
+* of both load points from 1 Hz to 100 MHz; from 100 MHz to 20 GHz the peak, its frequency and the
+* least real part. i_rev_a: the hand avalanche figure for pa_output at P1dB, 2.2 V, 125 degC.
+.include "$ROOT/build/bench/wilson_bias.inc"
+
+.param rev_on = 0
+VCC vcc 0 {vdd}
+* VCCO follows VCC through a 0 V source, so that one supply sweep (sg13pa.measure.two_pass) moves both
+VCCO vcco vcc 0
+IREF iref 0 {iref_a}
+IAC 0 vb dc 0 ac 1
+IREV 0 vb dc {i_rev_a*rev_on}
+* the output emitters through VEOUT (their current), the loop closed between CQ and CS by VJOIN (I_ref)
+VEOUT eout 0 0
+VJOIN cq cs 0
+X1 vcc vcco iref vb eout cq cs 0 t_wilson_bias
+
+.control
+set num_threads=1
+ac dec 100 1 20e9
+let zm = mag(v(vb))
+let rez = real(v(vb))
+meas ac zq max zm from=1 to=100e6
+meas ac z_1khz_ohm find zm at=1e3
+meas ac z_100mhz_ohm find zm at=100e6
+meas ac z_peak_ohm max zm from=100e6 to=20e9
+meas ac re_z_min_ohm min rez from=100e6 to=20e9
+* the peak's frequency: the largest |Z| above 100 MHz, by a loop over the sweep's points
+let f = real(frequency)
+let n = length(zm)
+let k = 0
+let z_peak_ghz = 0
+let zpk = 0
+while k lt n
+  if (f[k] ge 100e6) and (zm[k] gt zpk)
+    let zpk = zm[k]
+    let z_peak_ghz = f[k] / 1e9
+  end
+  let k = k + 1
+end
+alterparam rev_on = 1
+reset
+ac dec 100 1 20e9
+let zm2 = mag(v(vb))
+meas ac zs max zm2 from=1 to=100e6
+let zq = ac1.zq
+let z_max_ohm = (zq gt zs) * zq + (zq le zs) * zs
+echo "z_max_ohm = $&z_max_ohm"
+echo "z_quiescent_max_ohm = $&zq"
+echo "z_sinking_max_ohm = $&zs"
+let z_1khz_ohm = ac1.z_1khz_ohm
+echo "z_1khz_ohm = $&z_1khz_ohm"
+let z_100mhz_ohm = ac1.z_100mhz_ohm
+echo "z_100mhz_ohm = $&z_100mhz_ohm"
+let z_peak_ohm = ac1.z_peak_ohm
+echo "z_peak_ohm = $&z_peak_ohm"
+let z_peak_ghz = ac1.z_peak_ghz
+echo "z_peak_ghz = $&z_peak_ghz"
+let re_z_min_ohm = ac1.re_z_min_ohm
+echo "re_z_min_ohm = $&re_z_min_ohm"
+.endc
+.end
