@@ -6,8 +6,10 @@ import sys
 
 from . import design
 from .netlist import benches, testcells
+from .netlist import wilson_bias as wilson_netlist
 from .prims import mirror_cc as mc
 from .prims import npn_array as na
+from .prims import wilson_bias as wb
 from .prims.params import ParamError
 from .tech import export
 
@@ -44,6 +46,21 @@ def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design
     return sizes
 
 
+def write_wilson_cell(dsg: dict, cell: str = "t_wilson_bias", block: str = "pa_output", build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS and sizes of t_wilson_bias (bias core, npn_array, C_b) into build/; drawn whole first."""
+    from .prims import wilson_bias_layout
+    p, arr, cb = wb.from_design(dsg), na.from_design(dsg, split_emitters=True), wb.cb_from_design(dsg)
+    ly, _, sizes = wilson_bias_layout.draw(p, arr, cb, dsg, cell)
+    netlist = wilson_netlist.testcell(p, arr, cb, cell, block)
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / f"{cell}.spice").write_text(netlist)
+    wilson_bias_layout.write_gds(ly, build / "gds" / f"{cell}.gds")
+    (build / "layout" / f"{cell}.sizes.json").write_text(
+        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/wilson_bias_layout.py", **sizes}, indent=1))
+    return sizes
+
+
 def main() -> int:
     try:
         cells = [(na.from_design(design.load("pa_output"), split_emitters=split), cell, "pa_output")
@@ -57,6 +74,8 @@ def main() -> int:
         for p, cell in mirrors:
             sizes = write_mirror_cc_cell(p, cell, "pa_output")
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        sizes = write_wilson_cell(design.load("pa_output"))
+        print(f"t_wilson_bias: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_wilson_bias.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
     except ParamError as err:
