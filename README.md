@@ -11,7 +11,8 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 |---|---|---|
 | npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md); generated tables [docs/prims/npn_array_figures.md](docs/prims/npn_array_figures.md) |
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n (its NMOS load mirror, [wilson.cmp_n]) built, DRC, LVS and extraction clean | none yet; layouts [docs/prims/t_mirror_cc.png](docs/prims/t_mirror_cc.png), [docs/prims/t_mirror_cc_n.png](docs/prims/t_mirror_cc_n.png) |
-| wilson_bias, guard_ring, cmim_array, rppd, tm_stub | not built: see `signoff/pending` | |
+| wilson_bias: the bias core; test cell t_wilson_bias with pa_output's npn_array and C_b (rppd row, cmim array and C_d array drawn by their own helpers) | t_wilson_bias built, DRC, LVS and extraction clean | none yet; layout [docs/prims/t_wilson_bias.png](docs/prims/t_wilson_bias.png) |
+| guard_ring, cmim_array, rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 
 ## Commands
