@@ -6,8 +6,10 @@ import sys
 
 from . import design
 from .netlist import benches, testcells
+from .netlist import wilson_bias as wilson_netlist
 from .prims import mirror_cc as mc
 from .prims import npn_array as na
+from .prims import wilson_bias as wb
 from .prims.params import ParamError
 from .tech import export
 
@@ -44,19 +46,28 @@ def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design
     return sizes
 
 
-def write_wilson_bias_views(dsn: dict, build=design.BUILD_DIR) -> list:
-    """t_wilson_bias's netlist and the bias-core bench includes (IREF, the forced reversed base
-    current from the hand avalanche figure, the lv terminal pairs)."""
+def write_wilson_cell(dsg: dict, cell: str = "t_wilson_bias", block: str = "pa_output", build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS and sizes of t_wilson_bias (bias core, npn_array, C_b) into build/; drawn whole first."""
+    from .prims import wilson_bias_layout
+    p, arr, cb = wb.from_design(dsg), na.from_design(dsg, split_emitters=True), wb.cb_from_design(dsg)
+    ly, _, sizes = wilson_bias_layout.draw(p, arr, cb, dsg, cell)
+    netlist = wilson_netlist.testcell(p, arr, cb, cell, block)
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / f"{cell}.spice").write_text(netlist)
+    wilson_bias_layout.write_gds(ly, build / "gds" / f"{cell}.gds")
+    (build / "layout" / f"{cell}.sizes.json").write_text(
+        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/wilson_bias_layout.py", **sizes}, indent=1))
+    return sizes
+
+
+def write_wilson_bench_includes(dsn: dict) -> list:
+    """The bias-core bench includes: IREF, the forced reversed base current (the hand avalanche
+    figure with its margin), the lv terminal pairs."""
     from .hand import wilson_bias as hw
-    from .netlist import wilson_bias as nw
-    from .prims import wilson_bias as wb
-    p, arr = wb.from_design(dsn), na.from_design(dsn, split_emitters=True)
-    wb.check_em(p, na.design_iq_ma(dsn) / float(dsn["bias"]["ratio_m"]))
-    path = build / "netlist" / "t_wilson_bias.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(nw.testcell(p, arr, wb.cb_from_design(dsn)))
-    _, sink_ma = hw.sink_need_ma(len([u for u in na.units(arr) if u.group and u.group.name == "out"]))
-    return [path] + benches.write_wilson_bench(dsn, sink_ma)
+    arr = na.from_design(dsn, split_emitters=True)
+    _, sink_ma = hw.sink_need_ma(sum(1 for u in na.units(arr) if u.group and u.group.name == "out"))
+    return benches.write_wilson_bench(dsn, sink_ma)
 
 
 def main() -> int:
@@ -72,9 +83,11 @@ def main() -> int:
         for p, cell in mirrors:
             sizes = write_mirror_cc_cell(p, cell, "pa_output")
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        sizes = write_wilson_cell(design.load("pa_output"))
+        print(f"t_wilson_bias: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_wilson_bias.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
-        for inc in write_wilson_bias_views(design.load("pa_output")):
+        for inc in write_wilson_bench_includes(design.load("pa_output")):
             print(f"t_wilson_bias -> {inc.relative_to(design.ROOT)}")
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
