@@ -176,10 +176,11 @@ def draw(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, design: dict,
     tops_t = [_tbox(b, tcb) for b in cgeo["top"]]
     strip = Box(min(e_out.x0, plane_t.x0), ring_top.y0, max(e_ref.x1, plane_t.x1), plane_t.y0 + 1.0)
     pt.rect("Metal5", strip)
+    # the reference emitters (GND) meet the plane; the output emitters stay apart on their E_OUT pin
     for eb in (e_out, e_ref):
         ext = Box(eb.x0, eb.y0, eb.x1, e_top)
         pt.rect("TopMetal1", ext)
-        pt.cuts("TopVia1", Box(eb.x0, max(ring_top.y0, eb.y1), eb.x1, e_top), enc_lo=0.42)
+    pt.cuts("TopVia1", Box(e_ref.x0, max(ring_top.y0, e_ref.y1), e_ref.x1, e_top), enc_lo=0.42)
     avoid = (b_pin.xc - 3.0, b_pin.xc + 3.0)
     n_ring_vias = 0
     for xs in (strip.x0 + 0.25 * strip.w, strip.x0 + 0.75 * strip.w):
@@ -197,7 +198,8 @@ def draw(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, design: dict,
     pt.rect("TopMetal1", Box(bar.x0, snap(yv - 0.5), bar.x1, snap(lowest.y0 + 1.0)))
 
     # terminals of the array for the channel
-    terms.append(Term("C_REF", "TopMetal2", c_ref))
+    # the loop opens here: the reference collectors on CQ, the core's sense node (C_REF) on CS
+    terms.append(Term("CQ", "TopMetal2", c_ref))
     terms.append(Term("VB", "Metal2", Box.centred(b_pin.xc, b_pin.yc, 0.5, b_pin.h)))
 
     # channel: one slot per net with two or more pins; single-pin port nets rise to the top
@@ -228,7 +230,7 @@ def draw(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, design: dict,
             pt.stack(riser_layer, layer, Box(b.x0, snap(yt - w / 2), b.x1, y1))
         else:
             pt.rect(riser_layer, Box(b.x0, b.y0, b.x1, y_end))
-    ports = {"VCC": None, "IREF": None, "VB": None, "VCCO": None, "GND": None}
+    ports = {"VCC": None, "IREF": None, "VB": None, "VCCO": None, "E_OUT": None, "CQ": None, "CS": None, "GND": None}
     for n, (layer, yt, w) in track.items():
         xs = [t.box.xc for t in terms if t.net == n]
         hw = max(t.box.w for t in terms if t.net == n) / 2 + 0.5
@@ -237,14 +239,18 @@ def draw(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, design: dict,
             x0 = min(x0, snap(plane_t.x1 - 3.0))
             pt.rect("Metal5", Box(snap(plane_t.x1 - 3.0), plane_t.y1 - 1.0, plane_t.x1, snap(yt)))
         pt.rect(layer, Box(x0, snap(yt - w / 2), x1, snap(yt + w / 2)))
-        if n == "VB":
-            ports["VB"] = ("Metal5", Box(snap(x1 - 2.0), snap(yt - w / 2), x1, snap(yt + w / 2)))
+        if n in ("VB", "C_REF"):
+            ports["VB" if n == "VB" else "CS"] = (layer, Box(snap(x1 - 2.0), snap(yt - w / 2), x1, snap(yt + w / 2)))
     for t in terms:
-        if t.net in ("VCC", "G") and t.net not in track:
-            ports["VCC" if t.net == "VCC" else "IREF"] = (t.layer, Box(t.box.x0, snap(y_end - 2.0), t.box.x1, y_end))
+        if t.net in ("VCC", "G", "CQ") and t.net not in track:
+            ports[{"VCC": "VCC", "G": "IREF", "CQ": "CQ"}[t.net]] = (t.layer, Box(t.box.x0, snap(y_end - 2.0), t.box.x1, y_end))
     pt.rect("TopMetal2", Box(c_out.x0, c_out.y0, c_out.x1, y_end))
     ports["VCCO"] = ("TopMetal2", Box(c_out.x0, snap(y_end - 2.0), c_out.x1, y_end))
-    ports["GND"] = ("TopMetal1", Box(e_out.x0, snap(e_top - 2.0), e_out.x1, e_top))
+    ports["E_OUT"] = ("TopMetal1", Box(e_out.x0, snap(e_top - 2.0), e_out.x1, e_top))
+    ports["GND"] = ("TopMetal1", Box(e_ref.x0, snap(e_top - 2.0), e_ref.x1, e_top))
+    missing = [n for n, v in ports.items() if v is None]
+    if missing:
+        raise ValueError(f"{cell}: no pin drawn for {missing}")
     for net, (layer, b) in ports.items():
         pt.pin(layer, b, net)
 
