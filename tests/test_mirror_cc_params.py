@@ -159,9 +159,9 @@ def test_design_table_refused(path, change, param):
 def test_design_tables_read():
     d = design.load("pa_output")
     p, n = mc.from_design(d, "wilson.cmp_p", "p"), mc.from_design(d, "wilson.cmp_n", "n")
-    assert mc.ports(p) == ["G", "R", "C_REF", "S2C", "SEC", "SPU", "VCC"]
-    assert mc.ports(n) == ["Z", "Y", "GND"]
-    assert pattern.centroids(p.pattern, p.letters) == {ch: (4.5, 0.5) for ch in "ABCD"}
+    assert mc.ports(p) == ["G", "C_REF", "RPU", "ZC", "SEC", "VB", "R"]
+    assert mc.ports(n) == ["Z", "YD", "GND"]
+    assert pattern.centroids(p.pattern, p.letters) == {ch: (2.5, 0.5) for ch in "ABCD"}
 
 
 def _lines(p):
@@ -190,7 +190,7 @@ def test_netlist_units_and_nets():
 def test_pmos_netlist_bulk_and_model():
     p = mc.from_design(design.load("pa_output"), "wilson.cmp_p", "p")
     lines = _lines(p)
-    assert len(lines) == 20 and sum(ln[0].startswith("XMD") for ln in lines) == 4
-    assert all(ln[4] == "VCC" and ln[5] == "sg13_lv_pmos" for ln in lines)
+    assert len(lines) == 12 and sum(ln[0].startswith("XMD") for ln in lines) == 4
+    assert all(ln[4] == "R" and ln[5] == "sg13_lv_pmos" for ln in lines)
     counts = {g.name: sum(1 for ln in lines if (ln[1], ln[3]) == (g.d, g.s)) for g in p.groups}
-    assert counts == {"A": 4, "B": 4, "C": 4, "D": 4}
+    assert counts == {"A": 2, "B": 2, "C": 2, "D": 2}

@@ -13,7 +13,7 @@ from sg13pa.prims import wilson_bias_layout as wl
 from sg13pa.prims.params import ParamError
 from sg13pa.tech import layers
 
-PORTS = ["VCC", "VCCO", "IREF", "VB", "GND"]
+PORTS = nw.TESTCELL_PORTS
 # PCell -> model of the netlist
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "rppd": "rppd", "cmim": "cap_cmim", "npn13G2": "npn13G2"}
 

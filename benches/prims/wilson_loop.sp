@@ -19,11 +19,11 @@ X1 vcc vcco iref vb eout cq cs 0 t_wilson_bias
 
 .control
 set num_threads=1
-ac dec 100 1e3 100e9
+ac dec 50 1e3 20e9
 alterparam u_on = 0
 alterparam i_on = 1
 reset
-ac dec 100 1e3 100e9
+ac dec 50 1e3 20e9
 let tv = -ac1.v(cq)/ac1.v(cs)
 let ia = ac2.i(vi)
 let ti = ia/(1 - ia)

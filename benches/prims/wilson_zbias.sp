@@ -41,7 +41,7 @@ while k lt n
 end
 alterparam rev_on = 1
 reset
-ac dec 100 1 20e9
+ac dec 100 1 100e6
 let zm2 = mag(v(vb))
 meas ac zs max zm2 from=1 to=100e6
 let zq = ac1.zq

@@ -23,6 +23,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 V_START = 1.8                    # the lowest supply of the specification: the sweep's start
 V_STEP = 0.05
+PASS_TIMEOUT_S = 240             # a pass that has not converged by then has failed (a safety net, not a loop bound)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ERRORS = ("Error", "error:", "could not be simulated", "simulation(s) aborted")
 
@@ -92,7 +93,11 @@ def nodesets(wrnodev_text: str) -> str:
 
 
 def _ngspice(deck: pathlib.Path) -> str:
-    r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent)
+    try:
+        r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent,
+                           timeout=PASS_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice did not finish {deck.name} in {PASS_TIMEOUT_S} s") from None
     text = r.stdout + r.stderr
     if r.returncode != 0 or any(e in text for e in ERRORS):
         bad = [ln for ln in text.splitlines() if any(e in ln for e in ERRORS)]

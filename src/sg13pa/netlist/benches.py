@@ -58,7 +58,7 @@ def wilson_bench(dsn: dict, i_rev_ma: float, block: str = "pa_output") -> tuple[
         nodes = ["0" if x == "0" else f"v({x})" for x in nodes]
         pairs = sorted({tuple(sorted((x, y))) for i, x in enumerate(nodes) for y in nodes[i + 1:] if x != y})
         devices.append((what, pairs))
-    common = dict(cell="t_wilson_bias", block=block, k=p.k, i_ref_ma=i_ref_ma)
+    common = dict(cell="t_wilson_bias", block=block, k=p.k, i_ref_ma=i_ref_ma, drop=p.drop_v)
     params = _ENV.get_template("bench_wilson_bias.inc.j2").render(
         **common, iref_a=wb.iref_ma(p, i_ref_ma) * 1e-3, i_rev_ma=i_rev_ma, i_rev_a=i_rev_ma * 1e-3)
     lv = _ENV.get_template("bench_wilson_lv.inc.j2").render(**common, devices=devices)
