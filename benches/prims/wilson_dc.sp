@@ -37,12 +37,12 @@ echo "ib_out_ua = $&ib_out_ua"
 .endc
 .include "$ROOT/build/bench/wilson_lv.inc"
 .control
-* sink capacity: VB's rise against a current forced into it, 0 to 10 mA in 20 uA steps; the first
+* sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 20 uA steps; the first
 * point where VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm (loop bound: the sweep's length)
-dc IFORCE 0 10m 20u
+dc IFORCE 0 4m 20u
 let dvb = v(vb) - v(vb)[0]
 let n = length(dvb)
-let sink_ma = 10
+let sink_ma = 4
 let k = 1
 while k lt n
   let slope = (dvb[k] - dvb[k-1]) / 20e-6

@@ -33,9 +33,13 @@ let tp = 180*ph(t)/pi
 let f = real(frequency)
 let t_dc = real(t[0])
 echo "t_dc = $&t_dc"
-* the first point where |T| falls through 1 (loop bound: the sweep's length)
+* the first point where |T| falls through 1 (loop bound: the sweep's length); a loop whose T(0)
+* is not positive is not negative feedback and gets no margin (the row then fails, unmeasured)
 let n = length(tm)
 let k = 1
+if t_dc le 0
+  let k = n
+end
 while k lt n
   if (tm[k-1] ge 1) and (tm[k] lt 1)
     let ugf_mhz = f[k] / 1e6

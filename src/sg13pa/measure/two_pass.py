@@ -92,6 +92,31 @@ def nodesets(wrnodev_text: str) -> str:
     return "\n".join(out)
 
 
+def _inline_includes(text: str) -> str:
+    """The deck's own includes of control sections, inlined, so that their probes are renamed too."""
+    out = []
+    for ln in text.splitlines():
+        m = re.match(r'^\.include\s+"?([^"\s]+)"?', ln.strip(), re.I)
+        if m and pathlib.Path(m.group(1)).is_file() and ".control" in pathlib.Path(m.group(1)).read_text().lower():
+            out.append(pathlib.Path(m.group(1)).read_text())
+        else:
+            out.append(ln)
+    return "\n".join(out)
+
+
+def flat_probes(text: str) -> str:
+    """Inner nets as the schematic names them, v(x1.xbias.r), as a flat extracted netlist names
+    them inside X1: v(x1.xbias_r)."""
+    return re.sub(r"v\((x1)\.([A-Za-z0-9_.]+)\)", lambda m: f"v({m.group(1)}.{m.group(2).replace('.', '_')})", text)
+
+
+def is_flat(netlist_text: str) -> bool:
+    """Magic's extraction is flat: the test cell holds no instance of another subcircuit of the file."""
+    names = {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    calls = {ln.split()[-1].lower() for ln in netlist_text.splitlines() if ln[:1] and ln[0] in "xX" and "=" not in ln.split()[-1]}
+    return not (names & calls)
+
+
 def _ngspice(deck: pathlib.Path) -> str:
     try:
         r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent,
@@ -122,7 +147,10 @@ def run(deck_path: pathlib.Path) -> list[str]:
     _ngspice(d1)
     if not nodes.is_file():
         raise RunError("pass 1 wrote no node file")
-    d2.write_text(pass2(title, body, control, header, netlist, nodesets(nodes.read_text())))
+    text2 = pass2(title, body, control, header, netlist, nodesets(nodes.read_text()))
+    if is_flat(pathlib.Path(netlist).read_text()):
+        text2 = flat_probes(_inline_includes(text2))
+    d2.write_text(text2)
     figs = figures(_ngspice(d2))
     if not figs:
         raise RunError(f"{deck_path.name}: pass 2 printed no figure")

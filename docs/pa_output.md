@@ -84,3 +84,23 @@ study, 10 pH in the base path took a toy stage from mu_min 1.09 to 0.49 (20 pH: 
   unshared emitter resistance; the hand stability estimate takes the base-path L.
 - Budget: the second netlist doubles the dc, zbias, sp and ls CPU; the run-count table is
   updated first.
+
+## Large-signal budget from one timed point (design review DR-18)
+
+One 60 GHz point of t_wilson_bias's schematic device set (36 npn13G2 units, the bias core, C_b;
+driven at E_OUT through ideal passives, 50 periods at 64 points per period, one thread) took
+12.3 s of analysis time (10.6 s user CPU) in `make -C studies/ls_timing`, run on 2026-12-20 beside
+seven other ngspice jobs. The plan's ls line assumed 20 s per run from a two-instance toy.
+
+| ls item | plan (architecture section 10) | re-budget from the timed point |
+|---|---|---|
+| one point, schematic device set | 20 s | 12 s measured |
+| one point, extracted (MOS fingers as devices, wiring C; R and L to come) | 20 s | about 25 s (2x, estimated, not timed) |
+| one run of the drive list (each point 2 to 3 tran runs for thermal balance, rule above) | 20 s | 50 to 75 s |
+| ls rows: 30 runs | 600 s | 1500 to 2250 s |
+| fault emitter_deleted_psat: 30 runs | 600 s | 1500 to 2250 s |
+
+So the ls rows alone exceed the 20-minute, 2-core budget of `signoff run signoff/pa_output.toml`
+by about 2x unless the drive list shrinks (points dense only near P1dB and Psat), each point
+starts from the previous point's state, and the time step follows the harmonics the FFT needs
+(architecture section 10's measures). The output-stage issue sets these before step 6.

@@ -11,7 +11,7 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | DR-1 | stub trace capacitance must be explicit capacitors in the own extraction | the tm_stub part: stitcher test against Magic's capacitance on t_tm_stub | open (`library:tm_stub`) |
-| DR-2 | no base ballast; a hot or thermally matched reference; VB must sink the reversed base current; avalanche base current in the hand IQ model | t_npn_array interleaves the reference units among the output units (one common-centroid grid, design/pa_output.toml `mirror.pattern`), so the reference shares the output units' heat; the sinking bias output and the hand IQ model come with wilson_bias and pa_output | open (`library:wilson_bias`, `block:pa_output`) |
+| DR-2 | no base ballast; a hot or thermally matched reference; VB must sink the reversed base current; avalanche base current in the hand IQ model | t_npn_array interleaves the reference units among the output units (design/pa_output.toml `mirror.pattern`); the bias core holds the reference's VCE 0.4 V under VCCO (t_wilson_bias, row `wilson_bias_iq` at every corner); VB sinks on demand through M_dn (row `wilson_bias_sink_ma`, forced reversed current in `wilson_bias_impedance`); the hand IQ model with self-heating, Early effect and avalanche (`sg13pa.hand.wilson_bias.iq_ma`) is held to the simulated IQ after sign-off (`tests/test_hand_wilson_bias.py`) | covered for the bias core; pa_output's rows open (`block:pa_output`) |
 | DR-3 | step-down load line and a low 2f0 impedance at the collector | pa_output's network and ls bench | open (`block:pa_output`) |
 | DR-4 | separate collector feed VCCO; iq_ma = I(VCCO); the ratio counts I(VCC) + I(VCCO) | pa_output's dc and ls benches | open (`block:pa_output`) |
 | DR-5 | Psat only where the output has flattened; the Rapp p = 2.4 sweep must fail | measure/large_signal and its tests | open (`block:pa_output`) |
@@ -19,7 +19,7 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 | DR-7 | 10 % area sigma per npn13G2 instance; build mirrors of many unit instances, sigma(IQ) <= 4 % | t_npn_array: 12 reference and 24 output units of Nx = 1; row `npn_array_ratio_mismatch` (30 fixed-seed samples, sigma <= 4 %) in `signoff run signoff/prims.toml`; the hand mismatch figure held to it by `tests/test_crosscheck_npn_array.py` | covered for the array; pa_output's IQ row open |
 | DR-8 | the stitcher renames nets to the schematic's names so that probes resolve | the own extraction with tm_stub | open (`library:tm_stub`) |
 | DR-9 | the hand class-A cross-check at the clamped operating point | pa_output's hand analysis | open (`block:pa_output`) |
-| DR-10 | zbias at 100 points per decade or more | the zbias bench of wilson_bias and pa_output | open (`library:wilson_bias`, `block:pa_output`) |
+| DR-10 | zbias at 100 points per decade or more | benches/prims/wilson_zbias.sp runs 1 Hz to 20 GHz at 100 points per decade (row `wilson_bias_impedance`); pa_output's zbias comes with pa_output | covered for the bias core; open for pa_output (`block:pa_output`) |
 | DR-11 | the load chosen by hand analysis and load-pull; G_P, ratio and Psat - P1dB together | pa_output's design issue | open (`block:pa_output`) |
 | DR-12 | ICMAX 3.5 mA per emitter, Nx <= 10, straps by the process densities | the npn_array generator refuses Nx outside 1 to 10 and more than 3.2 mA per emitter, the smaller of ICMAX and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA; `tests/test_npn_array_params.py`, 3.21 mA refused); straps, buses and via counts are sized from the kit's DC densities (`sg13pa.tech.em`, `tests/test_tech.py`), the PCell's Via1 is in the strap network's EM figures, and `make` fails on an element over the LEF density (`tests/test_hand_npn_array.py`); the SOA and Tj rows come with pa_output | open for pa_output (`block:pa_output`) |
 | DR-13 | ls budget 20 s; cross-checks after signoff, reading report.json | `make check` runs the cross-checks after `signoff run` (Makefile target `crosscheck`, which depends on `signoff`); a missing or garbled report.json, a compared item that did not pass, or a report whose recorded inputs (bench deck, bench include, netlist) differ from what the current design builds fails them (`tests/test_crosscheck_npn_array.py`); the ls budget comes with pa_output | open for pa_output |
@@ -35,3 +35,13 @@ each case that holds is a rule in docs/pa_output.md and a row of `signoff/pendin
 |---|---|---|---|---|
 | R2-1 | The ls run settles 50 periods (0.83 ns) from the quiescent point, so the thermal nodes hardly move and P1dB, Psat, the current ratio, SOA and Tj describe a cold stage. | The kit's npn13G2: tau = rth x cth = 5.4 ns at Nx = 8, 11.4 ns at Nx = 1 (ngspice holds cth at 1 pF or more); a current step is 14.7 % (Nx = 8) and 7.2 % (Nx = 1) settled at 0.83 ns. Toy CB stage, cold against balanced start: P1dB 17.14 / 17.62 dBm, ratio 4.00 / 4.42, Tj at P1dB 40.2 / 72.0 degC; the balanced start agreed with an 80 ns run within 0.02 dB and 0.7 K. The case holds; its 100 ns estimate is wrong (5 to 11 ns). The bias-core part was not run. | not built yet | rule "Thermal balance in the benches" in docs/pa_output.md; `block:pa_output:ls_thermal_balance` |
 | R2-2 | The own extracted netlist has devices, stub models and wiring capacitance only; base inductance decides K and mu, unshared emitter resistance decides IQ, VB strap resistance adds to Z(VB). | Toy CB stage (24 x Nx = 1, 10 mA): mu_min 1.09 at 0 pH, 0.49 at 10 pH, 0.02 at 20 pH, -0.52 at 40 pH. Mirror 12 : 24: 0.5 ohm in the output emitters' path alone moves IQ by -13.4 % (2.0 V) and -11.0 % (0.85 V), 0.1 ohm by -3.1 %. VB strap by hand 0.4 to 9.6 ohm against the 2 ohm row. Magic gives npn13G2 wiring no resistance (seen on t_npn_array with parasitics "rc"). The case holds (IQ to about 8.9 mA, not 8.5 mA). Not run: sign-off's match on a netlist with added R and L. | not built yet; for the array, the hand strap-resistance analysis stands in | rule "Wiring resistance and inductance in the own extraction" in docs/pa_output.md; `block:pa_output:extracted_wiring_rl`; for npn_array, `sg13pa.hand.straps` on the drawn straps and its ratio-error estimate in the datasheet |
+
+## Round 2 of the design review (DR-15 to DR-19)
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| DR-15 | the node that sets I_ref is not the follower's gate; the reference's VCE follows VCCO | the bias core senses I_ref across R_s (six rppd units) from VCC and compares it with IREF's replica across R_r (one unit) in the PMOS set cmp_p (mirror_cc); the reference's collector sits 0.4 V under VCC at every corner (`sg13pa.prims.wilson_bias`; rows `wilson_bias_iq`, `wilson_bias_iq_mismatch` on t_wilson_bias with VCCO = VCC) | covered by the rows; their state is in `signoff/pending` |
+| DR-16 | VB sinks on demand, no standing bleed sized for the reversed base current | M_dn sinks from VB, driven by the loop, against M_pu's standing IREF (0.45 mA); row `wilson_bias_sink_ma` against the hand avalanche figure (0.39 mA at P1dB, 2.2 V, 125 degC, times 2); `wilson_bias_impedance` with that current forced into VB | covered by the rows; pa_output's per-point base-current row comes with pa_output |
+| DR-17 | the bias loop is stable with the C_b that is built; min Re Z and the peak to 20 GHz printed | t_wilson_bias carries C_b (four cap_cmim units, VB to GND) at the cap corners' ends (slow and fast corners move it by the kit's cap_wcs / cap_bcs); row `wilson_bias_loop_pm` by Tian's two-run probe between CQ and CS (`benches/prims/wilson_loop.sp`, its formula checked on a known loop in `tests/test_tian.py`); wilson_zbias prints the peak, its frequency and min Re Z from 100 MHz to 20 GHz. C_b's ESL from drawn plates is not computed: the partial-inductance code comes with cmim_array | partly covered; C_b's ESL open (`library:cmim_array`) |
+| DR-18 | one ls point of the real device set timed, section 10 re-budgeted | studies/ls_timing: one 60 GHz point of t_wilson_bias's schematic device set, 50 periods, one thread; its CPU time and the re-budget in docs/pa_output.md | see docs/pa_output.md |
+| DR-19 | the lock names each unbuilt primitive's items by prefix; the project narrows them | `signoff/pending` lists the bias core's unmet rows as item rows (`prims:spec:wilson_bias_impedance`, ...), never the prefixes | covered |
