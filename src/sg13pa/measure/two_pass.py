@@ -147,10 +147,9 @@ def run(deck_path: pathlib.Path) -> list[str]:
     _ngspice(d1)
     if not nodes.is_file():
         raise RunError("pass 1 wrote no node file")
-    text2 = pass2(title, body, control, header, netlist, nodesets(nodes.read_text()))
-    if is_flat(pathlib.Path(netlist).read_text()):
-        text2 = flat_probes(_inline_includes(text2))
-    d2.write_text(text2)
+    if is_flat(pathlib.Path(netlist).read_text()):     # the deck's own probes only, not pass 1's node names
+        control = flat_probes(_inline_includes(control))
+    d2.write_text(pass2(title, body, control, header, netlist, nodesets(nodes.read_text())))
     figs = figures(_ngspice(d2))
     if not figs:
         raise RunError(f"{deck_path.name}: pass 2 printed no figure")
