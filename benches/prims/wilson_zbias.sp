@@ -21,6 +21,8 @@ set num_threads=1
 ac dec 100 1 20e9
 let zm = mag(v(vb))
 let rez = real(v(vb))
+* the quiescent curve for the datasheet's plot (studies/wilson_zbias), in the run's folder
+wrdata zbias_curve.txt v(vb)
 meas ac zq max zm from=1 to=100e6
 meas ac z_1khz_ohm find zm at=1e3
 meas ac z_100mhz_ohm find zm at=100e6

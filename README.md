@@ -10,8 +10,8 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 | primitive | state | datasheet |
 |---|---|---|
 | npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md); generated tables [docs/prims/npn_array_figures.md](docs/prims/npn_array_figures.md) |
-| mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n (its NMOS load mirror, [wilson.cmp_n]) built, DRC, LVS and extraction clean | none yet; layouts [docs/prims/t_mirror_cc.png](docs/prims/t_mirror_cc.png), [docs/prims/t_mirror_cc_n.png](docs/prims/t_mirror_cc_n.png) |
-| wilson_bias: the bias core; test cell t_wilson_bias with pa_output's npn_array and C_b (rppd row, cmim array and C_d array drawn by their own helpers) | t_wilson_bias built, DRC, LVS and extraction clean | none yet; layout [docs/prims/t_wilson_bias.png](docs/prims/t_wilson_bias.png) |
+| mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [docs/prims/mirror_cc.md](docs/prims/mirror_cc.md) |
+| wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC, LVS and extraction clean; rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
 | guard_ring, cmim_array, rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 
@@ -27,6 +27,12 @@ command below. `.ci/run` is what CI runs: it installs what it uses and calls `ma
 prints the time of `make` and of each sign-off run. On a clean clone held to two cores with an empty
 HOME (commit 93e429a): `make` 66 s with the venv, `signoff run signoff/prims.toml` 35 s, `.ci/run`
 131 s. On 8 cores (commit 1dfa0e3): `make` 74 s, `signoff run` 14 s, `.ci/run` 133 s.
+
+The bias core's benches run as signoff `command` benches through `sg13pa.measure.two_pass` (a
+supply sweep, then the deck from its node voltages): its operating point does not converge from
+scratch at 2.2 V. Their spec rows take about 730 s of a `signoff run` on 8 cores (2026-12-20), so
+`signoff run signoff/prims.toml` no longer keeps to 10 minutes on 2 cores (see the wilson_bias
+datasheet).
 
 `make` fails when a hand figure of the summary leaves its limit or an input it reads is missing;
 `make crosscheck` runs the sign-off first, and fails on a report whose compared items did not

@@ -1,0 +1,139 @@
+# wilson_bias: the bias core that holds VB for pa_output
+
+The circuit that sets pa_output's quiescent current and holds the bias node VB: the npn_array
+reference group in a loop that drives VB, with the reference's VCE 0.4 V under VCCO at every
+supply and temperature (design review DR-15), VB sinking on demand (DR-16), IREF taken in with a
+gain of 11, and every sg13_lv terminal pair under 1.32 V at 2.2 V.
+
+Generator: `sg13pa.prims.wilson_bias` (parameters, validation, the circuit's net table),
+`sg13pa.prims.wilson_bias_layout` (t_wilson_bias), netlists `src/sg13pa/netlist/templates/wilson_bias.spice.j2`
+and `sg13pa.netlist.wilson_bias.testcell`. Sizes: design/pa_output.toml `[wilson]`, `[wilson.*]`, `[cb]`.
+
+## Circuit
+
+```
+VCC ─┬─ R_s (6 rppd units ‖) ── C_REF ─── reference group collectors (npn_array, 12 units)
+     ├─ R_r (1 unit) ────────── R ──┬── M1 (cmp_p A, diode) ── G = IREF pin (the tile sinks IREF)
+     │                              ├── M_e (cmp_p C) ── SEC ── M_ec (casc_p, gate Z) ── Y
+     └─ R_pu (2 units in series) ── RPU ── M_pu (cmp_p D) ── VB          (standing source: IREF)
+C_REF ── M2 (cmp_p B, gate G) ── ZC ── M_zc (cmp_c A, diode) ── Z ── M_c (cmp_n A, diode) ── GND
+                                 Y ── M_yc (cmp_c B, gate ZC) ── YD ── M_d (cmp_n B, gate Z) ── GND
+Y ── M_dn (sink, gate Y): VB to GND, on demand        VB ── R_d ── VD ── C_d (MOS, 24 x 500 um²) ── GND
+```
+
+- Balance: M2 and M_e carry equal currents (the NMOS cascode mirror cmp_n / cmp_c forces it
+  at Y), so V(C_REF) = V(R): R_s (I_ref + IREF) = R_r 2 IREF, and with R_s = R_r / 6,
+  I_ref = 11 IREF. Every rppd unit carries 2 IREF (0.91 mA at I_ref = 5 mA) and drops 0.4 V:
+  R_s, R_r and R_pu match by construction and heat alike.
+- The reference's collector sits at VCC - 0.4 V; the output's at VCCO = VCC. The hand IQ model
+  (`sg13pa.hand.wilson_bias.iq_ma`: VBIC with self-heating per unit, Early effect, avalanche)
+  gives IQ = 10.79 mA at typ, 27 degC, 2.0 V for I_ref = 5 mA (+7.9 % over M I_ref; the probes'
+  +12 to +23 % with the reference at VCE = VBE).
+- Sign of the loop: VB up, I_ref up, C_REF down, I_M2 down, Y up, M_dn sinks more: VB down.
+- Why no follower: an npn follower from VCC puts its base at VB + VBE, 1.8 V at -40 degC, no room
+  under VCC = 1.8 V; an sg13_lv NMOS follower has its gate at VB + VGS, 1.5 to 1.7 V above its
+  bulk on GND, over 1.32 V, and would need an isolated p-well. M_pu alone stands between VCC and
+  VB: its VSD is VCC - 0.4 V - VB, at most 1.2 V at 2.2 V.
+- Sink on demand: M_dn sinks what the loop asks, against M_pu's standing 0.45 mA; the standing
+  current is sized for the sourcing the bases ask (at most about 0.15 mA at cold P1dB), not for
+  the reversed base current.
+- Compensation: Y is the dominant node. VB carries C_b (pa_output's RF decoupling) and, through
+  R_d = 5 ohm, C_d (147 pF of sg13_lv gate): near the loop's crossover (0.5 to 1.3 GHz) VB looks
+  resistive, which gives the phase margin; C_d is the price of holding |Z(VB)| under 1.5 ohm to
+  100 MHz (G(100 MHz) >= 0.67 S) with a lv-CMOS comparison whose gain varies about 3x over the
+  corners. Its 5 um channels keep the ESR near 1.6 ohm by hand (the PSP model is quasi-static and
+  does not show it).
+
+## Sizes
+
+| device | what | size |
+|---|---|---|
+| rppd unit (R_s = 6 ‖, R_r = 1, R_pu = 2 in series) | sense, replica, pull-up source | w 2 um, l 3.1 um, 0.91 mA (EM need 0.76 um at 1.2 mA/um) |
+| cmp_p (mirror_cc, pmos, bulk R) | M1 A, M2 B, M_e C, M_pu D; 2 units each, pattern `xABCDx / xDCBAx` | 4 fingers x 10 um, l 0.3 um |
+| cmp_n (mirror_cc, nmos) | M_c A (diode), M_d B; `xABx / xBAx` | 2 x 8 um, l 0.3 um |
+| cmp_c (mirror_cc, nmos) | M_zc A (diode), M_yc B, the cascodes | 2 x 5 um, l 0.13 um |
+| casc_p | M_ec, own NWell on SEC | 4 x 10 um, l 0.13 um |
+| sink | M_dn | 8 x 5 um, l 0.13 um |
+| R_d | rppd | w 40 um, l 0.5 um (5 ohm) |
+| C_d | sg13_lv_nmos gate capacitors | 24 units of 10 x 10 um, l 5 um (12 000 um², 147 pF) |
+| C_b (pa_output's, in t_wilson_bias) | cap_cmim units VB to GND | 4 x 18 x 18 um (2 pF) |
+
+Bias-core current from VCC: I_ref + IREF in R_s, 2 IREF in R_r, IREF in R_pu: 6.82 mA at
+I_ref = 5 mA (budget 7.5 mA, row `wilson_bias_core_current`).
+
+## Test cell t_wilson_bias
+
+Ports VCC, VCCO, IREF, VB, E_OUT, CQ, CS, GND. The loop is open inside the cell between CQ (the
+reference group's collectors) and CS (the core's sense node): the benches join them with a 0 V
+source, or with Tian's probe. E_OUT carries the output emitters, as pa_output's emitter line will;
+the benches tie it to ground through a 0 V source and read the output base current from it.
+
+![t_wilson_bias](t_wilson_bias.png)
+
+The floor plan is the generator's first: blocks in a row beside the array, one routing channel
+above, C_d to the right. 395 x 244 um (96 000 um²), far from compact; the C_d array alone is
+128 x 143 um.
+
+## Benches
+
+| bench | what it prints |
+|---|---|
+| benches/prims/wilson_dc.sp | iq_ma, i_core_ma, iref_headroom_v, vb_v, i_ref_ma, ib_out_ua, lv_pair_max_v (every terminal pair of every sg13_lv device, build/bench/wilson_lv.inc), sink_ma (0 to 4 mA forced into VB: the first point where VB rose 2 mV or dVB/dI passed 1.5 ohm; 4 means the sweep's end) |
+| benches/prims/wilson_zbias.sp | z_max_ohm (1 Hz to 100 MHz, quiescent and with 0.8 mA forced into VB, 100 points per decade), z_1khz_ohm, z_100mhz_ohm, and from 100 MHz to 20 GHz z_peak_ohm, z_peak_ghz, re_z_min_ohm |
+| benches/prims/wilson_loop.sp | t_dc, ugf_mhz, pm_deg by Tian's two-run probe between CQ and CS |
+
+The three run as signoff `command` benches through `sg13pa.measure.two_pass`: ngspice's operating
+point of t_wilson_bias does not converge from scratch with the output groups at 2.2 V (their
+avalanche and self-heating), so a first pass sweeps VCC from 1.8 V to the corner's supply and
+writes the node voltages, and the second runs the deck from them as .nodeset.
+
+## Figures
+
+From `signoff run signoff/prims.toml -j 8 -v` on this machine, 2026-12-20, on the working tree that
+became commit "wilson_bias datasheets ..." (extracted t_wilson_bias; 5 corners x {-40, 27, 125} degC
+x {1.8, 2.0, 2.2} V; 30 fixed-seed samples at typ). The spec check took 730 s on 8 cores.
+
+| row | limit | worst | where | range | state |
+|---|---|---|---|---|---|
+| wilson_bias_impedance (z_max_ohm) | <= 1.5 ohm | 2.27 ohm | slowhbt_fastpassive 125 degC 1.8 V | 0.52 to 2.27 ohm; 9 of 45 over, all at 125 degC | missed, pending |
+| wilson_bias_iq | 9.4 to 10.6 mA | 10.92 mA | fast 125 degC 2.2 V | 9.65 to 10.92 mA; 12 of 45 over | missed, pending |
+| wilson_bias_iq_mismatch (30 samples) | 8.5 to 11.5 mA | 11.08 mA | typ, sample 28 | 9.62 to 11.08 mA | met |
+| wilson_bias_headroom | >= 0.35 V | 0.758 V | slow -40 degC 1.8 V | 0.758 to 1.334 V | met |
+| wilson_bias_lv_soa | <= 1.32 V | 1.251 V | slow -40 degC 2.2 V | 0.918 to 1.251 V | met |
+| wilson_bias_sink_ma | >= 0.8 mA | 4 mA (the sweep's end: VB rose less than 2 mV) | every point | 4 mA | met |
+| wilson_bias_core_current | <= 7.5 mA | 6.97 mA | fast 125 degC 2.2 V | 6.28 to 6.97 mA | met |
+| wilson_bias_loop_pm | >= 45 deg | 38.4 deg where measured | slow -40 degC 2.2 V | 38.4 to 47.1 deg at 33 points; 12 points gave no margin | not measured at 12 points, pending |
+
+zbias prints, from 100 MHz to 20 GHz, a peak of 7 to 9 ohm near 0.5 to 1 GHz (the loop's
+crossover against R_d) and min Re Z above 0 at every point it ran.
+
+The loop probe: at 9 points (mostly 2.2 V) Tian's DC return ratio comes out negative: in the
+current-injection run a residual 0.02 % of the injected current leaves the core side with the
+opposite sign. The closed loop holds VB at those points (dc and zbias converge, Z under 1.3 ohm),
+so this reads as the probe's arithmetic failing at a |T| of 10^3 to 10^5 rather than positive
+feedback; it is not resolved, and those points print no margin.
+
+## Three recorded attempts at the impedance and the margin
+
+Scratch schematic probes on this machine (decks not committed; figures as the probes printed them,
+7 corner points: fs/-40/2.2, ff/-40/2.2, ss/125/1.8, ff/125/1.8, tt/27/1.8, ss/-40/1.8, sf/125/1.8):
+
+| attempt | circuit | worst PM | worst Z to 100 MHz |
+|---|---|---|---|
+| 1 | the same sense and comparison, PMOS cascoded pull-up and NMOS sink, Y dominant, 6 pF at VB | -75 deg (unstable) | 1.1 ohm |
+| 2 | as 1 with R_d + 49 to 98 pF C_d and smaller comparison devices | 5 to 38 deg | 1.2 to 2.1 ohm |
+| 3 | this design: NMOS cascode mirror (cmp_c) raises M2's drain, M_pu without cascode, R_d 5 ohm + 147 pF | 39 deg (schematic) | 1.73 ohm (schematic) |
+
+Analysis: |Z(100 MHz)| <= 1.5 ohm needs a loop transconductance of 0.67 S at 100 MHz, and a phase
+margin needs VB resistive at the crossover; with the comparison's gain spreading about 3x over
+the corners, that takes C_d of order 9 x (C_b + the bases' capacitance) or more and a crossover
+near 1 GHz with internal poles above 3 GHz, which the lv PMOS comparison does not reach. At 125 degC
+and 1.8 V the loop's DC transconductance falls (the reference's gm with temperature, M_yc near its
+knee), and Z rises to 1.6 to 2.3 ohm.
+
+## Not done
+
+- No hand Z(VB) or loop-crossover figure: the hand part of the bias core is the IQ model and the
+  sink figure. The 30 % cross-check of Z at 1 kHz that the plan asks for does not exist.
+- C_b's ESL from the drawn plates (DR-17) waits for the partial-inductance code of cmim_array.
+- The floor plan is not compacted; C_d's distributed channel resistance is a hand estimate.
