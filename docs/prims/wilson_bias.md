@@ -137,3 +137,14 @@ knee), and Z rises to 1.6 to 2.3 ohm.
   sink figure. The 30 % cross-check of Z at 1 kHz that the plan asks for does not exist.
 - C_b's ESL from the drawn plates (DR-17) waits for the partial-inductance code of cmim_array.
 - The floor plan is not compacted; C_d's distributed channel resistance is a hand estimate.
+
+## Fault wilson_open_prims
+
+`tests/faults/wilson_open_prims.patch` (its first lines say it is a deliberate test bug) opens
+M_pu, the device that sources VB, in the shared source: cmp_p group D's drain goes to VB_OPEN in
+design/pa_output.toml and in the core's net table, so that netlist and layout change together
+(LVS still matches in the patched copy). IREF's path through M1 and every bench source keep a DC
+path. In a patched copy, `signoff sim signoff/prims.toml wilson_zbias --corner typ --at vdd=2.0`
+read z_max_ohm of 2.3e7 (27 degC), 3.0e8 (-40 degC) and 3.9e5 ohm (125 degC). Sign-off does not
+count it as caught: wilson_bias_impedance already fails without the fault (2.27 ohm at 125 degC,
+1.8 V), so the fault stays in `signoff/pending` until the row passes.
