@@ -2,6 +2,6 @@
 PY := ../../.venv/bin/python
 RUN := ../../build/signoff/prims.sim.wilson_zbias/spec/wilson_zbias
 
-../../docs/prims/wilson_zbias.png: plot.py
+../../docs/prims/plots/wilson_zbias.png: plot.py
 	cd ../.. && signoff sim signoff/prims.toml wilson_zbias --corner typ
 	$(PY) plot.py $(RUN) $@

@@ -128,8 +128,15 @@ Analysis: |Z(100 MHz)| <= 1.5 ohm needs a loop transconductance of 0.67 S at 100
 margin needs VB resistive at the crossover; with the comparison's gain spreading about 3x over
 the corners, that takes C_d of order 9 x (C_b + the bases' capacitance) or more and a crossover
 near 1 GHz with internal poles above 3 GHz, which the lv PMOS comparison does not reach. At 125 degC
-and 1.8 V the loop's DC transconductance falls (the reference's gm with temperature, M_yc near its
-knee), and Z rises to 1.6 to 2.3 ohm.
+the loop's transconductance and bandwidth fall (the reference's gm with temperature, the PMOS
+mobility, M_yc near its knee): |Z| is 1.25 ohm at 1 kHz at typ, 125 degC, 1.8 V and rises to
+1.95 ohm at 100 MHz, the row's end; the quiescent load point, not the sinking one, sets the worst
+figure (at the sinking point the worst is 0.72 ohm).
+
+![|Z(VB)| of t_wilson_bias at typ](plots/wilson_zbias.png)
+
+The plot: `make -C studies/wilson_zbias` (a `signoff sim` of wilson_zbias at typ on the extracted
+netlist, then studies/wilson_zbias/plot.py), run on 2026-12-20.
 
 ## Not done
 
