@@ -20,7 +20,7 @@ import dataclasses
 import math
 
 from ..tech import em, grids
-from ..tech.draw import Box, Canvas, cut_rules, cuts_needed, metal_rules, width_for
+from ..tech.draw import Box, Canvas, cut_rules, cuts_needed, metal_rules, tap_ring, width_for
 from ..tech.rules import ceil_to, rule, snap
 from ..tech.templates import NMOS, NTAP1, PMOS, PTAP1, MosGeometry, mos_geometry, nm
 from . import mirror_cc as mc
@@ -278,16 +278,7 @@ def draw(p: mc.MirrorParams, cell: str | None = None) -> tuple:
     # ring of taps on the bulk net, Metal1 on top; pmos: one NWell over everything
     tap, tapname = TAPS[p.device]
     gap = TAP_GAP[tapname]
-    strips = [(rx0, ry0, RING_W, ry1 + RING_W - ry0), (rx1, ry0, RING_W, ry1 + RING_W - ry0),
-              (rx0 + RING_W + gap, ry0, rx1 - rx0 - RING_W - 2 * gap, RING_W),
-              (rx0 + RING_W + gap, ry1, rx1 - rx0 - RING_W - 2 * gap, RING_W)]
-    for k, (sx, sy, sw, sh) in enumerate(strips):
-        t = tap.generate(name=f"XTAP{k}", params={"w": f"{snap(sw):g}u", "l": f"{snap(sh):g}u"})
-        t.xy = [nm(sx), nm(sy)]
-        cv.dsn.append(t)
-    for b in (Box(rx0, ry0, snap(rx1 + RING_W), snap(ry0 + RING_W)), Box(rx0, ry1, snap(rx1 + RING_W), snap(ry1 + RING_W)),
-              Box(rx0, ry0, snap(rx0 + RING_W), snap(ry1 + RING_W)), Box(rx1, ry0, snap(rx1 + RING_W), snap(ry1 + RING_W))):
-        cv.rect("Metal1", b)
+    tap_ring(cv, tap, rx0, ry0, rx1, ry1, RING_W, gap)
     if p.device == "pmos":
         cv.rect("NWell", Box(snap(rx0 - NW_ENC), snap(ry0 - NW_ENC), snap(rx1 + RING_W + NW_ENC), snap(ry1 + RING_W + NW_ENC)))
         # one pSD over each row's units: no pSD gaps between neighbours

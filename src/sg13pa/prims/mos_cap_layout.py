@@ -11,7 +11,7 @@ from __future__ import annotations
 
 import math
 
-from ..tech.draw import Box, Canvas
+from ..tech.draw import Box, Canvas, tap_ring
 from ..tech.rules import rule, snap
 from ..tech.templates import NMOS, PTAP1, mos_geometry, nm
 from . import mirror_cc as mc
@@ -86,16 +86,7 @@ def draw(name: str, w_um: float, l_um: float, ng: int, units: int, gate: str, bu
         cv.dsn.append(t)
     cv.rect("Metal2", bus)
 
-    strips = [(rx0, ry0, RING_W, ry1 + RING_W - ry0), (rx1, ry0, RING_W, ry1 + RING_W - ry0),
-              (rx0 + RING_W + TAP_GAP, ry0, rx1 - rx0 - RING_W - 2 * TAP_GAP, RING_W),
-              (rx0 + RING_W + TAP_GAP, ry1, rx1 - rx0 - RING_W - 2 * TAP_GAP, RING_W)]
-    for k, (sx, sy, sw, sh) in enumerate(strips):
-        t = PTAP1.generate(name=f"XTAP{k}", params={"w": f"{snap(sw):g}u", "l": f"{snap(sh):g}u"})
-        t.xy = [nm(sx), nm(sy)]
-        cv.dsn.append(t)
-    for b in (Box(rx0, ry0, snap(rx1 + RING_W), snap(ry0 + RING_W)), Box(rx0, ry1, snap(rx1 + RING_W), snap(ry1 + RING_W)),
-              Box(rx0, ry0, snap(rx0 + RING_W), snap(ry1 + RING_W)), Box(rx1, ry0, snap(rx1 + RING_W), snap(ry1 + RING_W))):
-        cv.rect("Metal1", b)
+    tap_ring(cv, PTAP1, rx0, ry0, rx1, ry1, RING_W, TAP_GAP)
     pins = {gate: ("Metal2", Box(bus.x0, snap(y_pin1 - PIN_H), bus.x1, y_pin1)),
             bulk: ("Metal1", Box(rx0, snap(ry0 + RING_W + 1.0), snap(rx0 + RING_W), snap(ry0 + RING_W + 3.0)))}
     for net, (layer, b) in pins.items():
