@@ -89,8 +89,8 @@ writes the node voltages, and the second runs the deck from them as .nodeset.
 
 ## Figures
 
-From `signoff run signoff/prims.toml -j 8 -v` on this machine, 2026-12-20, on the working tree that
-became commit "wilson_bias datasheets ..." (extracted t_wilson_bias; 5 corners x {-40, 27, 125} degC
+From `signoff run signoff/prims.toml -j 8 -v` on this machine, 2026-12-20, on commit e2dedbb
+(extracted t_wilson_bias; 5 corners x {-40, 27, 125} degC
 x {1.8, 2.0, 2.2} V; 30 fixed-seed samples at typ). The spec check took 730 s on 8 cores.
 
 | row | limit | worst | where | range | state |
