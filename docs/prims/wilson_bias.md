@@ -107,11 +107,17 @@ x {1.8, 2.0, 2.2} V; 30 fixed-seed samples at typ). The spec check took 730 s on
 zbias prints, from 100 MHz to 20 GHz, a peak of 7 to 9 ohm near 0.5 to 1 GHz (the loop's
 crossover against R_d) and min Re Z above 0 at every point it ran.
 
-The loop probe: at 9 points (mostly 2.2 V) Tian's DC return ratio comes out negative: in the
-current-injection run a residual 0.02 % of the injected current leaves the core side with the
-opposite sign. The closed loop holds VB at those points (dc and zbias converge, Z under 1.3 ohm),
-so this reads as the probe's arithmetic failing at a |T| of 10^3 to 10^5 rather than positive
-feedback; it is not resolved, and those points print no margin.
+The loop probe: at 9 points (mostly 2.2 V) Tian's DC return ratio comes out negative, and those
+points print no margin. The likely cause is the array itself: its base node has a negative DC
+conductance, because the output units' reversed (avalanche) base current grows with VB. In a scratch
+probe of the array alone at the fast corner, with VB forced near the 10 mA point and the reference
+collectors 0.4 V under VCCO (not committed), dI_B/dVB read -0.79 mS at 2.0 V and -2.5 mS at 2.2 V
+(27 degC; -0.69 and -2.1 mS at -40 degC). Where that outweighs the other conductances at VB, the
+open loop has a right-half-plane pole: T(0) < 0 while the closed loop is stable (dc and zbias
+converge there, Z under 1.3 ohm). Then the margin at the first crossing of |T| = 1 is not the
+stability measure; a Nyquist count against one open-loop RHP pole is, and the bench does not make
+it. This is the avalanche of design review DR-2 seen from the loop: VB must be held by the loop,
+it cannot rest on the bases.
 
 ## Three recorded attempts at the impedance and the margin
 
