@@ -16,18 +16,6 @@ def gds(tmp_path_factory):
     return export.write_gds(dsn, tmp_path_factory.mktemp("gds") / "two_units.gds")
 
 
-def labels(ly, top):
-    found = {}
-    for (name, purpose), (lay, dt) in layers.table().items():
-        if purpose != "label":
-            continue
-        idx = ly.find_layer(lay, dt)
-        if idx is None:
-            continue
-        for sh in top.shapes(idx).each():
-            if sh.is_text():
-                found.setdefault(sh.text.string, []).append((name, sh.text.trans.disp))
-    return found
 
 
 def test_labels_on_expected_layers(gds):
@@ -35,7 +23,7 @@ def test_labels_on_expected_layers(gds):
     ly.read(str(gds))
     top = ly.top_cell()
     assert top.name == "two_units"
-    found = labels(ly, top)
+    found = export.labels(ly, top)
     assert sorted(found) == sorted(EXPECTED)
     for net, metal in EXPECTED.items():
         assert [m for m, _ in found[net]] == [metal], net

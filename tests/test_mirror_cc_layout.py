@@ -20,16 +20,6 @@ def gds(request, tmp_path_factory):
     return p, export.write_gds(dsn, tmp_path_factory.mktemp("gds") / f"{request.param}.gds")
 
 
-def _labels(ly, top):
-    found = {}
-    for (name, purpose), (ln, dt) in layers.table().items():
-        idx = ly.find_layer(ln, dt) if purpose == "label" else None
-        if idx is None:
-            continue
-        for sh in top.shapes(idx).each():
-            if sh.is_text():
-                found.setdefault(sh.text.string, []).append((name, sh.text.trans.disp))
-    return found
 
 
 def test_every_net_pinned_on_metal(gds):
@@ -37,7 +27,7 @@ def test_every_net_pinned_on_metal(gds):
     ly = db.Layout()
     ly.read(str(path))
     top = ly.top_cell()
-    found = _labels(ly, top)
+    found = export.labels(ly, top)
     assert sorted(found) == sorted(mc.ports(p))          # G S O and the bulk
     for net, places in found.items():
         assert len(places) == 1, net

@@ -11,7 +11,7 @@ from sg13pa.prims import npn_array as na
 from sg13pa.prims import wilson_bias as wb
 from sg13pa.prims import wilson_bias_layout as wl
 from sg13pa.prims.params import ParamError
-from sg13pa.tech import layers
+from sg13pa.tech import export, layers
 
 PORTS = nw.TESTCELL_PORTS
 # PCell -> model of the netlist
@@ -28,14 +28,7 @@ def drawn():
 
 def test_every_port_pinned_on_metal(drawn):
     ly, top, _ = drawn
-    found = {}
-    for (name, purpose), (ln, dt) in layers.table().items():
-        idx = ly.find_layer(ln, dt) if purpose == "label" else None
-        if idx is None:
-            continue
-        for sh in top.shapes(idx).each():
-            if sh.is_text():
-                found.setdefault(sh.text.string, []).append((name, sh.text.trans.disp))
+    found = export.labels(ly, top)
     assert sorted(found) == sorted(PORTS)
     for net, places in found.items():
         assert len(places) == 1, net

@@ -20,29 +20,30 @@ NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their o
 MIRROR_CC_CELLS = {"t_mirror_cc": "wilson.cmp_p", "t_mirror_cc_n": "wilson.cmp_n"}
 
 
+def write_views(cell: str, netlist: str, write_gds, record: dict, build=design.BUILD_DIR) -> None:
+    """A test cell's netlist, GDS (write_gds(path)) and layout record (build/layout/<cell>.sizes.json)."""
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "netlist" / f"{cell}.spice").write_text(netlist)
+    write_gds(build / "gds" / f"{cell}.gds")
+    (build / "layout" / f"{cell}.sizes.json").write_text(json.dumps(record, indent=1))
+
+
 def write_npn_array_cell(p: na.ArrayParams, cell: str, block: str, build=design.BUILD_DIR) -> dict:
     """Netlist, GDS, strap network and sizes of one npn_array test cell into build/."""
     dsn, nets, sizes, _ = na.npn_array(p, cell)
-    (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "layout").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / f"{cell}.spice").write_text(testcells.npn_array_cell(p, cell, block=block))
-    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
+    write_views(cell, testcells.npn_array_cell(p, cell, block=block), lambda path: export.write_gds(dsn, path),
+                sizes, build)
     (build / "layout" / f"{cell}.straps.json").write_text(
         json.dumps({"cell": cell, "generator": "src/sg13pa/prims/npn_array_layout.py", "nets": nets}, indent=1))
-    (build / "layout" / f"{cell}.sizes.json").write_text(json.dumps(sizes, indent=1))
     return sizes
 
 
 def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design.BUILD_DIR) -> dict:
     """Netlist, GDS and sizes of one mirror_cc test cell into build/; drawn whole before anything is written."""
     dsn, sizes, _ = mc.mirror_cc(p, cell)
-    netlist = testcells.mirror_cc_cell(p, cell, block=block)
-    (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "layout").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / f"{cell}.spice").write_text(netlist)
-    export.write_gds(dsn, build / "gds" / f"{cell}.gds")
-    (build / "layout" / f"{cell}.sizes.json").write_text(
-        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/mirror_cc_layout.py", **sizes}, indent=1))
+    write_views(cell, testcells.mirror_cc_cell(p, cell, block=block), lambda path: export.write_gds(dsn, path),
+                {"cell": cell, "generator": "src/sg13pa/prims/mirror_cc_layout.py", **sizes}, build)
     return sizes
 
 
@@ -51,13 +52,8 @@ def write_wilson_cell(dsg: dict, cell: str = "t_wilson_bias", block: str = "pa_o
     from .prims import wilson_bias_layout
     p, arr, cb = wb.from_design(dsg), na.from_design(dsg, split_emitters=True), wb.cb_from_design(dsg)
     ly, _, sizes = wilson_bias_layout.draw(p, arr, cb, dsg, cell)
-    netlist = wilson_netlist.testcell(p, arr, cb, cell, block)
-    (build / "netlist").mkdir(parents=True, exist_ok=True)
-    (build / "layout").mkdir(parents=True, exist_ok=True)
-    (build / "netlist" / f"{cell}.spice").write_text(netlist)
-    wilson_bias_layout.write_gds(ly, build / "gds" / f"{cell}.gds")
-    (build / "layout" / f"{cell}.sizes.json").write_text(
-        json.dumps({"cell": cell, "generator": "src/sg13pa/prims/wilson_bias_layout.py", **sizes}, indent=1))
+    write_views(cell, wilson_netlist.testcell(p, arr, cb, cell, block), lambda path: wilson_bias_layout.write_gds(ly, path),
+                {"cell": cell, "generator": "src/sg13pa/prims/wilson_bias_layout.py", **sizes}, build)
     return sizes
 
 

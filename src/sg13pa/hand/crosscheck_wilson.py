@@ -35,7 +35,7 @@ def hand_iq(dsn: dict) -> float:
     p, arr = wb.from_design(dsn), na.from_design(dsn, split_emitters=True)
     n_ref = sum(1 for u in na.units(arr) if u.group and u.group.name == "ref")
     n_out = sum(1 for u in na.units(arr) if u.group and u.group.name == "out")
-    i_ref = na.design_iq_ma(dsn) / float(dsn["bias"]["ratio_m"])
+    i_ref = na.design_i_ref_ma(dsn)
     return hw.iq_ma(i_ref, n_ref, n_out, TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
 
 

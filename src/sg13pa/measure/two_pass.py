@@ -39,15 +39,15 @@ def _env(name: str) -> str:
     return v
 
 
-def _includes_control(line: str) -> bool:
-    """An .include of a file with a .control section belongs to the measuring pass only."""
+def _control_include(line: str) -> pathlib.Path | None:
+    """The file of an .include that holds a .control section (it belongs to the measuring pass)."""
     m = re.match(r'^\.include\s+"?([^"\s]+)"?', line.strip(), re.I)
     if not m:
-        return False
+        return None
     path = pathlib.Path(m.group(1))
     if not path.is_file():
         raise RunError(f"missing include {path}")
-    return ".control" in path.read_text().lower()
+    return path if ".control" in path.read_text().lower() else None
 
 
 def split_deck(text: str) -> tuple[str, list[str], str]:
@@ -60,7 +60,7 @@ def split_deck(text: str) -> tuple[str, list[str], str]:
         low = ln.strip().lower()
         if low == ".control":
             inside = True
-        if inside or _includes_control(ln):
+        if inside or _control_include(ln):
             control.append(ln)
         elif low != ".end":
             body.append(ln)
@@ -94,14 +94,7 @@ def nodesets(wrnodev_text: str) -> str:
 
 def _inline_includes(text: str) -> str:
     """The deck's own includes of control sections, inlined, so that their probes are renamed too."""
-    out = []
-    for ln in text.splitlines():
-        m = re.match(r'^\.include\s+"?([^"\s]+)"?', ln.strip(), re.I)
-        if m and pathlib.Path(m.group(1)).is_file() and ".control" in pathlib.Path(m.group(1)).read_text().lower():
-            out.append(pathlib.Path(m.group(1)).read_text())
-        else:
-            out.append(ln)
-    return "\n".join(out)
+    return "\n".join(p.read_text() if (p := _control_include(ln)) else ln for ln in text.splitlines())
 
 
 def flat_probes(text: str) -> str:

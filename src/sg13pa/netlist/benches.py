@@ -51,7 +51,7 @@ def wilson_bench(dsn: dict, i_rev_ma: float, block: str = "pa_output") -> tuple[
     (lv_pair_max_v after the op) for benches/prims/wilson_*.sp."""
     from ..prims import wilson_bias as wb
     p = wb.from_design(dsn)
-    i_ref_ma = na.design_iq_ma(dsn) / float(dsn["bias"]["ratio_m"])
+    i_ref_ma = na.design_i_ref_ma(dsn)
     devices = []
     for what, d, g, s, b in wb.lv_devices(p):
         nodes = [wilson_node(n) for n in (d, g, s, b)]

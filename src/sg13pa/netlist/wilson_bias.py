@@ -26,7 +26,7 @@ def render(p: wb.WilsonParams, block: str = "pa_output") -> str:
     subs = "".join(mn.render(m, block) + "\n" for m in (p.cmp_p, p.cmp_n, p.cmp_c))
     mirror = {k: {"name": m.name, "ports": mc.ports(m)} for k, m in (("cmp_p", p.cmp_p), ("cmp_n", p.cmp_n), ("cmp_c", p.cmp_c))}
     return subs + _ENV.get_template("wilson_bias.spice.j2").render(
-        name=p.name, block=block, k=p.k, drop=p.drop_v, n_s=p.sense_units, ru_w=p.runit_w_um, ru_l=p.runit_l_um,
+        name=p.name, ports=wb.PORTS, block=block, k=p.k, drop=p.drop_v, n_s=p.sense_units, ru_w=p.runit_w_um, ru_l=p.runit_l_um,
         ru={"w": _um(p.runit_w_um), "l": _um(p.runit_l_um)}, casc_p=_mos(p.casc_p), sink=_mos(p.sink),
         rd={"w": _um(p.rd_w_um), "l": _um(p.rd_l_um)}, cd=_mos(p.cd), cd_units=p.cd_units, **mirror)
 
@@ -47,7 +47,7 @@ def testcell(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, cell: str
         raise ValueError(f"{cell}: npn_array net {err} has no place in the test cell") from None
     lines = [f"* {cell}: test cell of wilson_bias with pa_output's npn_array and C_b, sizes from design/{block}.toml",
              f".subckt {cell} {' '.join(TESTCELL_PORTS)}",
-             f"XBIAS VCC IREF VB CS GND {p.name}",
+             f"XBIAS {' '.join(CORE_IN_CELL[n] for n in wb.PORTS)} {p.name}",
              f"XARR {' '.join(arr_nets)} {arr.name}"]
     lines += [f"XCB{i} VB GND cap_cmim w={_um(cb.w_um)} l={_um(cb.l_um)} m=1" for i in range(cb.units)]
     lines.append(f".ends {cell}")
@@ -55,3 +55,4 @@ def testcell(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, cell: str
 
 
 TESTCELL_PORTS = ["VCC", "VCCO", "IREF", "VB", "E_OUT", "CQ", "CS", "GND"]
+CORE_IN_CELL = {"VCC": "VCC", "G": "IREF", "VB": "VB", "C_REF": "CS", "GND": "GND"}   # core port -> test-cell net

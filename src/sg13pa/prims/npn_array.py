@@ -192,6 +192,11 @@ def design_iq_ma(design: dict) -> float:
     return float(iq)
 
 
+def design_i_ref_ma(design: dict) -> float:
+    """The reference current I_ref = [bias] iq_ma / ratio_m that the bias core holds."""
+    return design_iq_ma(design) / float(_section(design, "bias")["ratio_m"])
+
+
 def mirror_ratio(p: ArrayParams, design: dict) -> float:
     """M = emitters_out / emitters_ref as drawn; design [bias] ratio_m must equal it."""
     e_ref, e_out = emitters(p, "ref"), emitters(p, "out")

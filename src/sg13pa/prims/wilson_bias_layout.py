@@ -53,7 +53,7 @@ class Term:
 
 def currents(p: wb.WilsonParams, design: dict) -> dict:
     """DC current of each routed net in mA, from the design's bias; ParamError if an rppd unit is too narrow."""
-    i_ref = na.design_iq_ma(design) / float(design["bias"]["ratio_m"])
+    i_ref = na.design_i_ref_ma(design)
     wb.check_em(p, i_ref)                    # an rppd unit narrower than its current is refused
     iref = wb.iref_ma(p, i_ref)
     ru = wb.runit_ma(p, i_ref)

@@ -13,7 +13,7 @@ import klayout.db as db
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
 from . import pcells
-from .layers import layer
+from .layers import layer, table
 
 _TRANSFORMS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
                "MX": db.Trans.M0, "MY": db.Trans.M90}
@@ -59,6 +59,19 @@ def to_layout(dsn, ly: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
         else:
             raise ValueError(f"design element {type(obj).__name__} is not exported")
     return ly, top
+
+
+def labels(ly: db.Layout, top: db.Cell) -> dict[str, list]:
+    """Every text label of the top cell by net: [(layer name, position)], as to_layout writes them."""
+    found: dict[str, list] = {}
+    for (name, purpose), (lay, dt) in table().items():
+        idx = ly.find_layer(lay, dt) if purpose == "label" else None
+        if idx is None:
+            continue
+        for sh in top.shapes(idx).each():
+            if sh.is_text():
+                found.setdefault(sh.text.string, []).append((name, sh.text.trans.disp))
+    return found
 
 
 def write_gds(dsn, path: pathlib.Path) -> pathlib.Path:
