@@ -1,13 +1,13 @@
 # sg13pa: SG13G2 mm-wave PA primitives and the 60 GHz output stage.
 #   make         venv, every layout and netlist of the default design, hand-analysis summary
-#   make check   make; unit tests; signoff run of every configuration; cross-checks; pending list
+#   make check   make; unit tests; guard-ring check; signoff run of every configuration; cross-checks; pending list
 PY311   ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
 NPROC   := $(shell nproc)
 CONFIGS := signoff/prims.toml
 
-.PHONY: all venv layout hand figures doc test signoff crosscheck check pending clean
+.PHONY: all venv layout hand figures doc test rings signoff crosscheck check pending clean
 all: layout figures doc hand
 
 SOURCES := pyproject.toml $(shell find src design -name '*.py' -o -name '*.toml' -o -name '*.j2')
@@ -32,7 +32,7 @@ build/.hand: build/.layout
 hand: build/.hand
 
 build/.figures: build/.layout
-	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
 	touch $@
 figures: build/.figures
 
@@ -43,6 +43,12 @@ doc: build/doc/npn_array_figures.md
 
 test: all
 	$(PY) -m pytest -q -m "not after_signoff"
+
+# The guard-ring layout check on every built cell with devices (npn13G2 or MOS): each prints a
+# line per device and a verdict; any device outside a ring fails the target after all have run.
+RING_CELLS := t_npn_array t_npn_array_split t_npn_array_nx3 t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring
+rings: all
+	@s=0; for c in $(RING_CELLS); do $(PY) -m sg13pa.checks.guard_ring build/gds/$$c.gds || s=1; done; exit $$s
 
 # Each configuration whole; a last line other than SIGNOFF PASS or SIGNOFF OPEN fails the target.
 signoff: all
@@ -60,7 +66,7 @@ pending:
 	@echo "== signoff/pending: open items =="
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-check: test signoff crosscheck pending
+check: test rings signoff crosscheck pending
 
 clean:
 	rm -rf build

@@ -39,4 +39,6 @@ def test_two_npn13g2_instances(gds):
     ly.read(str(gds))
     names = [ly.cell(i.cell_index).name for i in ly.top_cell().each_inst()]
     assert sum(n.startswith("npn13G2") for n in names) == 2
-    assert sum(n.startswith("ptap1") for n in names) == 4
+    assert not any(n.startswith("ptap1") for n in names)          # the ring is guard_ring's shapes
+    ring = db.Region(ly.top_cell().shapes(ly.find_layer(*layers.layer("Activ")))).merged()
+    assert [p.holes() for p in ring.each()] == [1]                 # one closed ring in the top cell

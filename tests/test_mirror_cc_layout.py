@@ -47,8 +47,9 @@ def test_one_pcell_instance_per_unit(gds):
     devices = [n for n in names if n.startswith(p.device)]
     assert len(devices) == len(mc.units(p)) == 8
     assert len(set(devices)) == 1                        # one variant: the same w, l, ng everywhere
-    tap = "ptap1" if p.device == "nmos" else "ntap1"
-    assert sum(n.startswith(tap) for n in names) == 4
+    assert not any(n.startswith(("ptap1", "ntap1")) for n in names)     # the ring is guard_ring's shapes
+    ring = db.Region(ly.top_cell().shapes(ly.find_layer(*layers.layer("Activ")))).merged()
+    assert [q.holes() for q in ring.each()] == [1]                      # one closed ring in the top cell
 
 
 def test_pcell_and_model_take_the_total_width():

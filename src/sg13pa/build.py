@@ -57,6 +57,16 @@ def write_wilson_cell(dsg: dict, cell: str = "t_wilson_bias", block: str = "pa_o
     return sizes
 
 
+def write_guard_ring_cell(cell: str = "t_guard_ring", build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS and sizes of t_guard_ring (design/t_guard_ring.toml) into build/."""
+    from .prims import guard_ring_layout as grl
+    p = grl.from_design(design.load(cell))
+    dsn, sizes = grl.draw(p, cell)
+    write_views(cell, testcells.guard_ring_cell(p, cell), lambda path: export.write_gds(dsn, path),
+                {"cell": cell, "generator": "src/sg13pa/prims/guard_ring_layout.py", **sizes}, build)
+    return sizes
+
+
 def write_wilson_bench_includes(dsn: dict) -> list:
     """The bias-core bench includes: IREF, the forced reversed base current (the hand avalanche
     figure with its margin), the lv terminal pairs."""
@@ -79,6 +89,8 @@ def main() -> int:
         for p, cell in mirrors:
             sizes = write_mirror_cc_cell(p, cell, "pa_output")
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        sizes = write_guard_ring_cell()
+        print(f"t_guard_ring: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_guard_ring.gds")
         sizes = write_wilson_cell(design.load("pa_output"))
         print(f"t_wilson_bias: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_wilson_bias.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))

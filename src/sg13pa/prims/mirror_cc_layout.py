@@ -20,22 +20,22 @@ import dataclasses
 import math
 
 from ..tech import em, grids
-from ..tech.draw import Box, Canvas, cut_rules, cuts_needed, metal_rules, tap_ring, width_for
+from ..tech.draw import Box, Canvas, cut_rules, cuts_needed, metal_rules, width_for
 from ..tech.rules import ceil_to, rule, snap
-from ..tech.templates import NMOS, NTAP1, PMOS, PTAP1, MosGeometry, mos_geometry, nm
+from ..tech.templates import NMOS, PMOS, MosGeometry, mos_geometry, nm
+from . import guard_ring
 from . import mirror_cc as mc
 
 UNIT_GAP_X = 0.6          # field between the diffusions of neighbouring units
 TRACK_SPACE = 0.24        # Metal2 strap spacing (Mn.e, the wide-line value)
 BUS_GAP = 1.0             # array edge to the first bus
 BUS_SPACE = 0.5
-RING_W = 1.0              # tap strip width: an ntap1 needs 1 um (NBL.a)
+RING_W = 1.0              # guard ring's diffusion width
 RING_GAP = 1.0
-TAP_GAP = {"ptap1": 0.5, "ntap1": 0.25}   # ring corners: pSD apart (pSD.b); nBuLay merged (NBL.b)
 NW_ENC = 0.5              # NWell beyond the ring's diffusion
 PIN_H = 2.0
 V2_EDGE = 0.05            # Via2/Via1 arrays kept this far inside a bus or ring strip (end-caps)
-TAPS = {"nmos": (PTAP1, "ptap1"), "pmos": (NTAP1, "ntap1")}
+RING_KIND = {"nmos": "p", "pmos": "n"}
 DEVICE_TEMPLATES = {"nmos": NMOS, "pmos": PMOS}
 
 
@@ -275,17 +275,14 @@ def draw(p: mc.MirrorParams, cell: str | None = None) -> tuple:
         cv.rect("Metal3", b)
         pins.append(("Metal3", Box(b.x0, snap(y_pin1 - PIN_H), b.x1, y_pin1), net))
 
-    # ring of taps on the bulk net, Metal1 on top; pmos: one NWell over everything
-    tap, tapname = TAPS[p.device]
-    gap = TAP_GAP[tapname]
-    tap_ring(cv, tap, rx0, ry0, rx1, ry1, RING_W, gap)
+    # guard ring on the bulk net: p-tap around nmos, n-tap (with one NWell over everything) around pmos
+    guard_ring.draw(cv, guard_ring.ring_params(RING_KIND[p.device], Box(snap(rx0 + RING_W), snap(ry0 + RING_W), rx1, ry1),
+                                               RING_W, p.bulk, nwell_enc_um=NW_ENC))
     if p.device == "pmos":
-        cv.rect("NWell", Box(snap(rx0 - NW_ENC), snap(ry0 - NW_ENC), snap(rx1 + RING_W + NW_ENC), snap(ry1 + RING_W + NW_ENC)))
         # one pSD over each row's units: no pSD gaps between neighbours
         psd = mg.psd
         for r in range(nrows):
             cv.rect("pSD", Box(psd[0], r * pl.py + psd[1], (ncols - 1) * pl.px + psd[2], r * pl.py + psd[3]))
-    pins.append(("Metal1", Box(rx0, snap(ry0 + RING_W + 1.0), snap(rx0 + RING_W), snap(ry0 + RING_W + 3.0)), p.bulk))
     for layer, box, net in pins:
         cv.pin(layer, box, net)
 

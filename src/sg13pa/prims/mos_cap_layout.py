@@ -11,9 +11,10 @@ from __future__ import annotations
 
 import math
 
-from ..tech.draw import Box, Canvas, tap_ring
+from ..tech.draw import Box, Canvas
 from ..tech.rules import rule, snap
 from ..tech.templates import NMOS, PTAP1, mos_geometry, nm
+from . import guard_ring
 from . import mirror_cc as mc
 
 UNIT_GAP_X = 0.6
@@ -23,7 +24,6 @@ BUS_W = 0.5
 BUS_GAP = 1.0
 RING_W = 1.0
 RING_GAP = 1.0
-TAP_GAP = 0.5
 PIN_H = 2.0
 TAP_SPACE = 0.4       # poly end to the row's tap diffusion
 TAP_H = 0.5
@@ -86,9 +86,10 @@ def draw(name: str, w_um: float, l_um: float, ng: int, units: int, gate: str, bu
         cv.dsn.append(t)
     cv.rect("Metal2", bus)
 
-    tap_ring(cv, PTAP1, rx0, ry0, rx1, ry1, RING_W, TAP_GAP)
+    ring = guard_ring.ring_params("p", Box(snap(rx0 + RING_W), snap(ry0 + RING_W), rx1, ry1), RING_W, bulk)
+    guard_ring.draw(cv, ring, pin=False)
     pins = {gate: ("Metal2", Box(bus.x0, snap(y_pin1 - PIN_H), bus.x1, y_pin1)),
-            bulk: ("Metal1", Box(rx0, snap(ry0 + RING_W + 1.0), snap(rx0 + RING_W), snap(ry0 + RING_W + 3.0)))}
+            bulk: ("Metal1", guard_ring.pin_box(ring))}
     for net, (layer, b) in pins.items():
         cv.pin(layer, b, net)
     summary = {"pcell": pcell, "units": units, "cols": cols, "rows": rows, "unit_pitch_x_um": px, "row_pitch_y_um": py,

@@ -22,14 +22,15 @@ import math
 from ..tech import grids, pcells
 from ..tech.draw import (Box, Canvas, array_extent, cut_rules, cuts_needed, metal_rules, width_for)
 from ..tech.rules import ceil_to, rule, snap
-from ..tech.templates import NPN13G2, PTAP1, nm
+from ..tech.templates import NPN13G2, nm
+from . import guard_ring
 from . import npn_array as na
 
 B_STRAP_W = 0.30          # base straps carry base current only (uA)
 B_STUB_W = 0.30
 B_SLOT_PITCH = 0.90
 BUS_GAP_CE = 1.0          # keeps collector and emitter buses from overlapping (C-E capacitance)
-RING_W = 0.5              # ptap1 strip width
+RING_W = 0.5              # substrate ring's diffusion width
 RING_GAP = 1.0
 PIN_H = 2.0
 M1_LINK_H = 0.6           # dummy-to-ring Metal1
@@ -400,20 +401,11 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
         else:
             cv.seg(net, f"{net}:bus{side}:r{top}", f"{net}:port", layer_of[kind], port_y[(kind, net)] - ys[top], bx.w)
 
-    # substrate ring of ptap1 strips, Metal1 on top; dummies tied onto it
+    # substrate ring (guard_ring, p form) on the substrate net; dummies tied onto it
     rx0, rx1 = snap(outer[0] - RING_GAP - RING_W), snap(outer[1] + RING_GAP)
     ry0, ry1 = snap(y_lo - RING_GAP - RING_W), snap(y_pin1 + RING_GAP)
-    strips = [(rx0, ry0, RING_W, ry1 + RING_W - ry0), (rx1, ry0, RING_W, ry1 + RING_W - ry0),
-              (rx0 + RING_W + 0.5, ry0, rx1 - rx0 - RING_W - 1.0, RING_W),
-              (rx0 + RING_W + 0.5, ry1, rx1 - rx0 - RING_W - 1.0, RING_W)]
-    for k, (sx, sy, sw, sh) in enumerate(strips):
-        t = PTAP1.generate(name=f"XSUB{k}", params={"w": f"{snap(sw):g}u", "l": f"{snap(sh):g}u"})
-        t.xy = [nm(sx), nm(sy)]
-        cv.dsn.append(t)
-    cv.rect("Metal1", Box(rx0, ry0, snap(rx1 + RING_W), snap(ry0 + RING_W)))
-    cv.rect("Metal1", Box(rx0, ry1, snap(rx1 + RING_W), snap(ry1 + RING_W)))
-    cv.rect("Metal1", Box(rx0, ry0, snap(rx0 + RING_W), snap(ry1 + RING_W)))
-    cv.rect("Metal1", Box(rx1, ry0, snap(rx1 + RING_W), snap(ry1 + RING_W)))
+    guard_ring.draw(cv, guard_ring.ring_params("p", Box(snap(rx0 + RING_W), snap(ry0 + RING_W), rx1, ry1),
+                                               RING_W, p.sub))
     for u in units:
         if not u.dummy:
             continue
@@ -423,7 +415,6 @@ def draw(p: na.ArrayParams, cell: str | None = None) -> tuple[Canvas, dict]:
         left = u.col < len(row) - len(row.lstrip(na.DUMMY))        # in the row's leading run
         xa, xb_ = (rx0 + RING_W, em1.x1) if left else (em1.x0, rx1)
         cv.rect("Metal1", Box(snap(xa), snap(em1.yc - M1_LINK_H / 2), snap(xb_), snap(em1.yc + M1_LINK_H / 2)))
-    pins.append(("Metal1", Box(rx0, snap(ry0 + RING_W + 1.0), snap(rx0 + RING_W), snap(ry0 + RING_W + 3.0)), p.sub))
     for layer, box, net in pins:
         cv.pin(layer, box, net)
 

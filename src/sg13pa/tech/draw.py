@@ -123,18 +123,3 @@ class Canvas:
     def via(self, net: str, a: str, b: str, cut: str, count: int):
         self.nets[net]["elements"].append({"a": a, "b": b, "layer": cut, "count": int(count)})
 
-
-def tap_ring(cv: "Canvas", tap, x0: float, y0: float, x1: float, y1: float, w: float, gap: float) -> None:
-    """A closed ring of tap PCells (ptap1 or ntap1) with a Metal1 frame over it: left and right
-    strips at x0 and x1 over the full height, bottom and top strips at y0 and y1 between them,
-    `gap` from the side strips (the corners' implant and buried-layer spacing); w wide."""
-    strips = [(x0, y0, w, y1 + w - y0), (x1, y0, w, y1 + w - y0),
-              (x0 + w + gap, y0, x1 - x0 - w - 2 * gap, w),
-              (x0 + w + gap, y1, x1 - x0 - w - 2 * gap, w)]
-    for k, (sx, sy, sw, sh) in enumerate(strips):
-        t = tap.generate(name=f"XTAP{k}", params={"w": f"{snap(sw):g}u", "l": f"{snap(sh):g}u"})
-        t.xy = [nm(sx), nm(sy)]
-        cv.dsn.append(t)
-    for b in (Box(x0, y0, snap(x1 + w), snap(y0 + w)), Box(x0, y1, snap(x1 + w), snap(y1 + w)),
-              Box(x0, y0, snap(x0 + w), snap(y1 + w)), Box(x1, y0, snap(x1 + w), snap(y1 + w))):
-        cv.rect("Metal1", b)

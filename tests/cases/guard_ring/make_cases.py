@@ -1,0 +1,118 @@
+"""Generator of the guard-ring check's GDS cases; the GDS files are written by this script
+(at test time, into a scratch folder) and are not committed.
+
+Each case is one top cell 'case' with kit PCells (npn13G2, nmos, pmos) and rings drawn here as
+plain boxes, not by prims/guard_ring, so the check is not judged by the generator it guards.
+
+    python tests/cases/guard_ring/make_cases.py OUT_DIR
+"""
+from __future__ import annotations
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+from sg13pa.tech import pcells
+from sg13pa.tech.layers import layer
+
+W = 0.5            # ring diffusion width, um
+CONT = 0.16
+PITCH = 0.5
+NPN_BOX = (-3.35, -3.33, 3.35, 3.78)     # npn13G2 Nx=1 extent
+GAP = 1.0
+
+
+def _li(ly, name, purpose="drawing"):
+    return ly.layer(*layer(name, purpose))
+
+
+def _box(cell, ly, name, x0, y0, x1, y1, purpose="drawing"):
+    cell.shapes(_li(ly, name, purpose)).insert(db.DBox(x0, y0, x1, y1))
+
+
+def ring(cell, ly, x0, y0, x1, y1, kind="p", net="GND", contacts=True, gap=False, sides_only=False):
+    """A ring whose diffusion's inner edge is (x0, y0, x1, y1); gap: the right strip is cut;
+    sides_only: contacts on the left and right strips only, 0.17 um inside their outer edges."""
+    strips = [(x0 - W, y0 - W, x1 + W, y0), (x0 - W, y1, x1 + W, y1 + W), (x0 - W, y0, x0, y1)]
+    if gap:
+        ym = (y0 + y1) / 2
+        strips += [(x1, y0, x1 + W, ym - 0.5), (x1, ym + 0.5, x1 + W, y1)]
+    else:
+        strips.append((x1, y0, x1 + W, y1))
+    for s in strips:
+        _box(cell, ly, "Activ", *s)
+        _box(cell, ly, "Metal1", *s)
+        if kind == "p":
+            _box(cell, ly, "pSD", s[0] - 0.03, s[1] - 0.03, s[2] + 0.03, s[3] + 0.03)
+        if contacts and not (sides_only and s[2] - s[0] > W):
+            cx0, cy0, cx1, cy1 = s[0] + 0.17, s[1] + 0.17, s[2] - 0.17, s[3] - 0.17
+            nx, ny = int((cx1 - cx0 - CONT) / PITCH) + 1, int((cy1 - cy0 - CONT) / PITCH) + 1
+            for i in range(max(nx, 1)):
+                for j in range(max(ny, 1)):
+                    x, y = cx0 + i * PITCH, cy0 + j * PITCH
+                    _box(cell, ly, "Cont", x, y, x + CONT, y + CONT)
+    if kind == "n":
+        _box(cell, ly, "NWell", x0 - W - 0.5, y0 - W - 0.5, x1 + W + 0.5, y1 + W + 0.5)
+    cell.shapes(_li(ly, "Metal1", "label")).insert(db.DText(net, db.DTrans(x0 - W / 2, (y0 + y1) / 2)))
+
+
+def npn(cell, ly, x, y):
+    v = pcells.variant(ly, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
+    cell.insert(db.DCellInstArray(v.cell_index(), db.DTrans(db.DVector(x, y))))
+    return (x + NPN_BOX[0] - GAP, y + NPN_BOX[1] - GAP, x + NPN_BOX[2] + GAP, y + NPN_BOX[3] + GAP)
+
+
+def mos(cell, ly, kind, x, y, inner_w=None):
+    """A 1 um / 0.13 um MOS at (x, y); returns its ring's inner box (inner_w wide if given)."""
+    v = pcells.variant(ly, kind, {"w": "1u", "l": "0.13u", "ng": "1"})
+    cell.insert(db.DCellInstArray(v.cell_index(), db.DTrans(db.DVector(x, y))))
+    x0 = x - 0.31 - GAP
+    x1 = x0 + inner_w if inner_w else x + 1.12 + GAP
+    # the source strip (left) tied by Metal1 to the ring's left strap
+    _box(cell, ly, "Metal1", x0 - W / 2, y + 0.3, x + 0.23, y + 0.7)
+    return (x0, y - 0.31 - GAP, x1, y + 1.31 + GAP)
+
+
+def _new():
+    ly = pcells.new_layout()
+    return ly, ly.create_cell("case")
+
+
+def cases() -> dict:
+    """name -> klayout.db Layout with top cell 'case'."""
+    out = {}
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0)); out["ring_present"] = ly
+    ly, c = _new(); npn(c, ly, 0, 0); out["ring_removed"] = ly
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), gap=True); out["one_gap"] = ly
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), contacts=False); out["no_contacts"] = ly
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), net="VCC"); out["wrong_net"] = ly
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0)); npn(c, ly, 20, 0); out["two_ringed_first"] = ly
+    ly, c = _new(); npn(c, ly, 0, 0); ring(c, ly, *npn(c, ly, 20, 0)); out["two_ringed_second"] = ly
+    ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), kind="n", net="GND"); out["npn_in_n_ring"] = ly
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0), kind="n", net="S"); out["pmos_in_n_ring"] = ly
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0), kind="p", net="GND"); out["nmos_in_p_ring"] = ly
+    # contacts on the side strips only: the top and bottom strips' middle lies (inner width + 0.34 um) / 2
+    # from the nearest contact; 19.6 um inside the check's 10 um reach, 19.72 um just past it
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0, inner_w=19.6), sides_only=True); out["reach_inside"] = ly
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0, inner_w=19.72), sides_only=True); out["reach_past"] = ly
+    ly, c = _new(); _box(c, ly, "Metal1", 0, 0, 5, 5); out["empty"] = ly
+    return out
+
+
+def write_all(out_dir: pathlib.Path) -> list[pathlib.Path]:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    opts = db.SaveLayoutOptions()
+    opts.format, opts.write_context_info = "GDS2", False
+    paths = []
+    for name, ly in cases().items():
+        path = out_dir / f"{name}.gds"
+        ly.write(str(path), opts)
+        paths.append(path)
+    (out_dir / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a GDS stream" * 4)
+    return paths
+
+
+if __name__ == "__main__":
+    for p in write_all(pathlib.Path(sys.argv[1])):
+        print(p)

@@ -1,0 +1,81 @@
+"""The guard-ring layout check on small GDS cases (tests/cases/guard_ring/make_cases.py writes
+them into a scratch folder): one line per device, a verdict, and the exit code."""
+import importlib.util
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+_spec = importlib.util.spec_from_file_location("make_cases", CASES / "guard_ring" / "make_cases.py")
+make_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make_cases)
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    out = tmp_path_factory.mktemp("guard_ring_cases")
+    make_cases.write_all(out)
+    return out
+
+
+def run(path, *args):
+    r = subprocess.run([sys.executable, "-m", "sg13pa.checks.guard_ring", str(path), *args],
+                       capture_output=True, text=True, cwd=ROOT)
+    return r.returncode, r.stdout.splitlines()
+
+
+@pytest.mark.parametrize("case, code, device_lines, says", [
+    ("ring_present", 0, ["ok    npn13G2"], "PASS, 1 devices"),
+    ("ring_removed", 1, ["FAIL  npn13G2"], "FAIL, 1 of 1 devices outside a guard ring"),
+    ("one_gap", 1, ["FAIL  npn13G2"], "does not close (a gap)"),
+    ("no_contacts", 1, ["FAIL  npn13G2"], "has no contacts under Metal1"),
+    ("wrong_net", 1, ["FAIL  npn13G2"], "is on VCC, not on GND"),
+    ("npn_in_n_ring", 1, ["FAIL  npn13G2"], "needs a p-tap ring"),
+    ("pmos_in_n_ring", 0, ["ok    pmos"], "source/drain net of its pmos set S"),
+    ("nmos_in_p_ring", 0, ["ok    nmos"], "PASS, 1 devices"),
+    ("reach_inside", 0, ["ok    nmos"], "PASS, 1 devices"),
+    ("reach_past", 1, ["FAIL  nmos"], "parts over 10 um from a contact"),
+])
+def test_case(cases, case, code, device_lines, says):
+    rc, lines = run(cases / f"{case}.gds")
+    assert rc == code, lines
+    assert [ln[:len(d)] for ln, d in zip(lines, device_lines)] == device_lines
+    assert len(lines) == len(device_lines) + 1          # one line per device, then the verdict
+    assert says in "\n".join(lines)
+
+
+@pytest.mark.parametrize("case, first, second", [("two_ringed_first", "ok", "FAIL"),
+                                                 ("two_ringed_second", "FAIL", "ok")])
+def test_two_devices_one_ringed_both_orders(cases, case, first, second):
+    rc, lines = run(cases / f"{case}.gds")
+    assert rc == 1
+    assert lines[0].startswith(first) and "(0.00, 0.00)" in lines[0]
+    assert lines[1].startswith(second) and "(20.00, 0.00)" in lines[1]
+    assert lines[2].endswith("FAIL, 1 of 2 devices outside a guard ring")
+
+
+def test_named_ring_net(cases):
+    rc, lines = run(cases / "wrong_net.gds", "--p-net", "VCC")
+    assert rc == 0 and "on VCC" in lines[0]
+
+
+def test_empty_cell_is_no_pass(cases):
+    rc, lines = run(cases / "empty.gds")
+    assert rc == 1 and lines == ["guard_ring case: FAIL, no npn13G2 or MOS device found; nothing was checked"]
+
+
+def test_missing_gds_fails(tmp_path):
+    rc, lines = run(tmp_path / "absent.gds")
+    assert rc == 2 and "no such GDS file" in lines[0]
+
+
+def test_garbled_gds_fails(cases):
+    rc, lines = run(cases / "garbled.gds")
+    assert rc == 2 and "not a readable GDS" in lines[0]
+
+
+def test_unknown_top_cell_fails(cases):
+    rc, lines = run(cases / "ring_present.gds", "--top", "nocell")
+    assert rc == 2 and "no cell named nocell" in lines[0]
