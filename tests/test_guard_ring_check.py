@@ -33,6 +33,8 @@ def run(path, *args):
     ("no_contacts", 1, ["FAIL  npn13G2"], "has no contacts under Metal1"),
     ("wrong_net", 1, ["FAIL  npn13G2"], "is on VCC, not on GND"),
     ("npn_in_n_ring", 1, ["FAIL  npn13G2"], "needs a p-tap ring"),
+    ("good_in_bad", 0, ["ok    npn13G2"], "in p-tap ring 9.70 x 10.11 um on GND"),
+    ("bad_in_good", 0, ["ok    npn13G2"], "in p-tap ring 15.70 x 16.11 um on GND"),
     ("pmos_in_n_ring", 0, ["ok    pmos"], "source/drain net of its pmos set S"),
     ("nmos_in_p_ring", 0, ["ok    nmos"], "PASS, 1 devices"),
     ("reach_inside", 0, ["ok    nmos"], "PASS, 1 devices"),
@@ -79,3 +81,20 @@ def test_garbled_gds_fails(cases):
 def test_unknown_top_cell_fails(cases):
     rc, lines = run(cases / "ring_present.gds", "--top", "nocell")
     assert rc == 2 and "no cell named nocell" in lines[0]
+
+
+def test_check_reads_the_rings_the_generator_drew(tmp_path):
+    """Second calculation: the check's ring sizes and contact counts on t_guard_ring, read from
+    the GDS, equal the generator's own (each ring's outer box and contact list)."""
+    from sg13pa import design
+    from sg13pa.prims import guard_ring_layout as grl
+    from sg13pa.tech import export
+    dsn, sizes = grl.draw(grl.from_design(design.load("t_guard_ring")))
+    path = export.write_gds(dsn, tmp_path / "t_guard_ring.gds")
+    rc, lines = run(path)
+    assert rc == 0, lines
+    for ring, kind, dev in (("p_ring", "p", "npn13G2"), ("n_ring", "n", "pmos")):
+        x0, y0, x1, y1 = sizes[ring]["outer_um"]
+        want = f"in {kind}-tap ring {x1 - x0:.2f} x {y1 - y0:.2f} um"
+        hits = [ln for ln in lines if ln.startswith(f"ok    {dev}")]
+        assert hits and all(want in ln and f"{sizes[ring]['contacts']} contacts" in ln for ln in hits), lines

@@ -119,6 +119,8 @@ def draw(p: CellParams, cell: str = "t_guard_ring"):
 
     o1, o2 = p_ring.outer, n_ring.outer
     sizes = {"width_um": snap(o2.x1 + p.nwell_enc_um - o1.x0), "height_um": snap(max(o1.y1, o2.y1) - min(o1.y0, o2.y0)),
-             "p_ring": {"outer_um": [o1.x0, o1.y0, o1.x1, o1.y1], "w_um": p_ring.w_um, "contact_rows": p_ring.rows},
-             "n_ring": {"outer_um": [o2.x0, o2.y0, o2.x1, o2.y1], "w_um": n_ring.w_um, "contact_rows": n_ring.rows}}
+             "p_ring": {"outer_um": [o1.x0, o1.y0, o1.x1, o1.y1], "w_um": p_ring.w_um, "contact_rows": p_ring.rows,
+                        "contacts": len(guard_ring.contacts(p_ring))},
+             "n_ring": {"outer_um": [o2.x0, o2.y0, o2.x1, o2.y1], "w_um": n_ring.w_um, "contact_rows": n_ring.rows,
+                        "contacts": len(guard_ring.contacts(n_ring))}}
     return cv.dsn, sizes

@@ -10,7 +10,7 @@ Floor plan (each row; the unit's origin is its PCell's, the diffusion's bottom-l
 - each strap runs to its net's Metal3 bus beside the array (nets alternate left and right),
   where the pin is; a strap of the bulk net (a source on it) drops instead onto the ring;
 - dummies stand at the ends of a row: strips and gate bar shorted by Metal1, tied to the ring;
-- the ring is ptap1 (nmos) or ntap1 (pmos, all inside one NWell) on the bulk net.
+- the ring is guard_ring's p-tap (nmos) or n-tap (pmos, all inside its NWell) form, on the bulk net.
 Strips, straps, buses and their vias are sized for the design's current per unit by the kit's
 DC current densities (tech/em.py through tech/draw.py).
 """

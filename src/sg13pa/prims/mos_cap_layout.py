@@ -4,7 +4,7 @@ drain and bulk on the ring's net.
 Rows of units; under each row a GatPoly bar with contacts joins every unit's fingers to a
 Metal1 gate strap, which runs to a Metal2 gate bus inside the ring's left side (its top end
 is the pin). Over each row a Metal1 bar joins every source/drain strip and runs out to both
-sides of the ring. The ring is ptap1 under Metal1, as mirror_cc draws it. No DC flows: every
+sides of the ring. The ring is guard_ring's p-tap form, as mirror_cc draws it. No DC flows: every
 wire is the kit's minimum or the via's enclosure.
 """
 from __future__ import annotations

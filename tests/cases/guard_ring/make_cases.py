@@ -90,6 +90,11 @@ def cases() -> dict:
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0)); npn(c, ly, 20, 0); out["two_ringed_first"] = ly
     ly, c = _new(); npn(c, ly, 0, 0); ring(c, ly, *npn(c, ly, 20, 0)); out["two_ringed_second"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), kind="n", net="GND"); out["npn_in_n_ring"] = ly
+    # two drawn rings around one npn13G2: the inner one good and the outer one uncontacted, and the reverse
+    ly, c = _new(); b = npn(c, ly, 0, 0); ring(c, ly, *b); ring(c, ly, *(v + d for v, d in zip(b, (-3, -3, 3, 3))),
+                                                              contacts=False, net="GND2"); out["good_in_bad"] = ly
+    ly, c = _new(); b = npn(c, ly, 0, 0); ring(c, ly, *b, contacts=False, net="GND2")
+    ring(c, ly, *(v + d for v, d in zip(b, (-3, -3, 3, 3)))); out["bad_in_good"] = ly
     ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0), kind="n", net="S"); out["pmos_in_n_ring"] = ly
     ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0), kind="p", net="GND"); out["nmos_in_p_ring"] = ly
     # contacts on the side strips only: the top and bottom strips' middle lies (inner width + 0.34 um) / 2

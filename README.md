@@ -12,14 +12,15 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 | npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md); generated tables [docs/prims/npn_array_figures.md](docs/prims/npn_array_figures.md) |
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [docs/prims/mirror_cc.md](docs/prims/mirror_cc.md) |
 | wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC, LVS and extraction clean; rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
-| guard_ring, cmim_array, rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
+| guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring on its net) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [docs/prims/guard_ring.md](docs/prims/guard_ring.md) |
+| cmim_array, rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 
 ## Commands
 
     make          # the main job: venv, every layout and netlist of the default design, hand analysis
-    make check    # the tests: make, unit tests, signoff run of every configuration, cross-checks,
-                  # then the open items of signoff/pending
+    make check    # the tests: make, unit tests, the guard-ring layout check (make rings), signoff
+                  # run of every configuration, cross-checks, then the open items of signoff/pending
 
 `make` needs Python 3.11, and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
 copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and the sign-off

@@ -15,7 +15,7 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 | DR-3 | step-down load line and a low 2f0 impedance at the collector | pa_output's network and ls bench | open (`block:pa_output`) |
 | DR-4 | separate collector feed VCCO; iq_ma = I(VCCO); the ratio counts I(VCC) + I(VCCO) | pa_output's dc and ls benches | open (`block:pa_output`) |
 | DR-5 | Psat only where the output has flattened; the Rapp p = 2.4 sweep must fail | measure/large_signal and its tests | open (`block:pa_output`) |
-| DR-6 | faults planted in the shared source so that every view changes together | the npn_array netlist and layout both read design/pa_output.toml (`sg13pa.prims.npn_array.from_design`); the faults themselves come with guard_ring and pa_output | open (`fault:*`) |
+| DR-6 | faults planted in the shared source so that every view changes together | guard_ring_removed: the patch changes t_guard_ring's generator (`sg13pa.prims.guard_ring_layout`), the one source of its layout; the ring has no device, so the netlist is unchanged; signoff plants it in a copy, rebuilds, and runs the guard-ring check as an own command, which must fail and print "outside a guard ring" (`signoff/prims.toml` [[fault]] guard_ring_removed; caught in `signoff run signoff/prims.toml`, commit 19544c1). wilson_open_prims is planted in design/pa_output.toml and the bias core's net table, so netlist and layout change together, but is not counted while its row fails without it (`prims:faults:wilson_open_prims`). The npn_array netlist and layout both read design/pa_output.toml (`sg13pa.prims.npn_array.from_design`) | covered for the prims faults; pa_output's three open (`pa_output:faults:*`) |
 | DR-7 | 10 % area sigma per npn13G2 instance; build mirrors of many unit instances, sigma(IQ) <= 4 % | t_npn_array: 12 reference and 24 output units of Nx = 1; row `npn_array_ratio_mismatch` (30 fixed-seed samples, sigma <= 4 %) in `signoff run signoff/prims.toml`; the hand mismatch figure held to it by `tests/test_crosscheck_npn_array.py` | covered for the array; pa_output's IQ row open |
 | DR-8 | the stitcher renames nets to the schematic's names so that probes resolve | the own extraction with tm_stub | open (`library:tm_stub`) |
 | DR-9 | the hand class-A cross-check at the clamped operating point | pa_output's hand analysis | open (`block:pa_output`) |
@@ -23,7 +23,7 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 | DR-11 | the load chosen by hand analysis and load-pull; G_P, ratio and Psat - P1dB together | pa_output's design issue | open (`block:pa_output`) |
 | DR-12 | ICMAX 3.5 mA per emitter, Nx <= 10, straps by the process densities | the npn_array generator refuses Nx outside 1 to 10 and more than 3.2 mA per emitter, the smaller of ICMAX and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA; `tests/test_npn_array_params.py`, 3.21 mA refused); straps, buses and via counts are sized from the kit's DC densities (`sg13pa.tech.em`, `tests/test_tech.py`), the PCell's Via1 is in the strap network's EM figures, and `make` fails on an element over the LEF density (`tests/test_hand_npn_array.py`); the SOA and Tj rows come with pa_output | open for pa_output (`block:pa_output`) |
 | DR-13 | ls budget 20 s; cross-checks after signoff, reading report.json | `make check` runs the cross-checks after `signoff run` (Makefile target `crosscheck`, which depends on `signoff`); a missing or garbled report.json, a compared item that did not pass, or a report whose recorded inputs (bench deck, bench include, netlist) differ from what the current design builds fails them (`tests/test_crosscheck_npn_array.py`); the ls budget comes with pa_output | open for pa_output |
-| DR-14 | pending rows per item, never per check; the guard-ring fault also in prims | `signoff/pending` holds item rows and own rows only, and `signoff run` fails a row under which nothing fails; the prims guard-ring fault comes with guard_ring | open (`fault:guard_ring_removed`) |
+| DR-14 | pending rows per item, never per check; the guard-ring fault also in prims | `signoff/pending` holds item rows and own rows only, and `signoff run` fails a row under which nothing fails; the guard-ring fault is planted in prims on t_guard_ring and caught (`signoff/prims.toml` [[fault]] guard_ring_removed, commit 19544c1), so `fault:guard_ring_removed` is off the list; pa_output's entry comes with pa_output's layout | covered for prims; open for pa_output (`pa_output:faults:guard_ring_removed`) |
 
 ## Round 2: cases from a second reading of the plan
 

@@ -8,7 +8,7 @@ It draws the bias core's comparison (cmp_p: M1, M2, M_e, M_pu), its NMOS mirror 
 cascodes (cmp_c), and, as one-unit sets, M_ec and M_dn.
 
 Generator: `sg13pa.prims.mirror_cc`, `sg13pa.prims.mirror_cc_layout` (laygo2 templates over the
-SG13_dev nmos / pmos PCells, ptap1 ring for nmos, NWell with an ntap1 ring on the bulk net for
+SG13_dev nmos / pmos PCells, a guard_ring p-tap ring for nmos, an n-tap ring with its NWell on the bulk net for
 pmos), netlist `src/sg13pa/netlist/templates/mirror_cc.spice.j2`. The kit's PCell and model take
 w as the total over the fingers; the design gives w per finger.
 

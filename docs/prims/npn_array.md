@@ -9,7 +9,7 @@ shares the output units' heat.
 Generator: `sg13pa.prims.npn_array` (parameters, validation, netlist parameters) and
 `sg13pa.prims.npn_array_layout`: units placed on a laygo2 placement grid as templates over the
 SG13_dev npn13G2 PCell, base drops routed on a laygo2 Metal1/Metal2 grid whose vias are the kit's
-via_stack PCell, straps and via stacks drawn as laygo2 rectangles sized by current, a ptap1 ring.
+via_stack PCell, straps and via stacks drawn as laygo2 rectangles sized by current, a p-tap ring from guard_ring.
 Netlist: `src/sg13pa/netlist/templates/npn_array.spice.j2`. Sizes: design/pa_output.toml
 `[unit]`, `[mirror]`, `[bias]`, read by netlist, layout, bench and hand analysis alike.
 
@@ -57,7 +57,7 @@ every test cell are printed in the generated tables,
 | B | Metal2 buses on both sides, joined over the top | all bases | same |
 | E | TopMetal1 buses on both sides, joined over the top, port at the bar's centre | all emitters | (none) |
 | E_REF, E_OUT | TopMetal1 buses, left and right | (none) | reference and output emitters apart, as in pa_output |
-| GND | Metal1 on the ptap1 ring | substrate; dummies are shorted onto it | same |
+| GND | Metal1 on the p-tap ring (guard_ring) | substrate; dummies are shorted onto it | same |
 
 ## Sizing
 
@@ -149,7 +149,7 @@ the kit's layer colours); generated, and checked against a fresh render by sign-
 check. t_npn_array_split: [t_npn_array_split.png](t_npn_array_split.png).
 
 Per row: emitter straps (TopMetal1) over the units, collector straps (TopMetal2) in the channel
-above, base straps (Metal1) in the channel below; buses at the sides; a ptap1 ring around all.
+above, base straps (Metal1) in the channel below; buses at the sides; a p-tap ring (guard_ring) around all.
 
 ## Known weaknesses
 
