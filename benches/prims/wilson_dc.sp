@@ -37,17 +37,17 @@ echo "ib_out_ua = $&ib_out_ua"
 .endc
 .include "$ROOT/build/bench/wilson_lv.inc"
 .control
-* sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 20 uA steps; the first
+* sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 50 uA steps; the first
 * point where VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm (loop bound: the sweep's length)
-dc IFORCE 0 4m 20u
+dc IFORCE 0 4m 50u
 let dvb = v(vb) - v(vb)[0]
 let n = length(dvb)
 let sink_ma = 4
 let k = 1
 while k lt n
-  let slope = (dvb[k] - dvb[k-1]) / 20e-6
+  let slope = (dvb[k] - dvb[k-1]) / 50e-6
   if (dvb[k] gt 2e-3) or (slope gt 1.5)
-    let sink_ma = (k - 1) * 0.02
+    let sink_ma = (k - 1) * 0.05
     break
   end
   let k = k + 1

@@ -23,7 +23,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 V_START = 1.8                    # the lowest supply of the specification: the sweep's start
 V_STEP = 0.05
-PASS_TIMEOUT_S = 240             # a pass that has not converged by then has failed (a safety net, not a loop bound)
+PASS_TIMEOUT_S = 600             # a pass that has not finished by then has failed: a safety net for a hung solver, set well over the slowest pass seen (about 240 s under a full -j 8 load), not a loop bound
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ERRORS = ("Error", "error:", "could not be simulated", "simulation(s) aborted")
 
