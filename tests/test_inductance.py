@@ -56,6 +56,18 @@ def test_both_routes_agree_where_both_hold():
         assert ind._near(a.frame(), b.frame()) == pytest.approx(ind._far(a.frame(), b.frame()), rel=1e-9)
 
 
+def test_series_agrees_with_hoer_love_where_both_hold(monkeypatch):
+    # cross-section extent 2.06 um, so K_ASYM x extent = 20.6 um: l = 4 um lies below the switch
+    # (Hoer-Love), 21 and 40 um past it (series). Up to 40 um Hoer-Love alone holds 1e-11 (at 100 um
+    # only 3e-10, the loss the series avoids), so there the two routes must agree
+    for bar in (ind.Bar(0, 0, 4, 2, 0, 0.49, "x"), ind.Bar(0, 0, 21, 2, 0, 0.49, "x"),
+                ind.Bar(0, 0, 2, 40, 0, 0.49, "y")):
+        mixed = ind.self_ph(bar)
+        monkeypatch.setattr(ind, "K_ASYM", math.inf)
+        assert ind.self_ph(bar) == pytest.approx(mixed, rel=1e-10)
+        monkeypatch.undo()
+
+
 def test_symmetry_and_rotation():
     a = ind.Bar(0, 0, 40, 3, 6.43, 2.0, "x")
     near, far = ind.Bar(10, 1, 70, 9, 5.09, 0.49, "x"), ind.Bar(-20, 30, 15, 32, 5.09, 0.49, "x")

@@ -23,6 +23,7 @@ from __future__ import annotations
 import dataclasses
 import functools
 import math
+import numbers
 import pathlib
 import re
 from typing import Iterable
@@ -54,7 +55,7 @@ class Bar:
         if self.axis not in AXES:
             raise ValueError(f"bar axis {self.axis!r}: current along one of {AXES}")
         vals = (self.x0, self.y0, self.x1, self.y1, self.z_um, self.t_um)
-        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+        if not all(isinstance(v, numbers.Real) and math.isfinite(v) for v in vals):
             raise ValueError(f"bar {vals}: every coordinate a finite number of um")
         if self.x1 <= self.x0 or self.y1 <= self.y0 or self.t_um <= 0:
             raise ValueError(f"bar x {self.x0}..{self.x1}, y {self.y0}..{self.y1}, t {self.t_um} um:"
