@@ -68,3 +68,24 @@ def _table() -> dict[str, CurrentDensity]:
 def limit(layer: str) -> float:
     """mA per um (metal) or mA per cut (via) of the kit's LEF."""
     return current_density(layer, _table()).value
+
+
+# rppd is no layer of the tech LEF. The kit's PCell technology file gives its DC current density
+# per width as rppdG2_ipspec in A/m (1.2e3 A/m = 1.2 mA/um, the Process Specification's figure).
+RPPD_DENSITY_KEY = "rppdG2_ipspec"
+
+
+def rppd_ma_per_um(tech_params: dict | None = None) -> float:
+    """rppd's DC current density in mA per um of width, read from the kit's PCell technology file."""
+    from .rules import _params
+    params = _params() if tech_params is None else tech_params
+    if RPPD_DENSITY_KEY not in params:
+        raise KitError(f"the kit's PCell technology file has no {RPPD_DENSITY_KEY} (rppd current density)")
+    raw = params[RPPD_DENSITY_KEY]
+    try:
+        a_per_m = float(raw)
+    except (TypeError, ValueError):
+        raise KitError(f"{RPPD_DENSITY_KEY} = {raw!r} in the kit's PCell technology file is not a number") from None
+    if not a_per_m > 0:
+        raise KitError(f"{RPPD_DENSITY_KEY} = {raw!r}: not a positive current density")
+    return a_per_m * 1e-3             # A/m -> mA/um
