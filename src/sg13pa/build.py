@@ -9,6 +9,7 @@ from .netlist import benches, testcells
 from .netlist import wilson_bias as wilson_netlist
 from .prims import mirror_cc as mc
 from .prims import npn_array as na
+from .prims import rppd as rp
 from .prims import wilson_bias as wb
 from .prims.params import ParamError
 from .tech import export
@@ -67,6 +68,22 @@ def write_guard_ring_cell(cell: str = "t_guard_ring", build=design.BUILD_DIR) ->
     return sizes
 
 
+def write_rppd_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
+    """t_rppd (C_b's damping resistor, [cb.damp]) and t_rppd_ratio (the bias core's R_s and R_r,
+    [wilson.runit]) into build/, each drawn whole before anything is written; returns their sizes."""
+    from .prims import rppd_row_layout as rl
+    damp = rp.from_design(dsg)
+    r_s, r_r = rp.ratio_from_design(dsg)
+    drawn = {"t_rppd": (rp.rppd(damp, "t_rppd"), testcells.rppd_cell(damp)),
+             "t_rppd_ratio": (rl.draw(rp.row("t_rppd_ratio", [r_s, r_r], r_s.a)), testcells.rppd_ratio_cell(r_s, r_r))}
+    out = {}
+    for cell, ((dsn, _, sizes), netlist) in drawn.items():
+        write_views(cell, netlist, lambda path, dsn=dsn: export.write_gds(dsn, path),
+                    {"cell": cell, "generator": "src/sg13pa/prims/rppd.py", **sizes}, build)
+        out[cell] = sizes
+    return out
+
+
 def write_wilson_bench_includes(dsn: dict) -> list:
     """The bias-core bench includes: IREF, the forced reversed base current (the hand avalanche
     figure with its margin), the lv terminal pairs."""
@@ -93,10 +110,14 @@ def main() -> int:
         print(f"t_guard_ring: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_guard_ring.gds")
         sizes = write_wilson_cell(design.load("pa_output"))
         print(f"t_wilson_bias: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_wilson_bias.gds")
+        for cell, sizes in write_rppd_cells(design.load("pa_output")).items():
+            print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
         for inc in write_wilson_bench_includes(design.load("pa_output")):
             print(f"t_wilson_bias -> {inc.relative_to(design.ROOT)}")
+        inc = benches.write_rppd_bench(design.load("pa_output"))
+        print(f"t_rppd, t_rppd_ratio -> {inc.relative_to(design.ROOT)}")
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -74,3 +74,21 @@ def write_wilson_bench(dsn: dict, i_rev_ma: float, block: str = "pa_output") -> 
     paths[0].write_text(params)
     paths[1].write_text(lv)
     return paths
+
+
+def rppd_bench(dsn: dict, block: str = "pa_output") -> str:
+    """build/bench/rppd.inc: t_rppd's test current and t_rppd_ratio's unit current and unit count."""
+    from ..prims import rppd as rp
+    damp = rp.from_design(dsn)
+    r_s, r_r = rp.ratio_from_design(dsn)
+    return _ENV.get_template("bench_rppd.inc.j2").render(
+        cell="t_rppd", ratio_cell="t_rppd_ratio", block=block, i_damp_ma=damp.i_ma, i_unit_ma=r_r.unit_ma,
+        sense_units=r_s.units)
+
+
+def write_rppd_bench(dsn: dict, block: str = "pa_output") -> pathlib.Path:
+    """Write build/bench/rppd.inc; return its path."""
+    out = design.BUILD_DIR / "bench" / "rppd.inc"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(rppd_bench(dsn, block))
+    return out

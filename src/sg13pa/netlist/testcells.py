@@ -4,8 +4,10 @@ from __future__ import annotations
 from ..prims import guard_ring_layout as grl
 from ..prims import mirror_cc as mc
 from ..prims import npn_array as na
+from ..prims import rppd as rp
 from . import mirror_cc as mn
 from . import npn_array as nn
+from . import rppd as rn
 
 
 def npn_array_cell(p: na.ArrayParams, cell: str, block: str = "pa_output") -> str:
@@ -38,3 +40,28 @@ def guard_ring_cell(p: "grl.CellParams", cell: str = "t_guard_ring") -> str:
     lines += [f"XQ{k + 1} C B E GND npn13G2 {npn}" for k in range(p.units)]
     lines += [f"XMP D G S S {mc.DEVICES['pmos']} w={pm['w']} l={pm['l']} ng={pm['ng']}", f".ends {cell}", ""]
     return "\n".join(lines)
+
+
+def rppd_cell(p: "rp.RppdParams", cell: str = "t_rppd", source: str = "design/pa_output.toml [cb.damp]") -> str:
+    """t_rppd A B GND: one rppd resistor between A and B; GND is the substrate (the row's p-tap ring)."""
+    ports = [p.a, p.b, p.sub]
+    return (rn.render(p, source)
+            + f"\n* {cell}: test cell of rppd, sizes from {source}\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
+            + f"X1 {' '.join(ports)} {p.name}\n"
+            + f".ends {cell}\n")
+
+
+def rppd_ratio_cell(r_s: "rp.RppdParams", r_r: "rp.RppdParams", cell: str = "t_rppd_ratio",
+                    source: str = "design/pa_output.toml [wilson], [wilson.runit]") -> str:
+    """t_rppd_ratio VCC RS RR GND: the bias core's R_s (VCC to RS) and R_r (VCC to RR) in one row;
+    GND is the substrate (the row's p-tap ring)."""
+    if r_s.a != r_r.a or r_s.sub != r_r.sub:
+        raise ValueError(f"{cell}: R_s and R_r must share their top net and substrate")
+    ports = [r_s.a, r_s.b, r_r.b, r_s.sub]
+    return (rn.render(r_s, source) + "\n" + rn.render(r_r, source)
+            + f"\n* {cell}: test cell of rppd, the bias core's R_s and R_r, sizes from {source}\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
+            + f"XRS {r_s.a} {r_s.b} {r_s.sub} {r_s.name}\n"
+            + f"XRR {r_r.a} {r_r.b} {r_r.sub} {r_r.name}\n"
+            + f".ends {cell}\n")

@@ -161,8 +161,10 @@ def from_design(design: dict, name: str = "wilson_bias") -> WilsonParams:
 
 
 def cb_from_design(design: dict) -> CbParams:
-    """pa_output's C_b network, design/pa_output.toml [cb]."""
-    t = _table(design.get("cb"), "cb", CB_KEYS)
+    """pa_output's C_b network, design/pa_output.toml [cb]; its damping resistor [cb.damp] is
+    sg13pa.prims.rppd's (not yet drawn in t_wilson_bias)."""
+    sec = design.get("cb")
+    t = _table({k: v for k, v in sec.items() if k != "damp"} if isinstance(sec, dict) else sec, "cb", CB_KEYS)
     return CbParams(_num("cb.w_um", t["w_um"], *CMIM_SIDE_RANGE_UM), _num("cb.l_um", t["l_um"], *CMIM_SIDE_RANGE_UM),
                     _int("cb.units", t["units"], 1, 64))
 
