@@ -142,3 +142,32 @@ def ratio_sigma_pct(w_um: float, l_um: float, n_parallel: int, card: RppdCard | 
     """Sigma in % of R_one / (n R_par) for one unit against n equal units in parallel."""
     s = unit_sigma_rel(w_um, l_um, card)
     return 100 * s * math.sqrt(1 + 1 / n_parallel)
+
+
+def summary(dsn: dict) -> list[str]:
+    """The hand figures of t_rppd and t_rppd_ratio, per resistor corner and temperature."""
+    from ..prims import rppd as rp
+    p = rp.from_design(dsn)
+    r_s, _ = rp.ratio_from_design(dsn)
+    lines = [f"rppd: t_rppd, {p.units} x {p.w_um:g} x {p.l_um:g} um in {p.connection} (hand, wiring not included)"]
+    for corner in ("bcs", "typ", "wcs"):
+        card = read_card(corner)
+        rs = [resistance_ohm(p.w_um, p.l_um, p.units, p.connection, t, card) for t in (-40.0, 27.0, 125.0)]
+        lines.append(f"  R at {corner}: " + ", ".join(f"{r:.4f} ohm at {t:g} degC" for r, t in zip(rs, (-40, 27, 125))))
+    lines.append(f"rppd: t_rppd_ratio, R_r / ({r_s.units} R_s) sigma {ratio_sigma_pct(r_s.w_um, r_s.l_um, r_s.units):.3f} % "
+                 f"(kit mismatch card, hand)")
+    return lines
+
+
+def main() -> int:
+    """Print the summary; exit 1 on a design or kit file that cannot be read."""
+    import sys
+    from .. import design
+    from ..prims.params import ParamError
+    try:
+        lines = summary(design.load("pa_output"))
+    except (ParamError, KitError, ValueError, OSError) as err:
+        print(f"error: rppd hand analysis: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
