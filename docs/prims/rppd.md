@@ -88,7 +88,7 @@ Series: units x R_unit; parallel: R_unit / units. [cb.damp]: 260 x 0.5 / 20.012 
 6.496 + 3.5 = 9.996 ohm per unit, 0.9996 ohm for ten (typ, 27 degC); 0.935 ohm at bcs and
 1.065 ohm at wcs; the heads (35 % of it) fall 9 % from 27 to 125 degC while the body rises 2 %.
 One ngspice run of the kit's model on a single unit (a scratch deck, not a bench) agreed with
-this formula to 1e-5 at typ and wcs, -40, 27 and 125 degC.
+this formula within 3e-5 (relative) at typ and wcs, -40, 27 and 125 degC.
 
 Mismatch: r3_cmc's local variation acts on the body only: smm_rsh / sqrt(l w) on rsh,
 smm_w / sqrt(l) on w and smm_l / sqrt(w) on l (1.5 % um, 0.01 um, 0.01 um). For the 2 x 3.1 um
