@@ -49,6 +49,6 @@ def test_series_joints_share_levels():
 
 def test_stack_straps_short():
     # the stack's straps are as long as a unit's head, and fed through 5 metals in parallel
-    (_, _, sizes), _ = (rp.rppd(rp.from_design(design.load("pa_output")), "t"), None)
+    _, _, sizes = rp.rppd(rp.from_design(design.load("pa_output")), "t")
     assert sizes["arrangement"] == "stack" and sizes["units"] == 10
     assert sizes["strap_h_um"] == pytest.approx(3.0) and sizes["strap_cuts_min"] >= 10
