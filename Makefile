@@ -32,7 +32,7 @@ build/.hand: build/.layout
 hand: build/.hand
 
 build/.figures: build/.layout
-	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring t_cmim_array t_cmim_array_cin; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
 	touch $@
 figures: build/.figures
 

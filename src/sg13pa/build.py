@@ -7,6 +7,7 @@ import sys
 from . import design
 from .netlist import benches, testcells
 from .netlist import wilson_bias as wilson_netlist
+from .prims import cmim_array as ca
 from .prims import mirror_cc as mc
 from .prims import npn_array as na
 from .prims import wilson_bias as wb
@@ -18,6 +19,13 @@ NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
 NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their own design/<cell>.toml
 # mirror_cc test cell -> its table in design/pa_output.toml
 MIRROR_CC_CELLS = {"t_mirror_cc": "wilson.cmp_p", "t_mirror_cc_n": "wilson.cmp_n"}
+# cmim_array test cell -> (its table in design/pa_output.toml, top-plate net, bottom-plate net)
+CMIM_ARRAY_CELLS = {"t_cmim_array": ("cb", "VB", "GND"), "t_cmim_array_cin": ("cin", "RFIN", "E")}
+
+
+def cmim_array_params(dsg: dict, cell: str) -> ca.CmimArrayParams:
+    table, top, bottom = CMIM_ARRAY_CELLS[cell]
+    return ca.from_design(dsg, table, f"cmim_array_{table}", top, bottom)
 
 
 def write_views(cell: str, netlist: str, write_gds, record: dict, build=design.BUILD_DIR) -> None:
@@ -44,6 +52,19 @@ def write_mirror_cc_cell(p: mc.MirrorParams, cell: str, block: str, build=design
     dsn, sizes, _ = mc.mirror_cc(p, cell)
     write_views(cell, testcells.mirror_cc_cell(p, cell, block=block), lambda path: export.write_gds(dsn, path),
                 {"cell": cell, "generator": "src/sg13pa/prims/mirror_cc_layout.py", **sizes}, build)
+    return sizes
+
+
+def write_cmim_array_cell(p: ca.CmimArrayParams, cell: str, table: str, block: str = "pa_output",
+                          build=design.BUILD_DIR) -> dict:
+    """Netlist, GDS, sizes and the plates' geometry (build/layout/<cell>.plates.json) of one
+    cmim_array test cell into build/; drawn whole before anything is written."""
+    dsn, rec, _ = ca.cmim_array(p, cell)
+    sizes = {"cell": cell, "generator": rec["generator"], "width_um": rec["width_um"], "height_um": rec["height_um"],
+             "units": rec["units"], "c_hand_pf": rec["c_hand_pf"]}
+    write_views(cell, testcells.cmim_array_cell(p, cell, table, block), lambda path: export.write_gds(dsn, path),
+                sizes, build)
+    (build / "layout" / f"{cell}.plates.json").write_text(json.dumps(rec, indent=1))
     return sizes
 
 
@@ -89,6 +110,10 @@ def main() -> int:
         for p, cell in mirrors:
             sizes = write_mirror_cc_cell(p, cell, "pa_output")
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        for cell, (table, _, _) in CMIM_ARRAY_CELLS.items():
+            sizes = write_cmim_array_cell(cmim_array_params(design.load("pa_output"), cell), cell, table)
+            print(f"{cell}: {sizes['units']} units, {sizes['c_hand_pf']:.4g} pF (hand), {sizes['width_um']:.1f} x"
+                  f" {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         sizes = write_guard_ring_cell()
         print(f"t_guard_ring: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_guard_ring.gds")
         sizes = write_wilson_cell(design.load("pa_output"))

@@ -1,9 +1,11 @@
 """Schematics of the primitive test cells: the primitive's subcircuit plus the test cell around it."""
 from __future__ import annotations
 
+from ..prims import cmim_array as ca
 from ..prims import guard_ring_layout as grl
 from ..prims import mirror_cc as mc
 from ..prims import npn_array as na
+from . import cmim_array as cn
 from . import mirror_cc as mn
 from . import npn_array as nn
 
@@ -38,3 +40,13 @@ def guard_ring_cell(p: "grl.CellParams", cell: str = "t_guard_ring") -> str:
     lines += [f"XQ{k + 1} C B E GND npn13G2 {npn}" for k in range(p.units)]
     lines += [f"XMP D G S S {mc.DEVICES['pmos']} w={pm['w']} l={pm['l']} ng={pm['ng']}", f".ends {cell}", ""]
     return "\n".join(lines)
+
+
+def cmim_array_cell(p: ca.CmimArrayParams, cell: str, table: str, block: str = "pa_output") -> str:
+    """A test cell around a cmim_array: ports are the top-plate net, then the bottom-plate net."""
+    ports = [p.top, p.bottom]
+    return (cn.render(p, block, table)
+            + f"\n* {cell}: test cell of cmim_array, sizes from design/{block}.toml [{table}]\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
+            + f"X1 {' '.join(ports)} {p.name}\n"
+            + f".ends {cell}\n")
