@@ -174,3 +174,18 @@ def agrees(a: float, b: float, rel: float) -> bool:
     if b == 0 or not (math.isfinite(a) and math.isfinite(b)):
         return False
     return abs(a / b - 1) <= rel
+
+
+def main() -> int:
+    """Hand figures of the design's cmim_array test cells (design/pa_output.toml [cb], [cin]), printed."""
+    from .. import build, design
+    dsn = design.load("pa_output")
+    ok, line = pcell_agrees()
+    print(f"cmim_array: {line}")
+    for cell in build.CMIM_ARRAY_CELLS:
+        p = build.cmim_array_params(dsn, cell)
+        f = {k: array(p.w_um, p.l_um, p.units, k) for k in CORNERS}
+        print(f"{cell}: {p.units} x {p.w_um:g} x {p.l_um:g} um, C {f['typ'].c_pf:.4f} pF at typ 27 degC"
+              f" ({f['bcs'].c_pf:.4f} cap_bcs, {f['wcs'].c_pf:.4f} cap_wcs), ESR {1e3 * f['typ'].esr_ohm:.2f} mohm,"
+              f" X {f['typ'].x_ohm:.3f} ohm and Q {f['typ'].q:.1f} at 60 GHz (no L in the model)")
+    return 0 if ok else 1

@@ -3,11 +3,12 @@ from __future__ import annotations
 
 import sys
 
-from . import npn_array
+from . import cmim, npn_array
 
 
 def main() -> int:
-    return npn_array.main()
+    codes = [npn_array.main(), cmim.main()]
+    return max(codes)
 
 
 if __name__ == "__main__":
