@@ -158,3 +158,14 @@ def test_gds_has_the_units_and_both_labels(cb_cell):
 def test_refused_in_code_too():
     with pytest.raises(ParamError, match="w_um"):
         ca.params("x", LO - 0.005, 10.0, "P", "N", units=1)
+
+
+@pytest.mark.parametrize("side", [12.8, 18.0])
+def test_no_topmetal_slot_between_feed_and_bridge(side):
+    # 12.8 um plates: a half-plate bridge would leave 1.15 um over the feed, under TM1.b
+    from sg13pa.tech.rules import rule
+    _, rec, _ = ca.cmim_array(ca.params("x", side, side, "P", "N", units=2))
+    feed = rec["feed"]["box"]
+    (bridge,) = rec["bridges"]
+    gap = bridge["box"][1] - feed[3]
+    assert bridge["box"][1] == feed[1] or gap >= rule("TM1_b")

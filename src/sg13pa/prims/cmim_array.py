@@ -46,15 +46,11 @@ class CmimArrayParams:
 
 def kit_limits() -> dict:
     """The cmim PCell's limits from the kit's PCell technology file: side in um, C per unit in pF."""
-    from ..tech.rules import _params
-    tp = _params()
+    from ..tech.rules import raw
     where = "the kit's PCell technology file"
-    try:
-        lo = hand.si_number(tp["cmim_minLW"], "cmim_minLW", where) * 1e6
-        hi = hand.si_number(tp["cmim_maxLW"], "cmim_maxLW", where) * 1e6
-        cmax = hand.si_number(tp["cmim_maxC"], "cmim_maxC", where) * 1e12
-    except KeyError as err:
-        raise hand.KitError(f"{where} has no {err}") from None
+    lo = hand.si_number(raw("cmim_minLW"), "cmim_minLW", where) * 1e6
+    hi = hand.si_number(raw("cmim_maxLW"), "cmim_maxLW", where) * 1e6
+    cmax = hand.si_number(raw("cmim_maxC"), "cmim_maxC", where) * 1e12
     return {"side_um": (lo, hi), "c_max_pf": cmax}
 
 

@@ -58,7 +58,9 @@ def draw(name: str, w_um: float, l_um: float, units: int, top_net: str, bottom_n
     y1 = max(b.y1 for b in mims)
     plane = Box(snap(-rim - margin_um), snap(-rim - margin_um), snap(x1 + rim + margin_um), snap(y1 + rim + margin_um))
     cv.rect(BOTTOM, plane)
-    tm1_min = rule("TM1_a")
+    tm1_min, tm1_space = rule("TM1_a"), rule("TM1_b")
+    row0 = list(range(min(cols, units)))
+    feed = Box(tops[0].x0, tops[0].y0, tops[row0[-1]].x1, snap(tops[0].y0 + min(FEED_H_UM, tops[0].h)))
     bridges = []
     for k, b in enumerate(tops):
         c = k % cols
@@ -66,14 +68,15 @@ def draw(name: str, w_um: float, l_um: float, units: int, top_net: str, bottom_n
         above = k + cols if k + cols < units else None
         if right is not None:
             h = min(b.h, max(tm1_min, snap(b.h / 2)))
-            bridges.append((k, right, Box(b.x1, snap(b.yc - h / 2), tops[right].x0, snap(b.yc + h / 2))))
+            y0 = snap(b.yc - h / 2)
+            if k in row0 and y0 - feed.y1 < tm1_space:      # no slot under TM1.b between bridge and feed
+                y0 = feed.y0
+            bridges.append((k, right, Box(b.x1, y0, tops[right].x0, snap(b.yc + h / 2))))
         if above is not None:
             w = min(b.w, max(tm1_min, snap(b.w / 2)))
             bridges.append((k, above, Box(snap(b.xc - w / 2), b.y1, snap(b.xc + w / 2), tops[above].y0)))
     for _, _, bb in bridges:
         cv.rect(TOP, bb)
-    row0 = list(range(min(cols, units)))
-    feed = Box(tops[0].x0, tops[0].y0, tops[row0[-1]].x1, snap(tops[0].y0 + min(FEED_H_UM, tops[0].h)))
     if len(row0) > 1:
         cv.rect(TOP, feed)
     pins = {top_net: (TOP, feed),

@@ -20,6 +20,13 @@ def _params() -> dict:
         raise KitError("the kit's PCell technology file has no techParams") from None
 
 
+def raw(name: str):
+    """A value of the PCell technology file as written there ('8p', '1.5m', 0.6)."""
+    if name not in _params():
+        raise KitError(f"{name} not found in the kit's PCell technology file")
+    return _params()[name]
+
+
 def rule(name: str) -> float:
     value = _params().get(name)
     if not isinstance(value, (int, float)):

@@ -1,0 +1,88 @@
+# cmim_array: cap_cmim units with shared plates (draft)
+
+Equal cap_cmim units (the kit's SG13_dev cmim PCell) in parallel, in a near-square grid: the
+bottom plates (Metal5) are one plane under the whole array, 1 um wider than the units' rims on
+every side; the top plates (TopMetal1, as the PCell draws them) are joined by bridges half a plate
+wide and, along the bottom row, by a feed strip. It draws pa_output's base decoupling C_b (also
+inside t_wilson_bias) and its emitter input coupling C_in.
+
+Generator: `sg13pa.prims.cmim_array` (`params` validates, `cmim_array` returns the laygo2 design,
+the layout record and the netlist parameters; `python -m sg13pa.prims.cmim_array PARAMS.toml
+OUT.gds`), layout `sg13pa.prims.cmim_array_layout`, netlist
+`src/sg13pa/netlist/templates/cmim_array.spice.j2` (one `cap_cmim` line per unit, top plate
+first). Sizes: design/pa_output.toml [cb] and [cin].
+
+## Parameters
+
+| parameter | legal range (read from the kit at run time) | t_cmim_array ([cb]) | t_cmim_array_cin ([cin]) |
+|---|---|---|---|
+| w_um, l_um (unit sides) | cmim_minLW to cmim_maxLW, 1.14 to 1000 um, on the 5 nm grid | 18 x 18 | 12.8 x 12.8 |
+| unit C | at most cmim_maxC, 8 pF (a square unit up to 72.975 um) | 0.489 pF | 0.248 pF |
+| units | 1 to 64 (an 8 x 8 grid at most), or derived from c_pf | 4 | 2 (derived) |
+| c_pf (target) | met by a whole number of 1 to 64 units within 5 %; exactly one of units and c_pf | | 0.5 pF |
+| top, bottom | net names, not equal | VB, GND | RFIN, E |
+
+Each illegal parameter is refused with its legal range before anything is drawn or written
+(tests/test_cmim_array.py: each side 5 nm under 1.14 um and over 1000 um, off the grid, a square
+unit 5 nm past 8 pF, 0 and 65 units, a float or boolean count, both or neither of units and c_pf,
+a target 0.2 fF past either end of the 5 % band of 2 units, a target of 65 units, bad and equal
+nets, an unknown key; the limits themselves accepted).
+
+## Layout
+
+![t_cmim_array](t_cmim_array.png) ![t_cmim_array_cin](t_cmim_array_cin.png)
+
+C_b's loop inductance decides pa_output's stability (the architecture's base-inductance
+constraint), so the current's loop is drawn short and wide: both pins lie on the array's south
+edge. The bottom-plate pin is the plane's whole south margin (Metal5, the plane's full width),
+not a tab; the top-plate pin is the TopMetal1 feed strip, 2 um high, along the bottom row's lower
+edge and across the gaps between its plates. The plate layers are the PCell's (TopMetal1 over
+MIM over Metal5); nothing here moved them.
+
+The layout record (`build/layout/<cell>.plates.json`, also returned by `cmim_array`) gives every
+MIM box, top plate, the plane, the bridges (with the units they join), the feed and the pins, as
+[x0, y0, x1, y1] in um with their layers: the input of the partial-inductance calculation of the
+ESL.
+
+In t_wilson_bias the same generator draws C_b with the plane's pins stripped; the feed strip is
+the only shape it added there (one TopMetal1 box between the two lower plates).
+
+## Bench and rows
+
+benches/prims/cmim_array.sp drives each cell's top plate with a 1 V ac source, bottom plate on
+ground, and prints for C_b (cb_) and C_in (cin_): c_pf = Im(Y) / (2 pi f) at 1 GHz; esr_mohm =
+Re(Z), x_ohm = -Im(Z) and q_60ghz = -Im(Z) / Re(Z) at 60 GHz; srf_found, 1 if Im(Z) turns
+inductive from 0.5 to 200 GHz (0.5 GHz steps), with srf_ghz only then. The kit's cap_cmim model
+has no inductance and the extraction adds none, so srf_found = 0 says only that the simulated
+netlist holds no resonance: no row judges it, and no srf_ghz is printed for it.
+
+| row | figure | limit | why |
+|---|---|---|---|
+| cmim_array_capacitance | cmim_array.cb_c_pf (t_cmim_array) | 1.75 to 2.17 pF, every corner | the span over which wilson_bias_loop_pm holds the bias loop (DR-17): t_wilson_bias carries this array, and its corners put C_b at 0.9x and 1.1x of the area term (1.761 and 2.150 pF by hand); the upper end raised by 20 fF for the plates' wiring that extraction adds |
+| cmim_array_capacitance_cin | cmim_array.cin_c_pf (t_cmim_array_cin) | 0.44 to 0.55 pF, every corner | provisional, as pa_output is not designed yet: the planned 0.5 pF (5.3 ohm at 60 GHz) over the kit's cap corners (0.446 to 0.545 pF by hand), 5 fF for wiring; it catches a lost unit or a wrong size |
+
+figures: from the sign-off run, to be filled
+
+ESL: to be filled
+
+## Hand analysis
+
+`sg13pa.hand.cmim` reads the kit's capacitor model at run time: cap_cmim is R1 = 55 mohm in
+series with cmim_core, CJ = cap_carea (1.5 fF/um2 at typ; 0.9x cap_bcs, 1.1x cap_wcs) and
+CJSW = 0.04 fF/um, TC1 = 3.6e-6 /K, TC2 = 2e-9 /K2 about 27 degC:
+
+    C = N (CJ w l + 2 CJSW (w + l)) (1 + TC1 dT + TC2 dT^2),   R = R1 / N,   Q = 1 / (2 pi f C R)
+
+The PCell technology file's cmim_caspec (1.5 fF/um2) and cmim_cpspec (0.04 fF/um) agree with the
+model (checked at run time, `pcell_agrees`); the PCell's own C label adds cmim_lwd (0.01 um) to w
+and l, which the model does not, so the model's form is used.
+
+| cell | C typ | C cap_bcs / cap_wcs | R | X at 60 GHz | Q at 60 GHz |
+|---|---|---|---|---|---|
+| t_cmim_array (C_b) | 1.9555 pF | 1.7611 / 2.1499 pF | 13.75 mohm | 1.356 ohm | 98.7 |
+| t_cmim_array_cin (C_in) | 0.4956 pF | 0.4465 / 0.5448 pF | 27.5 mohm | 5.352 ohm | 194.6 |
+
+(`python -m sg13pa.hand.summary`.) R and Q hold only the model's R1: no plate, via or feed
+resistance and no inductance. `sg13pa.hand.crosscheck_cmim` holds the hand C to both rows'
+extracted figure at typ, 27 degC, within 10 % (pytest marker after_signoff, reading
+build/signoff/prims/report.json); a missing or garbled report fails it.
