@@ -13,7 +13,8 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [docs/prims/mirror_cc.md](docs/prims/mirror_cc.md) |
 | wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC, LVS and extraction clean; rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring on its net) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [docs/prims/guard_ring.md](docs/prims/guard_ring.md) |
-| cmim_array, rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
+| cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; ESL and figure table to come (see `signoff/pending`) | [docs/prims/cmim_array.md](docs/prims/cmim_array.md) (draft) |
+| rppd, tm_stub (as primitives with their own test cells) | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 
 ## Commands

@@ -58,8 +58,14 @@ netlist holds no resonance: no row judges it, and no srf_ghz is printed for it.
 
 | row | figure | limit | why |
 |---|---|---|---|
-| cmim_array_capacitance | cmim_array.cb_c_pf (t_cmim_array) | 1.75 to 2.17 pF, every corner | the span over which wilson_bias_loop_pm holds the bias loop (DR-17): t_wilson_bias carries this array, and its corners put C_b at 0.9x and 1.1x of the area term (1.761 and 2.150 pF by hand); the upper end raised by 20 fF for the plates' wiring that extraction adds |
-| cmim_array_capacitance_cin | cmim_array.cin_c_pf (t_cmim_array_cin) | 0.44 to 0.55 pF, every corner | provisional, as pa_output is not designed yet: the planned 0.5 pF (5.3 ohm at 60 GHz) over the kit's cap corners (0.446 to 0.545 pF by hand), 5 fF for wiring; it catches a lost unit or a wrong size |
+| cmim_array_capacitance | cmim_array.cb_c_pf (t_cmim_array) | 1.77 to 2.17 pF, every corner | the span over which wilson_bias_loop_pm holds the bias loop (DR-17): t_wilson_bias carries this array, and its corners put C_b at 0.9x (cap_bcs, -40 degC) and 1.1x (cap_wcs, 125 degC) of the area term, 1.761 and 2.151 pF by hand, plus the 18 fF of plate wiring across the ports in Magic's extraction, rounded outward to 10 fF |
+| cmim_array_capacitance_cin | cmim_array.cin_c_pf (t_cmim_array_cin) | 0.45 to 0.56 pF, every corner | provisional, as pa_output is not designed yet: the planned 0.5 pF (5.3 ohm at 60 GHz) at the kit's cap corners (0.446 to 0.545 pF by hand) plus 7 fF of extracted wiring, rounded outward; it catches a lost unit or a wrong size, not a loss of match |
+
+Both windows were first written with 1 % of the design value for wiring; Magic's extraction then
+showed 18 fF across C_b's ports (top plate to plane outside the MIM 12.9 fF, top plate to the
+substrate 5.3 fF) and 7 fF across C_in's (4.3 and 2.7 fF), so both were set from the extracted figure.
+The upper end of C_b's window lies 1 fF over its value at the slow corner (2.1689 pF, `signoff sim signoff/prims.toml cmim_array --corner slow` on the extracted cell): any shape that the array adds
+across its ports moves the row, and with it the span the loop's margin must be held over.
 
 figures: from the sign-off run, to be filled
 

@@ -7,7 +7,7 @@ and 0.4956 pF.
 
 | case | values.csv / report.json | expected |
 |---|---|---|
-| pass | C_b 1.9612 pF, C_in 0.4981 pF at typ 27 degC 2.0 V | both within 10 %: pass |
+| pass | C_b 1.9612 pF, C_in 0.4981 pF at typ (27 degC) | both within 10 %: pass |
 | off | C_b 2.20 pF | hand 11 % under it: fail |
 | missing | no C_b point at typ | no figure at the compared point: fail |
 | garbled | C_b `two` | not a number: fail |
