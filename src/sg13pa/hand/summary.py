@@ -3,11 +3,11 @@ from __future__ import annotations
 
 import sys
 
-from . import npn_array, rppd
+from . import cmim, npn_array, rppd
 
 
 def main() -> int:
-    codes = [npn_array.main(), rppd.main()]      # each prints; any failure fails
+    codes = [npn_array.main(), rppd.main(), cmim.main()]      # each prints; any failure fails
     return max(codes)
 
 

@@ -1,10 +1,12 @@
 """Schematics of the primitive test cells: the primitive's subcircuit plus the test cell around it."""
 from __future__ import annotations
 
+from ..prims import cmim_array as ca
 from ..prims import guard_ring_layout as grl
 from ..prims import mirror_cc as mc
 from ..prims import npn_array as na
 from ..prims import rppd as rp
+from . import cmim_array as cn
 from . import mirror_cc as mn
 from . import npn_array as nn
 from . import rppd as rn
@@ -64,4 +66,14 @@ def rppd_ratio_cell(r_s: "rp.RppdParams", r_r: "rp.RppdParams", cell: str = "t_r
             + f".subckt {cell} {' '.join(ports)}\n"
             + f"XRS {r_s.a} {r_s.b} {r_s.sub} {r_s.name}\n"
             + f"XRR {r_r.a} {r_r.b} {r_r.sub} {r_r.name}\n"
+            + f".ends {cell}\n")
+
+
+def cmim_array_cell(p: ca.CmimArrayParams, cell: str, table: str, block: str = "pa_output") -> str:
+    """A test cell around a cmim_array: ports are the top-plate net, then the bottom-plate net."""
+    ports = [p.top, p.bottom]
+    return (cn.render(p, block, table)
+            + f"\n* {cell}: test cell of cmim_array, sizes from design/{block}.toml [{table}]\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
+            + f"X1 {' '.join(ports)} {p.name}\n"
             + f".ends {cell}\n")
