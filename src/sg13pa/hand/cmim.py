@@ -188,4 +188,11 @@ def main() -> int:
         print(f"{cell}: {p.units} x {p.w_um:g} x {p.l_um:g} um, C {f['typ'].c_pf:.4f} pF at typ 27 degC"
               f" ({f['bcs'].c_pf:.4f} cap_bcs, {f['wcs'].c_pf:.4f} cap_wcs), ESR {1e3 * f['typ'].esr_ohm:.2f} mohm,"
               f" X {f['typ'].x_ohm:.3f} ohm and Q {f['typ'].q:.1f} at 60 GHz (no L in the model)")
+        plates = design.BUILD_DIR / "layout" / f"{cell}.plates.json"
+        if not plates.is_file():
+            print(f"{cell}: error: {plates} missing: no ESL (run `make layout`)")
+            ok = False
+            continue
+        from . import cmim_esl
+        cmim_esl.main([str(plates)])
     return 0 if ok else 1

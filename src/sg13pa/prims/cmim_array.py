@@ -105,7 +105,7 @@ def from_dict(sec, name: str, where: str, top: str, bottom: str) -> CmimArrayPar
     """From one table (design/<block>.toml [where], or a parameter file): w_um, l_um and units or c_pf."""
     if not isinstance(sec, dict):
         raise ParamError(PRIM, f"[{where}]", sec, "a table of the design file")
-    unknown = sorted(set(sec) - DESIGN_KEYS)
+    unknown = sorted(k for k in set(sec) - DESIGN_KEYS if not isinstance(sec[k], dict))   # sub-tables: other parts
     if unknown:
         raise ParamError(PRIM, f"{where}.{unknown[0]}", sec[unknown[0]],
                          f"no such key; [{where}] holds w_um, l_um and units or c_pf")
