@@ -2,7 +2,7 @@
 
 python -m sg13pa.hand.crosscheck_cmim build/signoff/prims/report.json
 
-At the typ corner (27 degC; the rows have no `at`, so spec/values.csv names the point "typ"), the extracted netlist's cmim_array_capacitance (t_cmim_array, C_b)
+At the typ corner, 27 degC (spec/values.csv names the point "typ temp=27"), the extracted netlist's cmim_array_capacitance (t_cmim_array, C_b)
 and cmim_array_capacitance_cin (t_cmim_array_cin, C_in) must each lie within 10 % of
 sg13pa.hand.cmim (the model's area and perimeter coefficients, design/pa_output.toml [cb], [cin]).
 A missing or garbled report, or a figure that is not there once, fails.
@@ -21,7 +21,7 @@ from .crosscheck import ReportError, _number, load
 TOL = 0.10
 ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin"}
 UNIT = "pF"
-TYP_WHERE = "typ"           # a row without `at` runs at each corner's own temperature and vdd: typ is 27 degC
+TYP_WHERE = "typ temp=27"   # the rows run at -40, 27 and 125 degC (`at`), with no supply
 
 
 def simulated_c(rows: list[dict], row: str) -> float:

@@ -13,8 +13,8 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [docs/prims/mirror_cc.md](docs/prims/mirror_cc.md) |
 | wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC, LVS and extraction clean; rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring on its net) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [docs/prims/guard_ring.md](docs/prims/guard_ring.md) |
-| rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; rows rppd_resistance and rppd_resistance_mismatch met in `signoff sim` at typ, slow, fast; not yet in a whole sign-off run | [docs/prims/rppd.md](docs/prims/rppd.md) (draft) |
-| cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; ESL and figure table to come (see `signoff/pending`) | [docs/prims/cmim_array.md](docs/prims/cmim_array.md) (draft) |
+| rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; rows rppd_resistance and rppd_resistance_mismatch met at every corner | [docs/prims/rppd.md](docs/prims/rppd.md) |
+| cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [docs/prims/cmim_array.md](docs/prims/cmim_array.md) |
 | tm_stub (as a primitive with its own test cells) | not built: see `signoff/pending` | |
 | pa_output | not built: see `signoff/pending` | |
 

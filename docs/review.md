@@ -42,6 +42,6 @@ each case that holds is a rule in docs/pa_output.md and a row of `signoff/pendin
 |---|---|---|---|
 | DR-15 | the node that sets I_ref is not the follower's gate; the reference's VCE follows VCCO | the bias core senses I_ref across R_s (six rppd units) from VCC and compares it with IREF's replica across R_r (one unit) in the PMOS set cmp_p (mirror_cc); the reference's collector sits 0.4 V under VCC at every corner (`sg13pa.prims.wilson_bias`; rows `wilson_bias_iq`, `wilson_bias_iq_mismatch` on t_wilson_bias with VCCO = VCC) | covered by the rows; their state is in `signoff/pending` |
 | DR-16 | VB sinks on demand, no standing bleed sized for the reversed base current | M_dn sinks from VB, driven by the loop, against M_pu's standing IREF (0.45 mA); row `wilson_bias_sink_ma` against the hand avalanche figure (0.39 mA at P1dB, 2.2 V, 125 degC, times 2); `wilson_bias_impedance` with that current forced into VB | covered by the rows; pa_output's per-point base-current row comes with pa_output |
-| DR-17 | the bias loop is stable with the C_b that is built; min Re Z and the peak to 20 GHz printed | t_wilson_bias carries C_b (four cap_cmim units, VB to GND) at the cap corners' ends (slow and fast corners move it by the kit's cap_wcs / cap_bcs); row `wilson_bias_loop_pm` by Tian's two-run probe between CQ and CS (`benches/prims/wilson_loop.sp`, its formula checked on a known loop in `tests/test_tian.py`); wilson_zbias prints the peak, its frequency and min Re Z from 100 MHz to 20 GHz. C_b's ESL from drawn plates is not computed: the partial-inductance code comes with cmim_array | partly covered; C_b's ESL open (`library:cmim_array`) |
+| DR-17 | the bias loop is stable with the C_b that is built; min Re Z and the peak to 20 GHz printed | t_wilson_bias carries C_b (four cap_cmim units, VB to GND, drawn by cmim_array) at the cap corners' ends (slow and fast corners move it by the kit's cap_wcs / cap_bcs); row `cmim_array_capacitance` holds the drawn C_b (t_cmim_array) inside the span the loop row is run over (1.77 to 2.17 pF); row `wilson_bias_loop_pm` by Tian's two-run probe between CQ and CS (`benches/prims/wilson_loop.sp`, its formula checked on a known loop in `tests/test_tian.py`); wilson_zbias prints the peak, its frequency and min Re Z from 100 MHz to 20 GHz. C_b's ESL from the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl` over `sg13pa.hand.inductance`, `make hand`): 0.09 to 0.55 pH, self-resonance 153 GHz or more; the code is held to Rosa's and the filament formula (`tests/test_inductance.py`). C_b's damping rppd (design [cb.damp], 1 ohm) is built and signed off alone as t_rppd but is not yet in t_wilson_bias's C_b branch | partly covered: the loop row is unmet (`prims:spec:wilson_bias_loop_pm`); the damping resistor in t_wilson_bias and pa_output's base-to-C_b feeds are open |
 | DR-18 | one ls point of the real device set timed, section 10 re-budgeted | studies/ls_timing: one 60 GHz point of t_wilson_bias's schematic device set, 50 periods, one thread; its CPU time and the re-budget in docs/pa_output.md | see docs/pa_output.md |
 | DR-19 | the lock names each unbuilt primitive's items by prefix; the project narrows them | `signoff/pending` lists the bias core's unmet rows as item rows (`prims:spec:wilson_bias_impedance`, ...), never the prefixes | covered |

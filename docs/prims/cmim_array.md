@@ -1,4 +1,4 @@
-# cmim_array: cap_cmim units with shared plates (draft)
+# cmim_array: cap_cmim units with shared plates
 
 Equal cap_cmim units (the kit's SG13_dev cmim PCell) in parallel, in a near-square grid: the
 bottom plates (Metal5) are one plane under the whole array, 1 um wider than the units' rims on
@@ -67,9 +67,50 @@ substrate 5.3 fF) and 7 fF across C_in's (4.3 and 2.7 fF), so both were set from
 The upper end of C_b's window lies 1 fF over its value at the slow corner (2.1689 pF, `signoff sim signoff/prims.toml cmim_array --corner slow` on the extracted cell): any shape that the array adds
 across its ports moves the row, and with it the span the loop's margin must be held over.
 
-figures: from the sign-off run, to be filled
+## Figures
 
-ESL: to be filled
+`signoff sim signoff/prims.toml cmim_array --corner C` for each of the five corners, on the
+extracted cells (Magic), commit 63fd774 with the rows' temperatures (-40, 27, 125 degC); the
+whole sign-off run of the issue's stop command repeats them.
+
+| corner | C_b, pF (-40 / 27 / 125 degC) | C_in, pF | C_b ESR, mohm / X, ohm / Q at 60 GHz (27 degC) | C_in ESR / X / Q | SRF found below 200 GHz |
+|---|---|---|---|---|---|
+| typ | 1.9732 / 1.9737 / 1.9744 | 0.50245 / 0.50256 / 0.50274 | 13.50 / 1.344 / 99.6 | 26.75 / 5.278 / 197.4 | no (the model has no L) |
+| slow | 2.1676 / 2.1681 / 2.1689 | 0.55159 / 0.55171 / 0.55192 | 13.52 / 1.224 / 90.5 | 26.81 / 4.808 / 179.3 | no |
+| fast | 1.7789 / 1.7793 / 1.7799 | 0.45330 / 0.45341 / 0.45357 | 13.47 / 1.491 / 110.7 | 26.66 / 5.850 / 219.4 | no |
+| slowhbt_fastpassive | as fast | as fast | as fast | as fast | no |
+| fasthbt_slowpassive | as slow | as slow | as slow | as slow | no |
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| cmim_array_capacitance | 1.77 to 2.17 pF | 2.16887 pF (1.1 fF under the limit) and 1.77886 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
+| cmim_array_capacitance_cin | 0.45 to 0.56 pF | 0.55192 pF and 0.45330 pF | slow 125 degC; fast -40 degC | met |
+
+Q at 60 GHz is the model's R1 alone (13.5 mohm for C_b's four units in parallel): the plates,
+Vmim cuts and feeds have resistance that neither the model nor Magic's extraction holds, so the
+real Q is lower; no figure here bounds it.
+
+## ESL and self-resonance (hand, from the drawn plates)
+
+`sg13pa.hand.cmim_esl` takes the plates record and sums the partial inductances
+(`sg13pa.hand.inductance`, mutual terms included) of the top conductor and its Metal5 return
+beneath, cut into 2 um segments, each carrying the current still to pass into the plates north
+of it (both pins are on the south edge). The top electrode's current is taken either in the
+TopMetal1 cover (upper figure) or in the MIM plate just over Metal5 (lower); uniform current in
+each bar, no skin effect, nothing beyond the pins (`make hand`, commit 63fd774):
+
+| cell | C (hand, typ) | ESL | self-resonance |
+|---|---|---|---|
+| t_cmim_array (C_b) | 1.956 pF | 0.09 to 0.55 pH | 372 to 153 GHz |
+| t_cmim_array_cin (C_in) | 0.496 pF | 0.03 to 0.18 pH | 1231 to 540 GHz |
+
+Beside the loop budget: 10 pH between the output bases and C_b's ground took mu from 1.09 to
+0.49 in a probe (architecture, section 3.2). The plates themselves take well under a tenth of
+that; what is left of the budget belongs to the base straps, the feed to C_b and its ground
+return in pa_output's layout, which this cell does not hold. The code is held to Rosa's formula
+for one bar and to the filament formula for two parallel bars (a factor of 2 fails both;
+tests/test_inductance.py), and the tapered current to a third of the even current's energy on a
+long plate (tests/test_cmim_esl.py).
 
 ## Hand analysis
 

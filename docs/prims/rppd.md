@@ -1,4 +1,4 @@
-# rppd: resistors of equal rppd units, in series or parallel, with dummies (draft)
+# rppd: resistors of equal rppd units, in series or parallel, with dummies
 
 Equal units of the kit's SG13_dev rppd PCell (p+ poly, salicide-blocked), joined in series or in
 parallel from net a to net b, every unit's body terminal on the substrate net, a shorted dummy
@@ -66,7 +66,7 @@ the design).
 | row | figure | limit | where | why |
 |---|---|---|---|---|
 | rppd_resistance | rppd.r_ohm | 0.75 to 1.25 ohm | every corner, -40, 27, 125 degC | the damping only needs to lie in a range: 0.75 ohm holds the series loop of C_b (1.96 pF) and 10 pH of residual base inductance (sqrt(L / C) = 2.3 ohm, the probe's case) to Q <= 3; 1.25 ohm keeps the branch's resistance under C_b's own reactance at 60 GHz (1.35 ohm). pa_output's sp bench and t_wilson_bias's loop row are to be run at both ends (DR-17) |
-| rppd_resistance_mismatch | sigma of rppd.ratio_error_pct, 30 samples, typ | <= 1 % | typ | 1 % moves IQ by 1.1 %; with the npn_array's signed-off 3.11 % and the comparison's 0.16 % (mirror_cc's 0.52 % x 0.3) IQ's sigma is 3.30 %, whose 2.5 sigma (8.3 %) stays inside the 9 % that wilson_bias_iq's +-6 % leaves in iq_quiescent's 8.5 to 11.5 mA |
+| rppd_resistance_mismatch | sigma of rppd.ratio_error_pct, 30 samples, typ | <= 1 % | typ | 1 % moves IQ by 1.1 %; with the npn_array's 3.11 % (its mismatch row's figure in the sign-off run) and the comparison's 0.16 % (mirror_cc's 0.52 % x 0.3) IQ's sigma is 3.30 %, whose 2.5 sigma (8.3 %) stays inside the 9 % that wilson_bias_iq's +-6 % leaves in iq_quiescent's 8.5 to 11.5 mA |
 
 ## Hand analysis
 
@@ -112,4 +112,20 @@ garbled report fails (tests/cases/crosscheck_rppd).
 
 ## Figures
 
-figures: from the sign-off run, to be filled.
+From `signoff run signoff/prims.toml -j 4 -v` on commit 63fd774 (extracted cells; 30 samples at typ
+for the mismatch row):
+
+| corner | t_rppd r_ohm, ohm (-40 / 27 / 125 degC) | Z at 60 GHz, 27 degC: Re / Im, ohm |
+|---|---|---|
+| typ | 1.0157 / 0.9996 / 0.9803 | 0.9950 / -0.0675 |
+| slow (and fasthbt_slowpassive) | 1.0800 / 1.0646 / 1.0466 | 1.0590 / -0.0766 |
+| fast (and slowhbt_fastpassive) | 0.9513 / 0.9347 / 0.9141 | 0.9309 / -0.0590 |
+
+| row | limit | figure | where | state |
+|---|---|---|---|---|
+| rppd_resistance | 0.75 to 1.25 ohm | 0.914 to 1.080 ohm | fast 125 degC; slow -40 degC | met |
+| rppd_resistance_mismatch | sigma <= 1 % | 0.651 % (hand 0.70 %) | typ, 30 samples | met |
+
+The hand R at typ, 27 degC is 0.9996 ohm, the simulated figure to four digits (the extraction
+holds no wiring resistance; the hand estimate of the stack's straps and vias, about 6 %, is in
+neither). The -0.07 ohm at 60 GHz is the units' capacitance to the substrate in the model.
