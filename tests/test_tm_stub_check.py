@@ -80,3 +80,8 @@ def test_bad_input_fails():
     fils = chk.loop_filaments(6, 10, 28, 2, 2)
     with pytest.raises(ValueError):
         chk.bundle_impedance_ohm(fils, 60e9, 0.0)
+
+
+def test_kit_thickness_one_figure():
+    # filament heights come from the kit's 2.5-D view, resistivity from its ITF: the two must agree
+    assert ind._kit_stack()["TopMetal2"].t_um == pytest.approx(tm_stub.kit_topmetal2().t_um, rel=1e-9)

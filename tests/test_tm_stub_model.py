@@ -141,7 +141,7 @@ def test_ladder_shape():
     assert slope == pytest.approx(target, rel=1e-3)
     for f in (30e9, 120e9):
         assert within(m.r_ohm(f), m.r_target_ohm(f), 0.08)
-    assert m.l_ph() < m.l_dc_h * 1e12                          # the internal inductance goes as the current leaves the core
+    assert m.l_ph() < m.l_dc_h * 1e12                # internal inductance falls as the current leaves the core
 
 
 def test_trace_cap_by_hand():

@@ -40,7 +40,7 @@ from . import tm_stub
 F_HZ = 60e9
 NW, NT = 12, 8            # across width and thickness; w 6 s 10 d 28 at 60 GHz, 8x6 / 12x8 / 16x10:
                           # L 44.66 / 44.57 / 44.54 pH, R 0.842 / 0.834 / 0.834 ohm
-FAR_RATIO = 1.0            # the same switch as inductance.py; 3 Gauss points hold 2e-6 there (tests)
+FAR_RATIO = 1.0           # the same switch as inductance.py; 3 Gauss points hold 2e-6 there (tests)
 N_FAST = 3                # Gauss points per cross-section side, fast route
 
 
