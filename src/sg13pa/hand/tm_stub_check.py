@@ -17,6 +17,10 @@ Corners: mitred at 45 degrees. A filament at distance e from the inner edge runs
 diagonal, so its length along a full side is d + 2e; the corner's diagonal is one equipotential
 plane (a node) where the bundles meet. The port ends are the gap's two end faces; leads beyond the
 loop are not included (the model leaves them out as well). No substrate, no capacitance.
+How much the corners weigh, one run at w 6 s 10 d 28, 60 GHz: mitred, L 44.57 pH, R 0.834 ohm; every
+filament cut to the centre-line length instead (as the model's segments are), L 47.44 pH, R 0.755 ohm
+(model: 48.79 pH, 0.761 ohm). The inner edge's shorter path draws the current in: most of the
+model's difference from this calculation.
 
 Pairs of filaments apart (gap between cross-sections at least FAR_RATIO times their largest
 side) are summed with a 3-point Gauss rule over both cross-sections of the same filament integral
