@@ -105,6 +105,24 @@ def write_rppd_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
     return out
 
 
+def write_tm_stub_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
+    """t_tm_stub (TL_E, [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) into build/;
+    both sizes validated and drawn before anything is written."""
+    from .prims import tm_stub as ts
+    from .prims import tm_stub_layout as tsl
+    drawn = {}
+    for cell, table in tsl.CELLS.items():
+        p = ts.from_design(dsg, table)
+        drawn[cell] = (p, table, tsl.draw(p, cell))
+    out = {}
+    for cell, (p, table, (ly, _, sizes)) in drawn.items():
+        netlist = testcells.tm_stub_cell(p, cell, f"design/pa_output.toml [{table}]")
+        record = {"cell": cell, "generator": "src/sg13pa/prims/tm_stub_layout.py", **sizes}
+        write_views(cell, netlist, lambda path, ly=ly: tsl.write_gds(ly, path), record, build)
+        out[cell] = sizes
+    return out
+
+
 def write_wilson_bench_includes(dsn: dict) -> list:
     """The bias-core bench includes: IREF, the forced reversed base current (the hand avalanche
     figure with its margin), the lv terminal pairs."""
@@ -137,6 +155,9 @@ def main() -> int:
         print(f"t_wilson_bias: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/t_wilson_bias.gds")
         for cell, sizes in write_rppd_cells(design.load("pa_output")).items():
             print(f"{cell}: {sizes['width_um']:.1f} x {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
+        for cell, sizes in write_tm_stub_cells(design.load("pa_output")).items():
+            print(f"{cell}: w {sizes['w_um']:g} s {sizes['s_um']:g} d {sizes['d_um']:g} um, {sizes['width_um']:.1f} x"
+                  f" {sizes['height_um']:.1f} um -> build/gds/{cell}.gds")
         inc = benches.write_npn_array_bench(na.from_design(design.load("pa_output")))
         print(f"bench parameters -> {inc.relative_to(design.ROOT)}")
         for inc in write_wilson_bench_includes(design.load("pa_output")):

@@ -6,10 +6,12 @@ from ..prims import guard_ring_layout as grl
 from ..prims import mirror_cc as mc
 from ..prims import npn_array as na
 from ..prims import rppd as rp
+from ..prims import tm_stub as ts
 from . import cmim_array as cn
 from . import mirror_cc as mn
 from . import npn_array as nn
 from . import rppd as rn
+from . import tm_stub as tn
 
 
 def npn_array_cell(p: na.ArrayParams, cell: str, block: str = "pa_output") -> str:
@@ -74,6 +76,17 @@ def cmim_array_cell(p: ca.CmimArrayParams, cell: str, table: str, block: str = "
     ports = [p.top, p.bottom]
     return (cn.render(p, block, table)
             + f"\n* {cell}: test cell of cmim_array, sizes from design/{block}.toml [{table}]\n"
+            + f".subckt {cell} {' '.join(ports)}\n"
+            + f"X1 {' '.join(ports)} {p.name}\n"
+            + f".ends {cell}\n")
+
+
+def tm_stub_cell(p: "ts.StubParams", cell: str, source: str, form: str = "spice") -> str:
+    """A test cell around a tm_stub: ports LA, LB and GND (the substrate under the stub, the p-tap ring);
+    form "lvs" writes the stub's line as the kit's KLayout LVS deck reads it (netlist/tm_stub.py)."""
+    ports = ["LA", "LB", "GND"]
+    return (tn.render(p, source, *ports, form=form)
+            + f"\n* {cell}: test cell of tm_stub, sizes from {source}\n"
             + f".subckt {cell} {' '.join(ports)}\n"
             + f"X1 {' '.join(ports)} {p.name}\n"
             + f".ends {cell}\n")
