@@ -38,6 +38,22 @@ def sizes() -> list[tuple[str, float, float, float]]:
     return out
 
 
+def read_back(lvs_dir: pathlib.Path, tag: str) -> tuple[dict, bool]:
+    """The one extracted inductor's w, s, d (um) and nr_r, and whether the netlists matched, from a
+    run_lvs.py folder. A missing log or database, a garbled database, or other than one inductor raises."""
+    log, lvsdb = lvs_dir / f"{CELL}.log", lvs_dir / f"{CELL}.lvsdb"
+    if not log.is_file() or not lvsdb.is_file():
+        raise RuntimeError(f"{tag}: the LVS run left no {log.name} or {lvsdb.name} in {lvs_dir}")
+    matched = MATCH in log.read_text()
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    devs = [dv for c in lvs.netlist().each_circuit() for dv in c.each_device()
+            if dv.device_class().name.lower() == "inductor"]
+    if len(devs) != 1:
+        raise RuntimeError(f"{tag}: {len(devs)} inductor devices extracted, expected 1")
+    return {k: devs[0].parameter(k) for k in ("w", "s", "d", "nr_r")}, matched
+
+
 def run_one(run: pathlib.Path, tag: str, w: float, s: float, d: float) -> dict:
     p = ts.stub_params(f"tm_stub_{tag}", w, s, d)
     ly, _, _ = tsl.draw(p, CELL)
@@ -51,17 +67,7 @@ def run_one(run: pathlib.Path, tag: str, w: float, s: float, d: float) -> dict:
            f"--topcell={CELL}"]
     r = subprocess.run(cmd, cwd=here, capture_output=True, text=True, timeout=TIMEOUT_S)
     (here / "run_lvs.out").write_text(r.stdout + r.stderr)
-    log, lvsdb = here / "lvs" / f"{CELL}.log", here / "lvs" / f"{CELL}.lvsdb"
-    if not log.is_file() or not lvsdb.is_file():
-        raise RuntimeError(f"{tag}: the LVS run left no {log.name} or {lvsdb.name} (exit {r.returncode})")
-    matched = MATCH in log.read_text()
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
-    devs = [dv for c in lvs.netlist().each_circuit() for dv in c.each_device()
-            if dv.device_class().name.lower() == "inductor"]
-    if len(devs) != 1:
-        raise RuntimeError(f"{tag}: {len(devs)} inductor devices extracted, expected 1")
-    ext = {k: devs[0].parameter(k) for k in ("w", "s", "d", "nr_r")}
+    ext, matched = read_back(here / "lvs", tag)
     same = all(abs(ext[k] - v) < TOL_UM for k, v in (("w", w), ("s", s), ("d", d))) and ext["nr_r"] == 1
     return {"tag": tag, "w": w, "s": s, "d": d, "ext": ext, "same": same, "match": matched}
 

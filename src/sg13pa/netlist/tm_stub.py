@@ -2,10 +2,12 @@
 
 Two forms of the same line, as the kit's schematic symbol has a simulation and an LVS format:
 - "spice": `XL1 LA LB SUB inductor2 ...`, the subcircuit call that the stub's model
-  (architecture, section 7: `.subckt inductor2 LA LB SUB w s d nr_r`) takes in ngspice;
-- "lvs": `L1 LA LB SUB inductor ...`, what the kit's KLayout LVS deck reads: its reader takes
-  inductors only as L elements, and its extractor names the device class `inductor`. An X call
-  of an unknown subcircuit leaves that deck's schematic empty (seen: studies/tm_stub_lvs).
+  (architecture, section 7: `.subckt inductor2 LA LB SUB w s d nr_r`) takes in ngspice; the test
+  cells' schematics. signoff's lvs reads it (it runs the kit's KLayout deck for inductor2) and
+  compares w, s and d;
+- "lvs": `L1 LA LB SUB inductor ...`, what the kit's KLayout LVS deck reads when run by itself
+  (run_lvs.py): its reader takes inductors only as L elements, and its extractor names the device
+  class `inductor`. Given the X call, that deck read an empty schematic (studies/tm_stub_lvs).
 """
 from __future__ import annotations
 

@@ -31,10 +31,15 @@ generator refuses it; not part of the sweep): w 4, d 30 um with s = 30 um read b
 d 0 um, and with s = 34 um as w 4, s 30, d 0 um; both netlists failed to match. The gap must stay
 narrower than the opening, which is the generator's limit s < d.
 
-Found on the way: the deck reads an inductor only as an L element of device class `inductor`
-(the kit's schematic symbol names it so; its PCell is inductor2). The schematic's
-`XL1 LA LB GND inductor2 ...` (the simulation form, architecture section 7) left the deck's
-schematic netlist empty and the comparison failed; hence the netlist's second form.
+Found on the way: run_lvs.py reads an inductor only as an L element of device class `inductor`
+(the kit's schematic symbol names it so; its PCell is inductor2). Given the test cells' schematic
+`XL1 LA LB GND inductor2 ...` (the simulation form, architecture section 7) it read an empty
+schematic and the comparison failed; hence the netlist's second form for this sweep. signoff's
+lvs, by contrast, takes the simulation form: `signoff run ... --only lvs` on both test cells
+(temporary configuration, 2026-12-21) passed ("1 devices and 3 ports match", extracted by the
+kit's KLayout deck), and with the schematic's d changed to 26 um it failed, naming d = 25 against
+26: it checks the stub's size. Its pex refuses both cells ("Magic can't extract the inductor2 ...:
+name the project's own netlist as its 'extracted'").
 
 The same sizes, and both test cells, were DRC clean in `signoff run ... --only drc` (the kit's
 KLayout DRC, recommended rules on, density and antenna not run) on 2026-12-21, from a temporary
