@@ -12,9 +12,8 @@ two design sizes (design/pa_output.toml [tl_e], [tl_out]), one size off the 10 n
 the largest: d at the lumped bound 4 (d + w) = 250 um with the narrowest and the widest trace
 (Slt.c, 30 um), and s one step under d.
 
-Run of `make -C studies/tm_stub_lvs` on 2026-12-21 04:39 UTC, generator and netlist at commit
-d0a0eca (this folder as committed next), the kit's LVS under /opt/pdk/ihp-sg13g2; 67 s for seven
-sizes, every row equal and matched (exit 0):
+Run of `make -C studies/tm_stub_lvs` on 2026-12-21 04:42 UTC at commit dc19360, the kit's LVS
+under /opt/pdk/ihp-sg13g2; 58 s for seven sizes, every row equal and matched (exit 0):
 
 | size | w drawn (um) | s drawn (um) | d drawn (um) | w extracted (um) | s extracted (um) | d extracted (um) | nr_r | sizes equal | netlists match |
 |---|---|---|---|---|---|---|---|---|---|
