@@ -1,14 +1,19 @@
 # sg13pa: SG13G2 mm-wave PA primitives and the 60 GHz output stage.
-#   make         venv, every layout and netlist of the default design, hand-analysis summary
+#   make         venvs, every layout and netlist of the default design, hand-analysis summary
+#   make extract the own extracted netlists (EXTRACT_CELLS) in build/extract/
 #   make check   make; unit tests; guard-ring check; signoff run of every configuration; cross-checks; pending list
 PY311   ?= python3.11
+# klayout-pex installs on Python 3.12 only
+PY312   ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VERSION := 0.6.12
+VENV_PEX := .venv-pex
 VENV    := .venv
 PY      := $(VENV)/bin/python
 NPROC   := $(shell nproc)
 CONFIGS := signoff/prims.toml
 
-.PHONY: all venv layout hand figures doc test rings signoff crosscheck check pending clean
-all: layout figures doc hand
+.PHONY: all venv venv-pex layout hand figures doc extract test rings signoff crosscheck check pending clean
+all: layout figures doc hand venv-pex
 
 SOURCES := pyproject.toml $(shell find src design -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
@@ -18,6 +23,16 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 venv: $(VENV)/.installed
+
+# kpex (klayout-pex) for the own extraction (sg13pa.extract), in a venv of its own
+$(VENV_PEX)/.installed:
+	@test -x $(PY312) || { echo "error: $(PY312) not found: klayout-pex needs Python 3.12"; exit 1; }
+	rm -rf $(VENV_PEX)
+	$(PY312) -m venv $(VENV_PEX)
+	$(VENV_PEX)/bin/python -m pip install --quiet klayout-pex==$(KPEX_VERSION)
+	$(VENV_PEX)/bin/kpex --version
+	touch $@
+venv-pex: $(VENV_PEX)/.installed
 
 # Stamps: a second `make` with nothing changed does no work again.
 build/.layout: $(VENV)/.installed $(SOURCES)
@@ -40,6 +55,11 @@ figures: build/.figures
 build/doc/npn_array_figures.md: build/.layout
 	$(PY) -m sg13pa.hand.npn_array_doc $@
 doc: build/doc/npn_array_figures.md
+
+# The own extracted netlist of each cell that signoff takes as `extracted` (cells with a stub)
+EXTRACT_CELLS ?= t_npn_array t_cmim_array
+extract: build/.layout $(VENV_PEX)/.installed
+	$(PY) -m sg13pa.extract $(EXTRACT_CELLS)
 
 test: all
 	$(PY) -m pytest -q -m "not after_signoff"
