@@ -20,11 +20,13 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 
 ## Commands
 
-    make          # the main job: venv, every layout and netlist of the default design, hand analysis
+    make          # the main job: venvs, every layout and netlist of the default design, hand analysis
+    make extract  # the own extracted netlists (sg13pa.extract: kit LVS devices, kpex wiring C) in build/extract/
     make check    # the tests: make, unit tests, the guard-ring layout check (make rings), signoff
                   # run of every configuration, cross-checks, then the open items of signoff/pending
 
-`make` needs Python 3.11, and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
+`make` needs Python 3.11, Python 3.12 at `PY312` (default /root/.pyenv/versions/3.12.1/bin/python,
+for klayout-pex 0.6.12 in `.venv-pex`), and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
 copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and the sign-off
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
 prints the time of `make` and of each sign-off run. On a clean clone held to two cores with an empty
