@@ -29,6 +29,33 @@ def test_cdl_drops_shorted_dummy_for_the_kit_deck_only():
     assert "QX1_XD1" in cdl.render(f, keep_shorted=True)
 
 
+def test_cdl_writes_mos_fingers():
+    f = schematic.flatten(EX / "t_two.spice", "t_mos")
+    text = cdl.render(f)
+    assert "MXM1__f1 D G S B sg13_lv_nmos w=5u l=0.13u" in text
+    assert "MXM1__f2 D G S B sg13_lv_nmos w=5u l=0.13u" in text
+
+
+def _lvs_mos(second_gate="G"):
+    devs = (lvs.LayoutDevice("$1", "sg13_lv_nmos", {"S": "S", "G": "G", "D": "D", "B": "B"}, {"W": 5.0, "L": 0.13}),
+            lvs.LayoutDevice("$2", "sg13_lv_nmos", {"S": "D", "G": second_gate, "D": "S", "B": "B"},
+                             {"W": 5.0, "L": 0.13}))
+    nets = {n: n for n in ("D", "G", "S", "B")}
+    return lvs.Lvs("t_mos", devs, {"$1": "XM1__F1", "$2": "XM1__F2"}, nets, EX / "none.lvsdb")
+
+
+def test_stitch_joins_mos_fingers():
+    k = kpex.Kpex((kpex.Element("Cext_1", "C", "D", "G", 1e-15),), ("D", "G", "S", "B"), {}, EX / "none.spice")
+    st = stitch.stitch(schematic.flatten(EX / "t_two.spice", "t_mos"), _lvs_mos(), k)
+    assert [(d.name, d.nodes, d.params) for d in st.devices] == [("XM1", ("D", "G", "S", "B"), "w=10u l=0.13u ng=2")]
+
+
+def test_stitch_finger_on_another_gate_fails():
+    k = kpex.Kpex((kpex.Element("Cext_1", "C", "D", "G", 1e-15),), ("D", "G", "S", "B"), {}, EX / "none.spice")
+    with pytest.raises(NetlistError, match="finger"):
+        stitch.stitch(schematic.flatten(EX / "t_two.spice", "t_mos"), _lvs_mos(second_gate="D"), k)
+
+
 def test_unknown_model_fails(tmp_path):
     p = tmp_path / "t_bad.spice"
     p.write_text(".subckt t_bad A B\nX1 A B nokit_res w=1u\n.ends t_bad\n")

@@ -96,10 +96,18 @@ def read_netlist(path: pathlib.Path, cell: str) -> tuple[tuple[str, ...], tuple[
     ports: tuple[str, ...] | None = None
     elements: list[Element] = []
     ended = False
+    logical: list[tuple[int, str]] = []
     for no, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
+        if line.startswith("+"):
+            if not logical:
+                raise NetlistError(f"{path}:{no}: continuation line with nothing before it")
+            logical[-1] = (logical[-1][0], f"{logical[-1][1]} {line[1:].strip()}")
+        else:
+            logical.append((no, line))
+    for no, line in logical:
         w = line.split()
         key = w[0].upper()
         if key == ".SUBCKT":

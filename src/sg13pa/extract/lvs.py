@@ -65,8 +65,28 @@ def run(gds: pathlib.Path, cdl: pathlib.Path, cell: str, run_dir: pathlib.Path) 
     return db
 
 
+def _shorted(d: kdb.Device) -> bool:
+    """A drawn dummy: every terminal but the substrate on one net (rppd row ends, A to A)."""
+    cls = d.device_class()
+    bulk = {"B"} if isinstance(cls, kdb.DeviceClassMOS4Transistor) else {"S"} if cls.name.startswith("npn") else set()
+    nets = [d.net_for_terminal(t.id()) for t in cls.terminal_definitions()
+            if not t.name.endswith("_sub") and t.name not in bulk]
+    return None not in nets and len({n.expanded_name() for n in nets}) == 1
+
+
+def _only_dummies(xref, pair, dummies: set[str]) -> bool:
+    """The compare failed only on layout dummies the schematic does not list (signoff's LVS drops
+    them too): every other device matched, and every net has its schematic net."""
+    for p in xref.each_device_pair(pair):
+        if p.status() != kdb.NetlistCrossReference.Match and not (
+                p.second() is None and p.first() is not None and p.first().expanded_name() in dummies):
+            return False
+    return all(p.first() is not None and p.second() is not None for p in xref.each_net_pair(pair))
+
+
 def read(lvsdb: pathlib.Path, cell: str) -> Lvs:
-    """Extracted devices and the cross-reference; a mismatch or an unpaired device raises."""
+    """Extracted devices and the cross-reference; a mismatch or an unpaired device raises, but for
+    drawn shorted dummies that the schematic leaves out, which are dropped."""
     if not lvsdb.is_file():
         raise NetlistError(f"LVS database missing: {lvsdb}")
     l2n = kdb.LayoutVsSchematic()
@@ -82,7 +102,9 @@ def read(lvsdb: pathlib.Path, cell: str) -> Lvs:
     pair = next((cp for cp in xref.each_circuit_pair() if cp.first() and cp.first().name == circ.name), None)
     if pair is None or pair.second() is None:
         raise NetlistError(f"{lvsdb}: {cell} is not paired with a schematic circuit")
-    if pair.status() != kdb.NetlistCrossReference.Match:
+    dummies = {p.first().expanded_name() for p in xref.each_device_pair(pair)
+               if p.second() is None and p.first() is not None and _shorted(p.first())}
+    if pair.status() != kdb.NetlistCrossReference.Match and not _only_dummies(xref, pair, dummies):
         bad = [f"{(p.first() and p.first().expanded_name())} / {(p.second() and p.second().expanded_name())}"
                for p in list(xref.each_net_pair(pair)) + list(xref.each_device_pair(pair))
                if p.status() != kdb.NetlistCrossReference.Match]
@@ -94,6 +116,8 @@ def read(lvsdb: pathlib.Path, cell: str) -> Lvs:
             if p.first() is not None and p.second() is not None}
     devices = []
     for d in circ.each_device():
+        if d.expanded_name() in dummies:
+            continue
         cls = d.device_class()
         terms = {}
         for t in cls.terminal_definitions():

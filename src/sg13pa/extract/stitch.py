@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import dataclasses
 
+from .cdl import FINGER
 from .kpex import Kpex
 from .lvs import LayoutDevice, Lvs
 from .schematic import Device, Flat, NetlistError
@@ -120,8 +121,11 @@ def stitch(flat: Flat, lvs: Lvs, kp: Kpex, mim_plates: int = 0) -> Stitched:
 
     lines: list[Line] = []
     seen: set[str] = set()
+    fingers: dict[str, list[tuple[LayoutDevice, tuple[str, ...]]]] = {}
     for d in lvs.devices:
-        sdev = devs.get(lvs.device_xref[d.name].upper())
+        paired = lvs.device_xref[d.name].upper()
+        base = paired.split(FINGER.upper())[0]
+        sdev = devs.get(base)
         if sdev is None:
             raise NetlistError(f"layout device {d.name} pairs with {lvs.device_xref[d.name]}, not in the schematic")
         order = _terminals(d, sdev.model)
@@ -131,8 +135,23 @@ def stitch(flat: Flat, lvs: Lvs, kp: Kpex, mim_plates: int = 0) -> Stitched:
             if ln not in lvs.net_xref:
                 raise NetlistError(f"layout net {ln} (device {d.name}) has no schematic net in the LVS cross-reference")
             nodes.append(sch_net(lvs.net_xref[ln], f"device {sdev.name}"))
+        if base != paired:
+            fingers.setdefault(sdev.name, []).append((d, tuple(nodes)))
+            continue
         lines.append(Line(sdev.name, tuple(nodes), sdev.model, _params(d, sdev.model)))
         seen.add(sdev.name)
+    for name, fs in fingers.items():     # one MOS again: the schematic's drain and source, w summed
+        sdev = devs[name.upper()]
+        d, g, src, b = sdev.nets
+        for f, nodes in fs:          # the deck's drain and source may swap from finger to finger
+            if nodes[1] != g or nodes[3] != b or {nodes[0], nodes[2]} != {d, src}:
+                raise NetlistError(f"{name}: finger {f.name} on {nodes}, the schematic has {sdev.nets}")
+        ls = {f[0].params["L"] for f in fs}
+        if len(ls) != 1:
+            raise NetlistError(f"{name}: fingers of unequal l {sorted(ls)}")
+        w = sum(f[0].params["W"] for f in fs)
+        lines.append(Line(name, sdev.nets, sdev.model, f"w={_um(w)} l={_um(ls.pop())} ng={len(fs)}"))
+        seen.add(name)
     for sdev in flat.devices:        # shorted dummies: the deck extracts none, the schematic lists them
         if sdev.name not in seen:
             if len(set(sdev.nets)) != 1:

@@ -30,13 +30,25 @@ no terminals to reach), kpex's FasterCap or Magic engines, and `--mode R`.
 
 ## Capacitance of the own extraction against Magic's
 
-`python -m sg13pa.extract t_npn_array t_cmim_array` (kpex `--mode CC`), against the figure
-`signoff run signoff/prims.toml --only lvs,pex -j 1` printed for Magic's netlist (`N fF ... of wiring`).
+`python -m sg13pa.extract CELL` (kpex `--mode CC`) on each cell, against the figure that
+`signoff run signoff/prims.toml --only lvs,pex -j 1` printed for Magic's netlist (`N fF ... of
+wiring`), both on the same build/gds, 2026-12-21. signoff takes an own netlist that holds at least
+half of Magic's capacitance. t_wilson_bias was not extracted.
 
-| cell | Magic (signoff pex) | own extraction | own / Magic | devices (schematic / own) |
+| cell | Magic (signoff pex) | own extraction | own / Magic | devices in the own netlist |
 |---|---|---|---|---|
-| t_npn_array | 276.5 fF | 283.2 fF | 1.02 | 48 / 48 (12 shorted dummies written from the schematic) |
-| t_cmim_array | 35.08 fF | 34.71 fF | 0.99 | 4 / 4 |
+| t_npn_array | 276.5 fF | 283.2 fF | 1.02 | 48 (12 shorted dummies written from the schematic) |
+| t_npn_array_split | 305.0 fF | 306.5 fF | 1.00 | 48 |
+| t_npn_array_nx3 | 73.44 fF | 76.14 fF | 1.04 | 10 |
+| t_mirror_cc | 136.7 fF | 89.25 fF | 0.65 | 12 (MOS fingers joined) |
+| t_mirror_cc_n | 24.81 fF | 16.89 fF | 0.68 | 8 |
+| t_guard_ring | 4.10 fF | 4.08 fF | 1.00 | 3 |
+| t_rppd | 255.7 fF | 221.2 fF | 0.87 | 10 (the 2 drawn end dummies dropped) |
+| t_rppd_ratio | 33.38 fF | 26.42 fF | 0.79 | 7 |
+| t_cmim_array | 35.08 fF | 34.71 fF | 0.99 | 4 |
+| t_cmim_array_cin | 13.10 fF | 12.98 fF | 0.99 | 2 |
+
+Where kpex gives less (MOS and rppd cells), the difference was not traced.
 
 On t_cmim_array kpex's copy of the LVS deck extracts no cap_cmim ("No. of ports exist for cap_cmim
 btmmetal is 2, should be 1") and counts the plates as wiring: 1969 fF from VB to GND with Vmim in
