@@ -81,6 +81,8 @@ def _only_dummies(xref, pair, dummies: set[str]) -> bool:
         if p.status() != kdb.NetlistCrossReference.Match and not (
                 p.second() is None and p.first() is not None and p.first().expanded_name() in dummies):
             return False
+    if any(p.status() != kdb.NetlistCrossReference.Match for p in xref.each_pin_pair(pair)):
+        return False
     return all(p.first() is not None and p.second() is not None for p in xref.each_net_pair(pair))
 
 
