@@ -47,7 +47,7 @@ build/.hand: build/.layout
 hand: build/.hand
 
 build/.figures: build/.layout
-	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring t_rppd t_rppd_ratio t_cmim_array t_cmim_array_cin; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring t_rppd t_rppd_ratio t_cmim_array t_cmim_array_cin t_tm_stub t_tm_stub_out; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
 	touch $@
 figures: build/.figures
 
@@ -57,7 +57,7 @@ build/doc/npn_array_figures.md: build/.layout
 doc: build/doc/npn_array_figures.md
 
 # The own extracted netlist of each cell that signoff takes as `extracted` (cells with a stub)
-EXTRACT_CELLS ?= t_npn_array t_cmim_array
+EXTRACT_CELLS ?= t_tm_stub t_tm_stub_out
 extract: build/.layout $(VENV_PEX)/.installed
 	$(PY) -m sg13pa.extract $(EXTRACT_CELLS)
 
@@ -71,7 +71,7 @@ rings: all
 	@s=0; for c in $(RING_CELLS); do $(PY) -m sg13pa.checks.guard_ring build/gds/$$c.gds || s=1; done; exit $$s
 
 # Each configuration whole; a last line other than SIGNOFF PASS or SIGNOFF OPEN fails the target.
-signoff: all
+signoff: all extract
 	@for c in $(CONFIGS); do \
 	  t0=$$(date +%s); \
 	  signoff run $$c -j $(NPROC) -v | tee build/$$(basename $$c .toml).signoff.txt; \

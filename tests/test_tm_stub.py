@@ -117,8 +117,8 @@ def test_netlist_forms():
     p = ts.from_design(design.load("pa_output"), "tl_e")
     sim = testcells.tm_stub_cell(p, "t_tm_stub", "design/pa_output.toml [tl_e]")
     lvs = testcells.tm_stub_cell(p, "t_tm_stub", "design/pa_output.toml [tl_e]", form="lvs")
-    assert "XL1 LA LB GND inductor2 w=6u s=4u d=27u nr_r=1\n" in sim
-    assert "L1 LA LB GND inductor w=6u s=4u d=27u nr_r=1\n" in lvs and "XL1" not in lvs
+    assert "XL1 LA LB GND inductor2 w=6u s=4u d=26u nr_r=1\n" in sim
+    assert "L1 LA LB GND inductor w=6u s=4u d=26u nr_r=1\n" in lvs and "XL1" not in lvs
     assert ".subckt t_tm_stub LA LB GND\nX1 LA LB GND tm_stub_tl_e\n" in sim
     with pytest.raises(ValueError):
         testcells.tm_stub_cell(p, "t_tm_stub", "x", form="cdl")

@@ -1,6 +1,6 @@
 tm_stub: L, R and Q at 60 GHz of t_tm_stub (TL_E) and t_tm_stub_out (the output shunt stub)
-* One port each: LA driven by a 1 V ac source (0 V dc), LB and GND on ground, as a shunt stub
-* sits. Z = V(LA) / I; printed for each cell, e_ for t_tm_stub, out_ for t_tm_stub_out:
+* One port each: LA (node pe, po) driven by a 1 V ac source (0 V dc), LB and GND on ground, as a
+* shunt stub sits. Z = V(LA) / I; printed for each cell, e_ for t_tm_stub, out_ for t_tm_stub_out:
 *   l_ph     Im(Z) / (2 pi f) at 60 GHz: the stub's L as the circuit sees it, with its trace
 *            capacitance (the own extraction's explicit capacitors) in parallel
 *   r_ohm    Re(Z) at 60 GHz
@@ -8,16 +8,16 @@ tm_stub: L, R and Q at 60 GHz of t_tm_stub (TL_E) and t_tm_stub_out (the output 
 * The stub model (models/tm_stub.lib) has no process or temperature dependence: every corner and
 * temperature reads the same, which the rows' reason says.
 
-VE le 0 dc 0 ac 1
-X1 le 0 0 t_tm_stub
-VO lo 0 dc 0 ac 1
-X2 lo 0 0 t_tm_stub_out
+VE pe 0 dc 0 ac 1
+X1 pe 0 0 t_tm_stub
+VO po 0 dc 0 ac 1
+X2 po 0 0 t_tm_stub_out
 
 .control
 set num_threads=1
 ac lin 1 60e9 60e9
-let ze = v(le)/(-i(ve))
-let zo = v(lo)/(-i(vo))
+let ze = v(pe)/(-i(ve))
+let zo = v(po)/(-i(vo))
 let e_l_ph = 1e12*imag(ze)/(2*pi*60e9)
 let e_r_ohm = real(ze)
 let e_q_60ghz = imag(ze)/real(ze)

@@ -15,6 +15,7 @@ from .schematic import Device, Flat, NetlistError, si
 FINGER = "__f"                   # NAME__f<k>: finger k of the schematic's MOS NAME
 
 LETTER = {"npn13G2": "Q", "cap_cmim": "C", "rppd": "R", "sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "inductor2": "L"}
+CLASS = {"inductor2": "inductor"}     # the deck's class of the inductor2 PCell (its schematic symbol's name)
 
 
 def shorted(d: Device) -> bool:
@@ -45,6 +46,6 @@ def render(flat: Flat, keep_shorted: bool = False, generator: str = "sg13pa.extr
             continue
         for name, params in _fingers(d):
             ps = " ".join(f"{k}={v}" for k, v in params.items())
-            lines.append(f"{LETTER[d.model]}{name} {' '.join(d.nets)} {d.model} {ps}".rstrip())
+            lines.append(f"{LETTER[d.model]}{name} {' '.join(d.nets)} {CLASS.get(d.model, d.model)} {ps}".rstrip())
     lines += [f".ENDS {flat.cell}", ""]
     return "\n".join(lines)

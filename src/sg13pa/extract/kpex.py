@@ -84,9 +84,42 @@ def run(root: pathlib.Path, gds: pathlib.Path, cdl: pathlib.Path, cell: str, out
     with log.open("w") as f:
         proc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT_S, cwd=out_dir, env=env)
     found = sorted(out_dir.glob(f"*__{cell}/{cell}_k25d_pex_netlist.spice"))
-    if proc.returncode != 0 or not found:
-        raise ToolError(f"kpex failed (exit {proc.returncode}) or wrote no netlist; see {log}")
-    return found[0]
+    if proc.returncode == 0 and found:
+        return found[0]
+    csv = sorted(out_dir.glob(f"*__{cell}/{cell}_k25d_pex_netlist.csv"))
+    if csv and only_inductor_unmapped(log.read_text(errors="replace")):
+        return csv[0]                # kpex maps no inductor: its SPICE writer stops, its CSV is whole
+    raise ToolError(f"kpex failed (exit {proc.returncode}) or wrote no netlist; see {log}")
+
+
+def only_inductor_unmapped(log: str) -> bool:
+    """kpex's log names the inductor as the one device class without a model mapping, and no other error."""
+    errors = [ln for ln in log.splitlines() if " ERROR " in ln]
+    classes = [ln.strip() for ln in log.splitlines() if ln.strip().startswith("- ") and "devices)" in ln]
+    return (len(errors) == 1 and "device model mappings" in errors[0]
+            and len(classes) == 1 and classes[0].startswith("- inductor ("))
+
+
+def read_csv(path: pathlib.Path) -> tuple[Element, ...]:
+    """Capacitors of kpex's CSV netlist ('Device;Net1;Net2;Capacitance [fF];Resistance [ohm]')."""
+    if not path.is_file():
+        raise NetlistError(f"kpex CSV netlist missing: {path}")
+    lines = [ln.strip() for ln in path.read_text().splitlines() if ln.strip()]
+    if not lines or not lines[0].startswith("Device;Net1;Net2;Capacitance [fF]"):
+        raise NetlistError(f"{path}: not kpex's CSV netlist (header {lines[:1]})")
+    out = []
+    for no, ln in enumerate(lines[1:], 2):
+        f = ln.split(";")
+        if len(f) != 5 or not f[0].startswith("C") or f[4]:
+            raise NetlistError(f"{path}:{no}: unread line '{ln}'")
+        try:
+            c_f = float(f[3]) * 1e-15
+        except ValueError:
+            raise NetlistError(f"{path}:{no}: capacitance '{f[3]}' is not a number") from None
+        out.append(Element(f[0], "C", f[1], f[2], c_f))
+    if not out:
+        raise NetlistError(f"{path}: kpex wrote no capacitor")
+    return tuple(out)
 
 
 def read_netlist(path: pathlib.Path, cell: str) -> tuple[tuple[str, ...], tuple[Element, ...]]:
@@ -154,6 +187,9 @@ def read_xref(lvsdb: pathlib.Path, cell: str) -> dict[str, str]:
 
 
 def read(netlist: pathlib.Path, cell: str) -> Kpex:
-    ports, elements = read_netlist(netlist, cell)
+    if netlist.suffix == ".csv":
+        ports, elements = (), read_csv(netlist)
+    else:
+        ports, elements = read_netlist(netlist, cell)
     lvsdb = netlist.parent / f"{cell}.lvsdb.gz"
     return Kpex(elements, ports, read_xref(lvsdb, cell), netlist)

@@ -15,7 +15,7 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring on its net) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [docs/prims/guard_ring.md](docs/prims/guard_ring.md) |
 | rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; rows rppd_resistance and rppd_resistance_mismatch met at every corner | [docs/prims/rppd.md](docs/prims/rppd.md) |
 | cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [docs/prims/cmim_array.md](docs/prims/cmim_array.md) |
-| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | layout generator and test cells built; DRC clean; the kit's KLayout LVS reads back the drawn w, s, d over the legal range ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)); model, own extraction and sign-off rows not built: see `signoff/pending` | |
+| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out twins met; the kit's KLayout LVS reads back the drawn w, s, d over the legal range ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [docs/prims/tm_stub.md](docs/prims/tm_stub.md) |
 | pa_output | not built: see `signoff/pending` | |
 
 ## Commands

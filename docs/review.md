@@ -10,14 +10,14 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| DR-1 | stub trace capacitance must be explicit capacitors in the own extraction | the tm_stub part: stitcher test against Magic's capacitance on t_tm_stub | open (`library:tm_stub`) |
+| DR-1 | stub trace capacitance must be explicit capacitors in the own extraction | models/tm_stub.lib holds L and R only; the own extraction (`sg13pa.extract.stitch.stub_caps`) writes the trace's capacitance to the substrate from `sg13pa.hand.tm_stub.trace_cap_ff` (Magic's TopMetal2 area and perimeter coefficients) as two capacitors, half at LA and half at LB; `tests/test_extract_stub.py` extracts t_tm_stub and finds both at the twin's value, `tests/test_extract.py` fails a stub without it; signoff's pex accepts t_tm_stub (31.5 fF) and t_tm_stub_out (50.4 fF) as holding at least half of Magic's capacitance | covered for the test cells; pa_output's comes with pa_output |
 | DR-2 | no base ballast; a hot or thermally matched reference; VB must sink the reversed base current; avalanche base current in the hand IQ model | t_npn_array interleaves the reference units among the output units (design/pa_output.toml `mirror.pattern`); the bias core holds the reference's VCE 0.4 V under VCCO (t_wilson_bias, row `wilson_bias_iq` at every corner); VB sinks on demand through M_dn (row `wilson_bias_sink_ma`, forced reversed current in `wilson_bias_impedance`); the hand IQ model with self-heating, Early effect and avalanche (`sg13pa.hand.wilson_bias.iq_ma`) is held to the simulated IQ after sign-off (`tests/test_hand_wilson_bias.py`) | covered for the bias core; pa_output's rows open (`block:pa_output`) |
 | DR-3 | step-down load line and a low 2f0 impedance at the collector | pa_output's network and ls bench | open (`block:pa_output`) |
 | DR-4 | separate collector feed VCCO; iq_ma = I(VCCO); the ratio counts I(VCC) + I(VCCO) | pa_output's dc and ls benches | open (`block:pa_output`) |
 | DR-5 | Psat only where the output has flattened; the Rapp p = 2.4 sweep must fail | measure/large_signal and its tests | open (`block:pa_output`) |
 | DR-6 | faults planted in the shared source so that every view changes together | guard_ring_removed: the patch changes t_guard_ring's generator (`sg13pa.prims.guard_ring_layout`), the one source of its layout; the ring has no device, so the netlist is unchanged; signoff plants it in a copy, rebuilds, and runs the guard-ring check as an own command, which must fail and print "outside a guard ring" (`signoff/prims.toml` [[fault]] guard_ring_removed; caught in `signoff run signoff/prims.toml`, commit 19544c1). wilson_open_prims is planted in design/pa_output.toml and the bias core's net table, so netlist and layout change together, but is not counted while its row fails without it (`prims:faults:wilson_open_prims`). The npn_array netlist and layout both read design/pa_output.toml (`sg13pa.prims.npn_array.from_design`) | covered for the prims faults; pa_output's three open (`pa_output:faults:*`) |
 | DR-7 | 10 % area sigma per npn13G2 instance; build mirrors of many unit instances, sigma(IQ) <= 4 % | t_npn_array: 12 reference and 24 output units of Nx = 1; row `npn_array_ratio_mismatch` (30 fixed-seed samples, sigma <= 4 %) in `signoff run signoff/prims.toml`; the hand mismatch figure held to it by `tests/test_crosscheck_npn_array.py` | covered for the array; pa_output's IQ row open |
-| DR-8 | the stitcher renames nets to the schematic's names so that probes resolve | the own extraction with tm_stub | open (`library:tm_stub`) |
+| DR-8 | the stitcher renames nets to the schematic's names so that probes resolve | `sg13pa.extract.stitch` names every device and net by the schematic's flattened name through the kit LVS's cross-reference; `tests/test_extract.py` extracts t_npn_array and finds every node and device that benches/prims/npn_array.sp probes, and fails a kpex net with no schematic name; the stub rows are measured on the own netlists | covered for the prims cells; pa_output's probes come with pa_output |
 | DR-9 | the hand class-A cross-check at the clamped operating point | pa_output's hand analysis | open (`block:pa_output`) |
 | DR-10 | zbias at 100 points per decade or more | benches/prims/wilson_zbias.sp runs 1 Hz to 20 GHz at 100 points per decade (row `wilson_bias_impedance`); pa_output's zbias comes with pa_output | covered for the bias core; open for pa_output (`block:pa_output`) |
 | DR-11 | the load chosen by hand analysis and load-pull; G_P, ratio and Psat - P1dB together | pa_output's design issue | open (`block:pa_output`) |

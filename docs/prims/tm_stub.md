@@ -19,7 +19,7 @@ size sweep). Sizes: design/pa_output.toml [tl_e], [tl_out].
 |---|---|---|---|
 | w_um | 2.0 um (TM2.a, the PCell's minimum) to 30 um (wider needs slits, Slt.c), 5 nm grid | 6 | 10 |
 | s_um | 2.1 um (the PCell's minimum) to under d, 10 nm step: the deck reads the narrowest space as s, and s >= d reads back d = 0 | 4 | 6 |
-| d_um | 15.48 um (the PCell's minimum) to 62.5 um - w (mean perimeter 4 (d + w) <= 250 um, a tenth of the wavelength at 60 GHz, so that a lumped model holds), 10 nm step | 27 | 49 |
+| d_um | 15.48 um (the PCell's minimum) to 62.5 um - w (mean perimeter 4 (d + w) <= 250 um, a tenth of the wavelength at 60 GHz, so that a lumped model holds), 10 nm step | 26 | 44 |
 
 Each illegal size is refused with its range before anything is drawn (tests/test_tm_stub.py, one
 case just past each limit).
@@ -67,8 +67,13 @@ factor of 2 fails).
 
 | stub | w / s / d, um | model L, pH | model R, ohm | model Q | second calculation L / R / Q | model against it | L_dc, pH | R_dc, ohm | trace C, fF |
 |---|---|---|---|---|---|---|---|---|---|
-| TL_E (t_tm_stub) | 6 / 4 / 27 | 49.63 | 0.774 | 24.2 | 45.32 pH / 0.851 ohm / 20.1 | L +9.5 %, R -9.0 % | 52.05 | 0.235 | 10.84 |
-| output shunt (t_tm_stub_out) | 10 / 6 / 49 | 99.71 | 0.967 | 38.9 | 91.09 pH / 1.089 ohm / 31.5 | L +9.5 %, R -11.2 % | 102.95 | 0.253 | 22.40 |
+| TL_E (t_tm_stub) | 6 / 4 / 26 | 47.36 | 0.748 | 23.9 | 43.07 pH / 0.825 ohm / 19.7 | L +10.0 %, R -9.4 % | 49.69 | 0.227 | 10.51 |
+| output shunt (t_tm_stub_out) | 10 / 6 / 44 | 87.45 | 0.877 | 37.6 | 79.11 pH / 0.998 ohm / 29.9 | L +10.5 %, R -12.1 % | 90.38 | 0.231 | 20.51 |
+
+The sizes were chosen so that the inductance the circuit sees at 60 GHz, the model with its own
+trace capacitance, is the planned value: 50 pH for TL_E and 100 pH for the output stub (design
+[tl_e], [tl_out]; pa_output is not designed yet). The output stub's 20.5 fF of trace lifts its
+87.5 pH to about 101 pH at 60 GHz.
 
 The second calculation (`sg13pa.hand.tm_stub_check`) is independent of the model: the drawn loop
 as four sides of 12 x 8 filaments each (the gapped side in two halves), mitred corners, partial
@@ -82,6 +87,35 @@ check.
 
 Neither calculation holds the leads beyond the gap's end faces, substrate loss or temperature.
 
+## Own extraction
+
+Magic cannot extract inductor2, so both cells are signed off on the project's own extracted
+netlist (`make extract`, `python -m sg13pa.extract CELL`, build/extract/<cell>.spice; architecture
+section 8): the kit's KLayout LVS gives the devices (the inductor2 with w, s, d) and the
+cross-reference, kpex --2.5D the wiring capacitance (kpex maps no inductor, so its SPICE writer
+stops; the extraction then reads kpex's CSV netlist, and only for that one error), and the stub's
+trace capacitance is written as two explicit capacitors, half at LA and half at LB, from
+`sg13pa.hand.tm_stub.trace_cap_ff` (DR-1). Every net and device carries the schematic's flattened
+name (DR-8). t_tm_stub's netlist holds X1_XL1 (inductor2 w=6u s=4u d=26u nr_r=1), 5.26 fF at each
+port from the trace, 0.71 fF from each lead and 19.8 fF of the ring to the substrate.
+
 ## Bench and rows
 
-figures: from the sign-off run, to be filled
+benches/prims/tm_stub.sp drives LA of each cell with a 1 V ac source, LB and GND on ground (a
+shunt stub), and prints L = Im Z / 2 pi f, R = Re Z and Q = Im Z / Re Z at 60 GHz on the own
+extracted netlists. The model has no process or temperature term, so the rows run at 27 degC
+and every corner reads the same (each row's reason says so).
+
+| row | limit | figure | state |
+|---|---|---|---|
+| tm_stub_inductance (t_tm_stub) | 45 to 55 pH | 49.37 pH | met |
+| tm_stub_q_60ghz (t_tm_stub) | >= 15 | 22.90 | met |
+| tm_stub_inductance_out (t_tm_stub_out) | 90 to 110 pH | 101.86 pH | met |
+| tm_stub_q_60ghz_out (t_tm_stub_out) | >= 15 | 32.26 | met |
+
+Figures from `signoff run` with `--only lvs,pex,spec` of a scratch configuration that held the two
+stub cells, their bench and these four rows as signoff/prims.toml has them (2026-12-21 05:23 UTC,
+the sizes above): lvs 1 device and 3 ports match in each; pex 31.5 fF and 50.4 fF of wiring,
+accepted as at least half of Magic's capacitance. The whole sign-off run of the stop command
+repeats them. The Q rows' limit is met by the model's Q, which the second calculation reads about
+20 % lower (19.7 and 29.9): still over 15.

@@ -12,15 +12,15 @@ two design sizes (design/pa_output.toml [tl_e], [tl_out]), one size off the 10 n
 the largest: d at the lumped bound 4 (d + w) = 250 um with the narrowest and the widest trace
 (Slt.c, 30 um), and s one step under d.
 
-Run of `make -C studies/tm_stub_lvs` on 2026-12-21 04:50 UTC on the merge of the stub and its model (branch i10, the
-design sizes re-chosen by the stub model: d 27 and 49 um), the kit's LVS under /opt/pdk/ihp-sg13g2; every row equal
+Run of `make -C studies/tm_stub_lvs` on 2026-12-21 05:25 UTC on the merge of the stub and its model (branch i10, the
+design sizes re-chosen by the stub model: d 26 and 44 um; a run at d 27 and 49 um matched as well), the kit's LVS under /opt/pdk/ihp-sg13g2; every row equal
 and matched (exit 0). The first run (04:42 UTC, commit dc19360, d 25 and 46 um) also matched at every size:
 
 | size | w drawn (um) | s drawn (um) | d drawn (um) | w extracted (um) | s extracted (um) | d extracted (um) | nr_r | sizes equal | netlists match |
 |---|---|---|---|---|---|---|---|---|---|
 | min | 2 | 2.1 | 15.48 | 2 | 2.1 | 15.48 | 1 | yes | yes |
-| tl_e | 6 | 4 | 27 | 6 | 4 | 27 | 1 | yes | yes |
-| tl_out | 10 | 6 | 49 | 10 | 6 | 49 | 1 | yes | yes |
+| tl_e | 6 | 4 | 26 | 6 | 4 | 26 | 1 | yes | yes |
+| tl_out | 10 | 6 | 44 | 10 | 6 | 44 | 1 | yes | yes |
 | grid | 4.005 | 2.13 | 20.01 | 4.005 | 2.13 | 20.01 | 1 | yes | yes |
 | max_d | 2 | 2.1 | 60.5 | 2 | 2.1 | 60.5 | 1 | yes | yes |
 | max_s | 2 | 60.49 | 60.5 | 2 | 60.49 | 60.5 | 1 | yes | yes |
