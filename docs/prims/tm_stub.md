@@ -99,6 +99,14 @@ trace capacitance is written as two explicit capacitors, half at LA and half at 
 name (DR-8). t_tm_stub's netlist holds X1_XL1 (inductor2 w=6u s=4u d=26u nr_r=1), 5.26 fF at each
 port from the trace, 0.71 fF from each lead and 19.8 fF of the ring to the substrate.
 
+Probe for pa_output's wiring R (architecture section 8, pending row
+`block:pa_output:extracted_wiring_rl`): `kpex --2.5D --mode RC` (klayout-pex 0.6.12) does not
+write wiring resistance up to the npn13G2 terminals of t_npn_array. It stops with exit 1 because
+its SG13G2 tech info has no layer for the emitter window (EmWind, 33/0); on t_cmim_array it ran
+with 0 resistors, and on t_rppd it had not written its SPICE netlist after 13.6 min
+(studies/kpex_rc/README.md, runs of 2026-12-21). The strap resistance of npn cells stays with the
+hand analysis.
+
 ## Bench and rows
 
 benches/prims/tm_stub.sp drives LA of each cell with a 1 V ac source, LB and GND on ground (a
