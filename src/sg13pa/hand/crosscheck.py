@@ -216,3 +216,19 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def run_cli(prog: str, check, argv=None, errors: tuple = ()) -> int:
+    """`python -m PROG REPORT.json` for a cross-check: check(path) -> (ok, lines); a report that cannot
+    be read, or any of `errors`, prints FAIL and exits 1; a wrong call exits 2."""
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print(f"usage: python -m {prog} REPORT.json", file=sys.stderr)
+        return 2
+    try:
+        ok, lines = check(pathlib.Path(args[0]))
+    except (ReportError, ValueError, KeyError) + tuple(errors) as err:
+        print(f"FAIL {err}")
+        return 1
+    print("\n".join(lines))
+    return 0 if ok else 1

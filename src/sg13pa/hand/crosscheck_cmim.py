@@ -16,7 +16,7 @@ from .. import build, design
 from ..prims import cmim_array as ca
 from ..tech.kit import KitError
 from .cmim import agrees
-from .crosscheck import ReportError, _number, load
+from .crosscheck import ReportError, _number, load, run_cli
 
 TOL = 0.10
 ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin"}
@@ -52,17 +52,7 @@ def check(report_path: pathlib.Path, dsn: dict | None = None) -> tuple[bool, lis
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 1:
-        print("usage: python -m sg13pa.hand.crosscheck_cmim REPORT.json", file=sys.stderr)
-        return 2
-    try:
-        ok, lines = check(pathlib.Path(args[0]))
-    except (ReportError, ValueError, KeyError, KitError) as err:
-        print(f"FAIL {err}")
-        return 1
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return run_cli("sg13pa.hand.crosscheck_cmim", check, argv, errors=(KitError,))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 
 from .. import design
 from . import wilson_bias as hw
-from .crosscheck import ReportError, TYP_WHERE, _number, load
+from .crosscheck import TYP_WHERE, ReportError, _number, load, run_cli
 
 ROW_IQ = "wilson_bias_iq"
 TOL_IQ = 0.10
@@ -50,17 +50,7 @@ def check(report_path: pathlib.Path, dsn: dict | None = None) -> tuple[bool, lis
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 1:
-        print("usage: python -m sg13pa.hand.crosscheck_wilson REPORT.json", file=sys.stderr)
-        return 2
-    try:
-        ok, lines = check(pathlib.Path(args[0]))
-    except (ReportError, ValueError, KeyError) as err:
-        print(f"FAIL {err}")
-        return 1
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return run_cli("sg13pa.hand.crosscheck_wilson", check, argv)
 
 
 if __name__ == "__main__":

@@ -240,22 +240,12 @@ def params_from_toml(path) -> MirrorParams:
 
 def main(argv=None) -> int:
     """python -m sg13pa.prims.mirror_cc PARAMS.toml OUT.gds: an illegal parameter exits 2 and writes nothing."""
-    import pathlib
-    import sys
-    from ..tech import export
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 2:
-        print("usage: python -m sg13pa.prims.mirror_cc PARAMS.toml OUT.gds", file=sys.stderr)
-        return 2
-    try:
-        p = params_from_toml(args[0])
+    from .params import gds_cli
+
+    def draw(p):
         dsn, sizes, _ = mirror_cc(p)
-    except ParamError as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 2
-    export.write_gds(dsn, pathlib.Path(args[1]))
-    print(f"{p.name}: {sizes['width_um']:.2f} x {sizes['height_um']:.2f} um -> {args[1]}")
-    return 0
+        return dsn, sizes
+    return gds_cli("sg13pa.prims.mirror_cc", argv, params_from_toml, draw)
 
 
 if __name__ == "__main__":
