@@ -74,7 +74,7 @@ def write_wilson_cell(dsg: dict, cell: str = "t_wilson_bias", block: str = "pa_o
     from .prims import wilson_bias_layout
     p, arr, cb = wb.from_design(dsg), na.from_design(dsg, split_emitters=True), wb.cb_from_design(dsg)
     ly, _, sizes = wilson_bias_layout.draw(p, arr, cb, dsg, cell)
-    write_views(cell, wilson_netlist.testcell(p, arr, cb, cell, block), lambda path: wilson_bias_layout.write_gds(ly, path),
+    write_views(cell, wilson_netlist.testcell(p, arr, cb, cell, block), lambda path: export.write_layout(ly, path),
                 {"cell": cell, "generator": "src/sg13pa/prims/wilson_bias_layout.py", **sizes}, build)
     return sizes
 
@@ -118,7 +118,7 @@ def write_tm_stub_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
     for cell, (p, table, (ly, _, sizes)) in drawn.items():
         netlist = testcells.tm_stub_cell(p, cell, f"design/pa_output.toml [{table}]")
         record = {"cell": cell, "generator": "src/sg13pa/prims/tm_stub_layout.py", **sizes}
-        write_views(cell, netlist, lambda path, ly=ly: tsl.write_gds(ly, path), record, build)
+        write_views(cell, netlist, lambda path, ly=ly: export.write_layout(ly, path), record, build)
         out[cell] = sizes
     return out
 

@@ -17,6 +17,7 @@ from sg13pa import design
 from sg13pa.netlist import testcells
 from sg13pa.prims import tm_stub as ts
 from sg13pa.prims import tm_stub_layout as tsl
+from sg13pa.tech import export
 from sg13pa.tech.kit import kit_root
 
 CELL = "t_tm_stub"
@@ -60,7 +61,7 @@ def run_one(run: pathlib.Path, tag: str, w: float, s: float, d: float) -> dict:
     here = run / tag
     here.mkdir(parents=True, exist_ok=True)
     gds, net = here / f"{CELL}.gds", here / f"{CELL}.spice"
-    tsl.write_gds(ly, gds)
+    export.write_layout(ly, gds)
     net.write_text(testcells.tm_stub_cell(p, CELL, f"studies/tm_stub_lvs sweep size {tag}", form="lvs"))
     python = os.environ.get("PYTHON_EXE", sys.executable)
     cmd = [python, str(kit_root() / LVS), f"--layout={gds}", f"--netlist={net}", f"--run_dir={here / 'lvs'}",

@@ -19,7 +19,7 @@ import subprocess
 import klayout.db as kdb
 
 from ..tech.layers import layer
-from .lvs import ToolError
+from .lvs import ToolError, open_lvsdb
 from .schematic import NetlistError, si
 
 KPEX = pathlib.Path(".venv-pex/bin/kpex")     # made by `make .venv-pex/.installed`
@@ -166,13 +166,7 @@ def read_netlist(path: pathlib.Path, cell: str) -> tuple[tuple[str, ...], tuple[
 
 def read_xref(lvsdb: pathlib.Path, cell: str) -> dict[str, str]:
     """kpex layout net -> schematic net, for the nets its LVS paired."""
-    if not lvsdb.is_file():
-        raise NetlistError(f"kpex LVS database missing: {lvsdb}")
-    l2n = kdb.LayoutVsSchematic()
-    try:
-        l2n.read(str(lvsdb))
-    except RuntimeError as e:
-        raise NetlistError(f"{lvsdb}: unreadable LVS database: {e}") from None
+    l2n = open_lvsdb(lvsdb, "kpex LVS database")      # kept: the cross-reference lives in it
     xref = l2n.xref()
     if xref is None:
         raise NetlistError(f"{lvsdb}: no cross-reference")

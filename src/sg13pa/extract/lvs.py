@@ -86,16 +86,22 @@ def _only_dummies(xref, pair, dummies: set[str]) -> bool:
     return all(p.first() is not None and p.second() is not None for p in xref.each_net_pair(pair))
 
 
-def read(lvsdb: pathlib.Path, cell: str) -> Lvs:
-    """Extracted devices and the cross-reference; a mismatch or an unpaired device raises, but for
-    drawn shorted dummies that the schematic leaves out, which are dropped."""
+def open_lvsdb(lvsdb: pathlib.Path, what: str) -> kdb.LayoutVsSchematic:
+    """A KLayout LVS database (.lvsdb or .lvsdb.gz); a missing or unreadable one raises."""
     if not lvsdb.is_file():
-        raise NetlistError(f"LVS database missing: {lvsdb}")
+        raise NetlistError(f"{what} missing: {lvsdb}")
     l2n = kdb.LayoutVsSchematic()
     try:
         l2n.read(str(lvsdb))
     except RuntimeError as e:
         raise NetlistError(f"{lvsdb}: unreadable LVS database: {e}") from None
+    return l2n
+
+
+def read(lvsdb: pathlib.Path, cell: str) -> Lvs:
+    """Extracted devices and the cross-reference; a mismatch or an unpaired device raises, but for
+    drawn shorted dummies that the schematic leaves out, which are dropped."""
+    l2n = open_lvsdb(lvsdb, "LVS database")
     layout = l2n.netlist()
     circ = layout.circuit_by_name(cell) if layout is not None else None
     xref = l2n.xref()

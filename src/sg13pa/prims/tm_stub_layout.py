@@ -7,7 +7,6 @@ matches. It stands RING_GAP_UM clear of the stub so that it adds little to the l
 """
 from __future__ import annotations
 
-import klayout.db as db
 
 from ..tech import pcells
 from ..tech.rules import snap
@@ -34,12 +33,3 @@ def draw(p: ts.StubParams, cell: str):
              "d_um": p.d_um, "outer_um": [p.outer.x0, p.outer.y0, p.outer.x1, p.outer.y1],
              "ring_outer_um": [o.x0, o.y0, o.x1, o.y1]}
     return ly, top, sizes
-
-
-def write_gds(ly: db.Layout, path) -> None:
-    opts = db.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.write_context_info = False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(path), opts)
-

@@ -265,10 +265,3 @@ def draw(p: wb.WilsonParams, arr: na.ArrayParams, cb: wb.CbParams, design: dict,
                "blocks": {k: [v.x0, v.y0, v.x1, v.y1] for k, v in placed.items()}}
     return ly, top, summary
 
-
-def write_gds(ly: db.Layout, path) -> None:
-    opts = db.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.write_context_info = False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(path), opts)

@@ -74,12 +74,18 @@ def labels(ly: db.Layout, top: db.Cell) -> dict[str, list]:
     return found
 
 
-def write_gds(dsn, path: pathlib.Path) -> pathlib.Path:
-    """Write the design's GDS; PCell variants are written as static cells."""
-    ly, top = to_layout(dsn)
+def write_layout(ly: db.Layout, path: pathlib.Path) -> pathlib.Path:
+    """Write a klayout.db layout as GDS; PCell variants are written as static cells."""
+    path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     opts = db.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.write_context_info = False     # no PCell context: the GDS stands without the kit's library
     ly.write(str(path), opts)
     return path
+
+
+def write_gds(dsn, path: pathlib.Path) -> pathlib.Path:
+    """Write the laygo2 design's GDS."""
+    ly, _ = to_layout(dsn)
+    return write_layout(ly, path)
