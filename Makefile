@@ -57,7 +57,7 @@ build/doc/npn_array_figures.md: build/.layout
 doc: build/doc/npn_array_figures.md
 
 # The own extracted netlist of each cell that signoff takes as `extracted` (cells with a stub)
-EXTRACT_CELLS ?= t_tm_stub t_tm_stub_out
+EXTRACT_CELLS ?= t_tm_stub t_tm_stub_out t_wilson_bias
 extract: build/.layout $(VENV_PEX)/.installed
 	$(PY) -m sg13pa.extract $(EXTRACT_CELLS)
 

@@ -7,22 +7,20 @@ wilson_loop: loop gain of t_wilson_bias by Tian's two-run probe between CQ and C
 * pm_deg = 180 + phase(T) at the first fall of |T| through 1; ugf_mhz is that frequency.
 .include "$ROOT/build/bench/wilson_bias.inc"
 
-.param u_on = 1 i_on = 0
 VCC vcc 0 {vdd}
 * VCCO follows VCC through a 0 V source, so that one supply sweep (sg13pa.measure.two_pass) moves both
 VCCO vcco vcc 0
 IREF iref 0 {iref_a}
 VEOUT eout 0 0
-VI cs cq dc 0 ac {u_on}
-II 0 cs dc 0 ac {i_on}
+VI cs cq dc 0 ac 1
+II 0 cs dc 0 ac 0
 X1 vcc vcco iref vb eout cq cs 0 t_wilson_bias
 
 .control
 set num_threads=1
 ac dec 50 1e3 20e9
-alterparam u_on = 0
-alterparam i_on = 1
-reset
+alter vi ac = 0
+alter ii ac = 1
 ac dec 50 1e3 20e9
 let tv = -ac1.v(cq)/ac1.v(cs)
 let ia = ac2.i(vi)

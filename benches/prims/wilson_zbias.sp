@@ -4,13 +4,12 @@ wilson_zbias: |Z(VB)| of t_wilson_bias, quiescent and with the P1dB reversed bas
 * least real part. i_rev_a: the hand avalanche figure for pa_output at P1dB, 2.2 V, 125 degC.
 .include "$ROOT/build/bench/wilson_bias.inc"
 
-.param rev_on = 0
 VCC vcc 0 {vdd}
 * VCCO follows VCC through a 0 V source, so that one supply sweep (sg13pa.measure.two_pass) moves both
 VCCO vcco vcc 0
 IREF iref 0 {iref_a}
 IAC 0 vb dc 0 ac 1
-IREV 0 vb dc {i_rev_a*rev_on}
+IREV 0 vb dc 0
 * the output emitters through VEOUT (their current), the loop closed between CQ and CS by VJOIN (I_ref)
 VEOUT eout 0 0
 VJOIN cq cs 0
@@ -41,8 +40,7 @@ while k lt n
   end
   let k = k + 1
 end
-alterparam rev_on = 1
-reset
+alter irev dc = i_rev
 ac dec 100 1 100e6
 let zm2 = mag(v(vb))
 meas ac zs max zm2 from=1 to=100e6

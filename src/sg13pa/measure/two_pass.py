@@ -1,19 +1,28 @@
-"""Run a bench deck in two ngspice passes, for signoff's `command` benches of t_wilson_bias.
+# -----------------------------------------------------------------------------
+# two_pass.py  operating point start and measuring run of a bench
+# -----------------------------------------------------------------------------
+"""Run a bench deck of t_wilson_bias from a good start, for signoff's `command` benches.
 
-ngspice's operating point does not converge from scratch with the output groups at VCCO = 2.2 V
-(their avalanche and self-heating; gmin and source stepping both fail), while a DC sweep of the
-supply from 1.8 V reaches the same point smoothly. Pass 1 sweeps VCC from 1.8 V to {vdd} and
-writes every node voltage (wrnodev); pass 2 runs the deck itself with those voltages as .nodeset,
-which only guides the solver. The deck is a plain ngspice deck whose supply source is named VCC
-and whose own .control does the measuring; pass 2's figure lines are printed.
+ngspice's VBIC starts every junction at tVcrit = vt ln(vt / (sqrt2 IS)), with the nominal IS and
+the run's thermal voltage: 1.21 V at 125 degC, 0.90 V at 27 degC, 0.70 V at -40 degC, where the
+units sit at 0.73 to 0.88 V. Above the operating point the first linearisation carries amperes
+through a unit and its thermal node runs away, and a node set cannot help, because it fixes the
+node voltages but not the junction states. So every npn13G2 unit whose start lies under its
+tVcrit is marked off: ngspice then holds it at zero while the node set is pinned and starts it
+from the node voltages. A unit whose operating point lies above tVcrit keeps the usual start.
 
     python3 -m sg13pa.measure.two_pass benches/prims/wilson_zbias.sp
 
-Signoff sets SIGNOFF_HEADER (models, .temp, .param vdd, seed), SIGNOFF_NETLIST and SIGNOFF_DIR.
-A missing variable or file, an ngspice error, or a pass 2 that prints no figure fails (exit 1).
+Steps: the operating point from scratch (every unit off, Newton then ngspice's source stepping);
+only where that fails to converge, pass 1, a supply sweep from 0 V; then the deck itself from the
+node voltages of either, every analysis by plain Newton alone. An operating point that fails both
+ways, an ngspice error, or a deck that prints no figure fails the run (exit 1). Each step's
+iteration count goes to start.log in the run's folder.
 """
 from __future__ import annotations
 
+import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -21,15 +30,30 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
-V_START = 1.8                    # the lowest supply of the specification: the sweep's start
-V_STEP = 0.05
-PASS_TIMEOUT_S = 600             # a pass that has not finished by then has failed: a safety net for a hung solver, set well over the slowest pass seen (about 240 s under a full -j 8 load), not a loop bound
+V_STEP = 0.05                    # pass 1 supply step; 0.1 V steps lost the loop at fast, 125 degC
+PASS_TIMEOUT_S = 600             # a safety net for a hung solver, far over any pass seen; not a loop bound
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ERRORS = ("Error", "error:", "could not be simulated", "simulation(s) aborted")
+NO_CONVERGENCE = re.compile(r"could not be simulated|without convergence|stepping failed|"
+                            r"Transient op failed|timestep too small|singular matrix", re.I)
+ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
+HBT_SECTION = re.compile(r"^\.lib\s+\S*cornerHBT\.lib\s+(\S+)\s*$", re.M | re.I)
+NPN = "npn13g2"
 
 
 class RunError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    path: str                    # ngspice instance path, e.g. x1.xarr_xq2
+    base: str                    # node names as wrnodev writes them
+    emitter: str
+    nx: int
+
+    def off(self) -> str:
+        return f"alter @q.{self.path}.q{NPN}[off]=1"
 
 
 def _env(name: str) -> str:
@@ -39,8 +63,10 @@ def _env(name: str) -> str:
     return v
 
 
+# ---- deck text --------------------------------------------------------------
+
 def _control_include(line: str) -> pathlib.Path | None:
-    """The file of an .include that holds a .control section (it belongs to the measuring pass)."""
+    """The file of an .include that holds a .control section (it belongs to the measuring run)."""
     m = re.match(r'^\.include\s+"?([^"\s]+)"?', line.strip(), re.I)
     if not m:
         return None
@@ -73,26 +99,129 @@ def split_deck(text: str) -> tuple[str, list[str], str]:
     return title, body, "\n".join(control)
 
 
-def pass1(title: str, body: list[str], header: str, netlist: str, vdd: float, nodes_file: pathlib.Path) -> str:
-    stop = max(vdd, V_START)
-    return "\n".join([f"{title} (pass 1: supply sweep to the operating point)", f".include {header}",
-                      f".include {netlist}", *body, ".control", "set num_threads=1",
-                      f"dc VCC {V_START} {stop:.4f} {V_STEP}", f"wrnodev {nodes_file}", ".endc", ".end", ""])
+def _deck(title: str, header: str, netlist: str, body: list[str], *control: str) -> str:
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *control, ".end", ""])
 
 
-def pass2(title: str, body: list[str], control: str, header: str, netlist: str, nodesets: str) -> str:
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, nodesets, control, ".end", ""])
+def start_deck(title: str, header: str, netlist: str, body: list[str], units: list[Unit],
+               nodes_file: pathlib.Path) -> str:
+    """The operating point from scratch: every unit starts at 0 V, under tVcrit, so every one is off."""
+    ctl = [".control", "set num_threads=1", "optran 1 0 1 0 0 0", *(u.off() for u in units),
+           "op", f"wrnodev {nodes_file}", "rusage totiter", ".endc"]
+    return _deck(f"{title} (operating point from scratch)", header, netlist, body, *ctl)
+
+
+def pass1(title: str, header: str, netlist: str, body: list[str], units: list[Unit], vdd: float,
+          nodes_file: pathlib.Path) -> str:
+    """The supply sweep from 0 V; at a point where it loses the loop, ngspice's own stepping."""
+    ctl = [".control", "set num_threads=1", *(u.off() for u in units),
+           f"dc VCC 0 {vdd:.4f} {V_STEP}", f"wrnodev {nodes_file}", "rusage totiter", ".endc"]
+    return _deck(f"{title} (pass 1: supply sweep to the operating point)", header, netlist, body, *ctl)
+
+
+def measure_deck(title: str, header: str, netlist: str, body: list[str], control: str, nodesets: str,
+                 off: list[Unit]) -> str:
+    """The deck from the node set, plain Newton only (no gmin or source stepping, no transient start)."""
+    ctl = [".control", "optran 1 0 0 0 0 0", *(u.off() for u in off), ".endc", control,
+           ".control", "rusage totiter", ".endc"]
+    return _deck(title, header, netlist, [*body, nodesets], *ctl)
 
 
 def nodesets(wrnodev_text: str) -> str:
     """wrnodev writes `.ic v(n) = x`; as `.nodeset` the solver starts there without holding it."""
     out = [re.sub(r"^\.ic\s", ".nodeset ", ln) for ln in wrnodev_text.splitlines() if ln.startswith(".ic ")]
     if not out:
-        raise RunError("pass 1 wrote no node voltages")
+        raise RunError("the operating point wrote no node voltages")
+    if any("nan" in ln.lower().split("=")[-1] for ln in out):
+        raise RunError("the operating point wrote a node voltage that is not a number")
     return "\n".join(out)
 
 
-def _inline_includes(text: str) -> str:
+def node_voltages(wrnodev_text: str) -> dict[str, float]:
+    out = {}
+    for m in re.finditer(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", wrnodev_text, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+# ---- the units and their start -----------------------------------------------
+
+def npn_units(netlist: pathlib.Path, body: list[str]) -> list[Unit]:
+    """Every npn13G2 below the deck's instances, with ngspice's names for it and its nodes."""
+    from ..extract.schematic import NetlistError, read_subckts
+
+    try:
+        subs = {k: ([p.lower() for p in s.ports], [w for _, w in s.lines if w[0][0] in "xX"])
+                for k, s in read_subckts(netlist).items()}
+    except NetlistError as e:
+        raise RunError(str(e)) from None
+    units: list[Unit] = []
+
+    def walk(sub: str, path: str, nets: dict[str, str], depth: int) -> None:
+        if depth > 20:
+            raise RunError(f"subcircuits nested deeper than 20 at {sub}")
+
+        def node(n: str) -> str:
+            n = n.lower()
+            return nets.get(n, "0" if n == "0" else f"{path}.{n}")
+
+        for words in subs[sub][1]:
+            pos = [w for w in words[1:] if "=" not in w]
+            model, conn = pos[-1].lower(), pos[:-1]
+            name = f"{path}.{words[0].lower()}"
+            if model == NPN:
+                params = {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+                units.append(Unit(name, node(conn[1]), node(conn[2]), int(float(params.get("nx", "1")))))
+            elif model in subs:
+                ports = subs[model][0]
+                if len(ports) != len(conn):
+                    raise RunError(f"{name}: {model} has {len(ports)} ports, got {len(conn)} nets")
+                walk(model, name, {p: node(n) for p, n in zip(ports, conn)}, depth + 1)
+
+    for ln in body:
+        words = ln.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        pos = [w for w in words[1:] if "=" not in w]
+        model = pos[-1].lower()
+        if model in subs:
+            ports = subs[model][0]
+            top = {p: n.lower() for p, n in zip(ports, pos[:-1])}
+            walk(model, words[0].lower(), top, 0)
+    return units
+
+
+def hbt_section(header_text: str) -> str:
+    m = HBT_SECTION.findall(header_text)
+    if len(m) != 1:
+        raise RunError(f"the header names {len(m)} sections of cornerHBT.lib, not one")
+    return m[0]
+
+
+def start_voltage_v(temp_c: float, nx: int = 1, corner: str = "hbt_typ") -> float:
+    """tVcrit as ngspice's VBIC sets it: the nominal IS of the card, the run's thermal voltage."""
+    from ..hand import vbic
+
+    card = vbic.read_card(nx, corner)
+    vt = vbic.K_OVER_Q * (temp_c + vbic.T0_K)
+    return vt * math.log(vt / (math.sqrt(2.0) * card.p["is"]))
+
+
+def units_off(units: list[Unit], volts: dict[str, float], vcrit: dict[int, float]) -> list[Unit]:
+    """The units whose start VBE lies under their tVcrit: pnjlim leaves their first step alone."""
+    out = []
+    for u in units:
+        vbe = volts.get(u.base, 0.0 if u.base == "0" else math.nan) - volts.get(u.emitter, 0.0 if u.emitter == "0" else math.nan)
+        if math.isnan(vbe):
+            raise RunError(f"{u.path}: no start voltage for its base {u.base} or emitter {u.emitter}")
+        if vbe < vcrit[u.nx]:
+            out.append(u)
+    return out
+
+
+# ---- ngspice ------------------------------------------------------------------
+
+def inline_includes(text: str) -> str:
     """The deck's own includes of control sections, inlined, so that their probes are renamed too."""
     return "\n".join(p.read_text() if (p := _control_include(ln)) else ln for ln in text.splitlines())
 
@@ -104,23 +233,31 @@ def flat_probes(text: str) -> str:
 
 
 def is_flat(netlist_text: str) -> bool:
-    """Magic's extraction is flat: the test cell holds no instance of another subcircuit of the file."""
+    """An extracted netlist is flat: the test cell holds no instance of another subcircuit of the file."""
     names = {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
     calls = {ln.split()[-1].lower() for ln in netlist_text.splitlines() if ln[:1] and ln[0] in "xX" and "=" not in ln.split()[-1]}
     return not (names & calls)
 
 
-def _ngspice(deck: pathlib.Path) -> str:
+def ngspice(deck: pathlib.Path) -> tuple[int, str]:
     try:
         r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent,
                            timeout=PASS_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise RunError(f"ngspice did not finish {deck.name} in {PASS_TIMEOUT_S} s") from None
-    text = r.stdout + r.stderr
-    if r.returncode != 0 or any(e in text for e in ERRORS):
-        bad = [ln for ln in text.splitlines() if any(e in ln for e in ERRORS)]
-        raise RunError(f"ngspice failed on {deck.name}: {bad[:3] or r.returncode}")
-    return r.stdout
+    return r.returncode, r.stdout + r.stderr
+
+
+def failed(code: int, text: str) -> list[str]:
+    bad = [ln for ln in text.splitlines() if any(e in ln for e in ERRORS)]
+    return bad or ([f"exit {code}"] if code else [])
+
+
+def iterations(text: str) -> int:
+    counts = ITERATIONS.findall(text)
+    if not counts:
+        raise RunError("ngspice printed no iteration count")
+    return int(counts[-1])
 
 
 def figures(stdout: str) -> list[str]:
@@ -129,23 +266,50 @@ def figures(stdout: str) -> list[str]:
 
 def run(deck_path: pathlib.Path) -> list[str]:
     header, netlist, work = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST"), pathlib.Path(_env("SIGNOFF_DIR"))
-    vdd = float(_env("SIGNOFF_VDD"))
+    vdd, temp = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
     for p in (deck_path, pathlib.Path(header), pathlib.Path(netlist)):
         if not p.is_file():
             raise RunError(f"missing file {p}")
     title, body, control = split_deck(deck_path.read_text().replace("$ROOT", str(ROOT)))
-    nodes = work / "pass1.nodes"
-    d1, d2 = work / "pass1.sp", work / "pass2.sp"
-    d1.write_text(pass1(title, body, header, netlist, vdd, nodes))
-    _ngspice(d1)
-    if not nodes.is_file():
-        raise RunError("pass 1 wrote no node file")
-    if is_flat(pathlib.Path(netlist).read_text()):     # the deck's own probes only, not pass 1's node names
-        control = flat_probes(_inline_includes(control))
-    d2.write_text(pass2(title, body, control, header, netlist, nodesets(nodes.read_text())))
-    figs = figures(_ngspice(d2))
+    net_text = pathlib.Path(netlist).read_text()
+    units = npn_units(pathlib.Path(netlist), body)
+    corner = hbt_section(pathlib.Path(header).read_text())
+    vcrit = {nx: start_voltage_v(temp, nx, corner) for nx in {u.nx for u in units}}
+    log = [f"units {len(units)}, tVcrit {', '.join(f'Nx={k}: {v:.4f} V' for k, v in sorted(vcrit.items()))} ({corner}, {temp:g} degC)"]
+
+    nodes = work / "start.nodes"
+    d0 = work / "start.sp"
+    d0.write_text(start_deck(title, header, netlist, body, units, nodes))
+    code, text = ngspice(d0)
+    bad = failed(code, text)
+    if bad and not NO_CONVERGENCE.search(text):
+        raise RunError(f"ngspice failed on {d0.name}: {bad[:3]}")
+    if not bad and nodes.is_file():
+        log.append(f"operating point from scratch: {iterations(text)} iterations")
+    else:
+        log.append("operating point from scratch: no convergence; pass 1")
+        d1 = work / "pass1.sp"
+        d1.write_text(pass1(title, header, netlist, body, units, vdd, nodes))
+        code, text = ngspice(d1)
+        if failed(code, text) or not nodes.is_file():
+            raise RunError(f"the operating point fails both ways: pass 1 {failed(code, text)[:3]}")
+        log.append(f"pass 1: {iterations(text)} iterations")
+
+    start = nodes.read_text()
+    off = units_off(units, node_voltages(start), vcrit)
+    if is_flat(net_text):            # the deck's own probes only, not the start's node names
+        control = flat_probes(inline_includes(control))
+    d2 = work / "measure.sp"
+    d2.write_text(measure_deck(title, header, netlist, body, control, nodesets(start), off))
+    code, text = ngspice(d2)
+    bad = failed(code, text)
+    if bad:
+        raise RunError(f"ngspice failed on {d2.name}: {bad[:3]}")
+    log.append(f"measuring run: {len(off)} of {len(units)} units off, {iterations(text)} iterations")
+    (work / "start.log").write_text("\n".join(log) + "\n")
+    figs = figures(text)
     if not figs:
-        raise RunError(f"{deck_path.name}: pass 2 printed no figure")
+        raise RunError(f"{deck_path.name}: the measuring run printed no figure")
     return figs
 
 
