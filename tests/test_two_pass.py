@@ -128,8 +128,8 @@ def test_decks_carry_the_start():
     assert "optran 1 0 1 0 0 0" in start and units[0].off() in start and "wrnodev s.nodes" in start
     sweep = tp.pass1("t", "h.spice", "n.spice", ["VCC vcc 0 {vdd}"], units, 2.2, pathlib.Path("n.txt"))
     assert "dc VCC 0 2.2000 0.05" in sweep and units[0].off() in sweep and "wrnodev n.txt" in sweep
-    meas = tp.measure_deck("t", "h.spice", "n.spice", ["VCC vcc 0 {vdd}"], ".control\nop\n.endc", ".nodeset v(b) = 1", [])
-    assert meas.index("optran 1 0 0 0 0 0") < meas.index("\nop\n") and ".nodeset v(b) = 1" in meas
+    meas = tp.measure_deck("t", "h.spice", "n.spice", ["VCC vcc 0 {vdd}"], ".control\nop\n.endc", ".nodeset v(b) = 1", units)
+    assert meas.index(units[0].off()) < meas.index("\nop\n") and ".nodeset v(b) = 1" in meas and "optran" not in meas
 
 
 def test_ngspice_failures_read():
@@ -139,6 +139,7 @@ def test_ngspice_failures_read():
     assert tp.NO_CONVERGENCE.search("doAnalyses: Too many iterations without convergence")
     assert not tp.NO_CONVERGENCE.search("Error on line 3: unknown model")
     assert tp.iterations("Total iterations = 9\nTotal iterations = 18\n") == 18
+    assert len(tp.STEPPING.findall("Note: Starting dynamic gmin stepping\nNote: Starting true gmin stepping\n")) == 1
     with pytest.raises(tp.RunError):
         tp.iterations("nothing\n")
 
@@ -202,6 +203,7 @@ def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
     figs = tp.run(deck)
     log = (tmp_path / "start.log").read_text()
     assert "operating point from scratch:" in log and "1 of 1 units off" in log
+    assert "0 operating points fell back" in log
     measured = int(log.split("units off, ")[1].split()[0])
     assert measured <= 20
     # the continuous DC sweep of the same unit gave 343 uA at 0.734 V (typ, 125 degC)
@@ -211,7 +213,7 @@ def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_hot_unit_without_off_fails(monkeypatch, tmp_path):
-    """The cause: from the node set alone, with the unit started at tVcrit, plain Newton fails."""
+    """The cause: from the node set alone, with the unit started at tVcrit, Newton fails and ngspice falls back."""
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {models}/cornerHBT.lib hbt_typ\n.temp 125\n.param vdd=2.2\n")
@@ -223,5 +225,5 @@ def test_hot_unit_without_off_fails(monkeypatch, tmp_path):
                  "SIGNOFF_VDD": "2.2", "SIGNOFF_TEMP": "125"}.items():
         monkeypatch.setenv(k, str(v))
     monkeypatch.setattr(tp, "units_off", lambda units, volts, vcrit: [])
-    with pytest.raises(tp.RunError, match="measure.sp"):
-        tp.run(deck)
+    tp.run(deck)
+    assert "1 operating points fell back" in (tmp_path / "start.log").read_text()

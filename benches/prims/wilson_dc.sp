@@ -40,8 +40,7 @@ echo "ib_out_ua = $&ib_out_ua"
 * sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 50 uA steps; the first
 * point where VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm (loop bound: the sweep's length).
 * At -40 degC continuation loses the self-heating units at the sweep's second point, whatever the
-* step, so the sweep may fall back to ngspice's gmin and source stepping at a point it loses.
-optran 1 1 1 0 0 0
+* step, and ngspice's gmin stepping picks that point up.
 dc IFORCE 0 4m 50u
 let dvb = v(vb) - v(vb)[0]
 let n = length(dvb)

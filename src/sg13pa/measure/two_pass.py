@@ -15,9 +15,9 @@ from the node voltages. A unit whose operating point lies above tVcrit keeps the
 
 Steps: the operating point from scratch (every unit off, Newton then ngspice's source stepping);
 only where that fails to converge, pass 1, a supply sweep from 0 V; then the deck itself from the
-node voltages of either, every analysis by plain Newton alone. An operating point that fails both
-ways, an ngspice error, or a deck that prints no figure fails the run (exit 1). Each step's
-iteration count goes to start.log in the run's folder.
+node voltages of either, where Newton alone converges. An operating point that fails both ways, an
+ngspice error, or a deck that prints no figure fails the run (exit 1). Each step's iteration count,
+and how many of the deck's operating points needed ngspice's stepping, go to start.log.
 """
 from __future__ import annotations
 
@@ -36,6 +36,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ERRORS = ("Error", "error:", "could not be simulated", "simulation(s) aborted")
 NO_CONVERGENCE = re.compile(r"could not be simulated|without convergence|stepping failed|"
                             r"Transient op failed|timestep too small|singular matrix", re.I)
+STEPPING = re.compile(r"^Note: Starting dynamic gmin stepping", re.M)    # the first of ngspice's fallbacks
 ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 HBT_SECTION = re.compile(r"^\.lib\s+\S*cornerHBT\.lib\s+(\S+)\s*$", re.M | re.I)
 NPN = "npn13g2"
@@ -121,9 +122,9 @@ def pass1(title: str, header: str, netlist: str, body: list[str], units: list[Un
 
 def measure_deck(title: str, header: str, netlist: str, body: list[str], control: str, nodesets: str,
                  off: list[Unit]) -> str:
-    """The deck from the node set, plain Newton only (no gmin or source stepping, no transient start)."""
-    ctl = [".control", "optran 1 0 0 0 0 0", *(u.off() for u in off), ".endc", control,
-           ".control", "rusage totiter", ".endc"]
+    """The deck from the node set. Newton converges from it; ngspice's own stepping stays behind it
+    for a load point far from the node set (a faulted core) and for a sweep point it loses."""
+    ctl = [".control", *(u.off() for u in off), ".endc", control, ".control", "rusage totiter", ".endc"]
     return _deck(title, header, netlist, [*body, nodesets], *ctl)
 
 
@@ -305,7 +306,9 @@ def run(deck_path: pathlib.Path) -> list[str]:
     bad = failed(code, text)
     if bad:
         raise RunError(f"ngspice failed on {d2.name}: {bad[:3]}")
-    log.append(f"measuring run: {len(off)} of {len(units)} units off, {iterations(text)} iterations")
+    steps = len(STEPPING.findall(text))
+    log.append(f"measuring run: {len(off)} of {len(units)} units off, {iterations(text)} iterations, "
+               f"{steps} operating points fell back to ngspice's stepping")
     (work / "start.log").write_text("\n".join(log) + "\n")
     figs = figures(text)
     if not figs:
