@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_tian.py  the loop bench's Tian probe on a known loop
+# -----------------------------------------------------------------------------
 """The loop bench's Tian probe on a loop whose return ratio is known: the control section of
 benches/prims/wilson_loop.sp runs on a toy loop with its node and source names.
 
@@ -14,15 +17,14 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOY = """tian toy
-.param u_on = 1 i_on = 0
 G1 n 0 cs 0 10m
 R1 n 0 1k
 C1 n 0 1p
 E1 ao 0 n 0 1
 Ro ao cq 100
 Rb cs 0 1k
-VI cs cq dc 0 ac {u_on}
-II 0 cs dc 0 ac {i_on}
+VI cs cq dc 0 ac 1
+II 0 cs dc 0 ac 0
 """
 
 
@@ -54,3 +56,9 @@ def test_positive_feedback_gives_no_margin(tmp_path):
     f = _figures(TOY.replace("G1 n 0 cs 0 10m", "G1 0 n cs 0 10m") + _control() + "\n.end\n", tmp_path)
     assert f["t_dc"] < 0
     assert abs(f.get("pm_deg", 0.0) - 96.3) > 10
+
+
+def test_no_fall_through_one_gives_no_margin(tmp_path):
+    # 100 S: |T| = 1 near 1.4 THz, past the sweep's 20 GHz, so no crossing and no margin is printed
+    f = _figures(TOY.replace("G1 n 0 cs 0 10m", "G1 n 0 cs 0 100") + _control() + "\n.end\n", tmp_path)
+    assert f["t_dc"] > 1000 and "pm_deg" not in f and "ugf_mhz" not in f

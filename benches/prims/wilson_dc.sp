@@ -37,23 +37,16 @@ echo "ib_out_ua = $&ib_out_ua"
 .endc
 .include "$ROOT/build/bench/wilson_lv.inc"
 .control
-* sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 50 uA steps; the first
-* point where VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm (loop bound: the sweep's length).
+* sink capacity: VB's rise against a current forced into it, 0 to 4 mA in 50 uA steps: the last
+* point before VB has risen 2 mV or the slope dVB/dI passes 1.5 ohm, 4 mA where neither happens.
 * At -40 degC continuation loses the self-heating units at the sweep's second point, whatever the
 * step, and ngspice's gmin stepping picks that point up.
 dc IFORCE 0 4m 50u
 let dvb = v(vb) - v(vb)[0]
 let n = length(dvb)
-let sink_ma = 4
-let k = 1
-while k lt n
-  let slope = (dvb[k] - dvb[k-1]) / 50e-6
-  if (dvb[k] gt 2e-3) or (slope gt 1.5)
-    let sink_ma = (k - 1) * 0.05
-    break
-  end
-  let k = k + 1
-end
+let over = ((dvb[1,n-1] gt 2e-3) + ((dvb[1,n-1] - dvb[0,n-2]) / 50e-6 gt 1.5)) gt 0
+let k = vecmin(over * (vector(n-1) + 1) + (1 - over) * n)
+let sink_ma = (k lt n) * (k - 1) * 0.05 + (k ge n) * 4
 echo "sink_ma = $&sink_ma"
 .endc
 .end

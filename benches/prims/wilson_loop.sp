@@ -31,22 +31,17 @@ let tp = 180*ph(t)/pi
 let f = real(frequency)
 let t_dc = real(t[0])
 echo "t_dc = $&t_dc"
-* the first point where |T| falls through 1 (loop bound: the sweep's length); a loop whose T(0)
-* is not positive is not negative feedback and gets no margin (the row then fails, unmeasured)
+* the first point where |T| falls through 1, by vector operations (an interpreted loop over the
+* sweep cost a second a run); a loop whose T(0) is not positive is not negative feedback and gets
+* no margin (the row then fails, unmeasured)
 let n = length(tm)
-let k = 1
-if t_dc le 0
-  let k = n
-end
-while k lt n
-  if (tm[k-1] ge 1) and (tm[k] lt 1)
-    let ugf_mhz = f[k] / 1e6
-    let pm_deg = (tp[k] le 0) * (180 + tp[k]) + (tp[k] gt 0) * (tp[k] - 180)
-    echo "ugf_mhz = $&ugf_mhz"
-    echo "pm_deg = $&pm_deg"
-    break
-  end
-  let k = k + 1
+let fall = (tm[0,n-2] ge 1) * (tm[1,n-1] lt 1)
+let k = vecmin(fall * (vector(n-1) + 1) + (1 - fall) * n)
+if (t_dc gt 0) and (k lt n)
+  let ugf_mhz = f[k] / 1e6
+  let pm_deg = (tp[k] le 0) * (180 + tp[k]) + (tp[k] gt 0) * (tp[k] - 180)
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
 end
 .endc
 .end

@@ -22,24 +22,18 @@ let zm = mag(v(vb))
 let rez = real(v(vb))
 * the quiescent curve for the datasheet's plot (studies/wilson_zbias), in the run's folder
 wrdata zbias_curve.txt v(vb)
-meas ac zq max zm from=1 to=100e6
+* this sweep's points do not fall on 100 MHz (the last under it is 97.9 MHz), so the window's end is
+* read by interpolation too: |Z| still rises there at hot corners, and the point read up to 2.3 % low
+meas ac zq_points max zm from=1 to=100e6
 meas ac z_1khz_ohm find zm at=1e3
 meas ac z_100mhz_ohm find zm at=100e6
+let zq = (zq_points gt z_100mhz_ohm) * zq_points + (zq_points le z_100mhz_ohm) * z_100mhz_ohm
 meas ac z_peak_ohm max zm from=100e6 to=20e9
 meas ac re_z_min_ohm min rez from=100e6 to=20e9
-* the peak's frequency: the largest |Z| above 100 MHz, by a loop over the sweep's points
-let f = real(frequency)
-let n = length(zm)
-let k = 0
-let z_peak_ghz = 0
-let zpk = 0
-while k lt n
-  if (f[k] ge 100e6) and (zm[k] gt zpk)
-    let zpk = zm[k]
-    let z_peak_ghz = f[k] / 1e9
-  end
-  let k = k + 1
-end
+* the peak's frequency: where |Z| above 100 MHz reaches its largest value
+let zhi = (real(frequency) ge 100e6) * zm
+let zpk = vecmax(zhi)
+let z_peak_ghz = vecmax((zhi ge zpk) * real(frequency)) / 1e9
 alter irev dc = i_rev
 ac dec 100 1 100e6
 let zm2 = mag(v(vb))
