@@ -18,8 +18,6 @@ import math
 import operator
 import re
 
-from scipy.optimize import brentq
-
 from . import kit
 
 HBT_LIB = f"{kit.MODELS}/sg13g2_hbt_mod.lib"
@@ -241,6 +239,8 @@ def at_collector_current(card: Card, ic_a: float, temp_c: float, vcb_v: float = 
     With self_heating, the junction sits at temp_c + rth (I_C VCE + I_B VBE), VCE = VBE + VCB,
     VBE = vbei + re I_E: the point the kit's model reaches in a DC run.
     """
+    # imported here: scipy takes a second to load, and the benches read only the card
+    from scipy.optimize import brentq
     if not ic_a > 0:
         raise ValueError(f"collector current {ic_a!r} A: must be above 0")
     if not -0.3 <= vcb_v <= 5.0:
