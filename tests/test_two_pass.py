@@ -188,8 +188,9 @@ echo "ic_ua = $&ic_ua"
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
+def _hot_unit(monkeypatch, tmp_path) -> pathlib.Path:
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the start cannot be tried")
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {models}/cornerHBT.lib hbt_typ\n.temp 125\n.param vdd=2.2\n")
@@ -200,6 +201,11 @@ def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
     for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": net, "SIGNOFF_DIR": tmp_path,
                  "SIGNOFF_VDD": "2.2", "SIGNOFF_TEMP": "125"}.items():
         monkeypatch.setenv(k, str(v))
+    return deck
+
+
+def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
+    deck = _hot_unit(monkeypatch, tmp_path)
     figs = tp.run(deck)
     log = (tmp_path / "start.log").read_text()
     assert "operating point from scratch:" in log and "1 of 1 units off" in log
@@ -211,19 +217,33 @@ def test_hot_unit_runs_by_plain_newton(monkeypatch, tmp_path):
     assert ic == pytest.approx(343.0, rel=0.02)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_hot_unit_without_off_fails(monkeypatch, tmp_path):
     """The cause: from the node set alone, with the unit started at tVcrit, Newton fails and ngspice falls back."""
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {models}/cornerHBT.lib hbt_typ\n.temp 125\n.param vdd=2.2\n")
-    net = tmp_path / "cells.spice"
-    net.write_text(ONE_UNIT)
-    deck = tmp_path / "one.sp"
-    deck.write_text(ONE_DECK)
-    for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": net, "SIGNOFF_DIR": tmp_path,
-                 "SIGNOFF_VDD": "2.2", "SIGNOFF_TEMP": "125"}.items():
-        monkeypatch.setenv(k, str(v))
+    deck = _hot_unit(monkeypatch, tmp_path)
     monkeypatch.setattr(tp, "units_off", lambda units, volts, vcrit: [])
     tp.run(deck)
     assert "1 operating points fell back" in (tmp_path / "start.log").read_text()
+
+
+def _plain_newton_from_scratch(title, header, netlist, body, units, nodes_file):
+    """The start without its remedy: the unit at tVcrit, Newton alone, which fails at 125 degC."""
+    ctl = [".control", "optran 1 0 0 0 0 0", "op", f"wrnodev {nodes_file}", "rusage totiter", ".endc"]
+    return tp._deck(title, header, netlist, body, *ctl)
+
+
+def test_pass1_runs_where_the_start_fails(monkeypatch, tmp_path):
+    deck = _hot_unit(monkeypatch, tmp_path)
+    monkeypatch.setattr(tp, "start_deck", _plain_newton_from_scratch)
+    figs = tp.run(deck)
+    log = (tmp_path / "start.log").read_text()
+    assert "no convergence; pass 1" in log and "pass 1:" in log
+    assert float(figs[0].split("=")[1]) == pytest.approx(343.0, rel=0.02)
+
+
+def test_start_failing_both_ways_fails_the_run(monkeypatch, tmp_path):
+    deck = _hot_unit(monkeypatch, tmp_path)
+    monkeypatch.setattr(tp, "start_deck", _plain_newton_from_scratch)
+    monkeypatch.setattr(tp, "pass1", lambda title, header, netlist, body, units, vdd, nodes_file:
+                        _plain_newton_from_scratch(title, header, netlist, body, units, nodes_file))
+    with pytest.raises(tp.RunError, match="fails both ways"):
+        tp.run(deck)
