@@ -82,33 +82,50 @@ above, C_d to the right. 395 x 244 um (96 000 um²), far from compact; the C_d a
 | benches/prims/wilson_zbias.sp | z_max_ohm (1 Hz to 100 MHz, quiescent and with 0.8 mA forced into VB, 100 points per decade), z_1khz_ohm, z_100mhz_ohm, and from 100 MHz to 20 GHz z_peak_ohm, z_peak_ghz, re_z_min_ohm |
 | benches/prims/wilson_loop.sp | t_dc, ugf_mhz, pm_deg by Tian's two-run probe between CQ and CS |
 
-The three run as signoff `command` benches through `sg13pa.measure.two_pass`: ngspice's operating
-point of t_wilson_bias does not converge from scratch with the output groups at 2.2 V (their
-avalanche and self-heating), so a first pass sweeps VCC from 1.8 V to the corner's supply and
-writes the node voltages, and the second runs the deck from them as .nodeset.
+The three run as signoff `command` benches through `sg13pa.measure.two_pass`, and t_wilson_bias is
+signed off on the own extraction (`make extract`), whose stitch writes each MOS as one instance with
+all its fingers. The runner first finds the operating point from scratch with every npn13G2 unit
+marked off, by Newton and then ngspice's source stepping; only where that does not converge does a
+supply sweep from 0 V (pass 1) stand in. The deck itself then runs from those node voltages as
+.nodeset, with each unit whose start VBE lies under ngspice's tVcrit marked off, and each of its
+operating points converges by Newton in 8 or 9 iterations. ngspice's VBIC starts a junction at
+tVcrit, computed with the card's nominal IS and the run's thermal voltage (1.21 V at 125 degC
+against 0.73 V at the operating point), and from there the self-heating units run away; a unit
+held off starts from the node voltages instead. Self-heating stays on in every run. Each run's
+folder holds start.log, with the iteration counts and how many operating points fell back to
+ngspice's stepping: at -40 degC the sink sweep's second point does (continuation loses the
+self-heating units there), and nowhere else in the sign-off. The load points change by `alter` of a
+source. The study behind this is [studies/sim_cost](../../studies/sim_cost/README.md).
 
 ## Figures
 
-From `signoff run signoff/prims.toml -j 8 -v` on this machine, 2026-12-20, on commit e2dedbb
-(extracted t_wilson_bias; 5 corners x {-40, 27, 125} degC
-x {1.8, 2.0, 2.2} V; 30 fixed-seed samples at typ). The spec check took 730 s on 8 cores.
+From `.ci/run` on a clean clone of commit 2345392 held to two cores, 2026-12-21 (the own extracted
+t_wilson_bias; 5 corners x {-40, 27, 125} degC x {1.8, 2.0, 2.2} V; 30 fixed-seed samples at typ).
 
 | row | limit | worst | where | range | state |
 |---|---|---|---|---|---|
-| wilson_bias_impedance (z_max_ohm) | <= 1.5 ohm | 2.27 ohm | slowhbt_fastpassive 125 degC 1.8 V | 0.52 to 2.27 ohm; 9 of 45 over, all at 125 degC | missed, pending |
+| wilson_bias_impedance (z_max_ohm) | <= 1.5 ohm | 2.25 ohm | slowhbt_fastpassive 125 degC 1.8 V | 0.52 to 2.25 ohm; 9 of 45 over, all at 125 degC | missed, pending |
 | wilson_bias_iq | 9.4 to 10.6 mA | 10.92 mA | fast 125 degC 2.2 V | 9.65 to 10.92 mA; 12 of 45 over | missed, pending |
-| wilson_bias_iq_mismatch (30 samples) | 8.5 to 11.5 mA | 11.08 mA | typ, sample 28 | 9.62 to 11.08 mA | met |
+| wilson_bias_iq_mismatch (30 samples) | 8.5 to 11.5 mA | 11.45 mA | typ, sample 8 | 9.37 to 11.45 mA | met |
 | wilson_bias_headroom | >= 0.35 V | 0.758 V | slow -40 degC 1.8 V | 0.758 to 1.334 V | met |
 | wilson_bias_lv_soa | <= 1.32 V | 1.251 V | slow -40 degC 2.2 V | 0.918 to 1.251 V | met |
 | wilson_bias_sink_ma | >= 0.8 mA | 4 mA (the sweep's end: VB rose less than 2 mV) | every point | 4 mA | met |
 | wilson_bias_core_current | <= 7.5 mA | 6.97 mA | fast 125 degC 2.2 V | 6.28 to 6.97 mA | met |
-| wilson_bias_loop_pm | >= 45 deg | 38.4 deg where measured | slow -40 degC 2.2 V | 38.4 to 47.1 deg at 33 points; 12 points gave no margin | not measured at 12 points, pending |
+| wilson_bias_loop_pm | >= 45 deg | 38.8 deg where measured | slow -40 degC 2.2 V | 38.8 to 47.4 deg at 34 points; 11 points gave no margin | not measured at 11 points, pending |
 
-zbias prints, from 100 MHz to 20 GHz, a peak of 7 to 9 ohm near 0.5 to 1 GHz (the loop's
-crossover against R_d) and min Re Z above 0 at every point it ran.
+zbias prints, from 100 MHz to 20 GHz, a peak of 7.1 to 10.1 ohm at 0.35 to 1.26 GHz (the loop's
+crossover against R_d) and a least Re Z of 0.02 to 1.53 ohm, above 0 at every point.
 
-The loop probe: at 9 points (mostly 2.2 V) Tian's DC return ratio comes out negative, and those
-points print no margin. The likely cause is the array itself: its base node has a negative DC
+The mismatch row's 30 samples are other draws than those of the Magic netlist (the kit draws each
+instance's mismatch in the netlist's order): 300 samples give the same sigma on both netlists,
+0.385 and 0.387 mA, and in each one sample of 300 lies over 11.5 mA (11.70 and 11.75 mA). The own
+extraction carries about half of Magic's wiring capacitance (1245 against 2448 fF), which lowers
+|Z| at 100 MHz by 0.9 to 2.9 % and raises the margin by 0.7 to 1.0 % against Magic's netlist at
+the five points of the study.
+
+The loop probe: at 11 points (2.2 V at typ, fast and fasthbt_slowpassive, and 2.0 V at fast and
+fasthbt_slowpassive, 125 degC) Tian's DC return ratio comes out negative, and those points print no
+margin. The likely cause is the array itself: its base node has a negative DC
 conductance, because the output units' reversed (avalanche) base current grows with VB. In a scratch
 probe of the array alone at the fast corner, with VB forced near the 10 mA point and the reference
 collectors 0.4 V under VCCO (not committed), dI_B/dVB read -0.79 mS at 2.0 V and -2.5 mS at 2.2 V
@@ -118,6 +135,26 @@ converge there, Z under 1.3 ohm). Then the margin at the first crossing of |T| =
 stability measure; a Nyquist count against one open-loop RHP pole is, and the bench does not make
 it. This is the avalanche of design review DR-2 seen from the loop: VB must be held by the loop,
 it cannot rest on the bases.
+
+## Simulation cost
+
+Each bench run's ngspice time, the mean and the largest over the five points of the study
+(typ 27 degC 2.0 V; slow 125 degC 1.8 V; fast -40 degC 2.2 V; fast 125 degC 2.2 V;
+slowhbt_fastpassive 125 degC 1.8 V), re-run one deck at a time on one core from the sign-off runs of
+commit ade99fb (before) and 2345392 (after), beside the plan's per-run targets:
+
+| bench | before: pass 1 + pass 2 | after: start + measuring run | target |
+|---|---|---|---|
+| dc | 4.1 + 17.3 s (largest 42.2 s) | 0.8 + 1.8 s (largest 7.2 s) | 5 s |
+| zbias | 4.6 + 12.5 s (largest 26.6 s) | 0.6 + 0.7 s (largest 1.5 s) | 6 s |
+| loop | 3.7 + 13.8 s (largest 45.7 s) | 0.7 + 0.6 s (largest 1.5 s) | 8 s |
+
+The dc bench misses its target at -40 degC, where the sink sweep falls back to gmin stepping
+(6.4 s of its 7.2 s at fast, -40 degC, 2.2 V). The runner's Python adds about 0.2 s a run. A
+start from scratch takes 197 to 826 iterations over the sign-off's 165 runs, and each operating
+point of the measuring run 8 or 9; the old pass 2 took 510 to 870 iterations for zbias's two
+operating points at 27 and 125 degC, both by gmin stepping.
+The whole `signoff run signoff/prims.toml` on two cores is in the README.
 
 ## Three recorded attempts at the impedance and the margin
 
@@ -157,7 +194,8 @@ netlist, then studies/wilson_zbias/plot.py), run on 2026-12-20.
 M_pu, the device that sources VB, in the shared source: cmp_p group D's drain goes to VB_OPEN in
 design/pa_output.toml and in the core's net table, so that netlist and layout change together
 (LVS still matches in the patched copy). IREF's path through M1 and every bench source keep a DC
-path. In a patched copy, `signoff sim signoff/prims.toml wilson_zbias --corner typ --at vdd=2.0`
-read z_max_ohm of 2.3e7 (27 degC), 3.0e8 (-40 degC) and 3.9e5 ohm (125 degC). Sign-off does not
-count it as caught: wilson_bias_impedance already fails without the fault (2.27 ohm at 125 degC,
-1.8 V), so the fault stays in `signoff/pending` until the row passes.
+path. The fault's build makes the own extraction again, so the signed-off netlist opens too. In
+the fault run of `.ci/run` at commit 2345392, z_max_ohm read 9.7e4 to 1.2e9 ohm at all 45 points
+(the sinking load point's operating point by ngspice's gmin stepping, being far from the node set).
+Sign-off does not count it as caught: wilson_bias_impedance already fails without the fault
+(2.25 ohm at 125 degC, 1.8 V), so the fault stays in `signoff/pending` until the row passes.
