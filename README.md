@@ -11,7 +11,7 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 |---|---|---|
 | npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [docs/prims/npn_array.md](docs/prims/npn_array.md); generated tables [docs/prims/npn_array_figures.md](docs/prims/npn_array_figures.md) |
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [docs/prims/mirror_cc.md](docs/prims/mirror_cc.md) |
-| wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC, LVS and extraction clean; rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
+| wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC and LVS clean, signed off on the own extraction (its fingers joined); rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [docs/prims/wilson_bias.md](docs/prims/wilson_bias.md) |
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring on its net) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [docs/prims/guard_ring.md](docs/prims/guard_ring.md) |
 | rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; rows rppd_resistance and rppd_resistance_mismatch met at every corner | [docs/prims/rppd.md](docs/prims/rppd.md) |
 | cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [docs/prims/cmim_array.md](docs/prims/cmim_array.md) |
@@ -29,15 +29,26 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `docs
 for klayout-pex 0.6.12 in `.venv-pex`), and the kit under `$PDK_ROOT/ihp-sg13g2` (read at run time, never
 copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and the sign-off
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
-prints the time of `make` and of each sign-off run. On a clean clone held to two cores with an empty
-HOME (commit 93e429a): `make` 66 s with the venv, `signoff run signoff/prims.toml` 35 s, `.ci/run`
-131 s. On 8 cores (commit 1dfa0e3): `make` 74 s, `signoff run` 14 s, `.ci/run` 133 s.
+prints the time of `make` and of each sign-off run.
 
-The bias core's benches run as signoff `command` benches through `sg13pa.measure.two_pass` (a
-supply sweep, then the deck from its node voltages): its operating point does not converge from
-scratch at 2.2 V. Their spec rows take about 730 s of a `signoff run` on 8 cores (2026-12-20), so
-`signoff run signoff/prims.toml` no longer keeps to 10 minutes on 2 cores (see the wilson_bias
-datasheet).
+Budgets on two cores, measured on a clean clone of commit 2345392 held to two cores
+(`taskset -c 0,1`) with an empty HOME, 2026-12-21, while other work ran on the machine's other cores:
+
+| run | measured | budget |
+|---|---|---|
+| `make` (venvs included) | 108 s | |
+| unit tests | 133 s | |
+| `signoff run signoff/prims.toml` | 716 s (spec 350 s, faults 365 s, DRC 32 s, LVS 48 s, extraction 46 s; checks overlap) | 15 min |
+| `.ci/run` | 1058 s | 30 min (the plan keeps 45; the specification allows 60) |
+
+The fault check runs the spec check once more on a clean copy, then wilson_open_prims's row in the
+faulted copy, whose build makes the own extraction of t_wilson_bias again (about 90 s).
+
+The bias core's benches run as signoff `command` benches through `sg13pa.measure.two_pass`: the
+operating point from scratch with every npn13G2 unit held off at the start, a supply sweep only
+where that fails, then the deck from its node voltages by Newton (the wilson_bias datasheet and
+[studies/sim_cost](studies/sim_cost/README.md) give the cause and the figures). Each run's folder
+holds start.log with its iteration counts.
 
 `make` fails when a hand figure of the summary leaves its limit or an input it reads is missing;
 `make crosscheck` runs the sign-off first, and fails on a report whose compared items did not

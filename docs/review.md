@@ -45,3 +45,13 @@ each case that holds is a rule in docs/pa_output.md and a row of `signoff/pendin
 | DR-17 | the bias loop is stable with the C_b that is built; min Re Z and the peak to 20 GHz printed | t_wilson_bias carries C_b (four cap_cmim units, VB to GND, drawn by cmim_array) at the cap corners' ends (slow and fast corners move it by the kit's cap_wcs / cap_bcs); row `cmim_array_capacitance` holds the drawn C_b (t_cmim_array) inside the span the loop row is run over (1.77 to 2.17 pF); row `wilson_bias_loop_pm` by Tian's two-run probe between CQ and CS (`benches/prims/wilson_loop.sp`, its formula checked on a known loop in `tests/test_tian.py`); wilson_zbias prints the peak, its frequency and min Re Z from 100 MHz to 20 GHz. C_b's ESL from the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl` over `sg13pa.hand.inductance`, `make hand`): 0.09 to 0.55 pH, self-resonance 153 GHz or more; the code is held to Rosa's and the filament formula (`tests/test_inductance.py`). C_b's damping rppd (design [cb.damp], 1 ohm) is built and signed off alone as t_rppd but is not yet in t_wilson_bias's C_b branch | partly covered: the loop row is unmet (`prims:spec:wilson_bias_loop_pm`); the damping resistor in t_wilson_bias and pa_output's base-to-C_b feeds are open |
 | DR-18 | one ls point of the real device set timed, section 10 re-budgeted | studies/ls_timing: one 60 GHz point of t_wilson_bias's schematic device set, 50 periods, one thread; its CPU time and the re-budget in docs/pa_output.md | see docs/pa_output.md |
 | DR-19 | the lock names each unbuilt primitive's items by prefix; the project narrows them | `signoff/pending` lists the bias core's unmet rows as item rows (`prims:spec:wilson_bias_impedance`, ...), never the prefixes | covered |
+
+## Round 3 of the design review (DR-20 to DR-24)
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| DR-20 | every ac and sp analysis solves its own operating point, which plain Newton did not reach from pass 1's node voltages; the faults re-run their rows at every point | the cause, ngspice's VBIC starting each unit at tVcrit (1.21 V at 125 degC against 0.73 V at the operating point), and its remedy in `sg13pa.measure.two_pass`: the operating point from scratch with the units held off, pass 1 only where that fails, the deck from the node set with the units under tVcrit held off; `tests/test_two_pass.py` (a hot unit fails without the remedy and runs with it; pass 1 where the start fails; a run failing both ways fails); t_wilson_bias on the own extraction (joined fingers); load points by `alter`; `.ci/run` on two cores at commit 2345392: `signoff run signoff/prims.toml` 716 s, `.ci/run` 1058 s (README); studies/sim_cost | covered for the library; pa_output's benches come with pa_output |
+| DR-21 | the second core's crossover window is narrower than its loop-gain spread; C_d is not the lever | the bias core's second design (plan step 2b) | open (`library:wilson_bias`) |
+| DR-22 | the ls short form cannot run in the planned time; settle from the loop's step response | pa_output's ls bench (plan step 6b) | open (`block:pa_output`) |
+| DR-23 | step 6a cannot close pa_output's zbias row or wilson_open with the first core | pa_output's zbias row and wilson_open close with the second core (plan step 2b) | open (`fault:wilson_open`) |
+| DR-24 | operating-point probes such as @m[vdsat] void a run on the extracted netlist | the saturation margin as an own check on schematic runs, with the second core (plan step 2b) | open (`library:wilson_bias`) |
