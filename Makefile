@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# Makefile  build, extraction, tests and sign-off of sg13pa
+# -----------------------------------------------------------------------------
 # sg13pa: SG13G2 mm-wave PA primitives and the 60 GHz output stage.
 #   make         venvs, every layout and netlist of the default design, hand-analysis summary
 #   make extract the own extracted netlists (EXTRACT_CELLS) in build/extract/

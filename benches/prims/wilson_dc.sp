@@ -1,4 +1,7 @@
 wilson_dc: operating point of t_wilson_bias with the output collectors at VCCO = VCC
+* -----------------------------------------------------------------------------
+* wilson_dc.sp  operating point, lv pairs and sink capacity
+* -----------------------------------------------------------------------------
 * iq_ma: the output groups' collector current I(VCCO); i_core_ma: the bias core's I(VCC), IREF's
 * path included; iref_headroom_v: the voltage across the ideal IREF sink; lv_pair_max_v: the
 * largest terminal-pair voltage of any sg13_lv device (wilson_lv.inc); sink_ma: the largest

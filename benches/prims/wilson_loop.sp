@@ -1,4 +1,7 @@
 wilson_loop: loop gain of t_wilson_bias by Tian's two-run probe between CQ and CS
+* -----------------------------------------------------------------------------
+* wilson_loop.sp  bias loop's margin by Tian's probe
+* -----------------------------------------------------------------------------
 * The loop opens inside the cell between CQ (the reference group's collectors, the return) and CS
 * (the core's sense node, the forward input). Run 1 drives VI (ac 1 V, series), run 2 drives II
 * (ac 1 A into CS). With Tv = -v(cq)/v(cs) from run 1 and Ti = i(VI)/i_cs from run 2, where

@@ -1,4 +1,7 @@
 wilson_zbias: |Z(VB)| of t_wilson_bias, quiescent and with the P1dB reversed base current forced into VB
+* -----------------------------------------------------------------------------
+* wilson_zbias.sp  impedance at VB at two load points
+* -----------------------------------------------------------------------------
 * 1 A ac into VB, 1 Hz to 20 GHz at 100 points per decade (design review DR-10). z_max_ohm is the worst
 * of both load points from 1 Hz to 100 MHz; from 100 MHz to 20 GHz the peak, its frequency and the
 * least real part. i_rev_a: the hand avalanche figure for pa_output at P1dB, 2.2 V, 125 degC.

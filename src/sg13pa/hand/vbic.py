@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# vbic.py  npn13G2 DC currents from the kit's VBIC card
+# -----------------------------------------------------------------------------
 """npn13G2 DC currents from the kit's VBIC model card, for hand figures at one bias point.
 
 The card (sg13g2_hbt_mod.lib, subcircuit npn13G2) is read at run time and its expressions are
