@@ -289,6 +289,7 @@ def run(deck_path: pathlib.Path) -> list[str]:
         log.append(f"operating point from scratch: {iterations(text)} iterations")
     else:
         log.append("operating point from scratch: no convergence; pass 1")
+        nodes.unlink(missing_ok=True)            # the failed start's voltages are not a start
         d1 = work / "pass1.sp"
         d1.write_text(pass1(title, header, netlist, body, units, vdd, nodes))
         code, text = ngspice(d1)
