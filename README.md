@@ -31,15 +31,15 @@ copied). `make check` also needs ngspice, Magic, netgen and KLayout on PATH, and
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
 prints the time of `make` and of each sign-off run.
 
-Budgets on two cores, measured on a clean clone of commit 2345392 held to two cores
-(`taskset -c 0,1`) with an empty HOME, 2026-12-21, while other work ran on the machine's other cores:
+Budgets on two cores, measured on a clean clone of commit 2c72efb held to two cores
+(`taskset -c 0,1`) with an empty HOME, 2026-12-21, the machine's other cores idle:
 
 | run | measured | budget |
 |---|---|---|
-| `make` (venvs included) | 108 s | |
-| unit tests | 133 s | |
-| `signoff run signoff/prims.toml` | 716 s (spec 350 s, faults 365 s, DRC 32 s, LVS 48 s, extraction 46 s; checks overlap) | 15 min |
-| `.ci/run` | 1058 s | 30 min (the plan keeps 45; the specification allows 60) |
+| `make` (venvs included) | 127 s | |
+| unit tests | 146 s | |
+| `signoff run signoff/prims.toml` | 362 s (spec 200 s, faults 160 s, DRC 33 s, LVS 40 s, extraction 36 s; checks overlap) | 15 min |
+| `.ci/run` | 725 s | 30 min (the plan keeps 45; the specification allows 60) |
 
 The fault check runs the spec check once more on a clean copy, then wilson_open_prims's row in the
 faulted copy, whose build makes the own extraction of t_wilson_bias again (about 90 s).

@@ -50,7 +50,7 @@ each case that holds is a rule in docs/pa_output.md and a row of `signoff/pendin
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| DR-20 | every ac and sp analysis solves its own operating point, which plain Newton did not reach from pass 1's node voltages; the faults re-run their rows at every point | the cause, ngspice's VBIC starting each unit at tVcrit (1.21 V at 125 degC against 0.73 V at the operating point), and its remedy in `sg13pa.measure.two_pass`: the operating point from scratch with the units held off, pass 1 only where that fails, the deck from the node set with the units under tVcrit held off; `tests/test_two_pass.py` (a hot unit fails without the remedy and runs with it; pass 1 where the start fails; a run failing both ways fails); t_wilson_bias on the own extraction (joined fingers); load points by `alter`; `.ci/run` on two cores at commit 2345392: `signoff run signoff/prims.toml` 716 s, `.ci/run` 1058 s (README); studies/sim_cost | covered for the library; pa_output's benches come with pa_output |
+| DR-20 | every ac and sp analysis solves its own operating point, which plain Newton did not reach from pass 1's node voltages; the faults re-run their rows at every point | the cause, ngspice's VBIC starting each unit at tVcrit (1.21 V at 125 degC against 0.73 V at the operating point), and its remedy in `sg13pa.measure.two_pass`: the operating point from scratch with the units held off, pass 1 only where that fails, the deck from the node set with the units under tVcrit held off; `tests/test_two_pass.py` (a hot unit fails without the remedy and runs with it; pass 1 where the start fails; a run failing both ways fails); t_wilson_bias on the own extraction (joined fingers); load points by `alter`; `.ci/run` on two cores at commit 2c72efb: `signoff run signoff/prims.toml` 362 s, `.ci/run` 725 s (README); studies/sim_cost | covered for the library; pa_output's benches come with pa_output |
 | DR-21 | the second core's crossover window is narrower than its loop-gain spread; C_d is not the lever | the bias core's second design (plan step 2b) | open (`library:wilson_bias`) |
 | DR-22 | the ls short form cannot run in the planned time; settle from the loop's step response | pa_output's ls bench (plan step 6b) | open (`block:pa_output`) |
 | DR-23 | step 6a cannot close pa_output's zbias row or wilson_open with the first core | pa_output's zbias row and wilson_open close with the second core (plan step 2b) | open (`fault:wilson_open`) |
