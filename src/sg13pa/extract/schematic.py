@@ -95,7 +95,10 @@ def _split_call(words: list[str]) -> tuple[list[str], str, dict[str, str]]:
     return pos[:-1], pos[-1], params
 
 
-def flatten(path: pathlib.Path, cell: str) -> Flat:
+def flatten(path: pathlib.Path, cell: str, sep: str = "_", kit_only: bool = True) -> Flat:
+    """sep joins instance names and nets (ngspice's own names take "."); with kit_only False,
+    elements other than X instances and models other than kit devices and subcircuits are passed
+    over (an extracted netlist's wiring capacitors)."""
     subs = read_subckts(path)
     if cell.lower() not in subs:
         raise NetlistError(f"{path}: no .subckt {cell}")
@@ -114,6 +117,8 @@ def flatten(path: pathlib.Path, cell: str) -> Flat:
             return f"{prefix}{n}"
 
         for no, words in sub.lines:
+            if words[0][0].upper() != "X" and not kit_only:
+                continue
             if words[0][0].upper() != "X":
                 raise NetlistError(f"{path}:{no}: only X instances of kit devices or subcircuits are read: '{' '.join(words)}'")
             nets, model, params = _split_call(words)
@@ -127,7 +132,9 @@ def flatten(path: pathlib.Path, cell: str) -> Flat:
                 child = subs[model.lower()]
                 if len(child.ports) != len(nets):
                     raise NetlistError(f"{path}:{no}: {model} has {len(child.ports)} ports, got {len(nets)} nets")
-                walk(child, f"{name}_", {p: net(n) for p, n in zip(child.ports, nets)}, depth + 1)
+                walk(child, f"{name}{sep}", {p: net(n) for p, n in zip(child.ports, nets)}, depth + 1)
+            elif not kit_only:
+                continue
             else:
                 raise NetlistError(f"{path}:{no}: '{model}' is neither a kit device the extraction knows "
                                    f"({', '.join(KIT_DEVICES)}) nor a subcircuit of the file")

@@ -149,46 +149,33 @@ def node_voltages(wrnodev_text: str) -> dict[str, float]:
 
 def npn_units(netlist: pathlib.Path, body: list[str]) -> list[Unit]:
     """Every npn13G2 below the deck's instances, with ngspice's names for it and its nodes."""
-    from ..extract.schematic import NetlistError, read_subckts
+    from ..extract.schematic import NetlistError, flatten, read_subckts
 
     try:
-        subs = {k: ([p.lower() for p in s.ports], [w for _, w in s.lines if w[0][0] in "xX"])
-                for k, s in read_subckts(netlist).items()}
+        cells = {k: s.name for k, s in read_subckts(netlist).items()}
+        units: list[Unit] = []
+        for ln in body:
+            words = ln.split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            pos = [w for w in words[1:] if "=" not in w]
+            if pos[-1].lower() not in cells:
+                continue
+            flat = flatten(netlist, cells[pos[-1].lower()], sep=".", kit_only=False)
+            if len(flat.ports) != len(pos) - 1:
+                raise RunError(f"{words[0]}: {flat.cell} has {len(flat.ports)} ports, got {len(pos) - 1} nets")
+            inst = words[0].lower()
+            ports = {p: n.lower() for p, n in zip(flat.ports, pos[:-1])}
+
+            def node(n: str) -> str:
+                return ports.get(n, "0" if n == "0" else f"{inst}.{n.lower()}")
+
+            for d in flat.devices:
+                if d.model.lower() == NPN:
+                    nx = int(float({k.lower(): v for k, v in d.params.items()}.get("nx", "1")))
+                    units.append(Unit(f"{inst}.{d.name.lower()}", node(d.nets[1]), node(d.nets[2]), nx))
     except NetlistError as e:
         raise RunError(str(e)) from None
-    units: list[Unit] = []
-
-    def walk(sub: str, path: str, nets: dict[str, str], depth: int) -> None:
-        if depth > 20:
-            raise RunError(f"subcircuits nested deeper than 20 at {sub}")
-
-        def node(n: str) -> str:
-            n = n.lower()
-            return nets.get(n, "0" if n == "0" else f"{path}.{n}")
-
-        for words in subs[sub][1]:
-            pos = [w for w in words[1:] if "=" not in w]
-            model, conn = pos[-1].lower(), pos[:-1]
-            name = f"{path}.{words[0].lower()}"
-            if model == NPN:
-                params = {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
-                units.append(Unit(name, node(conn[1]), node(conn[2]), int(float(params.get("nx", "1")))))
-            elif model in subs:
-                ports = subs[model][0]
-                if len(ports) != len(conn):
-                    raise RunError(f"{name}: {model} has {len(ports)} ports, got {len(conn)} nets")
-                walk(model, name, {p: node(n) for p, n in zip(ports, conn)}, depth + 1)
-
-    for ln in body:
-        words = ln.split()
-        if not words or words[0][0].lower() != "x":
-            continue
-        pos = [w for w in words[1:] if "=" not in w]
-        model = pos[-1].lower()
-        if model in subs:
-            ports = subs[model][0]
-            top = {p: n.lower() for p, n in zip(ports, pos[:-1])}
-            walk(model, words[0].lower(), top, 0)
     return units
 
 
