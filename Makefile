@@ -15,7 +15,7 @@ PY      := $(VENV)/bin/python
 NPROC   := $(shell nproc)
 CONFIGS := signoff/prims.toml
 
-.PHONY: all venv venv-pex layout hand figures doc extract test rings signoff crosscheck check pending clean
+.PHONY: all kit venv venv-pex layout hand figures doc extract test rings signoff crosscheck check pending clean
 all: layout figures doc hand venv-pex
 
 SOURCES := pyproject.toml $(shell find src design -name '*.py' -o -name '*.toml' -o -name '*.j2')
@@ -37,8 +37,13 @@ $(VENV_PEX)/.installed:
 	touch $@
 venv-pex: $(VENV_PEX)/.installed
 
+# The kit: a one-line error, not a Python traceback, when PDK_ROOT does not hold SG13G2
+kit:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set: export PDK_ROOT=<the folder holding ihp-sg13g2>, e.g. /opt/pdk"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no SG13G2 kit at $$PDK_ROOT/ihp-sg13g2 (PDK_ROOT=$$PDK_ROOT)"; exit 1; }
+
 # Stamps: a second `make` with nothing changed does no work again.
-build/.layout: $(VENV)/.installed $(SOURCES)
+build/.layout: $(VENV)/.installed $(SOURCES) | kit
 	$(PY) -m sg13pa.build
 	touch $@
 layout: build/.layout
@@ -54,7 +59,7 @@ build/.figures: build/.layout
 	touch $@
 figures: build/.figures
 
-# Generated datasheet tables; docs/prims/npn_array_figures.md is the committed copy (signoff's rebuilt check)
+# Generated datasheet tables; doc/prims/npn_array_figures.md is the committed copy (signoff's rebuilt check)
 build/doc/npn_array_figures.md: build/.layout
 	$(PY) -m sg13pa.hand.npn_array_doc $@
 doc: build/doc/npn_array_figures.md

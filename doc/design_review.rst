@@ -29,12 +29,12 @@ test or run exists and runs in `make check`; otherwise it is open and its part s
 
 Each case was run as the shortest simulation that would show it (toy decks at typ, 27 degC;
 `make -C studies/review2`, figures in studies/review2/probes.md). pa_output is not built, so
-each case that holds is a rule in docs/pa_output.md and a row of `signoff/pending`.
+each case that holds is a rule in doc/pa_output.md and a row of `signoff/pending`.
 
 | id | case | probe run and result | disposition | covered by, or will be |
 |---|---|---|---|---|
-| R2-1 | The ls run settles 50 periods (0.83 ns) from the quiescent point, so the thermal nodes hardly move and P1dB, Psat, the current ratio, SOA and Tj describe a cold stage. | The kit's npn13G2: tau = rth x cth = 5.4 ns at Nx = 8, 11.4 ns at Nx = 1 (ngspice holds cth at 1 pF or more); a current step is 14.7 % (Nx = 8) and 7.2 % (Nx = 1) settled at 0.83 ns. Toy CB stage, cold against balanced start: P1dB 17.14 / 17.62 dBm, ratio 4.00 / 4.42, Tj at P1dB 40.2 / 72.0 degC; the balanced start agreed with an 80 ns run within 0.02 dB and 0.7 K. The case holds; its 100 ns estimate is wrong (5 to 11 ns). The bias-core part was not run. | not built yet | rule "Thermal balance in the benches" in docs/pa_output.md; `block:pa_output:ls_thermal_balance` |
-| R2-2 | The own extracted netlist has devices, stub models and wiring capacitance only; base inductance decides K and mu, unshared emitter resistance decides IQ, VB strap resistance adds to Z(VB). | Toy CB stage (24 x Nx = 1, 10 mA): mu_min 1.09 at 0 pH, 0.49 at 10 pH, 0.02 at 20 pH, -0.52 at 40 pH. Mirror 12 : 24: 0.5 ohm in the output emitters' path alone moves IQ by -13.4 % (2.0 V) and -11.0 % (0.85 V), 0.1 ohm by -3.1 %. VB strap by hand 0.4 to 9.6 ohm against the 2 ohm row. Magic gives npn13G2 wiring no resistance (seen on t_npn_array with parasitics "rc"). The case holds (IQ to about 8.9 mA, not 8.5 mA). Not run: sign-off's match on a netlist with added R and L. | not built yet; for the array, the hand strap-resistance analysis stands in | rule "Wiring resistance and inductance in the own extraction" in docs/pa_output.md; `block:pa_output:extracted_wiring_rl`; for npn_array, `sg13pa.hand.straps` on the drawn straps and its ratio-error estimate in the datasheet |
+| R2-1 | The ls run settles 50 periods (0.83 ns) from the quiescent point, so the thermal nodes hardly move and P1dB, Psat, the current ratio, SOA and Tj describe a cold stage. | The kit's npn13G2: tau = rth x cth = 5.4 ns at Nx = 8, 11.4 ns at Nx = 1 (ngspice holds cth at 1 pF or more); a current step is 14.7 % (Nx = 8) and 7.2 % (Nx = 1) settled at 0.83 ns. Toy CB stage, cold against balanced start: P1dB 17.14 / 17.62 dBm, ratio 4.00 / 4.42, Tj at P1dB 40.2 / 72.0 degC; the balanced start agreed with an 80 ns run within 0.02 dB and 0.7 K. The case holds; its 100 ns estimate is wrong (5 to 11 ns). The bias-core part was not run. | not built yet | rule "Thermal balance in the benches" in doc/pa_output.md; `block:pa_output:ls_thermal_balance` |
+| R2-2 | The own extracted netlist has devices, stub models and wiring capacitance only; base inductance decides K and mu, unshared emitter resistance decides IQ, VB strap resistance adds to Z(VB). | Toy CB stage (24 x Nx = 1, 10 mA): mu_min 1.09 at 0 pH, 0.49 at 10 pH, 0.02 at 20 pH, -0.52 at 40 pH. Mirror 12 : 24: 0.5 ohm in the output emitters' path alone moves IQ by -13.4 % (2.0 V) and -11.0 % (0.85 V), 0.1 ohm by -3.1 %. VB strap by hand 0.4 to 9.6 ohm against the 2 ohm row. Magic gives npn13G2 wiring no resistance (seen on t_npn_array with parasitics "rc"). The case holds (IQ to about 8.9 mA, not 8.5 mA). Not run: sign-off's match on a netlist with added R and L. | not built yet; for the array, the hand strap-resistance analysis stands in | rule "Wiring resistance and inductance in the own extraction" in doc/pa_output.md; `block:pa_output:extracted_wiring_rl`; for npn_array, `sg13pa.hand.straps` on the drawn straps and its ratio-error estimate in the datasheet |
 
 ## Round 2 of the design review (DR-15 to DR-19)
 
@@ -43,7 +43,7 @@ each case that holds is a rule in docs/pa_output.md and a row of `signoff/pendin
 | DR-15 | the node that sets I_ref is not the follower's gate; the reference's VCE follows VCCO | the bias core senses I_ref across R_s (six rppd units) from VCC and compares it with IREF's replica across R_r (one unit) in the PMOS set cmp_p (mirror_cc); the reference's collector sits 0.4 V under VCC at every corner (`sg13pa.prims.wilson_bias`; rows `wilson_bias_iq`, `wilson_bias_iq_mismatch` on t_wilson_bias with VCCO = VCC) | covered by the rows; their state is in `signoff/pending` |
 | DR-16 | VB sinks on demand, no standing bleed sized for the reversed base current | M_dn sinks from VB, driven by the loop, against M_pu's standing IREF (0.45 mA); row `wilson_bias_sink_ma` against the hand avalanche figure (0.39 mA at P1dB, 2.2 V, 125 degC, times 2); `wilson_bias_impedance` with that current forced into VB | covered by the rows; pa_output's per-point base-current row comes with pa_output |
 | DR-17 | the bias loop is stable with the C_b that is built; min Re Z and the peak to 20 GHz printed | t_wilson_bias carries C_b (four cap_cmim units, VB to GND, drawn by cmim_array) at the cap corners' ends (slow and fast corners move it by the kit's cap_wcs / cap_bcs); row `cmim_array_capacitance` holds the drawn C_b (t_cmim_array) inside the span the loop row is run over (1.77 to 2.17 pF); row `wilson_bias_loop_pm` by Tian's two-run probe between CQ and CS (`benches/prims/wilson_loop.sp`, its formula checked on a known loop in `tests/test_tian.py`); wilson_zbias prints the peak, its frequency and min Re Z from 100 MHz to 20 GHz. C_b's ESL from the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl` over `sg13pa.hand.inductance`, `make hand`): 0.09 to 0.55 pH, self-resonance 153 GHz or more; the code is held to Rosa's and the filament formula (`tests/test_inductance.py`). C_b's damping rppd (design [cb.damp], 1 ohm) is built and signed off alone as t_rppd but is not yet in t_wilson_bias's C_b branch | partly covered: the loop row is unmet (`prims:spec:wilson_bias_loop_pm`); the damping resistor in t_wilson_bias and pa_output's base-to-C_b feeds are open |
-| DR-18 | one ls point of the real device set timed, section 10 re-budgeted | studies/ls_timing: one 60 GHz point of t_wilson_bias's schematic device set, 50 periods, one thread; its CPU time and the re-budget in docs/pa_output.md | see docs/pa_output.md |
+| DR-18 | one ls point of the real device set timed, section 10 re-budgeted | studies/ls_timing: one 60 GHz point of t_wilson_bias's schematic device set, 50 periods, one thread; its CPU time and the re-budget in doc/pa_output.md | see doc/pa_output.md |
 | DR-19 | the lock names each unbuilt primitive's items by prefix; the project narrows them | `signoff/pending` lists the bias core's unmet rows as item rows (`prims:spec:wilson_bias_impedance`, ...), never the prefixes | covered |
 
 ## Round 3 of the design review (DR-20 to DR-24)

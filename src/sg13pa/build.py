@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# build.py  every test cell's layout, netlist and bench include
+# -----------------------------------------------------------------------------
 """`make`: every netlist and layout of the default design into build/, then the hand-analysis summary."""
 from __future__ import annotations
 
@@ -14,6 +17,7 @@ from .prims import rppd as rp
 from .prims import wilson_bias as wb
 from .prims.params import ParamError
 from .tech import export
+from .tech.kit import KitError
 
 # test cell -> whether the reference and output emitters are split (pa_output's topology)
 NPN_ARRAY_CELLS = {"t_npn_array": False, "t_npn_array_split": True}
@@ -167,6 +171,9 @@ def main() -> int:
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
+    except KitError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,4 +1,4 @@
-"""|Z(VB)| of t_wilson_bias from 1 Hz to 20 GHz: docs/prims/plots/wilson_zbias.png.
+"""|Z(VB)| of t_wilson_bias from 1 Hz to 20 GHz: doc/prims/plots/wilson_zbias.png.
 
 Reads the quiescent curve that benches/prims/wilson_zbias.sp writes (zbias_curve.txt, wrdata of
 frequency, Re and Im of v(vb)) in the run folders of one `signoff sim` (typ at three temperatures,

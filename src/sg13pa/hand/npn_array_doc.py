@@ -3,7 +3,7 @@
 Reads design/pa_output.toml and what the layout generator recorded (build/layout/<cell>.sizes.json
 and .straps.json), and draws t_npn_array once more at e_bus_scale 1 for the bus-width table.
 Usage: python -m sg13pa.hand.npn_array_doc OUT.md   (`make` writes build/doc/npn_array_figures.md;
-the committed copy is docs/prims/npn_array_figures.md, compared by sign-off's rebuilt check).
+the committed copy is doc/prims/npn_array_figures.md, compared by sign-off's rebuilt check).
 """
 from __future__ import annotations
 

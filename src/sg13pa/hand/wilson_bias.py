@@ -9,7 +9,7 @@ import math
 
 from . import vbic
 
-# pa_output at P1dB (docs/pa_output.md, the load-line plan): the clamped mean collector current and
+# pa_output at P1dB (pa_output design rules, the load-line plan): the clamped mean collector current and
 # the hot supply corner where avalanche is largest.
 P1DB_IC_MA = 45.0            # mean I(VCCO) at P1dB that the supply-current ratio of 3 needs (npn_array budget)
 P1DB_VCC_V = 2.2

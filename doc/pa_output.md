@@ -4,7 +4,7 @@ The common-base output stage of the current-clamping PA, sized at 60 GHz (plan o
 *SG13G2 mm-wave PA primitives and 60 GHz output stage: architecture*, sections 2, 3, 8, 9).
 The stage is not built yet: every row, cell and fault of its specification stands in
 `signoff/pending`. This page holds the rules its benches, layout and own extraction must keep
-beyond the plan, each from a case of the second review of the plan (docs/review.md, R2-1 and
+beyond the plan, each from a case of the second review of the plan (Design review table, R2-1 and
 R2-2). The probe figures below come from toy decks with ideal surroundings, not from this stage:
 `make -C studies/review2` re-runs them (figures in studies/review2/probes.md).
 
@@ -19,7 +19,7 @@ R2-2). The probe figures below come from toy decks with ideal surroundings, not 
 
 The array is the primitive npn_array with split emitters (test cell t_npn_array_split): the
 reference emitters on their own net to ground, the output emitters on the net that feeds the
-emitter line. Its datasheet: docs/prims/npn_array.md.
+emitter line. Its datasheet: doc/prims/npn_array.md.
 
 ## Thermal balance in the benches (R2-1)
 

@@ -10,5 +10,5 @@ through ideal passives at 60 GHz, 50 periods at 64 points per period, one thread
 | 2026-12-20, this machine, 7 other ngspice jobs running beside it | 12.3 s | 10.6 s | 13.0 s |
 
 The extracted netlist splits every MOS finger into its own device (the C_d array alone has 240),
-so an extracted point is expected to cost more; it was not timed. docs/pa_output.md re-budgets
+so an extracted point is expected to cost more; it was not timed. The pa_output design rules re-budget
 architecture section 10's ls line from this figure.

@@ -1,6 +1,6 @@
 # Study: second review of the plan, cases 1 and 2
 
-The probes behind the two cases of the second review of the plan (docs/review.md, R2-1 and R2-2):
+The probes behind the two cases of the second review of the plan (Design review table, R2-1 and R2-2):
 
 - **case1/**: the large-signal (ls) run, 58 periods at 60 GHz, ends before the npn13G2 thermal
   nodes move, so it reads a cold stage.

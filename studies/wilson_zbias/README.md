@@ -2,5 +2,5 @@
 
 `make -C studies/wilson_zbias` runs `signoff sim signoff/prims.toml wilson_zbias --corner typ`
 (extracted t_wilson_bias, 27 / -40 / 125 degC at 1.8, 2.0 and 2.2 V) and plots the quiescent
-curves that benches/prims/wilson_zbias.sp writes with wrdata into docs/prims/plots/wilson_zbias.png
+curves that benches/prims/wilson_zbias.sp writes with wrdata into doc/prims/plots/wilson_zbias.png
 (a generated figure). Not run in CI. Last run: 2026-12-20.
