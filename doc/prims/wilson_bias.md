@@ -179,7 +179,7 @@ figure (at the sinking point the worst is 0.72 ohm).
 ![|Z(VB)| of t_wilson_bias at typ](plots/wilson_zbias.png)
 
 The plot: `make -C studies/wilson_zbias` (a `signoff sim` of wilson_zbias at typ on the extracted
-netlist, then studies/wilson_zbias/plot.py), run on 2026-12-20.
+netlist, then studies/wilson_zbias/plot.py), run on 2026-12-21 at commit 9aae327 (the own extraction).
 
 ## Not done
 
