@@ -1,5 +1,8 @@
-"""Hand figures of cmim_array against numbers worked by hand; the kit reader's failures; the
-cross-check's cases."""
+# -----------------------------------------------------------------------------
+# test_hand_cmim.py  hand C of cmim_array and the kit reader
+# -----------------------------------------------------------------------------
+"""Hand figures of cmim_array against numbers worked by hand, and the kit reader's failures. The
+cross-check's cases are in test_crosscheck_passives.py."""
 import math
 import pathlib
 
@@ -9,7 +12,6 @@ from sg13pa.hand import cmim
 from sg13pa.hand import crosscheck_cmim as cc
 from sg13pa.tech.kit import KitError
 
-CASES = pathlib.Path(__file__).parent / "cases" / "crosscheck_cmim"
 REL = 1e-9
 
 
@@ -65,21 +67,8 @@ def test_model_card_errors(tmp_path):
         cmim.read_card(real, bad_corner)
 
 
-def test_crosscheck_cases():
-    assert cc.main([str(CASES / "pass" / "report.json")]) == 0
-    for case in ("off", "missing", "garbled", "notjson", "none"):
-        assert cc.main([str(CASES / case / "report.json")]) == 1, case
-
-
 def test_crosscheck_compare_factor_two():
     assert cc.compare("x", 1.9555, 1.96)[0]
     assert not cc.compare("x", 2 * 1.9555, 1.96)[0]
     assert not cc.compare("x", 1.9555, 2 * 1.96)[0]
     assert not cc.compare("x", 1.9555, 0.0)[0]
-
-
-@pytest.mark.after_signoff
-def test_signoff_report_c():
-    from sg13pa import design
-    ok, lines = cc.check(design.BUILD_DIR / "signoff" / "prims" / "report.json")
-    assert ok, "\n".join(lines)

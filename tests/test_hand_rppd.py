@@ -1,6 +1,8 @@
-"""Hand R of rppd against numbers worked by hand, the kit's model card against the PCell
-technology file, and the cross-check's failures."""
-import json
+# -----------------------------------------------------------------------------
+# test_hand_rppd.py  hand R of rppd and the kit's model card
+# -----------------------------------------------------------------------------
+"""Hand R of rppd against numbers worked by hand, and the kit's model card against the PCell
+technology file. The cross-check's cases are in test_crosscheck_passives.py."""
 import pathlib
 import shutil
 
@@ -10,8 +12,6 @@ from sg13pa.hand import crosscheck_rppd as cx
 from sg13pa.hand import rppd as hand
 from sg13pa.tech import em, kit
 from sg13pa.tech.rules import _params
-
-CASES = pathlib.Path(__file__).parent / "cases" / "crosscheck_rppd"
 
 
 def test_damping_resistor_by_hand():
@@ -88,25 +88,3 @@ def test_density_missing_or_garbled():
         em.rppd_ma_per_um({})
     with pytest.raises(kit.KitError, match="not a number"):
         em.rppd_ma_per_um({"rppdG2_ipspec": "1.2k"})
-
-
-def test_crosscheck_cases(tmp_path):
-    assert cx.main([str(CASES / "pass" / "report.json")]) == 0
-    assert cx.main([str(CASES / "near_off" / "report.json")]) == 1
-    assert cx.main([str(CASES / "missing" / "report.json")]) == 1
-    assert cx.main([str(CASES / "garbled" / "report.json")]) == 1
-    assert cx.main([str(CASES / "not_json" / "report.json")]) == 1
-    assert cx.main([str(tmp_path / "none" / "report.json")]) == 1
-    # the same figure in another unit fails
-    (tmp_path / "spec").mkdir()
-    shutil.copy(CASES / "pass" / "report.json", tmp_path / "report.json")
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nrppd_resistance,typ temp=27,1000,mohm,layout\n")
-    assert cx.main([str(tmp_path / "report.json")]) == 1
-    assert json.loads((CASES / "pass" / "report.json").read_text())["checks"]
-
-
-@pytest.mark.after_signoff
-def test_signoff_report_rppd():
-    from sg13pa import design
-    ok, lines = cx.check(design.BUILD_DIR / "signoff" / "prims" / "report.json")
-    assert ok, "\n".join(lines)

@@ -1,14 +1,12 @@
-"""Hand figures of the bias core: IQ and the sink need against numbers worked by hand, and the
-cross-check's failures."""
-import pathlib
-
+# -----------------------------------------------------------------------------
+# test_hand_wilson_bias.py  hand IQ and sink need of the bias core
+# -----------------------------------------------------------------------------
+"""Hand figures of the bias core: IQ and the sink need against numbers worked by hand. The
+cross-check's cases are in test_crosscheck_passives.py."""
 import pytest
 
-from sg13pa.hand import crosscheck_wilson as cw
 from sg13pa.hand import vbic
 from sg13pa.hand import wilson_bias as hw
-
-CASES = pathlib.Path(__file__).parent / "cases" / "crosscheck_wilson"
 
 
 def test_sink_need_rounds_up_the_margin():
@@ -38,18 +36,3 @@ def test_iq_hand_rises_with_the_drop():
     # so IQ exceeds M I_ref (a swapped sign would put it under)
     iq, _ = hw.iq_ma(5.0, 12, 24, 2.0, 0.4, 27.0)
     assert 10.2 < iq < 11.5
-
-
-def test_crosscheck_cases():
-    assert cw.main([str(CASES / "pass" / "report.json")]) == 0
-    assert cw.main([str(CASES / "off" / "report.json")]) == 1
-    assert cw.main([str(CASES / "missing" / "report.json")]) == 1
-    assert cw.main([str(CASES / "garbled" / "report.json")]) == 1
-    assert cw.main([str(CASES / "none" / "report.json")]) == 1
-
-
-@pytest.mark.after_signoff
-def test_signoff_report_iq():
-    from sg13pa import design
-    ok, lines = cw.check(design.BUILD_DIR / "signoff" / "prims" / "report.json")
-    assert ok, "\n".join(lines)

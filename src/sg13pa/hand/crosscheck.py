@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# crosscheck.py  npn_array's cross-check and the shared report helpers
+# -----------------------------------------------------------------------------
 """npn_array: hand figures against signoff's run (architecture section 12), within 30 % each.
 
 Reads build/signoff/prims/report.json and the per-point table spec/values.csv beside it:
@@ -10,6 +13,10 @@ schematic figure) has status "pass", and only if the report's inputs (path -> sh
 bench include, the test cell netlist and the bench deck, what the current design builds now.
 A missing or garbled file, or a figure, item or input entry that is not there, is a failed check.
 Usage: python -m sg13pa.hand.crosscheck build/signoff/prims/report.json
+
+The report helpers below serve the rppd, cmim_array and wilson_bias cross-checks too. Those accept
+a compared item that did not pass when signoff wrote it as pending and signoff/pending still holds
+its row, and print a PENDING line for it. npn_array's cross-check accepts no such item.
 """
 from __future__ import annotations
 
@@ -38,6 +45,8 @@ INCLUDE = "build/bench/npn_array.inc"       # the report's input paths, relative
 NETLIST = f"build/netlist/{hand.CELL}.spice"
 DECK = "benches/prims/npn_array.sp"
 SHA256 = re.compile(r"[0-9a-f]{64}")
+CONFIG = "prims"                            # the report's configuration, NAME in signoff/pending keys
+PENDING = "signoff/pending"
 
 
 class ReportError(ValueError):
@@ -107,8 +116,11 @@ def item_name(row: str, netlist: str) -> str:
     return f"{row}/schematic" if netlist == "schematic" else row
 
 
-def item_status(report: dict, row: str, netlist: str) -> tuple[bool, str]:
-    """Whether checks.spec.items holds the compared figure's item once, with status "pass"."""
+def item_status(report: dict, row: str, netlist: str,
+                pending: pathlib.Path | None = None) -> tuple[bool, str]:
+    """Whether checks.spec.items holds the compared figure's item once, with status "pass". Given a
+    pending list, an item that did not pass is accepted when signoff wrote it as pending and the
+    list still holds its row (pending_status)."""
     name = item_name(row, netlist)
     spec = report["checks"].get("spec")
     items = spec.get("items") if isinstance(spec, dict) else None
@@ -119,12 +131,59 @@ def item_status(report: dict, row: str, netlist: str) -> tuple[bool, str]:
         return False, f"FAIL spec item {name}: {len(found)} entries in checks.spec items, expected 1"
     status = found[0].get("status")
     ok = status == "pass"
+    if not ok and pending is not None:
+        return pending_status(found[0], name, pending)
     return ok, (f"{'PASS' if ok else 'FAIL'} spec item {name}: status {status!r}"
                 f" ({netlist} figure compared{'' if ok else '; a figure signoff did not pass is not cross-checked'})")
 
 
+def pending_rows(path: pathlib.Path) -> dict[str, str]:
+    """key -> reason of each row of a pending list (signoff/pending); comments and blank lines skipped."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise ReportError(f"no readable pending list {path} ({err})") from None
+    rows = {}
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, *reason = line.split(None, 1)
+            rows[key] = reason[0].strip() if reason else ""
+    return rows
+
+
+def pending_status(item: dict, name: str, pending: pathlib.Path) -> tuple[bool, str]:
+    """A spec item that did not pass: accepted only when it carries signoff's pending text and the
+    pending list holds the row CONFIG:spec:NAME exactly (a row with * is not read as covering it)."""
+    status, key = item.get("status"), f"{CONFIG}:spec:{name}"
+    text = item.get("pending")
+    if not isinstance(text, str) or not text.strip():
+        return False, (f"FAIL spec item {name}: status {status!r}, and signoff did not write it as pending"
+                       f" (no row {key} when it ran)")
+    try:
+        rows = pending_rows(pending)
+    except ReportError as err:
+        return False, f"FAIL spec item {name}: status {status!r}, written as pending, but {err}"
+    if not rows.get(key):
+        return False, (f"FAIL spec item {name}: status {status!r}, written as pending, but {pending} has no"
+                       f" row {key} with a reason now")
+    return True, f"PENDING spec item {name}: status {status!r}, on signoff/pending ({rows[key]})"
+
+
 def _sha256(data: bytes) -> str:
     return hashlib.sha256(data).hexdigest()
+
+
+def text_sha256(text: str) -> str:
+    """sha256 of a generated text as build.py writes it (UTF-8)."""
+    return _sha256(text.encode("utf-8"))
+
+
+def file_sha256(root: pathlib.Path, path: str) -> str | ReportError:
+    """sha256 of a file under root, or the error that input_status prints for a missing one."""
+    file = pathlib.Path(root) / path
+    if not file.is_file():
+        return ReportError(f"no file {file}")
+    return _sha256(file.read_bytes())
 
 
 def current_inputs(design: dict, root: pathlib.Path) -> dict[str, str]:
@@ -141,8 +200,9 @@ def current_inputs(design: dict, root: pathlib.Path) -> dict[str, str]:
     }
 
 
-def input_status(report: dict, current: dict[str, str]) -> list[tuple[bool, str]]:
-    """One line per input: the report's sha256 against the current design's build."""
+def input_status(report: dict, current: dict[str, str | ReportError]) -> list[tuple[bool, str]]:
+    """One line per input: the report's sha256 against the current design's build (an error in
+    place of a current sha256 fails that input)."""
     recorded = report.get("inputs")
     if not isinstance(recorded, dict):
         return [(False, "FAIL inputs: the report has no 'inputs' object, so the build signoff read is unknown")]
@@ -151,6 +211,8 @@ def input_status(report: dict, current: dict[str, str]) -> list[tuple[bool, str]
         was = recorded.get(path)
         if was is None:
             lines.append((False, f"FAIL input {path}: no entry in the report's inputs"))
+        elif isinstance(now, ReportError):
+            lines.append((False, f"FAIL input {path}: {now}, nothing to hold the report's entry to"))
         elif not isinstance(was, str) or not SHA256.fullmatch(was):
             lines.append((False, f"FAIL input {path}: report entry {was!r} is not a sha256 hex digest"))
         elif was != now:
@@ -201,34 +263,25 @@ def check(report_path: pathlib.Path, design: dict | None = None,
     ]
 
 
-def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m sg13pa.hand.crosscheck build/signoff/prims/report.json", file=sys.stderr)
+def run_cli(prog: str, label: str, check, argv: list[str] | None = None) -> int:
+    """`python -m PROG REPORT.json`: check(path) -> [(passed, line)], each line printed, then the verdict;
+    exit 1 on any failed line, 2 on a wrong call."""
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print(f"usage: python -m {prog} build/signoff/prims/report.json", file=sys.stderr)
         return 2
-    results = check(pathlib.Path(argv[0]))
+    results = check(pathlib.Path(args[0]))
     for _, line in results:
         print(line)
     failed = sum(not ok for ok, _ in results)
-    print(f"npn_array cross-check: FAIL, {failed} of {len(results)} lines" if failed else "npn_array cross-check: PASS")
+    print(f"{label} cross-check: FAIL, {failed} of {len(results)} lines" if failed else f"{label} cross-check: PASS")
     return 1 if failed else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run_cli("sg13pa.hand.crosscheck", "npn_array", check, argv)
 
 
 if __name__ == "__main__":
     raise SystemExit(main())
 
-
-def run_cli(prog: str, check, argv=None, errors: tuple = ()) -> int:
-    """`python -m PROG REPORT.json` for a cross-check: check(path) -> (ok, lines); a report that cannot
-    be read, or any of `errors`, prints FAIL and exits 1; a wrong call exits 2."""
-    args = sys.argv[1:] if argv is None else argv
-    if len(args) != 1:
-        print(f"usage: python -m {prog} REPORT.json", file=sys.stderr)
-        return 2
-    try:
-        ok, lines = check(pathlib.Path(args[0]))
-    except (ReportError, ValueError, KeyError) + tuple(errors) as err:
-        print(f"FAIL {err}")
-        return 1
-    print("\n".join(lines))
-    return 0 if ok else 1

@@ -1,11 +1,20 @@
+# -----------------------------------------------------------------------------
+# crosscheck_cmim.py  hand C of C_b and C_in against signoff
+# -----------------------------------------------------------------------------
 """Cross-check after signoff: the hand C of the cmim_array test cells against their simulated C.
 
 python -m sg13pa.hand.crosscheck_cmim build/signoff/prims/report.json
 
-At the typ corner, 27 degC (spec/values.csv names the point "typ temp=27"), the extracted netlist's cmim_array_capacitance (t_cmim_array, C_b)
-and cmim_array_capacitance_cin (t_cmim_array_cin, C_in) must each lie within 10 % of
-sg13pa.hand.cmim (the model's area and perimeter coefficients, design/pa_output.toml [cb], [cin]).
-A missing or garbled report, or a figure that is not there once, fails.
+At the typ corner, 27 degC (spec/values.csv names the point "typ temp=27"), the extracted
+netlist's cmim_array_capacitance (t_cmim_array, C_b) and cmim_array_capacitance_cin
+(t_cmim_array_cin, C_in) must each lie within 10 % of sg13pa.hand.cmim (the model's area and
+perimeter coefficients, design/pa_output.toml [cb], [cin]). Each value counts only if its spec
+item is in the report once with status "pass", and only if the report's inputs (path -> sha256)
+hold what the current design builds: both test cells' netlists as sg13pa.build writes them, and
+the bench deck benches/prims/cmim_array.sp under the project root (the bench reads no include).
+An item that did not pass is accepted only when signoff wrote it as pending and signoff/pending
+still holds its prims:spec row, and a PENDING line says so. A missing or garbled report, a
+missing input entry or file, or a value that is not there once fails.
 """
 from __future__ import annotations
 
@@ -13,15 +22,21 @@ import pathlib
 import sys
 
 from .. import build, design
+from ..netlist import testcells
 from ..prims import cmim_array as ca
 from ..tech.kit import KitError
 from .cmim import agrees
-from .crosscheck import ReportError, _number, load, run_cli
+from .crosscheck import PENDING, ReportError, _number, file_sha256, input_status, item_status, load, run_cli, text_sha256
 
 TOL = 0.10
 ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin"}
 UNIT = "pF"
 TYP_WHERE = "typ temp=27"   # the rows run at -40, 27 and 125 degC (`at`), with no supply
+DECK = "benches/prims/cmim_array.sp"
+
+
+def netlist_path(cell: str) -> str:
+    return f"build/netlist/{cell}.spice"
 
 
 def simulated_c(rows: list[dict], row: str) -> float:
@@ -37,6 +52,17 @@ def hand_c(dsn: dict, cell: str) -> float:
     return ca.c_hand_pf(build.cmim_array_params(dsn, cell), "typ", 27.0)
 
 
+def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
+    """sha256 of both test cells' netlists as sg13pa.build writes them, and of the deck under root."""
+    current = {}
+    for cell in ROWS.values():
+        table = build.CMIM_ARRAY_CELLS[cell][0]
+        text = testcells.cmim_array_cell(build.cmim_array_params(dsn, cell), cell, table, "pa_output")
+        current[netlist_path(cell)] = text_sha256(text)
+    current[DECK] = file_sha256(root, DECK)
+    return current
+
+
 def compare(row: str, hand: float, sim: float) -> tuple[bool, str]:
     ok = agrees(hand, sim, TOL)
     err = f"{100 * (hand / sim - 1):+.1f} %" if sim else "no ratio"
@@ -44,15 +70,29 @@ def compare(row: str, hand: float, sim: float) -> tuple[bool, str]:
                 f" {err} (within {100 * TOL:g} %)")
 
 
-def check(report_path: pathlib.Path, dsn: dict | None = None) -> tuple[bool, list[str]]:
-    _, rows = load(report_path)
-    dsn = dsn or design.load("pa_output")
-    results = [compare(row, hand_c(dsn, cell), simulated_c(rows, row)) for row, cell in ROWS.items()]
-    return all(ok for ok, _ in results), [line for _, line in results]
+def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
+          pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
+    """(passed, line) for each spec item, input and comparison; a report that cannot be read is one
+    failed line. root defaults to the project root, pending to signoff/pending under it."""
+    root = design.ROOT if root is None else pathlib.Path(root)
+    try:
+        report, rows = load(report_path)
+        sims = {row: simulated_c(rows, row) for row in ROWS}
+    except ReportError as err:
+        return [(False, f"FAIL cmim_array cross-check: {err}")]
+    pending = root / PENDING if pending is None else pending
+    lines = [item_status(report, row, "layout", pending) for row in ROWS]
+    try:
+        dsn = design.load("pa_output") if dsn is None else dsn
+        current = current_inputs(dsn, root)
+        hands = {row: hand_c(dsn, cell) for row, cell in ROWS.items()}
+    except (OSError, KeyError, ValueError, KitError) as err:
+        return lines + [(False, f"FAIL cmim_array cross-check: the current design does not build: {err}")]
+    return lines + input_status(report, current) + [compare(row, hands[row], sims[row]) for row in ROWS]
 
 
 def main(argv: list[str] | None = None) -> int:
-    return run_cli("sg13pa.hand.crosscheck_cmim", check, argv, errors=(KitError,))
+    return run_cli("sg13pa.hand.crosscheck_cmim", "cmim_array", check, argv)
 
 
 if __name__ == "__main__":

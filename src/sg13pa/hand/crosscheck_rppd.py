@@ -1,10 +1,19 @@
+# -----------------------------------------------------------------------------
+# crosscheck_rppd.py  hand R of C_b's damping resistor against signoff
+# -----------------------------------------------------------------------------
 """Cross-check after signoff: the hand R of C_b's damping resistor against t_rppd's simulated R.
 
 python -m sg13pa.hand.crosscheck_rppd build/signoff/prims/report.json
 
-At the typ corner, 27 degC, the extracted netlist's rppd_resistance figure must lie within 10 %
-of sg13pa.hand.rppd.resistance_ohm for the drawn units of design/pa_output.toml [cb.damp]. A
-missing or garbled report, or not exactly one such figure, fails.
+At the typ corner, 27 degC, the extracted netlist's rppd_resistance value in spec/values.csv must
+lie within 10 % of sg13pa.hand.rppd.resistance_ohm for the drawn units of design/pa_output.toml
+[cb.damp]. The value counts only if the report's spec item rppd_resistance is there once with
+status "pass", and only if the report's inputs (path -> sha256) hold what the current design
+builds: build/bench/rppd.inc and build/netlist/t_rppd.spice as sg13pa.build writes them, and the
+bench deck benches/prims/rppd.sp under the project root. An item that did not pass is accepted
+only when signoff wrote it as pending and signoff/pending still holds prims:spec:rppd_resistance,
+and a PENDING line says so. A missing or garbled report, a missing input entry or file, or not
+exactly one compared value fails.
 """
 from __future__ import annotations
 
@@ -12,13 +21,19 @@ import pathlib
 import sys
 
 from .. import design
+from ..netlist import benches, testcells
+from ..prims import rppd as rp
+from ..tech.kit import KitError
 from . import rppd as hand
-from .crosscheck import ReportError, _number, load, run_cli
+from .crosscheck import PENDING, ReportError, _number, file_sha256, input_status, item_status, load, run_cli, text_sha256
 
 ROW = "rppd_resistance"
 TOL = 0.10
 CORNER, TEMP = "typ", "27"
 UNIT = "ohm"
+INCLUDE = "build/bench/rppd.inc"            # the report's input paths, relative to the project root
+NETLIST = "build/netlist/t_rppd.spice"
+DECK = "benches/prims/rppd.sp"
 
 
 def _at_typ(where: str) -> bool:
@@ -37,9 +52,17 @@ def simulated_ohm(rows: list[dict]) -> float:
 
 
 def hand_ohm(dsn: dict) -> float:
-    from ..prims import rppd as rp
     p = rp.from_design(dsn)
     return hand.resistance_ohm(p.w_um, p.l_um, p.units, p.connection, temp_c=float(TEMP))
+
+
+def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
+    """sha256 of the include and t_rppd's netlist as sg13pa.build writes them, and of the deck under root."""
+    return {
+        INCLUDE: text_sha256(benches.rppd_bench(dsn)),
+        NETLIST: text_sha256(testcells.rppd_cell(rp.from_design(dsn))),
+        DECK: file_sha256(root, DECK),
+    }
 
 
 def compare(sim: float, hand_value: float) -> tuple[bool, str]:
@@ -52,14 +75,28 @@ def compare(sim: float, hand_value: float) -> tuple[bool, str]:
                 f"hand {hand_value:.4f} ohm, {100 * err:+.1f} % (within {100 * TOL:g} %)")
 
 
-def check(report_path: pathlib.Path, dsn: dict | None = None) -> tuple[bool, list[str]]:
-    _, rows = load(report_path)
-    ok, line = compare(simulated_ohm(rows), hand_ohm(dsn or design.load("pa_output")))
-    return ok, [line]
+def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
+          pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
+    """(passed, line) for the spec item, each input and the comparison; a report that cannot be read
+    is one failed line. root defaults to the project root, pending to signoff/pending under it."""
+    root = design.ROOT if root is None else pathlib.Path(root)
+    try:
+        report, rows = load(report_path)
+        sim = simulated_ohm(rows)
+    except ReportError as err:
+        return [(False, f"FAIL rppd cross-check: {err}")]
+    lines = [item_status(report, ROW, "layout", root / PENDING if pending is None else pending)]
+    try:
+        dsn = design.load("pa_output") if dsn is None else dsn
+        current = current_inputs(dsn, root)
+        hand_value = hand_ohm(dsn)
+    except (OSError, KeyError, ValueError, KitError) as err:
+        return lines + [(False, f"FAIL rppd cross-check: the current design does not build: {err}")]
+    return lines + input_status(report, current) + [compare(sim, hand_value)]
 
 
 def main(argv: list[str] | None = None) -> int:
-    return run_cli("sg13pa.hand.crosscheck_rppd", check, argv)
+    return run_cli("sg13pa.hand.crosscheck_rppd", "rppd", check, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,25 @@
+# -----------------------------------------------------------------------------
+# crosscheck_wilson.py  hand IQ of the bias core against signoff
+# -----------------------------------------------------------------------------
 """Cross-check after signoff: the hand IQ of the bias core against t_wilson_bias's simulated IQ.
 
 python -m sg13pa.hand.crosscheck_wilson build/signoff/prims/report.json
 
-At the typ corner, 27 degC, 2.0 V, the extracted netlist's wilson_bias_iq figure must lie within
-10 % of sg13pa.hand.wilson_bias.iq_ma (architecture section 12). A missing or garbled report, or
-no such figure, fails.
+At the typ corner, 27 degC, 2.0 V, the extracted netlist's wilson_bias_iq value in
+spec/values.csv must lie within 10 % of sg13pa.hand.wilson_bias.iq_ma (architecture section 12).
+The value counts only if the report's spec item wilson_bias_iq is there once with status "pass",
+or did not pass but was written as pending by signoff and still has its row
+prims:spec:wilson_bias_iq in signoff/pending, which prints a PENDING line and still compares.
+The report's inputs (path -> sha256) must hold what the current design builds:
+build/bench/wilson_bias.inc and build/netlist/t_wilson_bias.spice as sg13pa.build writes them,
+and the own extracted netlist build/extract/t_wilson_bias.spice as it is on disk.
+
+The figure comes from the command bench wilson_dc (sg13pa.measure.two_pass on
+benches/prims/wilson_dc.sp, which also reads build/bench/wilson_lv.inc). Signoff records no file
+of a command bench in the report's inputs, so that deck and wilson_lv.inc are not held here, and
+a line says so. build/bench/wilson_bias.inc is in the inputs because benches/prims/mirror_cc.sp
+includes it too. A missing or garbled report, a missing input entry or file, or not exactly one
+compared value fails.
 """
 from __future__ import annotations
 
@@ -12,12 +27,23 @@ import pathlib
 import sys
 
 from .. import design
+from ..netlist import benches
+from ..netlist import wilson_bias as wilson_netlist
+from ..prims import npn_array as na
+from ..prims import wilson_bias as wb
+from ..tech.kit import KitError
 from . import wilson_bias as hw
-from .crosscheck import TYP_WHERE, ReportError, _number, load, run_cli
+from .crosscheck import (PENDING, TYP_WHERE, ReportError, _number, file_sha256, input_status, item_status, load,
+                         run_cli, text_sha256)
 
 ROW_IQ = "wilson_bias_iq"
 TOL_IQ = 0.10
 TYP_VCC_V, TYP_TEMP_C = 2.0, 27.0
+CELL = "t_wilson_bias"
+INCLUDE = "build/bench/wilson_bias.inc"     # the report's input paths, relative to the project root
+NETLIST = f"build/netlist/{CELL}.spice"
+EXTRACTED = f"build/extract/{CELL}.spice"
+NOT_RECORDED = ("benches/prims/wilson_dc.sp", "build/bench/wilson_lv.inc", "src/sg13pa/measure/two_pass.py")
 
 
 def simulated_iq(rows: list[dict]) -> float:
@@ -29,28 +55,67 @@ def simulated_iq(rows: list[dict]) -> float:
     return _number(hits[0]["value"], f"{ROW_IQ} at {TYP_WHERE}")
 
 
+def _output_units(arr: na.ArrayParams, group: str) -> int:
+    return sum(1 for u in na.units(arr) if u.group and u.group.name == group)
+
+
 def hand_iq(dsn: dict) -> float:
-    from ..prims import npn_array as na
-    from ..prims import wilson_bias as wb
     p, arr = wb.from_design(dsn), na.from_design(dsn, split_emitters=True)
-    n_ref = sum(1 for u in na.units(arr) if u.group and u.group.name == "ref")
-    n_out = sum(1 for u in na.units(arr) if u.group and u.group.name == "out")
     i_ref = na.design_i_ref_ma(dsn)
-    return hw.iq_ma(i_ref, n_ref, n_out, TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
+    return hw.iq_ma(i_ref, _output_units(arr, "ref"), _output_units(arr, "out"), TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
 
 
-def check(report_path: pathlib.Path, dsn: dict | None = None) -> tuple[bool, list[str]]:
-    _, rows = load(report_path)
-    sim = simulated_iq(rows)
-    hand = hand_iq(dsn or design.load("pa_output"))
+def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
+    """sha256 of the include and the test cell's netlist as sg13pa.build writes them, and of the
+    extracted netlist under root."""
+    p, arr, cb = wb.from_design(dsn), na.from_design(dsn, split_emitters=True), wb.cb_from_design(dsn)
+    _, sink_ma = hw.sink_need_ma(_output_units(arr, "out"))
+    include, _ = benches.wilson_bench(dsn, sink_ma)
+    return {
+        INCLUDE: text_sha256(include),
+        NETLIST: text_sha256(wilson_netlist.testcell(p, arr, cb, CELL, "pa_output")),
+        # The own extraction (`make extract`, KLayout) cannot be rerun here, so the report is held
+        # to the file on disk: that catches a report older than the extraction, not an extraction
+        # older than the design.
+        EXTRACTED: file_sha256(root, EXTRACTED),
+    }
+
+
+def compare(sim: float, hand: float) -> tuple[bool, str]:
+    """Within TOL_IQ of the hand figure; a non-positive hand figure is a failed comparison."""
+    if not hand > 0:
+        return False, f"FAIL hand IQ {hand!r} mA is not positive"
     err = sim / hand - 1.0
     ok = abs(err) <= TOL_IQ
-    return ok, [f"{'PASS' if ok else 'FAIL'} IQ at {TYP_WHERE}: simulated {sim:.3f} mA, hand {hand:.3f} mA, "
-                f"{100 * err:+.1f} % (within {100 * TOL_IQ:g} %)"]
+    return ok, (f"{'PASS' if ok else 'FAIL'} IQ at {TYP_WHERE}: simulated {sim:.3f} mA, hand {hand:.3f} mA, "
+                f"{100 * err:+.1f} % (within {100 * TOL_IQ:g} %)")
+
+
+def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
+          pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
+    """(passed, line) for the spec item, each input and the comparison; a report that cannot be read
+    is one failed line. root defaults to the project root, pending to signoff/pending under it."""
+    root = design.ROOT if root is None else pathlib.Path(root)
+    try:
+        report, rows = load(report_path)
+        sim = simulated_iq(rows)
+    except ReportError as err:
+        return [(False, f"FAIL wilson_bias cross-check: {err}")]
+    lines = [item_status(report, ROW_IQ, "layout", root / PENDING if pending is None else pending)]
+    try:
+        dsn = design.load("pa_output") if dsn is None else dsn
+        current = current_inputs(dsn, root)
+        hand = hand_iq(dsn)
+    except (OSError, KeyError, ValueError, KitError) as err:
+        return lines + [(False, f"FAIL wilson_bias cross-check: the current design does not build: {err}")]
+    lines += input_status(report, current)
+    lines += [(True, f"NOTE input {path}: read by the command bench wilson_dc, not in the report's inputs"
+                     " (signoff records no file of a command bench), not held") for path in NOT_RECORDED]
+    return lines + [compare(sim, hand)]
 
 
 def main(argv: list[str] | None = None) -> int:
-    return run_cli("sg13pa.hand.crosscheck_wilson", check, argv)
+    return run_cli("sg13pa.hand.crosscheck_wilson", "wilson_bias", check, argv)
 
 
 if __name__ == "__main__":

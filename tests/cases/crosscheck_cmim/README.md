@@ -1,15 +1,22 @@
-# Cases of the cmim_array C cross-check (sg13pa.hand.crosscheck_cmim)
+# Cross-check cases: signoff reports of the prims configuration, cmim_array rows
 
-Own inputs, written by hand: each `report.json` is a short signoff report (the check reads only
-that it is one); `spec/values.csv` holds the cmim_array_capacitance figures (C_b, t_cmim_array)
-and cmim_array_capacitance_cin (C_in, t_cmim_array_cin). Hand figures at typ, 27 degC: 1.9555 pF
-and 0.4956 pF.
+Each folder holds a report.json and the spec/values.csv beside it, as a signoff run writes them,
+written by hand for sg13pa.hand.crosscheck_cmim. The hand figures of design/pa_output.toml at typ,
+27 degC are 1.9555 pF for C_b (t_cmim_array) and 0.4956 pF for C_in (t_cmim_array_cin). The table
+lists each case and the outcome the tests expect.
 
-| case | values.csv / report.json | expected |
-|---|---|---|
-| pass | C_b 1.9612 pF, C_in 0.4981 pF at typ (27 degC) | both within 10 %: pass |
-| off | C_b 2.20 pF | hand 11 % under it: fail |
-| missing | no C_b point at typ | no figure at the compared point: fail |
-| garbled | C_b `two` | not a number: fail |
-| notjson | report.json cut short | not JSON: fail |
-| none (no folder) | no report.json | fail |
+| Case | Verdict | Spec items `cmim_array_capacitance`, `_cin` | values.csv at typ, 27 degC (layout) | The cross-check |
+|---|---|---|---|---|
+| pass | PASS | both pass | C_b 1.9612 pF, C_in 0.4981 pF, a slow value beside them | passes |
+| off | PASS | both pass | C_b 2.20 pF, the hand figure 11 % under it | fails on the C_b comparison |
+| items_failed | FAIL | both fail, no pending text | as pass | fails on the two items alone |
+| missing | PASS | both pass | no C_b value at the compared point | fails |
+| garbled | PASS | both pass | C_b `two` | fails: not a number |
+| notjson | | | report.json cut short | fails: not JSON |
+
+`inputs` holds a placeholder for each sha256 (benches/prims/cmim_array.sp and the netlists
+build/netlist/t_cmim_array.spice and t_cmim_array_cin.spice; the bench reads no include). The
+true hashes change with every design edit, so the test writes the current build's hashes into a
+tmp copy (`case` in the test), and a case read as committed fails. The further cases (an item on
+the pending list or not, a stale or missing input, a report without `checks`) are edits of `pass`
+made by the test.
