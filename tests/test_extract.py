@@ -121,6 +121,20 @@ def test_stitch_keeps_schematic_names_and_dummies():
     assert st.wiring_ff() == pytest.approx(4.0)
 
 
+@pytest.mark.parametrize("swap_nodes", [False, True])
+def test_stitch_same_netlist_whatever_kpex_order(swap_nodes):
+    # kpex's capacitor order changes between runs; the stitched netlist must not
+    k = _kpex_two()
+    extra = (kpex.Element("Cext_8", "C", "B", "A", 2e-15), kpex.Element("Cext_9", "C", "A", "B", 1e-15))
+    if swap_nodes:
+        extra = tuple(kpex.Element(e.name, "C", e.b, e.a, e.value) for e in extra)
+    flat = schematic.flatten(EX / "t_two.spice", "t_two")
+    forward = stitch.stitch(flat, _lvs_two(), kpex.Kpex(k.elements + extra, k.ports, {}, k.netlist))
+    backward = stitch.stitch(flat, _lvs_two(), kpex.Kpex(tuple(reversed(k.elements + extra)), k.ports, {}, k.netlist))
+    assert forward.caps == backward.caps
+    assert [c.nodes for c in forward.caps if "0" in c.nodes] == [("A", "0")]     # ground last
+
+
 def test_stitch_kpex_net_without_schematic_name_fails():
     k = _kpex_two()
     k = kpex.Kpex(k.elements + (kpex.Element("Cext_9", "C", "$I3", "A", 1e-15),), k.ports, {}, k.netlist)

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# stitch.py  own extracted netlist from LVS devices and kpex
+# -----------------------------------------------------------------------------
 """Stitch the own extracted netlist: the kit LVS's devices, kpex's wiring capacitors, the stub traces'
 capacitors, every net and device under the schematic's flattened name (DR-8, DR-1).
 """
@@ -90,6 +93,13 @@ def _spelling(names) -> dict[str, str]:
     return out
 
 
+def _pair(a: str, b: str) -> tuple[str, str]:
+    """A capacitor's nodes in a fixed order: ground last, else by name."""
+    if a == GROUND or (b != GROUND and b < a):
+        return b, a
+    return a, b
+
+
 def stub_caps(dev: Line) -> list[Line]:
     """Half the trace's capacitance to the substrate at each port (pi), from tm_stub.trace_cap_ff."""
     try:
@@ -172,7 +182,7 @@ def stitch(flat: Flat, lvs: Lvs, kp: Kpex, mim_plates: int = 0) -> Stitched:
             return GROUND
         return None
 
-    caps: list[Line] = []
+    found: list[tuple[str, str, float]] = []
     floating: set[str] = set()
     for e in kp.elements:
         if e.kind != "C":
@@ -183,7 +193,9 @@ def stitch(flat: Flat, lvs: Lvs, kp: Kpex, mim_plates: int = 0) -> Stitched:
                 floating.add(raw)
         if a is None or b is None or a == b or e.value < MIN_CAP_F:
             continue
-        caps.append(Line(f"Cw{len(caps)}", (a, b), "", f"{e.value:.6g}"))
+        found.append((*_pair(a, b), e.value))
+    # kpex lists its capacitors in no fixed order: sorted, the netlist is the same every run
+    caps = [Line(f"Cw{k}", (a, b), "", f"{v:.6g}") for k, (a, b, v) in enumerate(sorted(found))]
     if len(floating) != (mim_plates if mim_plates else 0):
         raise NetlistError(f"{kp.netlist}: kpex nets with no schematic net: {', '.join(sorted(floating))}"
                            f" ({mim_plates} MIM top plates expected)")

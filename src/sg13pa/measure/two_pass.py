@@ -17,11 +17,13 @@ Steps: the operating point from scratch (every unit off, Newton then ngspice's s
 only where that fails to converge, pass 1, a supply sweep from 0 V; then the deck itself from the
 node voltages of either, where Newton alone converges. An operating point that fails both ways, an
 ngspice error, or a deck that prints no figure fails the run (exit 1). Each step's iteration count,
-and how many of the deck's operating points needed ngspice's stepping, go to start.log.
+and how many of the deck's operating points needed ngspice's stepping, go to start.log; the
+sha256 of each file the run reads besides signoff's header and netlist to inputs.sha256.
 """
 from __future__ import annotations
 
 import dataclasses
+import hashlib
 import math
 import os
 import pathlib
@@ -252,13 +254,33 @@ def figures(stdout: str) -> list[str]:
     return [ln.strip() for ln in stdout.splitlines() if FIGURE.match(ln.strip())]
 
 
+RECORD = "inputs.sha256"
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.I | re.M)
+
+
+def run_record(deck_path: pathlib.Path, deck_text: str) -> str:
+    """sha256 and path of every file the run reads beside signoff's header and netlist (the deck,
+    its includes, this runner), in sha256sum's form: signoff records no file of a command bench."""
+    files = [deck_path, *(pathlib.Path(m) for m in INCLUDE.findall(deck_text)), pathlib.Path(__file__)]
+    lines = []
+    for f in files:
+        f = (ROOT / f if not f.is_absolute() else f).resolve()
+        if not f.is_file():
+            raise RunError(f"missing file {f}")
+        name = f.relative_to(ROOT) if f.is_relative_to(ROOT) else f
+        lines.append(f"{hashlib.sha256(f.read_bytes()).hexdigest()}  {name}")
+    return "\n".join(lines) + "\n"
+
+
 def run(deck_path: pathlib.Path) -> list[str]:
     header, netlist, work = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST"), pathlib.Path(_env("SIGNOFF_DIR"))
     vdd, temp = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
     for p in (deck_path, pathlib.Path(header), pathlib.Path(netlist)):
         if not p.is_file():
             raise RunError(f"missing file {p}")
-    title, body, control = split_deck(deck_path.read_text().replace("$ROOT", str(ROOT)))
+    deck_text = deck_path.read_text().replace("$ROOT", str(ROOT))
+    (work / RECORD).write_text(run_record(deck_path, deck_text))
+    title, body, control = split_deck(deck_text)
     net_text = pathlib.Path(netlist).read_text()
     units = npn_units(pathlib.Path(netlist), body)
     corner = hbt_section(pathlib.Path(header).read_text())

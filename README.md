@@ -52,8 +52,13 @@ where that fails, then the deck from its node voltages by Newton (the wilson_bia
 holds start.log with its iteration counts.
 
 `make` fails when a hand figure of the summary leaves its limit or an input it reads is missing;
-`make crosscheck` runs the sign-off first, and fails on a report whose compared items did not
-pass or whose recorded inputs are not what the current design builds.
+`make crosscheck` runs the sign-off first. The cross-checks of npn_array, rppd, cmim_array and the
+bias core's IQ fail on a report whose compared spec items did not pass, or whose recorded inputs
+(bench include, test-cell netlist, bench deck, and for t_wilson_bias the own extracted netlist as
+it is on disk) are not what the current design builds. A compared item on `signoff/pending`
+(wilson_bias_iq today) is accepted with a printed PENDING line and still compared. The deck of the
+bias core's dc bench is not held: signoff records no file of a command bench (`signoff/pending`,
+row `crosscheck:wilson_bias_iq`).
 
 ## Sign-off
 
