@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_guard_ring_check.py  guard-ring layout check on small GDS cases
+# -----------------------------------------------------------------------------
 """The guard-ring layout check on small GDS cases (tests/cases/guard_ring/make_cases.py writes
 them into a scratch folder): one line per device, a verdict, and the exit code."""
 import importlib.util
@@ -28,7 +31,8 @@ def run(path, *args):
 
 @pytest.mark.parametrize("case, code, device_lines, says", [
     ("ring_present", 0, ["ok    npn13G2"], "PASS, 1 devices"),
-    ("ring_removed", 1, ["FAIL  npn13G2"], "FAIL, 1 of 1 devices outside a guard ring"),
+    ("ring_removed", 1, ["FAIL  npn13G2"], "outside a guard ring: no p-tap ring around it"),
+    ("npn_moved_out", 1, ["FAIL  npn13G2"], "npn13G2 at (30.00, 0.00) um: outside a guard ring: no p-tap ring around it"),
     ("one_gap", 1, ["FAIL  npn13G2"], "does not close (a gap)"),
     ("no_contacts", 1, ["FAIL  npn13G2"], "has no contacts under Metal1"),
     ("wrong_net", 1, ["FAIL  npn13G2"], "is on VCC, not on GND"),
@@ -46,6 +50,21 @@ def test_case(cases, case, code, device_lines, says):
     assert [ln[:len(d)] for ln, d in zip(lines, device_lines)] == device_lines
     assert len(lines) == len(device_lines) + 1          # one line per device, then the verdict
     assert says in "\n".join(lines)
+
+
+def test_own_pcell_ring_is_no_candidate(cases):
+    """The npn13G2 PCell's own 6.30 x 6.71 um diffusion ring is not taken for a guard ring."""
+    for case in ("ring_removed", "npn_moved_out"):
+        rc, lines = run(cases / f"{case}.gds")
+        assert rc == 1 and "6.30 x 6.71" not in "\n".join(lines), lines
+
+
+@pytest.mark.xfail(strict=True, reason="a device cell's own Activ is left out by cell; an npn13G2 whose PCell "
+                                       "shapes are copied into the top cell keeps its own diffusion ring as a "
+                                       "candidate, so the line names that ring and not a missing one")
+def test_flat_npn_without_ring(cases):
+    rc, lines = run(cases / "npn_flat_no_ring.gds")
+    assert rc == 1 and "no p-tap ring around it" in lines[0], lines
 
 
 @pytest.mark.parametrize("case, first, second", [("two_ringed_first", "ok", "FAIL"),

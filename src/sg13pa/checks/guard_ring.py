@@ -1,10 +1,14 @@
+# -----------------------------------------------------------------------------
+# guard_ring.py  layout check: every device inside its tap ring
+# -----------------------------------------------------------------------------
 """Guard-ring layout check: every npn13G2 and every MOS of a cell lies inside a closed,
 contacted tap ring of the right kind, on the right net. Reads the GDS with klayout.db.
 
 Devices (flattened top cell):
 - npn13G2: one per TRANS marker holding emitter windows; its emitter windows must be ringed.
 - MOS: one per Activ island under GatPoly; pmos where its channel lies in NWell, else nmos.
-Rings: Activ islands touching no GatPoly and no EmWind; p-tap when wholly under pSD and clear of
+Rings: Activ islands touching no GatPoly and no EmWind, leaving out the Activ that a device's
+own cell draws (the npn13G2 PCell's diffusion ring); p-tap when wholly under pSD and clear of
 NWell, n-tap when in NWell and clear of pSD. A ring is closed when the device lies in one of
 its holes; a gap leaves no hole.
 A ring qualifies for a device when it is
@@ -78,11 +82,12 @@ def _read(path: pathlib.Path, top: str | None) -> tuple[db.Layout, db.Cell]:
 
 
 class Cell:
-    """Flat regions of one cell and its connectivity."""
+    """Flat regions of one cell and the Activ its device cells draw."""
 
     def __init__(self, ly: db.Layout, top: db.Cell):
         self.ly, self.top = ly, top
         self.dbu = ly.dbu
+        self.own_activ = self._device_activ()
 
     def index(self, name: str, purpose: str = "drawing") -> int | None:
         return self.ly.find_layer(*layer(name, purpose))
@@ -107,6 +112,28 @@ class Cell:
                     if sh.is_text():
                         out.append((sh.text.string, m, sh.text.trans.disp.to_p()))
         return out
+
+    def _own(self, cell: db.Cell, name: str) -> db.Region:
+        li = self.index(name)
+        return db.Region() if li is None else db.Region(cell.shapes(li))
+
+    def _device_activ(self) -> db.Region:
+        """Activ drawn by leaf cells that hold a device (a TRANS marker, emitter windows, or Activ
+        under their own GatPoly): the npn13G2 PCell's own diffusion ring is no guard ring."""
+        cells = {c.cell_index() for c in self.ly.each_cell()
+                 if c.cell_index() != self.top.cell_index() and c.child_instances() == 0
+                 and (not self._own(c, "TRANS").is_empty() or not self._own(c, "EmWind").is_empty()
+                      or not (self._own(c, "Activ") & self._own(c, "GatPoly")).is_empty())}
+        out = db.Region()
+        li = self.index("Activ")
+        if li is None or not cells:
+            return out
+        it = self.top.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.cell_index() in cells and it.shape().polygon is not None:
+                out.insert(it.shape().polygon.transformed(it.trans()))
+            it.next()
+        return out.merged()
 
 
 def devices(c: Cell) -> list[Device]:
@@ -134,7 +161,7 @@ class Rings:
     def __init__(self, c: Cell):
         self.c = c
         activ, gat, psd, nwell = c.region("Activ"), c.region("GatPoly"), c.region("pSD"), c.region("NWell")
-        taps = activ.not_interacting(gat).not_interacting(c.region("EmWind"))
+        taps = (activ - c.own_activ).not_interacting(gat).not_interacting(c.region("EmWind"))
         self.nwell = nwell
         self.by_kind = {"p": taps.inside(psd).not_interacting(nwell), "n": taps.inside(nwell).not_interacting(psd)}
         self.cont, self.m1 = c.region("Cont"), c.region("Metal1")

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# make_cases.py  GDS and netlist cases of the guard-ring check
+# -----------------------------------------------------------------------------
 """Generator of the guard-ring check's GDS cases; the GDS files are written by this script
 (at test time, into a scratch folder) and are not committed.
 
@@ -74,6 +77,13 @@ def mos(cell, ly, kind, x, y, inner_w=None):
     return (x0, y - 0.31 - GAP, x1, y + 1.31 + GAP)
 
 
+def flat_npn(cell, ly, x, y):
+    """An npn13G2 whose PCell shapes are copied into `cell` (no instance of its own)."""
+    v = pcells.variant(ly, "npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
+    inst = cell.insert(db.DCellInstArray(v.cell_index(), db.DTrans(db.DVector(x, y))))
+    inst.flatten()
+
+
 def _new():
     ly = pcells.new_layout()
     return ly, ly.create_cell("case")
@@ -90,6 +100,9 @@ def cases() -> dict:
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0)); npn(c, ly, 20, 0); out["two_ringed_first"] = ly
     ly, c = _new(); npn(c, ly, 0, 0); ring(c, ly, *npn(c, ly, 20, 0)); out["two_ringed_second"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), kind="n", net="GND"); out["npn_in_n_ring"] = ly
+    # the ring drawn where the npn13G2 was, the npn13G2 30 um to the right of it
+    ly, c = _new(); b = npn(c, ly, 30, 0); ring(c, ly, *(v - d for v, d in zip(b, (30, 0, 30, 0)))); out["npn_moved_out"] = ly
+    ly, c = _new(); flat_npn(c, ly, 0, 0); out["npn_flat_no_ring"] = ly
     # two drawn rings around one npn13G2: the inner one good and the outer one uncontacted, and the reverse
     ly, c = _new(); b = npn(c, ly, 0, 0); ring(c, ly, *b); ring(c, ly, *(v + d for v, d in zip(b, (-3, -3, 3, 3))),
                                                               contacts=False, net="GND2"); out["good_in_bad"] = ly
