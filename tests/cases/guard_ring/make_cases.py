@@ -34,9 +34,11 @@ def _box(cell, ly, name, x0, y0, x1, y1, purpose="drawing"):
     cell.shapes(_li(ly, name, purpose)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def ring(cell, ly, x0, y0, x1, y1, kind="p", net="GND", contacts=True, gap=False, sides_only=False):
+def ring(cell, ly, x0, y0, x1, y1, kind="p", net="GND", contacts=True, gap=False, sides_only=False, hole=None):
     """A ring whose diffusion's inner edge is (x0, y0, x1, y1); gap: the right strip is cut;
-    sides_only: contacts on the left and right strips only, 0.17 um inside their outer edges."""
+    sides_only: contacts on the left and right strips only, 0.17 um inside their outer edges;
+    net None: no label; hole (n form): the ring's NWell is a frame around this box instead of
+    one box over everything inside."""
     strips = [(x0 - W, y0 - W, x1 + W, y0), (x0 - W, y1, x1 + W, y1 + W), (x0 - W, y0, x0, y1)]
     if gap:
         ym = (y0 + y1) / 2
@@ -56,8 +58,18 @@ def ring(cell, ly, x0, y0, x1, y1, kind="p", net="GND", contacts=True, gap=False
                     x, y = cx0 + i * PITCH, cy0 + j * PITCH
                     _box(cell, ly, "Cont", x, y, x + CONT, y + CONT)
     if kind == "n":
-        _box(cell, ly, "NWell", x0 - W - 0.5, y0 - W - 0.5, x1 + W + 0.5, y1 + W + 0.5)
-    cell.shapes(_li(ly, "Metal1", "label")).insert(db.DText(net, db.DTrans(x0 - W / 2, (y0 + y1) / 2)))
+        outer = (x0 - W - 0.5, y0 - W - 0.5, x1 + W + 0.5, y1 + W + 0.5)
+        if hole is None:
+            _box(cell, ly, "NWell", *outer)
+        else:
+            frame = db.Region(db.DBox(*outer).to_itype(ly.dbu)) - db.Region(db.DBox(*hole).to_itype(ly.dbu))
+            cell.shapes(_li(ly, "NWell")).insert(frame)
+    if net is not None:
+        label(cell, ly, net, x0 - W / 2, (y0 + y1) / 2)
+
+
+def label(cell, ly, net, x, y):
+    cell.shapes(_li(ly, "Metal1", "label")).insert(db.DText(net, db.DTrans(x, y)))
 
 
 def npn(cell, ly, x, y):
@@ -110,6 +122,15 @@ def cases() -> dict:
     ring(c, ly, *(v + d for v, d in zip(b, (-3, -3, 3, 3)))); out["bad_in_good"] = ly
     ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0), kind="n", net="S"); out["pmos_in_n_ring"] = ly
     ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0), kind="p", net="GND"); out["nmos_in_p_ring"] = ly
+
+    # the pmos's own NWell is (-0.31, -0.31, 1.12, 1.31); the ring's NWell a frame whose hole is
+    # that box grown by 0.5 um, by 0.005 um (one step of the 5 nm grid apart), or the box itself (touching)
+    pmos_well = (-0.31, -0.31, 1.12, 1.31)
+    for name, grow in (("pmos_separate_well", 0.5), ("pmos_well_apart", 0.005), ("pmos_well_touching", 0.0)):
+        ly, c = _new(); b = mos(c, ly, "pmos", 0, 0)
+        ring(c, ly, *b, kind="n", net="S", hole=tuple(v + d for v, d in zip(pmos_well, (-grow, -grow, grow, grow))))
+        out[name] = ly
+
     # contacts on the side strips only: the top and bottom strips' middle lies (inner width + 0.34 um) / 2
     # from the nearest contact; 19.6 um inside the check's 10 um reach, 19.72 um just past it
     ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0, inner_w=19.6), sides_only=True); out["reach_inside"] = ly
