@@ -2,7 +2,8 @@
 # guard_ring.py  layout check: every device inside its tap ring
 # -----------------------------------------------------------------------------
 """Guard-ring layout check: every npn13G2 and every MOS of a cell lies inside a closed,
-contacted tap ring of the right kind, on the right net. Reads the GDS with klayout.db.
+contacted tap ring of the right kind, on the right net. Reads the GDS with klayout.db and the
+cell's schematic netlist.
 
 Devices (flattened top cell):
 - npn13G2: one per TRANS marker holding emitter windows; its emitter windows must be ringed.
@@ -16,35 +17,41 @@ A ring qualifies for a device when it is
   the pmos's;
 - contacted: Cont on it under Metal1, every point of the ring within CONTACT_REACH_UM of one
   (half of LU.b, the latch-up rule's 20 um to a tie);
-- on the right net, traced through Cont, Metal1 ... TopMetal2 to the top cell's labels: a p-tap
-  ring on a net labelled with a --p-net name (GND unless named); an n-tap ring on a net
-  labelled with an --n-net name, or on a source or drain net of a pmos inside the same ring
-  (a well tied to one of its own devices; the check cannot tell source from drain).
+- on the right net, traced through Cont, Metal1 ... TopMetal2 to the top cell's labels, every
+  label on it allowed: a p-tap ring's labels are --p-net names (GND unless named). An n-tap
+  ring passes when its labels are --n-net names; otherwise the schematic decides. Its labels
+  must then be bulk nets of the schematic's sg13_lv_pmos, and the net must match such a bulk
+  net by its MOS connections (see Matcher), which is all that an unlabelled ring is judged by.
+  A pmos with neither an --n-net label nor a schematic is not passed.
 
 Prints one line per device and a verdict. Exit 0 when every device is ringed; 1 when any is
-not, or the cell has no device (nothing checked is no pass); 2 when the GDS cannot be read.
+not, or the cell has no device (nothing checked is no pass); 2 when the GDS or the netlist
+cannot be read. The schematic is --netlist, else build/netlist/CELL.spice when the GDS is
+build/gds/CELL.gds and that file is there.
 
-    python -m sg13pa.checks.guard_ring build/gds/t_guard_ring.gds [--top CELL] [--p-net GND] [--n-net VCC]
+    python -m sg13pa.checks.guard_ring build/gds/t_guard_ring.gds [--top CELL] [--netlist SPICE]
+        [--p-net GND] [--n-net VCC]
 """
 from __future__ import annotations
 
 import argparse
 import dataclasses
 import pathlib
-import sys
 
 import klayout.db as db
 
+from ..extract.schematic import NetlistError, flatten
 from ..tech.layers import layer
 
 CONTACT_REACH_UM = 10.0
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 SAYS = "outside a guard ring"
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 class CheckError(Exception):
-    """The check cannot run: an unreadable GDS, no top cell, a layer the kit does not name."""
+    """The check cannot run: an unreadable GDS or netlist, no top cell, a layer the kit does not name."""
 
 
 @dataclasses.dataclass
@@ -82,12 +89,15 @@ def _read(path: pathlib.Path, top: str | None) -> tuple[db.Layout, db.Cell]:
 
 
 class Cell:
-    """Flat regions of one cell and the Activ its device cells draw."""
+    """Flat regions of one cell, its top-level labels, and the Activ its device cells draw."""
 
     def __init__(self, ly: db.Layout, top: db.Cell):
         self.ly, self.top = ly, top
         self.dbu = ly.dbu
+        self.labels = self._labels()
         self.own_activ = self._device_activ()
+        # Flat from here on, so that every net is a net of the top cell and clusters compare.
+        top.flatten(-1, True)
 
     def index(self, name: str, purpose: str = "drawing") -> int | None:
         return self.ly.find_layer(*layer(name, purpose))
@@ -100,7 +110,7 @@ class Cell:
         r.merged_semantics = True
         return r.merged()
 
-    def labels(self) -> list[tuple[str, str, db.Point]]:
+    def _labels(self) -> list[tuple[str, str, db.Point]]:
         """(net, metal, position) of every label or pin text of the top cell on a metal."""
         out = []
         for m in METALS:
@@ -155,6 +165,53 @@ def devices(c: Cell) -> list[Device]:
     return out
 
 
+class Schematic:
+    """The cell's schematic, flattened: its pmos bulk nets and its MOS devices for matching."""
+
+    def __init__(self, path: pathlib.Path, cell: str):
+        try:
+            flat = flatten(path, cell)
+        except NetlistError as e:
+            raise CheckError(f"schematic netlist: {e}") from None
+        self.mos = []                       # (kind, {role: {net}}), bulk kept for pmos only
+        for d in flat.devices:
+            kind = MOS_MODELS.get(d.model)
+            if kind is None:
+                continue
+            drain, gate, source, bulk = d.nets
+            terms = {"sd": {drain, source}, "g": {gate}}
+            if kind == "pmos":
+                terms["b"] = {bulk}
+            self.mos.append((kind, terms))
+        self.bulk = sorted({net for kind, terms in self.mos if kind == "pmos" for net in terms["b"]})
+
+
+def _refine(nets: dict, devs: list) -> dict:
+    """Colour refinement of the bipartite net/device graph: a net's colour is its start colour
+    and the colours of the devices on it by terminal role, a device's the colours of its nets.
+    Rounds go on until the partition stops splitting, at most one round per net."""
+    color = dict(nets)
+    on = {n: [] for n in nets}
+    for k, (_, terms) in enumerate(devs):
+        for role, ns in terms.items():
+            for n in ns:
+                on[n].append((k, role))
+
+    def canon(sigs: dict) -> dict:
+        index = {s: i for i, s in enumerate(sorted(set(sigs.values()), key=repr))}
+        return {key: index[s] for key, s in sigs.items()}
+
+    color = canon(color)
+    for _ in range(len(nets) + 1):
+        dev = canon({k: (kind, tuple(sorted((role, color[n]) for role, ns in terms.items() for n in ns)))
+                     for k, (kind, terms) in enumerate(devs)})
+        new = canon({n: (color[n], tuple(sorted((dev[k], role) for k, role in on[n]))) for n in nets})
+        if len(set(new.values())) == len(set(color.values())):
+            break
+        color = new
+    return color
+
+
 class Rings:
     """Tap islands of both kinds, with connectivity for their nets."""
 
@@ -167,7 +224,7 @@ class Rings:
         self.cont, self.m1 = c.region("Cont"), c.region("Metal1")
         self._l2n = self._connect(c)
         self._facts: dict = {}
-        self._labels = c.labels()
+        self._labels = c.labels
 
     def _connect(self, c: Cell) -> db.LayoutToNetlist:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(c.ly, c.top, []))
@@ -183,15 +240,16 @@ class Rings:
         cont = mk("Cont")
         metals = [mk(m) for m in METALS]
         cuts = [mk(v) for v in CUTS]
-        for r in [diff, cont] + metals:
+        for r in [diff, gat, cont] + metals:
             l2n.connect(r)
         l2n.connect(diff, cont)
+        l2n.connect(gat, cont)
         l2n.connect(cont, metals[0])
         for k, v in enumerate(cuts):
             l2n.connect(metals[k], v)
             l2n.connect(v, metals[k + 1])
         l2n.extract_netlist()
-        self._diff, self._metals = diff, dict(zip(METALS, metals))
+        self._diff, self._gat, self._metals = diff, gat, dict(zip(METALS, metals))
         return l2n
 
     def _net_at(self, region, p: db.Point):
@@ -224,13 +282,54 @@ class Rings:
                 names.add(name)
         return sorted(names)
 
-    def device_nets(self, devs: list[Device]) -> set:
-        """Clusters of the MOS sources and drains, probed at their contacts."""
-        out = set()
+    def mos_terminals(self, dev: Device) -> dict:
+        """Nets of a MOS island: one probe per source/drain strip and per gate finger; for a pmos
+        also the nets of the contacted n-tap rings in its NWell (its bulk)."""
+        sd = set()
+        for strip in (dev.footprint - dev.channel).each():
+            on = self.cont.inside(db.Region(strip))
+            if not on.is_empty():
+                sd.add(self._net_at(self._diff, next(on.each()).bbox().center()))
+        gate = {self._net_at(self._gat, p.bbox().center()) for p in dev.channel.each()}
+        terms = {"sd": sd - {None}, "g": gate - {None}}
+        if dev.kind == "pmos":
+            wells = self.nwell.interacting(dev.channel)
+            rings = self.by_kind["n"].interacting(wells)
+            terms["b"] = {self.net_of(db.Region(p)) for p in rings.each()} - {None}
+        return terms
+
+
+class Matcher:
+    """Layout nets matched to schematic nets by their MOS connections: source/drain, gate, and
+    a pmos's bulk (in the layout, the n-tap rings in its NWell). npn13G2, resistors, capacitors
+    and the nmos bulk are left out on both sides. Labelled nets start from their names, so a
+    layout net only matches a schematic net of the same name."""
+
+    def __init__(self, rings: Rings, devs: list[Device], schematic: Schematic):
+        nets: dict = {}
+        graph = []
+        layout_names = {name for name, _, _ in rings.c.labels}
         for dev in devs:
-            sd = dev.footprint - dev.channel
-            out |= {self._net_at(self._diff, c.bbox().center()) for c in self.cont.inside(sd).each()}
-        return out - {None}
+            if dev.kind == "npn13G2":
+                continue
+            terms = {role: {("layout", n) for n in ns} for role, ns in rings.mos_terminals(dev).items()}
+            graph.append((dev.kind, terms))
+            for ns in terms.values():
+                for key in ns:
+                    if key not in nets:
+                        names = rings.labels_on(key[1])
+                        nets[key] = ("named", *names) if names else ("unnamed",)
+        for kind, terms in schematic.mos:
+            terms = {role: {("schematic", n) for n in ns} for role, ns in terms.items()}
+            graph.append((kind, terms))
+            for ns in terms.values():
+                for key in ns:
+                    nets.setdefault(key, ("named", key[1]) if key[1] in layout_names else ("unnamed",))
+        self.color = _refine(nets, graph)
+
+    def candidates(self, cluster) -> list[str]:
+        want = self.color.get(("layout", cluster))
+        return sorted(n for side, n in self.color if side == "schematic" and self.color[(side, n)] == want)
 
 
 def _hole_holding(poly: db.Polygon, footprint: db.Region) -> bool:
@@ -246,7 +345,42 @@ def _size(poly: db.Polygon, dbu: float) -> str:
     return f"{b.width():.2f} x {b.height():.2f} um"
 
 
-def judge(dev: Device, rings: Rings, p_nets: list[str], n_nets: list[str], devs: list[Device]) -> Verdict:
+def _net_verdict(kind: str, size: str, f: dict, p_nets: list[str], n_nets: list[str],
+                 schematic: Schematic | None, matcher) -> tuple[bool, str]:
+    """Whether a contacted ring's net is allowed, and the words for it."""
+    names, cts = f["names"], f["contacts"]
+    on = ", ".join(names) if names else "an unlabelled net"
+    if kind == "p":
+        bad = [n for n in names if n not in p_nets]
+        if names and not bad:
+            return True, f"in p-tap ring {size} on {on}, {cts} contacts"
+        return False, _wrong_names(kind, size, names, bad, " or ".join(p_nets))
+
+    if names and all(n in n_nets for n in names):
+        return True, f"in n-tap ring {size} on {on} (--n-net), {cts} contacts"
+    if schematic is None:
+        return False, (f"n-tap ring {size} is on {on}, and with no schematic netlist"
+                       f"{'' if n_nets else ' and no --n-net'} its net cannot be judged")
+    need = [f"--n-net {n}" for n in n_nets] + [f"the schematic's pmos bulk {b}" for b in schematic.bulk]
+    bad = [n for n in names if n not in n_nets and n not in schematic.bulk]
+    if bad:
+        return False, _wrong_names(kind, size, names, bad, " or ".join(need) or "a pmos bulk net (the schematic has no pmos)")
+    found = matcher.candidates(f["cluster"])
+    if not found:
+        return False, f"n-tap ring {size} is on {on}, which matches no pmos bulk net of the schematic by its MOS connections"
+    return True, f"in n-tap ring {size} on {on}, matched to the schematic's pmos bulk {', '.join(found)}, {cts} contacts"
+
+
+def _wrong_names(kind: str, size: str, names: list[str], bad: list[str], need: str) -> str:
+    if not names:
+        return f"{kind}-tap ring {size} is on an unlabelled net, not on {need}"
+    if len(names) == 1:
+        return f"{kind}-tap ring {size} is on {names[0]}, not on {need}"
+    return f"{kind}-tap ring {size} joins the labelled nets {', '.join(names)} (a short), and {', '.join(bad)} is not {need}"
+
+
+def judge(dev: Device, rings: Rings, p_nets: list[str], n_nets: list[str],
+          schematic: Schematic | None = None, matcher=None) -> Verdict:
     dbu = rings.c.dbu
     kind = "n" if dev.kind == "pmos" else "p"
     other = "p" if kind == "n" else "n"
@@ -273,36 +407,39 @@ def judge(dev: Device, rings: Rings, p_nets: list[str], n_nets: list[str], devs:
         if f["far"]:
             reasons.append(f"{kind}-tap ring {size} has parts over {CONTACT_REACH_UM:g} um from a contact")
             continue
-        ring = f["region"]
         if kind == "n":
-            wells = [w for w in rings.nwell.each() if not (db.Region(w) & dev.channel).is_empty()]
-            if not any(not (db.Region(w) & ring).is_empty() for w in wells):
+            wells = rings.nwell.interacting(dev.channel)
+            if not wells.interacting(f["region"]).count():
                 reasons.append(f"n-tap ring {size} is not in the pmos's NWell")
                 continue
-        cluster, names = f["cluster"], f["names"]
-        wanted = p_nets if kind == "p" else n_nets
-        hit = [n for n in names if n in wanted]
-        if hit:
-            return Verdict(dev, True, f"in {kind}-tap ring {size} on {hit[0]}, {cts} contacts")
-        if kind == "n" and cluster is not None:
-            inside = [d for d in devs if d.kind == "pmos" and _hole_holding(poly, d.footprint)]
-            if cluster in rings.device_nets(inside):
-                return Verdict(dev, True, f"in n-tap ring {size} on a source/drain net of its pmos set"
-                                          f"{' ' + names[0] if names else ' (unlabelled)'}, {cts} contacts")
-        on = ", ".join(names) if names else "an unlabelled net"
-        need = list(wanted) + (["a source/drain net of a pmos inside it"] if kind == "n" else [])
-        reasons.append(f"{kind}-tap ring {size} is on {on}, not on {' or '.join(need) or 'a named net'}")
+        ok, text = _net_verdict(kind, size, f, p_nets, n_nets, schematic, matcher)
+        if ok:
+            return Verdict(dev, True, text)
+        reasons.append(text)
     return Verdict(dev, False, "; ".join(reasons + gap))
 
 
-def check(path: pathlib.Path, top: str | None = None, p_nets=("GND",), n_nets=()) -> tuple[str, list[Verdict]]:
+def check(path: pathlib.Path, top: str | None = None, p_nets=("GND",), n_nets=(),
+          netlist: pathlib.Path | None = None) -> tuple[str, list[Verdict]]:
     ly, cell = _read(path, top)
+    name = cell.name
+    schematic = Schematic(netlist, name) if netlist is not None else None
     c = Cell(ly, cell)
     devs = devices(c)
     if not devs:
-        return cell.name, []
+        return name, []
     rings = Rings(c)
-    return cell.name, [judge(d, rings, list(p_nets), list(n_nets), devs) for d in devs]
+    pmos = any(d.kind == "pmos" for d in devs)
+    matcher = Matcher(rings, devs, schematic) if pmos and schematic is not None else None
+    return name, [judge(d, rings, list(p_nets), list(n_nets), schematic, matcher) for d in devs]
+
+
+def default_netlist(gds: pathlib.Path, top: str | None) -> pathlib.Path | None:
+    """build/netlist/<cell>.spice beside build/gds/<cell>.gds, when it is there."""
+    if gds.parent.name != "gds":
+        return None
+    path = gds.parent.parent / "netlist" / f"{top or gds.stem}.spice"
+    return path if path.is_file() else None
 
 
 def report(name: str, verdicts: list[Verdict]) -> tuple[list[str], bool]:
@@ -326,11 +463,16 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m sg13pa.checks.guard_ring", description=__doc__.splitlines()[0])
     ap.add_argument("gds", type=pathlib.Path)
     ap.add_argument("--top", help="cell to check (default: the only top cell)")
+    ap.add_argument("--netlist", type=pathlib.Path,
+                    help="the cell's schematic (default: build/netlist/CELL.spice beside build/gds/CELL.gds, if there)")
     ap.add_argument("--p-net", action="append", help="net a p-tap ring may be on (repeatable; default GND)")
     ap.add_argument("--n-net", action="append", default=[], help="net an n-tap ring may be on (repeatable)")
     a = ap.parse_args(argv)
+    netlist = a.netlist if a.netlist is not None else default_netlist(a.gds, a.top)
     try:
-        name, verdicts = check(a.gds, a.top, a.p_net or ["GND"], a.n_net)
+        if netlist is not None and not netlist.is_file():
+            raise CheckError(f"{netlist}: no such netlist file")
+        name, verdicts = check(a.gds, a.top, a.p_net or ["GND"], a.n_net, netlist)
     except CheckError as e:
         print(f"guard_ring: ERROR, {e}")
         return 2

@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # make_cases.py  GDS and netlist cases of the guard-ring check
 # -----------------------------------------------------------------------------
-"""Generator of the guard-ring check's GDS cases; the GDS files are written by this script
-(at test time, into a scratch folder) and are not committed.
+"""Generator of the guard-ring check's GDS cases and their schematic netlists; both are written
+by this script (at test time, into a scratch folder) and are not committed.
 
 Each case is one top cell 'case' with kit PCells (npn13G2, nmos, pmos) and rings drawn here as
 plain boxes, not by prims/guard_ring, so the check is not judged by the generator it guards.
@@ -78,15 +78,28 @@ def npn(cell, ly, x, y):
     return (x + NPN_BOX[0] - GAP, y + NPN_BOX[1] - GAP, x + NPN_BOX[2] + GAP, y + NPN_BOX[3] + GAP)
 
 
-def mos(cell, ly, kind, x, y, inner_w=None):
-    """A 1 um / 0.13 um MOS at (x, y); returns its ring's inner box (inner_w wide if given)."""
+def mos(cell, ly, kind, x, y, inner_w=None, tie="S"):
+    """A 1 um / 0.13 um MOS at (x, y); returns its ring's inner box (inner_w wide if given).
+    tie: the strip strapped to the ring, the source (left, to the left strap), the drain (right,
+    to the right strap), or None."""
     v = pcells.variant(ly, kind, {"w": "1u", "l": "0.13u", "ng": "1"})
     cell.insert(db.DCellInstArray(v.cell_index(), db.DTrans(db.DVector(x, y))))
     x0 = x - 0.31 - GAP
     x1 = x0 + inner_w if inner_w else x + 1.12 + GAP
-    # the source strip (left) tied by Metal1 to the ring's left strap
-    _box(cell, ly, "Metal1", x0 - W / 2, y + 0.3, x + 0.23, y + 0.7)
+    if tie == "S":
+        _box(cell, ly, "Metal1", x0 - W / 2, y + 0.3, x + 0.23, y + 0.7)
+    elif tie == "D":
+        _box(cell, ly, "Metal1", x + 0.58, y + 0.3, x1 + W / 2, y + 0.7)
     return (x0, y - 0.31 - GAP, x1, y + 1.31 + GAP)
+
+
+def diode(cell, ly, x, y):
+    """Gate of the MOS at (x, y) tied to its drain: a poly pad above the channel, one contact,
+    Metal1 over to the drain strip."""
+    _box(cell, ly, "GatPoly", x + 0.29, y + 1.18, x + 0.52, y + 1.52)
+    _box(cell, ly, "Cont", x + 0.325, y + 1.28, x + 0.485, y + 1.44)
+    _box(cell, ly, "Metal1", x + 0.29, y + 1.24, x + 0.74, y + 1.50)
+    _box(cell, ly, "Metal1", x + 0.58, y + 1.0, x + 0.74, y + 1.50)
 
 
 def flat_npn(cell, ly, x, y):
@@ -109,6 +122,8 @@ def cases() -> dict:
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), gap=True); out["one_gap"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), contacts=False); out["no_contacts"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), net="VCC"); out["wrong_net"] = ly
+    # a second label, VCC, on the ring's right strap
+    ly, c = _new(); b = npn(c, ly, 0, 0); ring(c, ly, *b); label(c, ly, "VCC", b[2] + W / 2, 0); out["ring_net_shorted"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0)); npn(c, ly, 20, 0); out["two_ringed_first"] = ly
     ly, c = _new(); npn(c, ly, 0, 0); ring(c, ly, *npn(c, ly, 20, 0)); out["two_ringed_second"] = ly
     ly, c = _new(); ring(c, ly, *npn(c, ly, 0, 0), kind="n", net="GND"); out["npn_in_n_ring"] = ly
@@ -131,11 +146,49 @@ def cases() -> dict:
         ring(c, ly, *b, kind="n", net="S", hole=tuple(v + d for v, d in zip(pmos_well, (-grow, -grow, grow, grow))))
         out[name] = ly
 
+    # n rings tied to the drain: labelled D only, or labelled S (as a ring's own pin would be) and so shorted to D
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0, tie="D"), kind="n", net="D"); label(c, ly, "S", 0.15, 0.5)
+    out["pmos_ring_on_drain"] = ly
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0, tie="D"), kind="n", net="S"); label(c, ly, "D", 0.66, 0.5)
+    out["pmos_ring_on_drain_short"] = ly
+
+    # no labels: a diode-connected pmos, its ring on the source (the bulk) or on the drain and gate
+    for name, tie in (("pmos_diode_on_source", "S"), ("pmos_diode_on_drain", "D")):
+        ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0, tie=tie), kind="n", net=None); diode(c, ly, 0, 0)
+        out[name] = ly
+    ly, c = _new(); ring(c, ly, *mos(c, ly, "pmos", 0, 0, tie="D"), kind="n", net=None); out["pmos_plain_on_drain"] = ly
+
+    # two pmos, each in its own ring on its source; the rings' labels as the schematic has them, and swapped
+    for name, nets in (("pmos_two_rings", ("VCC", "R")), ("pmos_two_rings_swapped", ("R", "VCC"))):
+        ly, c = _new()
+        for k, (x, net) in enumerate(zip((0, 20), nets)):
+            ring(c, ly, *mos(c, ly, "pmos", x, 0), kind="n", net=net)
+            label(c, ly, f"D{k + 1}", x + 0.66, 0.5)
+        out[name] = ly
+
     # contacts on the side strips only: the top and bottom strips' middle lies (inner width + 0.34 um) / 2
     # from the nearest contact; 19.6 um inside the check's 10 um reach, 19.72 um just past it
     ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0, inner_w=19.6), sides_only=True); out["reach_inside"] = ly
     ly, c = _new(); ring(c, ly, *mos(c, ly, "nmos", 0, 0, inner_w=19.72), sides_only=True); out["reach_past"] = ly
     ly, c = _new(); _box(c, ly, "Metal1", 0, 0, 5, 5); out["empty"] = ly
+    return out
+
+
+PMOS = "sg13_lv_pmos w=1u l=0.13u ng=1"
+
+
+def _deck(ports: str, *devices: str) -> str:
+    return "\n".join(["* case: guard-ring check case", f".subckt case {ports}", *devices, ".ends case", ""])
+
+
+def netlists() -> dict:
+    """name -> the schematic of that case (cells with a pmos)."""
+    plain = _deck("D G S", f"XM1 D G S S {PMOS}")
+    out = {name: plain for name in ("pmos_in_n_ring", "pmos_separate_well", "pmos_well_apart", "pmos_well_touching",
+                                     "pmos_ring_on_drain", "pmos_ring_on_drain_short", "pmos_plain_on_drain")}
+    out["pmos_diode_on_source"] = out["pmos_diode_on_drain"] = _deck("G S", f"XM1 G G S S {PMOS}")
+    out["pmos_two_rings"] = out["pmos_two_rings_swapped"] = _deck(
+        "D1 D2 G1 G2 VCC R", f"XM1 D1 G1 VCC VCC {PMOS}", f"XM2 D2 G2 R R {PMOS}")
     return out
 
 
@@ -147,6 +200,10 @@ def write_all(out_dir: pathlib.Path) -> list[pathlib.Path]:
     for name, ly in cases().items():
         path = out_dir / f"{name}.gds"
         ly.write(str(path), opts)
+        paths.append(path)
+    for name, text in netlists().items():
+        path = out_dir / f"{name}.spice"
+        path.write_text(text)
         paths.append(path)
     (out_dir / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a GDS stream" * 4)
     return paths
