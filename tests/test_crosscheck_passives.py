@@ -31,6 +31,9 @@ INPUTS = {
     "cmim": ["build/netlist/t_cmim_array.spice", "build/netlist/t_cmim_array_cin.spice", "benches/prims/cmim_array.sp"],
     "wilson": ["build/bench/wilson_bias.inc", "build/netlist/t_wilson_bias.spice", EXTRACTED],
 }
+COMMAND_FILES = ["benches/prims/wilson_dc.sp", "src/sg13pa/measure/two_pass.py"]    # under the root
+RECORD = pathlib.Path("spec/wilson_dc/typ_temp_27_vdd_2.0/inputs.sha256")
+RECORDED = ["benches/prims/wilson_dc.sp", "build/bench/wilson_lv.inc", "src/sg13pa/measure/two_pass.py"]
 NAME_ROWS = [(name, row) for name, (_, rows, *_) in CHECKS.items() for row in rows]
 NAME_INPUTS = [(name, path) for name, paths in INPUTS.items() for path in paths]
 
@@ -72,6 +75,7 @@ def built(tmp_path_factory):
     for _, _, _, decks, _ in CHECKS.values():
         hashes.update({deck: _sha((design.ROOT / deck).read_bytes()) for deck in decks})
     hashes[EXTRACTED] = _sha(EXTRACTED_STAND_IN.encode())
+    hashes.update({path: _sha((design.ROOT / path).read_bytes()) for path in COMMAND_FILES})
     return hashes
 
 
@@ -84,6 +88,9 @@ def root(tmp_path):
         for deck in decks:
             (top / deck).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(design.ROOT / deck, top / deck)
+    for path in COMMAND_FILES:
+        (top / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(design.ROOT / path, top / path)
     (top / EXTRACTED).parent.mkdir(parents=True)
     (top / EXTRACTED).write_text(EXTRACTED_STAND_IN)
     (top / "signoff").mkdir()
@@ -112,6 +119,10 @@ def case(tmp_path, built):
         if edit:
             edit(doc)
         rep.write_text(json.dumps(doc))
+        record = dest / RECORD
+        if record.is_file():
+            record.write_text("".join(f"{built[path] if sha == 'placeholder' else sha}  {path}\n" for sha, path in
+                                      (line.split() for line in record.read_text().splitlines())))
         if values:
             table = dest / "spec" / "values.csv"
             table.write_text(values(table.read_text()))
@@ -144,13 +155,14 @@ def test_pass_case_passes(name, case, root):
     assert _ok(results), _failed(results)
     rows = CHECKS[name][1]
     assert [line.split(":")[0] for _, line in results[:len(rows)]] == [f"PASS spec item {r}" for r in rows]
-    assert [line.split()[2] for _, line in _input_lines(results)] == [p + ":" for p in INPUTS[name]]
+    expected = INPUTS[name] + (RECORDED if name == "wilson" else [])
+    assert [line.split()[2] for _, line in _input_lines(results)] == [p + ":" for p in expected]
     assert all(line.startswith("PASS") and "within 10 %" in line for _, line in results[-len(rows):])
 
 
-def test_wilson_names_the_files_it_cannot_hold(case, root):
-    notes = [line for ok, line in _check("wilson", case("wilson", "pass"), root) if line.startswith("NOTE")]
-    assert len(notes) == 3 and "benches/prims/wilson_dc.sp" in notes[0]
+def test_wilson_holds_the_command_bench_to_its_run_record(case, root):
+    lines = [line for ok, line in _check("wilson", case("wilson", "pass"), root) if "as the run read it" in line]
+    assert [line.split()[2] for line in lines] == [p + ":" for p in RECORDED]
 
 
 # ---- spec items
@@ -333,8 +345,11 @@ def test_committed_cases_fail_as_committed(name, folder, root):
     results = _check(name, CASES / CHECKS[name][2] / folder / "report.json", root)
     assert not _ok(results)
     if folder == "pass":
-        assert _failed(results) == [line for _, line in _input_lines(results)]
-        assert all("not a sha256 hex digest" in line for line in _failed(results))
+        bad = _failed(results)
+        if name == "wilson":          # the run record's placeholders are no record lines at all
+            assert "is not '<sha256>  <path>'" in bad.pop(), bad
+        assert bad == [line for _, line in _input_lines(results)]
+        assert all("not a sha256 hex digest" in line for line in bad)
 
 
 # ---- the 10 % comparisons
@@ -416,15 +431,66 @@ def test_command_exit_codes(name, case, root, capsys):
     assert module.main([]) == 2
 
 
-# ---- a listed miss
+# ---- the command bench's own record
 
-@pytest.mark.xfail(strict=True, reason="signoff records no file of a command bench in the report's inputs, so an "
-                                       "edit of benches/prims/wilson_dc.sp after the run is not seen")
 def test_stale_wilson_dc_deck_fails(case, root):
+    # signoff records no file of a command bench: the runner's own record holds the deck
     deck = root / "benches" / "prims" / "wilson_dc.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text((design.ROOT / "benches" / "prims" / "wilson_dc.sp").read_text() + "* one more comment line\n")
-    assert not _ok(_check("wilson", case("wilson", "pass"), root))
+    bad = _failed(_check("wilson", case("wilson", "pass"), root))
+    assert len(bad) == 1 and "input benches/prims/wilson_dc.sp: stale" in bad[0] and "the run read" in bad[0], bad
+
+
+def test_stale_runner_fails(case, root):
+    runner = root / "src" / "sg13pa" / "measure" / "two_pass.py"
+    runner.write_text(runner.read_text() + "# one more comment line\n")
+    bad = _failed(_check("wilson", case("wilson", "pass"), root))
+    assert len(bad) == 1 and "input src/sg13pa/measure/two_pass.py: stale" in bad[0], bad
+
+
+def test_stale_lv_include_fails(case, root):
+    # one lv device's pair limit changed: the include differs, the bias include and netlist do not
+    dsn = copy.deepcopy(design.load("pa_output"))
+    results = _check("wilson", case("wilson", "pass"), root, dsn=dsn)
+    assert _ok(results), _failed(results)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(crosscheck_wilson.benches, "wilson_bench",
+                   lambda d, s, _real=crosscheck_wilson.benches.wilson_bench: (_real(d, s)[0], _real(d, s)[1] + "* edit\n"))
+        bad = _failed(_check("wilson", case("wilson", "pass"), root, dsn=dsn))
+    assert len(bad) == 1 and "input build/bench/wilson_lv.inc: stale" in bad[0], bad
+
+
+@pytest.mark.parametrize("path", RECORDED)
+def test_run_record_one_digit_off_fails(case, root, path):
+    rep = case("wilson", "pass")
+    record = rep.parent / RECORD
+    lines = []
+    for line in record.read_text().splitlines():
+        sha, name = line.split()
+        lines.append(f"{sha[:-1] + ('0' if sha[-1] != '0' else '1') if name == path else sha}  {name}")
+    record.write_text("\n".join(lines) + "\n")
+    bad = _failed(_check("wilson", rep, root))
+    assert len(bad) == 1 and f"input {path}: stale" in bad[0], bad
+
+
+@pytest.mark.parametrize("path", RECORDED)
+def test_run_record_without_an_entry_fails(case, root, path):
+    rep = case("wilson", "pass")
+    record = rep.parent / RECORD
+    record.write_text("".join(line + "\n" for line in record.read_text().splitlines() if not line.endswith(path)))
+    bad = _failed(_check("wilson", rep, root))
+    assert len(bad) == 1 and f"input {path}: no entry in the run record" in bad[0], bad
+
+
+def test_missing_or_garbled_run_record_fails(case, root):
+    rep = case("wilson", "pass")
+    record = rep.parent / RECORD
+    record.write_text(record.read_text().replace("  build/bench/wilson_lv.inc", " build/bench/wilson_lv.inc"))
+    bad = _failed(_check("wilson", rep, root))
+    assert len(bad) == 1 and "is not '<sha256>  <path>'" in bad[0], bad
+    record.unlink()
+    bad = _failed(_check("wilson", rep, root))
+    assert len(bad) == 1 and "no run record" in bad[0], bad
 
 
 # ---- the real report

@@ -16,14 +16,15 @@ and the own extracted netlist build/extract/t_wilson_bias.spice as it is on disk
 
 The figure comes from the command bench wilson_dc (sg13pa.measure.two_pass on
 benches/prims/wilson_dc.sp, which also reads build/bench/wilson_lv.inc). Signoff records no file
-of a command bench in the report's inputs, so that deck and wilson_lv.inc are not held here, and
-a line says so. build/bench/wilson_bias.inc is in the inputs because benches/prims/mirror_cc.sp
-includes it too. A missing or garbled report, a missing input entry or file, or not exactly one
-compared value fails.
+of a command bench in the report's inputs, so the runner writes its own record, inputs.sha256 in
+the compared point's run folder (spec/wilson_dc/typ_temp_27_vdd_2.0 beside the report), and the
+deck, wilson_lv.inc and the runner are held to that. A missing or garbled report or record, a
+missing input entry or file, or not exactly one compared value fails.
 """
 from __future__ import annotations
 
 import pathlib
+import re
 import sys
 
 from .. import design
@@ -43,7 +44,11 @@ CELL = "t_wilson_bias"
 INCLUDE = "build/bench/wilson_bias.inc"     # the report's input paths, relative to the project root
 NETLIST = f"build/netlist/{CELL}.spice"
 EXTRACTED = f"build/extract/{CELL}.spice"
-NOT_RECORDED = ("benches/prims/wilson_dc.sp", "build/bench/wilson_lv.inc", "src/sg13pa/measure/two_pass.py")
+DECK = "benches/prims/wilson_dc.sp"
+LV_INCLUDE = "build/bench/wilson_lv.inc"
+RUNNER = "src/sg13pa/measure/two_pass.py"
+RUN_RECORD = "spec/wilson_dc/typ_temp_27_vdd_2.0/inputs.sha256"     # beside report.json
+RECORD_LINE = re.compile(r"^([0-9a-f]{64})  (\S+)$")
 
 
 def simulated_iq(rows: list[dict]) -> float:
@@ -81,6 +86,35 @@ def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError
     }
 
 
+def run_record(report_path: pathlib.Path) -> dict[str, str]:
+    """path -> sha256 of the files the wilson_dc run at the compared point read (sg13pa.measure.two_pass)."""
+    path = pathlib.Path(report_path).parent / RUN_RECORD
+    if not path.is_file():
+        raise ReportError(f"no run record {path}: the wilson_dc run at {TYP_WHERE} did not write one")
+    record = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        m = RECORD_LINE.match(line)
+        if not m:
+            raise ReportError(f"{path} line {n}: {line!r} is not '<sha256>  <path>'")
+        record[m.group(2)] = m.group(1)
+    return record
+
+
+def command_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
+    """sha256 of the wilson_dc deck and the runner under root, and of wilson_lv.inc as sg13pa.build writes it."""
+    arr = na.from_design(dsn, split_emitters=True)
+    _, sink_ma = hw.sink_need_ma(_output_units(arr, "out"))
+    _, lv = benches.wilson_bench(dsn, sink_ma)
+    return {DECK: file_sha256(root, DECK), LV_INCLUDE: text_sha256(lv), RUNNER: file_sha256(root, RUNNER)}
+
+
+def record_status(record: dict[str, str], current: dict[str, str | ReportError]) -> list[tuple[bool, str]]:
+    """input_status's lines against the run record instead of the report's inputs."""
+    return [(ok, line.replace("the report's inputs", "the run record").replace("signoff read", "the run read")
+             .replace("as signoff read it", "as the run read it").replace("report entry", "run record entry"))
+            for ok, line in input_status({"inputs": record}, current)]
+
+
 def compare(sim: float, hand: float) -> tuple[bool, str]:
     """Within TOL_IQ of the hand figure; a non-positive hand figure is a failed comparison."""
     if not hand > 0:
@@ -106,11 +140,14 @@ def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path
         dsn = design.load("pa_output") if dsn is None else dsn
         current = current_inputs(dsn, root)
         hand = hand_iq(dsn)
+        command = command_inputs(dsn, root)
     except (OSError, KeyError, ValueError, KitError) as err:
         return lines + [(False, f"FAIL wilson_bias cross-check: the current design does not build: {err}")]
     lines += input_status(report, current)
-    lines += [(True, f"NOTE input {path}: read by the command bench wilson_dc, not in the report's inputs"
-                     " (signoff records no file of a command bench), not held") for path in NOT_RECORDED]
+    try:
+        lines += record_status(run_record(report_path), command)
+    except (OSError, UnicodeDecodeError, ReportError) as err:
+        lines.append((False, f"FAIL wilson_bias cross-check: {err}"))
     return lines + [compare(sim, hand)]
 
 

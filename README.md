@@ -56,9 +56,10 @@ holds start.log with its iteration counts.
 bias core's IQ fail on a report whose compared spec items did not pass, or whose recorded inputs
 (bench include, test-cell netlist, bench deck, and for t_wilson_bias the own extracted netlist as
 it is on disk) are not what the current design builds. A compared item on `signoff/pending`
-(wilson_bias_iq today) is accepted with a printed PENDING line and still compared. The deck of the
-bias core's dc bench is not held: signoff records no file of a command bench (`signoff/pending`,
-row `crosscheck:wilson_bias_iq`).
+(wilson_bias_iq today) is accepted with a printed PENDING line and still compared. Signoff records no file of
+a command bench, so the bias core's runner writes its own record (inputs.sha256 in each run
+folder), and the IQ cross-check holds the dc bench's deck, its includes and the runner to it
+(`signoff/pending`, row `crosscheck:wilson_bias_iq`).
 
 ## Sign-off
 

@@ -18,3 +18,8 @@ written by hand for sg13pa.hand.crosscheck_wilson. The hand IQ of design/pa_outp
 build/netlist/t_wilson_bias.spice and the own extracted netlist build/extract/t_wilson_bias.spice).
 The test writes the current build's hashes into a tmp copy (`case` in the test), with a stand-in
 file for the extracted netlist under a tmp project root, and a case read as committed fails.
+
+The cases that reach the inputs (pass, off, pending, items_failed) hold the wilson_dc run's own
+record, spec/wilson_dc/typ_temp_27_vdd_2.0/inputs.sha256, as sg13pa.measure.two_pass writes it
+(the deck, the two bench includes and the runner), with placeholders that the test fills the
+same way; as committed, its lines are no record lines and fail.
