@@ -87,8 +87,11 @@ and without self-heating (the subcircuit's sw_et = 0) one unit is
 Series: units x R_unit; parallel: R_unit / units. [cb.damp]: 260 x 0.5 / 20.012 + 2 x 35 / 20 =
 6.496 + 3.5 = 9.996 ohm per unit, 0.9996 ohm for ten (typ, 27 degC); 0.935 ohm at bcs and
 1.065 ohm at wcs; the heads (35 % of it) fall 9 % from 27 to 125 degC while the body rises 2 %.
-One ngspice run of the kit's model on a single unit (a scratch deck, not a bench) agreed with
-this formula within 3e-5 (relative) at typ and wcs, -40, 27 and 125 degC.
+The rppd_unit study simulates one [cb.damp] unit through the kit's model library at res_typ,
+res_wcs and res_bcs and at -40, 27 and 125 degC, and divides by this formula (`make -C
+studies/rppd_unit`, commit 5fc2247, 2026-12-21). At 10 uA they agree within 1.6e-10 (relative),
+the resolution of the printed figures; at 2 mA, one unit's share of the bench current, the model
+reads up to 7.6e-7 higher (wcs, 125 degC), a bias dependence that the low-bias formula leaves out.
 
 Mismatch: r3_cmc's local variation acts on the body only: smm_rsh / sqrt(l w) on rsh,
 smm_w / sqrt(l) on w and smm_l / sqrt(w) on l (1.5 % um, 0.01 um, 0.01 um). For the 2 x 3.1 um

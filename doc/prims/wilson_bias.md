@@ -27,8 +27,8 @@ Y ── M_dn (sink, gate Y): VB to GND, on demand        VB ── R_d ── V
   R_s, R_r and R_pu match by construction and heat alike.
 - The reference's collector sits at VCC - 0.4 V; the output's at VCCO = VCC. The hand IQ model
   (`sg13pa.hand.wilson_bias.iq_ma`: VBIC with self-heating per unit, Early effect, avalanche)
-  gives IQ = 10.79 mA at typ, 27 degC, 2.0 V for I_ref = 5 mA (+7.9 % over M I_ref; the probes'
-  +12 to +23 % with the reference at VCE = VBE).
+  gives IQ = 10.79 mA at typ, 27 degC, 2.0 V for I_ref = 5 mA, 7.9 % over M I_ref
+  (`iq_ma(5, 12, 24, 2.0, 0.4, 27)` at commit b783862, 2026-12-21).
 - Sign of the loop: VB up, I_ref up, C_REF down, I_M2 down, Y up, M_dn sinks more: VB down.
 - Why no follower: an npn follower from VCC puts its base at VB + VBE, 1.8 V at -40 degC, no room
   under VCC = 1.8 V; an sg13_lv NMOS follower has its gate at VB + VGS, 1.5 to 1.7 V above its
@@ -38,11 +38,11 @@ Y ── M_dn (sink, gate Y): VB to GND, on demand        VB ── R_d ── V
   current is sized for the sourcing the bases ask (at most about 0.15 mA at cold P1dB), not for
   the reversed base current.
 - Compensation: Y is the dominant node. VB carries C_b (pa_output's RF decoupling) and, through
-  R_d = 5 ohm, C_d (147 pF of sg13_lv gate): near the loop's crossover (0.5 to 1.3 GHz) VB looks
-  resistive, which gives the phase margin; C_d is the price of holding |Z(VB)| under 1.5 ohm to
-  100 MHz (G(100 MHz) >= 0.67 S) with a lv-CMOS comparison whose gain varies about 3x over the
-  corners. Its 5 um channels keep the ESR near 1.6 ohm by hand (the PSP model is quasi-static and
-  does not show it).
+  R_d = 5 ohm, C_d (147 pF of sg13_lv gate): near the loop's crossover VB looks resistive, which
+  gives the phase margin; C_d is the price of holding |Z(VB)| under 1.5 ohm to 100 MHz
+  (G(100 MHz) >= 0.67 S) with a lv-CMOS comparison whose crossover spans 2.5x over the corners
+  (0.32 to 0.80 GHz at the 34 points with a margin, in the check run of section Figures). Its 5 um
+  channels keep the ESR near 1.6 ohm by hand (the PSP model is quasi-static and does not show it).
 
 ## Sizes
 
@@ -116,25 +116,38 @@ t_wilson_bias; 5 corners x {-40, 27, 125} degC x {1.8, 2.0, 2.2} V; 30 fixed-see
 zbias prints, from 100 MHz to 20 GHz, a peak of 7.1 to 10.1 ohm at 0.35 to 1.26 GHz (the loop's
 crossover against R_d) and a least Re Z of 0.02 to 1.53 ohm, above 0 at every point.
 
+A check run of `signoff sim signoff/prims.toml wilson_zbias wilson_loop -j 2` on the own extraction
+(`make extract` first) at commit b783862, 2026-12-21, gave the same impedance and margin figures:
+2.25 ohm worst with 9 of 45 points over, all at 125 degC; 38.8 to 47.4 deg at 34 points; T(0) < 0 at
+the same 11 points; the same peak and Re Z ranges. The loop's crossover in that run spans 0.32 to
+0.80 GHz where a margin is measured.
+
 The mismatch row's 30 samples are other draws than those of the Magic netlist (the kit draws each
 instance's mismatch in the netlist's order): 300 samples give the same sigma on both netlists,
 0.385 and 0.387 mA, and in each one sample of 300 lies over 11.5 mA (11.70 and 11.75 mA). The own
 extraction carries about half of Magic's wiring capacitance (1245 against 2448 fF), which lowers
 |Z| at 100 MHz by 0.9 to 2.9 % and raises the margin by 0.7 to 1.0 % against Magic's netlist at
-the five points of the study.
+the five points of the study. These figures are the sim_cost study's (section 3, with its runs).
 
-The loop probe: at 11 points (2.2 V at typ, fast and fasthbt_slowpassive, and 2.0 V at fast and
-fasthbt_slowpassive, 125 degC) Tian's DC return ratio comes out negative, and those points print no
-margin. The likely cause is the array itself: its base node has a negative DC
-conductance, because the output units' reversed (avalanche) base current grows with VB. In a scratch
-probe of the array alone at the fast corner, with VB forced near the 10 mA point and the reference
-collectors 0.4 V under VCCO (not committed), dI_B/dVB read -0.79 mS at 2.0 V and -2.5 mS at 2.2 V
-(27 degC; -0.69 and -2.1 mS at -40 degC). Where that outweighs the other conductances at VB, the
-open loop has a right-half-plane pole: T(0) < 0 while the closed loop is stable (dc and zbias
-converge there, Z under 1.3 ohm). Then the margin at the first crossing of |T| = 1 is not the
-stability measure; a Nyquist count against one open-loop RHP pole is, and the bench does not make
-it. This is the avalanche of design review DR-2 seen from the loop: VB must be held by the loop,
-it cannot rest on the bases.
+The loop probe: at 11 points Tian's DC return ratio comes out negative, and those points print no
+margin. They are 2.2 V at typ, fast and fasthbt_slowpassive at each of the three temperatures (9
+points) and 2.0 V at fast and fasthbt_slowpassive at 125 degC (2 points). The likely cause is the
+array itself: its base node has a negative DC conductance, because the output units' reversed
+(avalanche) base current grows with VB. The wilson_avalanche study biases the array alone, VB
+forced at the 10 mA point and the reference collectors 0.4 V under VCCO (`make -C
+studies/wilson_avalanche`, commit c5009ab, 2026-12-21). With the fast corner's HBT section
+(hbt_bcs) dI_B/dVB reads -0.79 mS at 2.0 V and -2.47 mS at 2.2 V at 27 degC, -0.70 and -2.08 mS
+at -40 degC, and -1.35 and -3.93 mS at 125 degC. Each of the 11 points lies where the array reads
+-1.35 mS or less, and every point where it reads -0.8 mS or above keeps T(0) > 0. The slow and
+slowhbt_fastpassive corners (hbt_wcs) keep T(0) > 0 at 2.2 V down to -1.61 mS, so the rest of VB's
+conductance, which was not probed, differs between the MOS corners. Where the array's negative
+conductance outweighs the rest at VB, the open loop has a right-half-plane pole and T(0) < 0.
+The dc and zbias benches run at those points (in the check run above, |Z| up to 1.70 ohm at fast,
+125 degC, 2.0 V, and Re Z above 0 from 100 MHz to 20 GHz), but neither shows that the closed loop
+is stable. The margin at the first crossing of |T| = 1 is not the stability measure there; a
+Nyquist count against the open-loop RHP pole is, and no bench or study makes it. This is the
+avalanche of design review DR-2 seen from the loop: VB must be held by the loop, it cannot rest on
+the bases.
 
 ## Simulation cost
 
@@ -158,23 +171,44 @@ The whole `signoff run signoff/prims.toml` on two cores is in the README.
 
 ## Three recorded attempts at the impedance and the margin
 
-Scratch schematic probes on this machine (decks not committed; figures as the probes printed them,
-7 corner points: fs/-40/2.2, ff/-40/2.2, ss/125/1.8, ff/125/1.8, tt/27/1.8, ss/-40/1.8, sf/125/1.8):
+The wilson_attempts study runs the three attempts through the sign-off benches wilson_zbias and
+wilson_loop (Tian's probe between CQ and CS) at seven corner points, on schematics of the kit's
+devices with ideal sources for the supplies, IREF and the probes only (`make -C
+studies/wilson_attempts -j 2`, commit b783862, 2026-12-21). The decks of attempts 1 and 2 were
+lost, so both are rebuilt from the descriptions below, with the sizes that the study lists.
+Attempt 3 is the design's schematic, run by the study's driver and by `signoff sim
+signoff/prims.toml wilson_zbias` (and `wilson_loop`) `--schematic` with equal figures. The points
+are fs/-40/2.2, ff/-40/2.2, ss/125/1.8, ff/125/1.8, tt/27/1.8, ss/-40/1.8 and sf/125/1.8 (MOS
+process, degC, V), each with the other kit sections of the sign-off corner of that process.
 
-| attempt | circuit | worst PM | worst Z to 100 MHz |
+The worst figures of each attempt over the seven points are given below.
+
+| attempt | circuit | least margin | worst \|Z\| to 100 MHz |
 |---|---|---|---|
-| 1 | the same sense and comparison, PMOS cascoded pull-up and NMOS sink, Y dominant, 6 pF at VB | -75 deg (unstable) | 1.1 ohm |
-| 2 | as 1 with R_d + 49 to 98 pF C_d and smaller comparison devices | 5 to 38 deg | 1.2 to 2.1 ohm |
-| 3 | this design: NMOS cascode mirror (cmp_c) raises M2's drain, M_pu without cascode, R_d 5 ohm + 147 pF | 39 deg (schematic) | 1.73 ohm (schematic) |
+| 1 | the same sense and comparison, PMOS cascoded pull-up and NMOS sink, Y dominant, 6 pF at VB | -43.9 deg at tt/27/1.8: unstable at each of the four points with a margin; no operating point found at ss/-40/1.8 | 2.54 ohm, of an unstable loop |
+| 2 | as 1 with R_d + 49 to 98 pF C_d and smaller comparison devices | 34.9 deg with 49 pF (three points), 53.3 deg with 98 pF (four points), both at tt/27/1.8; no operating point found at ss/-40/1.8, nor with 49 pF for one of the two benches at fs/-40/2.2 and at ss/125/1.8 (the runner's start: the other bench ran there) | 2.88 ohm at ff/125/1.8 with either |
+| 3 | this design: NMOS cascode mirror (cmp_c) raises M2's drain, M_pu without cascode, R_d 5 ohm + 147 pF | 43.9 deg at ss/-40/1.8 (five points, schematic) | 1.83 ohm at sf/125/1.8 (schematic) |
+
+At fs/-40/2.2 and ff/-40/2.2 every attempt has T(0) < 0, so none has a margin there. The earlier
+version of this table came from scratch probes whose decks were lost: -75 deg and 1.1 ohm for
+attempt 1, 5 to 38 deg and 1.2 to 2.1 ohm for attempt 2, and 39 deg and 1.73 ohm for attempt 3.
+Every figure differs from the new ones, and attempts 1 and 2 are rebuilt circuits, not the old
+decks.
 
 Analysis: |Z(100 MHz)| <= 1.5 ohm needs a loop transconductance of 0.67 S at 100 MHz, and a phase
-margin needs VB resistive at the crossover; with the comparison's gain spreading about 3x over
-the corners, that takes C_d of order 9 x (C_b + the bases' capacitance) or more and a crossover
-near 1 GHz with internal poles above 3 GHz, which the lv PMOS comparison does not reach. At 125 degC
-the loop's transconductance and bandwidth fall (the reference's gm with temperature, the PMOS
-mobility, M_yc near its knee): |Z| is 1.25 ohm at 1 kHz at typ, 125 degC, 1.8 V and rises to
-1.95 ohm at 100 MHz, the row's end; the quiescent load point, not the sinking one, sets the worst
-figure (at the sinking point the worst is 0.72 ohm).
+margin needs VB resistive at the crossover. The attempts show the two pulling apart. Attempt 2 with
+98 pF and its half-width comparison holds 53 to 64 deg with its crossover at 0.46 to 0.73 GHz, but
+its T(0) is 0.38 to 0.54 times attempt 3's at the same points, and its |Z| at 100 MHz reaches 2.47
+to 2.85 ohm at 125 degC. Attempt 3's full-width comparison and cascodes bring that to 1.58 to
+1.83 ohm at 48.4 to 54.1 deg, still over the row at those three points (its least margin, 43.9 deg,
+is at ss/-40/1.8). By hand, holding
+both over the corners' 2.5x spread of crossover takes C_d of order 9 x (C_b + the bases'
+capacitance) or more and a crossover near 1 GHz with internal poles above 3 GHz, which the lv PMOS
+comparison does not reach. At 125 degC the loop's transconductance and bandwidth fall (the
+reference's gm with temperature, the PMOS mobility, M_yc near its knee). On the own extraction |Z|
+is 1.26 ohm at 1 kHz at typ, 125 degC, 1.8 V and rises to 1.94 ohm at 100 MHz, the row's end; the
+quiescent load point, not the sinking one, sets the worst figure (at the sinking point the worst
+is 0.70 ohm). These three figures are from the check run of section Figures.
 
 ![|Z(VB)| of t_wilson_bias at typ](plots/wilson_zbias.png)
 
@@ -185,7 +219,10 @@ netlist, then studies/wilson_zbias/plot.py), run on 2026-12-20.
 
 - No hand Z(VB) or loop-crossover figure: the hand part of the bias core is the IQ model and the
   sink figure. The 30 % cross-check of Z at 1 kHz that the plan asks for does not exist.
-- C_b's ESL from the drawn plates (DR-17) waits for the partial-inductance code of cmim_array.
+- C_b's ESL (design review DR-17) is not in the benches, as the kit's cap_cmim carries none. From
+  the drawn plates the partial-inductance code gives 0.09 to 0.55 pH and a self-resonance of 153
+  to 372 GHz (`sg13pa.hand.cmim_esl`, printed by `make` into build/hand_summary.txt; run at commit
+  98ac351, 2026-12-21), far above the loop benches' 20 GHz.
 - The floor plan is not compacted; C_d's distributed channel resistance is a hand estimate.
 
 ## Fault wilson_open_prims
