@@ -32,7 +32,6 @@ The worst relative difference at each corner is given below, over the three temp
 | res_bcs | 1.1e-10 | 4.8e-7 (125 degC) | 9.34649 |
 
 At low bias the formula and the model agree within 1.6e-10, the resolution of the printed figures. At 2 mA the
-model reads up to 7.6e-7 higher, and the difference grows as the square of the current (a one-off
-run of the same deck at 4 mA read 2.2e-6 at res_typ, 27 degC). That is the model's bias
-dependence, which the hand formula, its low-bias limit, leaves out. The rppd datasheet's earlier
+model reads up to 7.6e-7 higher, a bias dependence that the low-bias formula leaves out.
+The rppd datasheet's earlier
 figure, "within 3e-5", came from a scratch deck that was not kept. This run replaces it.
