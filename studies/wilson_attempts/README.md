@@ -49,6 +49,7 @@ unless the driver's figures equal signoff's within 1e-6 (relative).
 
     make                                   # at the project root first (build/netlist, the .venv)
     make -C studies/wilson_attempts -j 2   # 70 runs in build/study_wilson_attempts, then summary.py
+    make -C studies/wilson_attempts probes # attempt 1's loop at four points beside ss/-40/1.8
 
 The tables go to `figures.md` (a generated file, committed with its generator). The run took
 171 s on two cores (335 s of CPU). Where the runner finds no operating point for attempt 1 or 2
@@ -98,8 +99,9 @@ since.
 - Attempt 3 holds 43.9 to 54.1 deg at the five points with T(0) > 0 and |Z| 0.41 to 1.83 ohm;
   |Z| misses the 1.5 ohm row at the three 125 degC points (1.58 to 1.83 ohm).
 - No operating point was found for attempts 1 and 2 at ss/-40/1.8 by either bench. For attempt 1
-  the runner also failed at ss/-40/2.0 and ss/-40/2.2, and ran at ss/27/1.8 and tt/-40/1.8 (one-off
-  runs of the loop bench through run_point.sh on the same day). The cause was not found. For
+  the runner also failed at ss/-40/2.0 and ss/-40/2.2, and ran at ss/27/1.8 (-43.8 deg) and
+  tt/-40/1.8 (-48.4 deg) (`make -C studies/wilson_attempts probes -j 2`, the loop bench only,
+  commit d394ee5, 2026-12-21). The cause was not found. For
   attempt 2 with 49 pF the runner failed on zbias at fs/-40/2.2 and on loop at ss/125/1.8, while
   the other bench ran at each of those points. The two decks are the same circuit at DC, so those
   two failures lie in the runner's start, not in the circuit.
