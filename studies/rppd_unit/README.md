@@ -31,7 +31,7 @@ The worst relative difference at each corner is given below, over the three temp
 | res_wcs | 1.6e-10 | 7.6e-7 (125 degC) | 10.64571 |
 | res_bcs | 1.1e-10 | 4.8e-7 (125 degC) | 9.34649 |
 
-At low bias the formula and the model agree within 1.6e-10, the resolution of the printed figures. At 2 mA the
-model reads up to 7.6e-7 higher, a bias dependence that the low-bias formula leaves out.
-The rppd datasheet's earlier
-figure, "within 3e-5", came from a scratch deck that was not kept. This run replaces it.
+At low bias the formula and the model agree within 1.6e-10, the resolution of the printed
+figures. At 2 mA the model reads up to 7.6e-7 higher, a bias dependence that the low-bias formula
+leaves out. The rppd datasheet's earlier figure, "within 3e-5", came from a scratch deck that was
+not kept; this run replaces it.
