@@ -91,17 +91,17 @@ since.
 - Attempt 1 crosses at 1.45 to 1.82 GHz with -38 to -44 deg: unstable wherever a margin is
   measured. Its |Z| and its negative Re Z (down to -30.7 ohm) are the AC solution about an
   unstable operating point and describe no working circuit.
-- Attempt 2 crosses lower (0.46 to 0.80 GHz). With 98 pF of C_d it holds 53 to 64 deg, more than
-  attempt 3, but its |Z| reaches 2.47 to 2.88 ohm at the three 125 degC points. Its half-width
-  comparison gives a lower T(0) than attempt 3 at the same points (288 to 1090 against 582 to
-  2835), and its |Z| at 100 MHz is higher at each 125 degC point (2.47 to 2.85 against 1.58 to
-  1.83 ohm).
+- Attempt 2 crosses at 0.46 to 0.80 GHz, below attempt 1. With 98 pF of C_d it holds 53 to 64
+  deg, more than attempt 3, but its |Z| reaches 2.47 to 2.88 ohm at the three 125 degC points.
+  Its half-width comparison gives a lower T(0) than attempt 3 at the same points (288 to 1090
+  against 582 to 2835), and its |Z| at 100 MHz is higher at each 125 degC point (2.47 to 2.85
+  against 1.58 to 1.83 ohm).
 - Attempt 3 holds 43.9 to 54.1 deg at the five points with T(0) > 0 and |Z| 0.41 to 1.83 ohm;
   |Z| misses the 1.5 ohm row at the three 125 degC points (1.58 to 1.83 ohm).
 - No operating point was found for attempts 1 and 2 at ss/-40/1.8 by either bench. For attempt 1
   the runner also failed at ss/-40/2.0 and ss/-40/2.2, and ran at ss/27/1.8 (-43.8 deg) and
   tt/-40/1.8 (-48.4 deg) (`make -C studies/wilson_attempts probes -j 2`, the loop bench only,
-  commit d394ee5, 2026-12-21). The cause was not found. For
-  attempt 2 with 49 pF the runner failed on zbias at fs/-40/2.2 and on loop at ss/125/1.8, while
-  the other bench ran at each of those points. The two decks are the same circuit at DC, so those
-  two failures lie in the runner's start, not in the circuit.
+  commit d394ee5, 2026-12-21). The cause was not found. For attempt 2 with 49 pF the runner
+  failed on zbias at fs/-40/2.2 and on loop at ss/125/1.8, while the other bench ran at each of
+  those points. The two decks are the same circuit at DC, so those two failures lie in the
+  runner's start, not in the circuit.
