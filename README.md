@@ -11,9 +11,9 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `doc/
 |---|---|---|
 | npn_array: npn13G2 unit instances in groups at equal emitter current density | built | [npn_array datasheet](doc/prims/npn_array.md); generated tables [npn_array figure tables](doc/prims/npn_array_figures.md) |
 | mirror_cc: sg13_lv nmos or pmos unit instances in groups, common gate, 1 : N by unit count, common centroid | built; test cells t_mirror_cc (the bias core's PMOS set, design [wilson.cmp_p]) and t_mirror_cc_n ([wilson.cmp_n]) DRC, LVS and extraction clean; row mirror_cc_ratio_error unmet (see `signoff/pending`) | [mirror_cc datasheet](doc/prims/mirror_cc.md) |
-| wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC and LVS clean, signed off on the own extraction (its fingers joined); rows impedance, IQ and loop margin unmet (see `signoff/pending`) | [wilson_bias datasheet](doc/prims/wilson_bias.md) |
+| wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC and LVS clean, signed off on the own extraction (its fingers joined); rows impedance, IQ and loop margin unmet (see `signoff/pending`); the three recorded attempts and the array's avalanche conductance in studies/wilson_attempts and studies/wilson_avalanche | [wilson_bias datasheet](doc/prims/wilson_bias.md) |
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring; a p-tap ring on GND, an n-tap ring on a `--n-net` or on the schematic's pmos bulk, read from build/netlist/CELL.spice and matched by MOS connections) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [guard_ring datasheet](doc/prims/guard_ring.md) |
-| rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; row rppd_resistance met at every corner, rppd_resistance_mismatch (30 samples, typ only) met | [rppd datasheet](doc/prims/rppd.md) |
+| rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; row rppd_resistance met at every corner, rppd_resistance_mismatch (30 samples, typ only) met; the hand R against the kit model in studies/rppd_unit | [rppd datasheet](doc/prims/rppd.md) |
 | cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [cmim_array datasheet](doc/prims/cmim_array.md) |
 | tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out twins met; the kit's KLayout LVS reads back the drawn w, s, d over the legal range ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [tm_stub datasheet](doc/prims/tm_stub.md) |
 | pa_output | not built: see `signoff/pending` | |
