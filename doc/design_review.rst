@@ -47,7 +47,9 @@ The first round read the plan for ordinary operation, limits and budgets.
      - no ballast; reference interleaved with the output units; VB sinks on demand (M_dn); hand IQ
        with avalanche
      - rows ``wilson_bias_iq``, ``wilson_bias_sink_ma``, ``wilson_bias_impedance`` (forced
-       reversed current); ``tests/test_hand_wilson_bias.py``; pa_output's rows in steps 6a, 6b
+       reversed current); ``tests/test_hand_wilson_bias.py``; studies/wilson_avalanche (the
+       array's base conductance at the 10 mA point, -0.81 to -3.93 mS at 2.2 V); pa_output's
+       rows in steps 6a, 6b
    * - DR-3
      - a 50 ohm collector load with no 2f0 termination reaches VCB 4.2 to 4.8 V
      - medium
@@ -156,8 +158,9 @@ The second round read the bias core and the library's order.
      - t_wilson_bias carries C_b at both ends of its tolerance; phase-margin row; peak and min Re Z
        to 20 GHz printed; C_b's ESL from the plates
      - row ``wilson_bias_loop_pm`` (``tests/test_tian.py``) unmet; ``sg13pa.hand.cmim_esl`` in
-       ``make`` (``tests/test_inductance.py``); the damping resistor in C_b's branch open
-       (``library:wilson_bias``, step 2b)
+       ``make`` (``tests/test_inductance.py``); the damping resistor in C_b's branch and the
+       closed loop's stability at the 11 points where T(0) < 0 open (``library:wilson_bias``,
+       step 2b)
    * - DR-18
      - 20 s per ls run came from a two-instance toy; the real set costs about 34 minutes
      - low
@@ -196,7 +199,8 @@ The third round read the bias core's second design, the simulation budget and th
      - high
      - constant-gm bias of the comparison and sink, higher Y and mirror poles, the hand model
        holding ``|1 + T(100 MHz)| >= 1.25`` and 45 deg at all 45 points
-     - open: ``library:wilson_bias`` (step 2b)
+     - open: ``library:wilson_bias`` (step 2b); the first core's three attempts in
+       studies/wilson_attempts
    * - DR-22
      - the ls short form costs 190 s a run, 48 minutes for 30 runs; the 50-period settle came from
        an ideal VB
