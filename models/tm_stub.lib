@@ -1,4 +1,7 @@
 * inductor2: TopMetal2 single-turn square loop, lumped L-R with a skin-effect ladder (nr_r = 1 only).
+* -----------------------------------------------------------------------------
+* tm_stub.lib  lumped L-R model of the TopMetal2 loop inductor2
+* -----------------------------------------------------------------------------
 * Include with `.include models/tm_stub.lib`. Schematic: XL1 LA LB GND inductor2 w=6u s=10u d=28u nr_r=1
 * Geometry: inner square side d, trace width w, port gap s centred in one side; LA and LB the gap's ends.
 * Formulas and their sources: the Python twin, sg13pa.hand.tm_stub (same names); tests/test_tm_stub_model.py
@@ -13,6 +16,10 @@
 .param gmd = 0.2235
 .param pi_ = 3.141592653589793
 .param mu0 = {4e-7*pi_}
+* Fitted to the filament solve (sg13pa.hand.tm_stub_check) at the design sizes w 6 s 4 d 28.3 and
+* w 10 s 6 d 47 um, 60 GHz: the crowded current's centre line d + kap w, the crowding corner fcr.
+.param kap = 0.68
+.param fcr = 2.5e9
 * centre-line side, each half of the gapped side, path length LA to LB
 .param a = {d + w}
 .param b = {(a - s)/2}
@@ -22,32 +29,39 @@
 .func gf(u, dd) {u*ln(u/dd + sqrt(u*u/(dd*dd) + 1)) - sqrt(u*u + dd*dd)}
 * Rosa/Grover rectangular bar: self = 2e-7 l (ln(2 l / wt) + 1/2 + gmd wt / l)
 .func lself(l) {2e-7*l*(ln(2*l/wt) + 0.5 + gmd*wt/l)}
-.param m_we = {1e-7*(gf(a, a) - gf(0, a) - gf(0, a) + gf(-a, a))}
-.param m_ns = {1e-7*(gf(-s/2 + a/2, a) - gf(0, a) - gf(-s/2 - a/2, a) + gf(-a, a))}
-.param m_ss = {1e-7*(gf(a, gmd*wt) - gf((a + s)/2, gmd*wt) - gf((a + s)/2, gmd*wt) + gf(s, gmd*wt))}
-.param l_dc = {3*lself(a) + 2*lself(b) - 2*m_we - 4*m_ns + 2*m_ss}
+* five segments on a centre line of side aa
+.func mwe(aa) {1e-7*(gf(aa, aa) - gf(0, aa) - gf(0, aa) + gf(-aa, aa))}
+.func mns(aa) {1e-7*(gf(-s/2 + aa/2, aa) - gf(0, aa) - gf(-s/2 - aa/2, aa) + gf(-aa, aa))}
+.func mss(aa) {1e-7*(gf(aa, gmd*wt) - gf((aa + s)/2, gmd*wt) - gf((aa + s)/2, gmd*wt) + gf(s, gmd*wt))}
+.func lloop(aa) {3*lself(aa) + 2*lself((aa - s)/2) - 2*mwe(aa) - 4*mns(aa) + 2*mss(aa)}
+.param l_dc = {lloop(a)}
 .param r_dc = {rsh*len/w}
 * Wheeler's incremental-inductance rule on the self terms: R_hf = (2/pi) Rs (len/wt - 5 gmd)
 .param rs0 = {sqrt(pi_*f0*mu0*rsh*tm)}
 .param r_hf0 = {2/pi_*rs0*(len/wt - 5*gmd)}
 .param r_t0 = {sqrt(r_dc*r_dc + r_hf0*r_hf0)}
-* two branches, corners f0/2 and 2 f0: R(f0) and dlnR/dlnf at f0 equal those of sqrt(R_dc^2 + R_hf^2);
-* R within 8 % of that from 30 to 120 GHz, up to 20 % under at 10 and 240 GHz
+* two skin branches, corners f0/2 and 2 f0: R(f0) and dlnR/dlnf at f0 equal those of sqrt(R_dc^2 + R_hf^2)
 .param slope = {25*r_hf0*r_hf0/(16*r_t0)}
 .param r1 = {(r_t0 - r_dc - slope/5)/0.6}
 .param r2 = {slope - r1}
 .param l1 = {r1/(pi_*f0)}
 .param l2 = {r2/(4*pi_*f0)}
-.param l0 = {l_dc - l1 - l2}
+* crowding branch: above fcr the current leaves the outer part of the trace, L falls to that of
+* the centre line d + kap w and R rises by r3
+.param l3 = {l_dc - lloop(d + kap*w)}
+.param r3 = {2*pi_*fcr*l3}
+.param l0 = {l_dc - l1 - l2 - l3}
 R0 LA n1 {r_dc}
 L0 n1 n2 {l0}
 R1 n2 n3 {r1}
 L1 n2 n3 {l1}
-R2 n3 LB {r2}
-L2 n3 LB {l2}
+R2 n3 n4 {r2}
+L2 n3 n4 {l2}
+R3 n4 LB {r3}
+L3 n4 LB {l3}
 * SUB: tied to LA by 1 Tohm (1 pA per volt, nothing at 60 GHz) so that a SUB net wired to nothing
 * else still has a DC path. The value is infinite, and ngspice stops with this element's name, unless
-* nr_r = 1 and the size is legal (w, s >= 2 um, TopMetal2's minimum width and space; s < d; both
-* ladder branches positive).
-Rguard_nr_r1_legal_size SUB LA {1e12/((nr_r == 1)*(w >= 2u)*(s >= 2u)*(d > s)*(r1 > 0)*(r2 > 0))}
+* nr_r = 1 and the size is legal (w, s >= 2 um, TopMetal2's minimum width and space; s < d; every
+* ladder element positive).
+Rguard_nr_r1_legal_size SUB LA {1e12/((nr_r == 1)*(w >= 2u)*(s >= 2u)*(d > s)*(r1 > 0)*(r2 > 0)*(l3 > 0)*(l0 > 0))}
 .ends inductor2

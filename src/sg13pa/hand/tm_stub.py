@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# tm_stub.py  Python twin of the inductor2 loop model
+# -----------------------------------------------------------------------------
 """Python twin of models/tm_stub.lib: the TopMetal2 single-turn square loop `inductor2` (nr_r = 1).
 
 Same formulas as the SPICE model, term for term (names as there), so that the hand analysis sees what
@@ -7,22 +10,24 @@ Geometry (section 7 of the architecture): inner square side d, trace width w, po
 one side; the centre line is a square of side a = d + w, the current path from LA to LB is
 len = 4 a - s long (with 45-degree mitred corners the centre line is the mean filament length).
 
-- L_dc: partial inductances of five centre-line segments (three sides of a, the gapped side as two
-  halves of (a - s) / 2): self terms by Rosa/Grover's rectangular-bar formula (geometric mean distance
-  0.2235 (w + t)), mutual terms of parallel segments by Grover's filament formula at the centre-line
-  distance (a across the loop; 0.2235 (w + t) for the two collinear halves). Right angles couple by 0.
+- L_dc = lloop(a): partial inductances of five centre-line segments (three sides of a, the gapped
+  side as two halves of (a - s) / 2): self terms by Rosa/Grover's rectangular-bar formula (geometric
+  mean distance 0.2235 (w + t)), mutual terms of parallel segments by Grover's filament formula at
+  the centre-line distance (a across the loop; 0.2235 (w + t) for the two collinear halves). Right
+  angles couple by 0.
 - R_dc = Rsh len / w.
-- R_hf(f): Wheeler's incremental-inductance rule, R = (Rs / mu0) dL/dn, n the inward recession of
-  every surface, on the self terms above (the mutual terms do not move with n): R_hf = (2 / pi) Rs
-  (len / (w + t) - 5 x 0.2235), Rs = sqrt(pi f mu0 rho) the surface resistance, rho = Rsh t. The
-  edge crowding comes with it (4 / pi over the bare perimeter); the crowding toward the loop's
-  inner edge (proximity) does not.
-- Target R_t(f) = sqrt(R_dc^2 + R_hf(f)^2).
-- Ladder: R_dc + j w L0 in series with two branches R1 || L1 (corner f0 / 2) and R2 || L2 (corner
-  2 f0), f0 = 60 GHz; R1, R2 solve R(f0) = R_t(f0) and d ln R / d ln f = d ln R_t / d ln f at f0
-  (at 2 and 1/2 of a branch's corner its R is 4/5 and 1/5 of R_k, both slopes 8/25 of R_k); L_k =
-  R_k / (2 pi f_k); L0 = L_dc - L1 - L2, so L(0) = L_dc. The ladder's R lies 2 to 8 % under the
-  target from 30 to 120 GHz, 12 to 20 % under at 10 and 240 GHz (w 2 to 20 um): a 60 GHz model.
+- R_hf(f): Wheeler's incremental-inductance rule on the self terms, R_hf = (2 / pi) Rs (len / (w + t)
+  - 5 x 0.2235), Rs = sqrt(pi f mu0 rho), rho = Rsh t. Target of the skin branches R_t(f) =
+  sqrt(R_dc^2 + R_hf(f)^2).
+- Skin branches R1 || L1 (corner f0 / 2) and R2 || L2 (corner 2 f0), f0 = 60 GHz: R1, R2 solve
+  R(f0) = R_t(f0) and d ln R / d ln f = d ln R_t / d ln f at f0 (at 2 and 1/2 of a branch's corner
+  its R is 4/5 and 1/5 of R_k, both slopes 8/25 of R_k); L_k = R_k / (2 pi f_k).
+- Crowding branch R3 || L3: at the corners and toward the opposite side the current crowds to the
+  loop's inner edge, which the centre-line formulas miss (L 10 % high, R 10 % low at 60 GHz against
+  sg13pa.hand.tm_stub_check). L3 = L_dc - lloop(d + KAPPA w), the inductance lost when the current's
+  centre line moves in to d + KAPPA w, and R3 = 2 pi F_CROWD L3. KAPPA and F_CROWD were fitted to
+  the filament solve at the design sizes (studies/tm_stub_fit); validity is stated there.
+- L0 = L_dc - L1 - L2 - L3, so L(0) = L_dc. At f0, R = R_t + R3 x^2 / (1 + x^2), x = f0 / F_CROWD.
 
 Kit numbers: TopMetal2's RPSQ and THICKNESS from the kit's ITF (typical), read here at run time;
 the model file holds them as numbers and a test checks the two agree.
@@ -47,6 +52,8 @@ MU0 = 4e-7 * math.pi            # H/m
 F0_HZ = 60e9
 GMD = 0.2235                    # geometric mean distance of a rectangle from itself, per (w + t)
 N_SEG = 5
+KAPPA = 0.68                    # fitted: crowded centre line d + KAPPA w
+F_CROWD_HZ = 2.5e9              # fitted: corner of the crowding branch
 PRIM = "inductor2"
 MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
 
@@ -147,6 +154,16 @@ def _self(l: float, wt: float) -> float:
     return 2e-7 * l * (math.log(2 * l / wt) + 0.5 + GMD * wt / l)
 
 
+def lloop(a: float, s: float, wt: float) -> float:
+    """L of the five centre-line segments on a square of side a, H (m in)."""
+    b = (a - s) / 2                            # each half of the gapped side
+    l_self = 3 * _self(a, wt) + 2 * _self(b, wt)
+    m_we = _fil(0, a, 0, a, a)                                   # west and east sides, opposite currents
+    m_ns = _fil(-a / 2, a / 2, -a / 2, -s / 2, a)                # north and one south half, opposite
+    m_ss = _fil(-a / 2, -s / 2, s / 2, a / 2, GMD * wt)          # the two south halves, same direction
+    return l_self - 2 * m_we - 4 * m_ns + 2 * m_ss
+
+
 @dataclasses.dataclass(frozen=True)
 class StubModel:
     """Element values of the subcircuit for one size (SI units)."""
@@ -159,18 +176,20 @@ class StubModel:
     l_dc_h: float
     r_dc_ohm: float
     r_hf0_ohm: float          # Wheeler's R_hf at f0
-    r_t0_ohm: float           # target at f0
+    r_t0_ohm: float           # skin target at f0
     r1_ohm: float
     l1_h: float
     r2_ohm: float
     l2_h: float
+    r3_ohm: float             # crowding branch
+    l3_h: float
     l0_h: float
 
     def z_ohm(self, f_hz: float) -> complex:
-        """Impedance LA to LB of the ladder: R_dc + j w L0 + (R1 || j w L1) + (R2 || j w L2)."""
+        """Impedance LA to LB: R_dc + j w L0 + (R1 || j w L1) + (R2 || j w L2) + (R3 || j w L3)."""
         jw = 2j * math.pi * f_hz
         z = self.r_dc_ohm + jw * self.l0_h
-        for r, l in ((self.r1_ohm, self.l1_h), (self.r2_ohm, self.l2_h)):
+        for r, l in ((self.r1_ohm, self.l1_h), (self.r2_ohm, self.l2_h), (self.r3_ohm, self.l3_h)):
             z += r * jw * l / (r + jw * l)
         return z
 
@@ -185,24 +204,21 @@ class StubModel:
         return z.imag / z.real
 
     def r_target_ohm(self, f_hz: float) -> float:
-        """sqrt(R_dc^2 + R_hf(f)^2), R_hf scaling as sqrt(f): what the ladder stands in for."""
+        """sqrt(R_dc^2 + R_hf(f)^2), R_hf scaling as sqrt(f): what the skin branches stand in for."""
         return math.hypot(self.r_dc_ohm, self.r_hf0_ohm * math.sqrt(f_hz / F0_HZ))
 
 
-def model(w_um: float, s_um: float, d_um: float, nr_r: int = 1, kit: TopMetal2 | None = None) -> StubModel:
+def model(w_um: float, s_um: float, d_um: float, nr_r: int = 1, kit: TopMetal2 | None = None,
+          kappa: float = KAPPA, f_crowd_hz: float = F_CROWD_HZ) -> StubModel:
+    """The model at one size; kappa and f_crowd_hz other than the fitted values are for the fit study."""
     check_size(w_um, s_um, d_um, nr_r)
     kit = kit or kit_topmetal2()
     um = 1e-6
     w, s, d, t = w_um * um, s_um * um, d_um * um, kit.t_um * um
     a = d + w                                  # centre-line side
-    b = (a - s) / 2                            # each half of the gapped side
     wt = w + t
     length = 4 * a - s
-    l_self = 3 * _self(a, wt) + 2 * _self(b, wt)
-    m_we = _fil(0, a, 0, a, a)                                   # west and east sides, opposite currents
-    m_ns = _fil(-a / 2, a / 2, -a / 2, -s / 2, a)                # north and one south half, opposite
-    m_ss = _fil(-a / 2, -s / 2, s / 2, a / 2, GMD * wt)          # the two south halves, same direction
-    l_dc = l_self - 2 * m_we - 4 * m_ns + 2 * m_ss
+    l_dc = lloop(a, s, wt)
     r_dc = kit.rsh_ohm * length / w
     rho = kit.rsh_ohm * t
     rs0 = math.sqrt(math.pi * F0_HZ * MU0 * rho)
@@ -211,13 +227,17 @@ def model(w_um: float, s_um: float, d_um: float, nr_r: int = 1, kit: TopMetal2 |
     slope = 25 * r_hf0**2 / (16 * r_t0)        # dR/dlnf of the target at f0, over 8/25
     r1 = (r_t0 - r_dc - slope / 5) / (3 / 5)
     r2 = slope - r1
-    if r1 <= 0 or r2 <= 0:
-        raise ParamError(PRIM, "w, s, d", (w_um, s_um, d_um),
-                         f"sizes where both ladder branches are positive (R1 {r1:.3g}, R2 {r2:.3g} ohm)")
     l1 = r1 / (2 * math.pi * F0_HZ / 2)
     l2 = r2 / (2 * math.pi * F0_HZ * 2)
+    l3 = l_dc - lloop(d + kappa * w, s, wt)
+    r3 = 2 * math.pi * f_crowd_hz * l3
+    l0 = l_dc - l1 - l2 - l3
+    if min(r1, r2, l3, l0) <= 0:
+        raise ParamError(PRIM, "w, s, d", (w_um, s_um, d_um),
+                         f"sizes where every ladder element is positive (R1 {r1:.3g}, R2 {r2:.3g} ohm, "
+                         f"L3 {l3:.3g}, L0 {l0:.3g} H)")
     return StubModel(w_um, s_um, d_um, kit.rsh_ohm, kit.t_um, length, l_dc, r_dc, r_hf0, r_t0,
-                     r1, l1, r2, l2, l_dc - l1 - l2)
+                     r1, l1, r2, l2, r3, l3, l0)
 
 
 # ---- trace capacitance to substrate (for the extraction's explicit capacitors) ----
