@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# tm_stub_check.py  filament solve of the stub loop against its model
+# -----------------------------------------------------------------------------
 """Second calculation of the stub's L and R: partial inductance summed over filaments of the trace.
 
 Independent of the closed forms in sg13pa.hand.tm_stub (centre-line segments, mean distances, a
@@ -18,9 +21,9 @@ diagonal, so its length along a full side is d + 2e; the corner's diagonal is on
 plane (a node) where the bundles meet. The port ends are the gap's two end faces; leads beyond the
 loop are not included (the model leaves them out as well). No substrate, no capacitance.
 How much the corners weigh, one run at w 6 s 10 d 28, 60 GHz: mitred, L 44.57 pH, R 0.834 ohm; every
-filament cut to the centre-line length instead (as the model's segments are), L 47.44 pH, R 0.755 ohm
-(model: 48.79 pH, 0.761 ohm). The inner edge's shorter path draws the current in: most of the
-model's difference from this calculation.
+filament cut to the centre-line length instead (as the centre-line formulas assume), L 47.44 pH,
+R 0.755 ohm (those formulas alone: 48.79 pH, 0.761 ohm). The inner edge's shorter path draws the
+current in; the model's crowding branch stands in for it, fitted to this calculation (compare).
 
 Pairs of filaments apart (gap between cross-sections at least FAR_RATIO times their largest
 side) are summed with a 3-point Gauss rule over both cross-sections of the same filament integral
@@ -28,6 +31,7 @@ that sg13pa.hand.inductance uses (its G), vectorised; nearer pairs go through in
 tests/test_tm_stub_check.py holds the fast route to mutual_ph on a sample.
 
     python -m sg13pa.hand.tm_stub_check 6 10 28      # w s d in um: L, R, Q at 60 GHz
+    python -m sg13pa.hand.tm_stub_check --design     # both design sizes against the model, exit 1 past TOL
 """
 from __future__ import annotations
 
@@ -37,6 +41,8 @@ import sys
 
 import numpy as np
 
+from .. import design
+from ..prims import tm_stub as prim
 from ..tech.kit import KitError
 from . import inductance as ind
 from . import tm_stub
@@ -46,6 +52,8 @@ NW, NT = 12, 8            # across width and thickness; w 6 s 10 d 28 at 60 GHz,
                           # L 44.66 / 44.57 / 44.54 pH, R 0.842 / 0.834 / 0.834 ohm
 FAR_RATIO = 1.0           # the same switch as inductance.py; 3 Gauss points hold 2e-6 there (tests)
 N_FAST = 3                # Gauss points per cross-section side, fast route
+TOL = 0.08                # model against this calculation at 60 GHz, L and R each
+DESIGN_TABLES = ("tl_e", "tl_out")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -215,10 +223,54 @@ def bar_lr(l_um: float, w_um: float, f_hz: float, nw: int = NW, nt: int = NT, st
     return CheckResult(f_hz, z.imag / (2 * math.pi * f_hz) * 1e12, z.real)
 
 
+# ---- model against this calculation ----
+
+@dataclasses.dataclass(frozen=True)
+class Agreement:
+    quantity: str             # "L" (pH) or "R" (ohm)
+    model: float
+    solve: float
+    tol: float
+
+    @property
+    def deviation(self) -> float:
+        return self.model / self.solve - 1
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.deviation) <= self.tol
+
+
+def _positive(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+
+
+def compare(l_ph: float, r_ohm: float, solve: CheckResult, tol: float = TOL) -> tuple[Agreement, Agreement]:
+    """The model's L and R against the filament solve's at the same size and frequency."""
+    for name, v in (("model L", l_ph), ("model R", r_ohm), ("solve L", solve.l_ph), ("solve R", solve.r_ohm)):
+        if not _positive(v):
+            raise ValueError(f"{name} {v!r}: a positive finite number")
+    if not (_positive(tol) and tol < 1):
+        raise ValueError(f"tolerance {tol!r}: between 0 and 1")
+    return Agreement("L", l_ph, solve.l_ph, tol), Agreement("R", r_ohm, solve.r_ohm, tol)
+
+
+def design_sizes(dsg: dict | None = None) -> list[tuple[str, float, float, float]]:
+    """(table, w, s, d) of the design's stubs, validated as the generator does."""
+    dsg = design.load("pa_output") if dsg is None else dsg
+    out = []
+    for table in DESIGN_TABLES:
+        p = prim.from_design(dsg, table)
+        out.append((table, p.w_um, p.s_um, p.d_um))
+    return out
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
+    if args == ["--design"]:
+        return design_main()
     if len(args) != 3:
-        print("usage: python -m sg13pa.hand.tm_stub_check W S D   (um)", file=sys.stderr)
+        print("usage: python -m sg13pa.hand.tm_stub_check W S D   (um), or --design", file=sys.stderr)
         return 2
     w, s, d = (float(a) for a in args)
     c = loop_lr(w, s, d)
@@ -228,6 +280,20 @@ def main(argv=None) -> int:
           f"({m.l_ph(F_HZ) / c.l_ph - 1:+.1%}), R {m.r_ohm(F_HZ):.4f} ohm ({m.r_ohm(F_HZ) / c.r_ohm - 1:+.1%}), "
           f"Q {m.q(F_HZ):.1f}")
     return 0
+
+
+def design_main(dsg: dict | None = None) -> int:
+    """Both design sizes at 60 GHz, model (twin) against this calculation; 1 if any is past TOL."""
+    bad = 0
+    for table, w, s, d in design_sizes(dsg):
+        c = loop_lr(w, s, d)
+        m = tm_stub.model(w, s, d)
+        for a in compare(m.l_ph(F_HZ), m.r_ohm(F_HZ), c):
+            bad += not a.ok
+            print(f"[{table}] w={w:g} s={s:g} d={d:g} {a.quantity}: model {a.model:.4g}, filaments {a.solve:.4g}, "
+                  f"{a.deviation:+.1%} ({'within' if a.ok else 'PAST'} {a.tol:.0%})")
+        print(f"[{table}] Q: model {m.q(F_HZ):.1f}, filaments {c.q:.1f}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
