@@ -1,7 +1,11 @@
+# -----------------------------------------------------------------------------
+# test_extract_stub.py  own extraction of the stub cells
+# -----------------------------------------------------------------------------
 """The own extraction of a cell with a stub: kpex maps no inductor, so its CSV netlist is read, and
 only for that one error; the stub's trace capacitance is written half at each port (DR-1)."""
 import pytest
 
+from sg13pa import design
 from sg13pa.extract import flow, kpex
 from sg13pa.extract.schematic import NetlistError
 from sg13pa.hand.tm_stub import trace_cap_ff
@@ -48,7 +52,9 @@ def test_t_tm_stub_extracted_with_its_trace():
     lines = [ln.split() for ln in out.read_text().splitlines() if ln and ln[0] in "XC."]
     assert [".subckt", "t_tm_stub", "LA", "LB", "GND"] in lines
     stub = [ln for ln in lines if ln[0].startswith("X")]
-    assert stub == [["X1_XL1", "LA", "LB", "GND", "inductor2", "w=6u", "s=4u", "d=26u", "nr_r=1"]]
+    tl_e = design.load("pa_output")["tl_e"]
+    w, s, d = tl_e["w_um"], tl_e["s_um"], tl_e["d_um"]
+    assert stub == [["X1_XL1", "LA", "LB", "GND", "inductor2", f"w={w:g}u", f"s={s:g}u", f"d={d:g}u", "nr_r=1"]]
     trace = {ln[1]: float(ln[3]) for ln in lines if ln[0].startswith("Cstub_")}
-    half = trace_cap_ff(6.0, 4.0, 26.0) * 0.5e-15
+    half = trace_cap_ff(w, s, d) * 0.5e-15
     assert trace == pytest.approx({"LA": half, "LB": half}, rel=1e-5)

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_tm_stub.py  tm_stub generator limits, drawing and netlist forms
+# -----------------------------------------------------------------------------
 """tm_stub refuses each size just past its limit and writes nothing; the drawn loop is closed but
 for the gap, with the IND marker, pins and labels on the layers the kit's LVS deck reads."""
 import copy
@@ -117,8 +120,9 @@ def test_netlist_forms():
     p = ts.from_design(design.load("pa_output"), "tl_e")
     sim = testcells.tm_stub_cell(p, "t_tm_stub", "design/pa_output.toml [tl_e]")
     lvs = testcells.tm_stub_cell(p, "t_tm_stub", "design/pa_output.toml [tl_e]", form="lvs")
-    assert "XL1 LA LB GND inductor2 w=6u s=4u d=26u nr_r=1\n" in sim
-    assert "L1 LA LB GND inductor w=6u s=4u d=26u nr_r=1\n" in lvs and "XL1" not in lvs
+    size = f"w={p.w_um:g}u s={p.s_um:g}u d={p.d_um:g}u nr_r=1"
+    assert f"XL1 LA LB GND inductor2 {size}\n" in sim
+    assert f"L1 LA LB GND inductor {size}\n" in lvs and "XL1" not in lvs
     assert ".subckt t_tm_stub LA LB GND\nX1 LA LB GND tm_stub_tl_e\n" in sim
     with pytest.raises(ValueError):
         testcells.tm_stub_cell(p, "t_tm_stub", "x", form="cdl")
