@@ -16,8 +16,8 @@
 .param gmd = 0.2235
 .param pi_ = 3.141592653589793
 .param mu0 = {4e-7*pi_}
-* Fitted to the filament solve (sg13pa.hand.tm_stub_check) at the design sizes w 6 s 4 d 28.3 and
-* w 10 s 6 d 47 um, 60 GHz: the crowded current's centre line d + kap w, the crowding corner fcr.
+* Fitted to the filament solve (sg13pa.hand.tm_stub_check) at the design sizes w 6 s 4 d 28.2 and
+* w 10 s 6 d 46.5 um, 60 GHz: the crowded current's centre line d + kap w, the crowding corner fcr.
 .param kap = 0.68
 .param fcr = 2.5e9
 * centre-line side, each half of the gapped side, path length LA to LB

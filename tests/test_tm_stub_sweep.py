@@ -1,7 +1,11 @@
+# -----------------------------------------------------------------------------
+# test_tm_stub_sweep.py  read-back of the stub LVS studies
+# -----------------------------------------------------------------------------
 """The LVS sweep's read-back (studies/tm_stub_lvs/sweep.py): one inductor's w, s, d and the match
 verdict; a missing log or database, a garbled database or no inductor fails."""
 import importlib.util
 import pathlib
+import sys
 
 import klayout.db as db
 import pytest
@@ -63,3 +67,27 @@ def test_garbled_database_fails(tmp_path):
     (tmp_path / f"{sweep.CELL}.lvsdb").write_text("#%lvsdb-klayout\nJ(\n W(t\n")
     with pytest.raises(RuntimeError):
         sweep.read_back(tmp_path, "x")
+
+
+def load_tolerance(monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT / "studies" / "tm_stub_lvs"))
+    spec = importlib.util.spec_from_file_location("tm_stub_tolerance", ROOT / "studies" / "tm_stub_lvs" / "tolerance.py")
+    mod = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, "tm_stub_tolerance", mod)           # dataclasses look their module up
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_tolerance_cases_move_one_size_each(monkeypatch):
+    tol = load_tolerance(monkeypatch)
+    cases = tol.cases()
+    assert cases[0].drawn == (6.0, 4.0, 27.0) and cases[0].schematic == (6.0, 4.0, 26.0)
+    assert len(cases) == 1 + 3 * len(tol.STEPS_PCT)
+    for c in cases[1:]:
+        moved = [k for k in range(3) if c.schematic[k] != c.drawn[k]]
+        assert len(moved) == 1
+        k = moved[0]
+        pct = float(c.tag.split()[1])
+        assert c.tag[0] == "wsd"[k] and c.schematic[k] == pytest.approx(c.drawn[k] * (1 + pct / 100), rel=1e-6)
+    assert {float(c.tag.split()[1]) for c in cases[1:]} == set(tol.STEPS_PCT)
+    assert min(tol.STEPS_PCT) < 0 < max(tol.STEPS_PCT)

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# sweep.py  kit LVS read-back of tm_stub over its legal sizes
+# -----------------------------------------------------------------------------
 """LVS size sweep of tm_stub with the kit's KLayout LVS (run_lvs.py): does the deck read back the
 drawn w, s, d (nr_r = 1), and do the netlists match? Prints a Markdown table; exits 1 if any size
 fails, or if a run leaves no log, no database or no inductor.
@@ -55,6 +58,15 @@ def read_back(lvs_dir: pathlib.Path, tag: str) -> tuple[dict, bool]:
     return {k: devs[0].parameter(k) for k in ("w", "s", "d", "nr_r")}, matched
 
 
+def run_lvs(here: pathlib.Path, gds: pathlib.Path, net: pathlib.Path) -> None:
+    """The kit's run_lvs.py on one layout and netlist, its output in here/lvs and here/run_lvs.out."""
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    cmd = [python, str(kit_root() / LVS), f"--layout={gds}", f"--netlist={net}", f"--run_dir={here / 'lvs'}",
+           f"--topcell={CELL}"]
+    r = subprocess.run(cmd, cwd=here, capture_output=True, text=True, timeout=TIMEOUT_S)
+    (here / "run_lvs.out").write_text(r.stdout + r.stderr)
+
+
 def run_one(run: pathlib.Path, tag: str, w: float, s: float, d: float) -> dict:
     p = ts.stub_params(f"tm_stub_{tag}", w, s, d)
     ly, _, _ = tsl.draw(p, CELL)
@@ -63,11 +75,7 @@ def run_one(run: pathlib.Path, tag: str, w: float, s: float, d: float) -> dict:
     gds, net = here / f"{CELL}.gds", here / f"{CELL}.spice"
     export.write_layout(ly, gds)
     net.write_text(testcells.tm_stub_cell(p, CELL, f"studies/tm_stub_lvs sweep size {tag}", form="lvs"))
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    cmd = [python, str(kit_root() / LVS), f"--layout={gds}", f"--netlist={net}", f"--run_dir={here / 'lvs'}",
-           f"--topcell={CELL}"]
-    r = subprocess.run(cmd, cwd=here, capture_output=True, text=True, timeout=TIMEOUT_S)
-    (here / "run_lvs.out").write_text(r.stdout + r.stderr)
+    run_lvs(here, gds, net)
     ext, matched = read_back(here / "lvs", tag)
     same = all(abs(ext[k] - v) < TOL_UM for k, v in (("w", w), ("s", s), ("d", d))) and ext["nr_r"] == 1
     return {"tag": tag, "w": w, "s": s, "d": d, "ext": ext, "same": same, "match": matched}
