@@ -17,7 +17,7 @@ from sg13pa.hand import tm_stub
 from sg13pa.hand import tm_stub_check as chk
 
 F_HZ = 60e9
-BAND_HZ = (30e9, 60e9, 120e9)
+BAND_HZ = (1e3, 30e9, 60e9, 120e9)          # 1 kHz stands for DC
 FIT_TOL = 0.05
 # (tag, w, s, d) um: the former design sizes, the smallest and largest legal d at both design widths,
 # the narrowest trace at both ends of d, and the widest trace at its largest d
@@ -53,7 +53,8 @@ def fit(sizes, solves) -> tuple[float, float]:
 def row(tag, w, s, d, c) -> tuple[str, float, float]:
     m = tm_stub.model(w, s, d)
     a_l, a_r = chk.compare(m.l_ph(c.f_hz), m.r_ohm(c.f_hz), c)
-    line = (f"| {tag} | {w:g} / {s:g} / {d:g} | {c.f_hz / 1e9:g} | {c.l_ph:.2f} | {a_l.model:.2f} | {a_l.deviation:+.1%}"
+    f = "DC" if c.f_hz < 1e6 else f"{c.f_hz / 1e9:g}"
+    line = (f"| {tag} | {w:g} / {s:g} / {d:g} | {f} | {c.l_ph:.2f} | {a_l.model:.2f} | {a_l.deviation:+.1%}"
             f" | {c.r_ohm:.4f} | {a_r.model:.4f} | {a_r.deviation:+.1%} | {c.q:.1f} | {m.q(c.f_hz):.1f} |")
     return line, a_l.deviation, a_r.deviation
 
