@@ -144,8 +144,8 @@ filament solve in L and in R at both design sizes read from the design. Its wind
 1.079 and 0.921 times the solve (pass) and 1.081 and 0.919 (fail), for L and for R. Two planted
 faults, each applied to a copy of the model and the twin, must fail it on R: R_dc, R_hf and R3
 times 1.25, which scales every resistance of the ladder (R +25 % at 60 GHz, L -0.9 to -1.3 %),
-and the sign of the 5 x 0.2235 term in R_hf flipped (R +14 % and +12 %). Both did, in the run of
-the unit tests at the end of this change.
+and the sign of the 5 x 0.2235 term in R_hf flipped (R +14 % and +12 %). Both did in the unit test
+run `pytest -m "not after_signoff"` at commit a65318b (2026-12-21 12:07 UTC, 522 passed, 159 s).
 
 Before the crowding branch, the centre-line model at the former sizes (d 26 and 44 um) read L
 10.0 and 10.5 % over the filament solve and R 9.4 and 12.1 % under it, so its Q was 21 % and
