@@ -46,8 +46,8 @@ The two LVS runs on this cell judge its size differently:
   and the schematic value, that is from 4.88 % under to 5.13 % over the drawn value. In
   `make -C studies/tm_stub_lvs tolerance` at commit 2938e28 (2026-12-21 12:02 to 12:05 UTC) each
   of TL_E's w, s and d matched at -4.8 % and +5 % and failed at -5 % and +5.2 %, and a drawn d of
-  27 um matched a schematic d of 26 um (tm_stub LVS study, section 2). A 1 um error in d of either
-  design stub (3.5 % and 2.2 %) passes the kit deck.
+  27 um matched a schematic d of 26 um (tm_stub LVS study, section 2). By that rule a 1 um error
+  in d of either design stub (3.5 % and 2.2 %) passes the kit deck.
 - signoff's lvs extracts the stub with the kit's KLayout deck and then compares sizes within 1 %
   (`signoff help drawn`). This is the LVS that failed when the schematic's d was changed by 1 um
   (d 25 um drawn against 26 um, both values named, in a temporary configuration of 2026-12-21 at
