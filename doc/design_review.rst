@@ -39,7 +39,8 @@ The first round read the plan for ordinary operation, limits and budgets.
      - high
      - the own extraction writes the trace capacitance as two capacitors; the model keeps L and R
      - ``tests/test_extract_stub.py``, ``tests/test_extract.py``; signoff's pex on t_tm_stub and
-       t_tm_stub_out; pa_output's in step 7
+       t_tm_stub_out (32.92 and 52.15 fF, the hand trace capacitors of 11.23 and 21.45 fF
+       included, at commit 2938e28); pa_output's in step 7
    * - DR-2
      - above BVCEO the base current reverses, so base ballast is positive feedback and a
        follower cannot sink it at VB

@@ -15,7 +15,7 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `doc/
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring; a p-tap ring on GND, an n-tap ring on a `--n-net` or on the schematic's pmos bulk, read from build/netlist/CELL.spice and matched by MOS connections) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [guard_ring datasheet](doc/prims/guard_ring.md) |
 | rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; row rppd_resistance met at every corner, rppd_resistance_mismatch (30 samples, typ only) met; the hand R against the kit model in studies/rppd_unit | [rppd datasheet](doc/prims/rppd.md) |
 | cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [cmim_array datasheet](doc/prims/cmim_array.md) |
-| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out twins met; the kit's KLayout LVS reads back the drawn w, s, d over the legal range ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [tm_stub datasheet](doc/prims/tm_stub.md) |
+| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out twins met; the model's crowding branch fitted to the filament solve at the design sizes (within 1 % in L and R at 60 GHz; valid for w / (d + w) up to about 0.3, [studies/tm_stub_fit](studies/tm_stub_fit/README.md)); the kit's KLayout LVS reads back the drawn w, s, d over the legal range and alone accepts a schematic size within about 5 %, signoff's LVS within 1 % ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [tm_stub datasheet](doc/prims/tm_stub.md) |
 | pa_output | not built: see `signoff/pending` | |
 
 ## Commands
