@@ -249,3 +249,71 @@ Both cases were run as toy decks (``make -C studies/review2``; figures in studie
      - the own extraction writes series R and L of the named paths; the benches run on it
      - open: ``block:pa_output:extracted_wiring_rl`` (step 7); for npn_array the hand strap
        analysis (``sg13pa.hand.straps``)
+
+6. Repairs after step 5
+-----------------------
+
+The library after step 5 was run as a new user would and probed with small edits to its inputs
+and with independent hand calculations. Each case below now fails or refuses in a test, or is
+named with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 26 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 5r-1
+     - the rppd, cmim_array and bias-core cross-checks passed a report whose items failed and whose
+       input hashes were all zero
+     - high
+     - each compared item must pass, or be pending with a printed line; recorded inputs held to
+       what the design builds; the dc bench's deck, includes and runner held to the runner's own
+       record (signoff records no file of a command bench)
+     - ``tests/test_crosscheck_passives.py``; ``crosscheck:wilson_bias_iq`` (tool row)
+   * - 5r-2
+     - the stub's second calculation was tested at sizes the design does not use
+     - medium
+     - the tests read the sizes from the design
+     - ``tests/test_tm_stub_check.py``, ``tests/test_tm_stub_model.py``, ``tests/test_tm_stub.py``
+   * - 5r-3
+     - the model's R sat 7 to 16 % under the filament solve (Q 21 and 26 % high), and R x 1.25
+       or a flipped GMD sign passed every test and row
+     - medium
+     - a crowding branch fitted to the filament solve (within 1 % in L and R at 60 GHz at both
+       sizes), held within 8 %; sizes re-chosen (d 28.2 and 46.5 um); valid for w / (d + w) up to
+       about 0.3, which the generator does not enforce
+     - ``tests/test_tm_stub_check.py`` with the planted patches in ``tests/faults/``;
+       studies/tm_stub_fit; the four stub rows
+   * - 5r-4
+     - the datasheet's "a 1 um change in d fails" did not say which LVS; the kit deck alone
+       matched d 27 um against 26 um
+     - low
+     - the datasheet names signoff's LVS (sizes within 1 %) and the kit deck's -4.88 to +5.13 %
+     - studies/tm_stub_lvs (``make tolerance``)
+   * - 5r-5
+     - guard-ring check: an n-ring in a separate NWell, an n-ring strapped to the pmos drain, and
+       an npn with no ring reported only as an uncontacted ring
+     - medium
+     - n-ring only on a ``--n-net`` or the schematic's pmos bulk; a device's own cell shapes are
+       no candidate
+     - ``tests/test_guard_ring_check.py`` (two listed misses: a flat npn13G2, a lone pmos)
+   * - 5r-6
+     - stale figures and probes quoted from decks that were not committed
+     - low
+     - decks committed with Makefiles, figures re-run
+     - studies/rppd_unit, studies/wilson_avalanche, studies/wilson_attempts, studies/wilson_zbias
+   * - 5r-7
+     - the review table was not in doc/ nor in the specification's form
+     - low
+     - this table; documents moved to doc/
+     - this document
+   * - 5r-8
+     - kpex lists its capacitors in no fixed order, so each ``make extract`` changed the own
+       netlist and made a signed-off report read stale
+     - medium
+     - the stitcher sorts the wiring capacitors
+     - ``tests/test_extract.py::test_stitch_same_netlist_whatever_kpex_order``
