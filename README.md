@@ -32,15 +32,18 @@ needs KLayout on PATH too (the kit's LVS deck runs in it). `make check` also nee
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
 prints the time of `make` and of each sign-off run.
 
-Budgets on two cores, measured on a clean clone of commit 2c72efb held to two cores
-(`taskset -c 0,1`) with an empty HOME, 2026-12-21, the machine's other cores idle:
+Budgets on two cores, measured by `.ci/run` on a clean clone of commit 39649f5 held to two cores
+(`taskset -c 0,1`) with an empty HOME, 2026-12-21 12:17 to 12:35 UTC, the machine's other cores idle:
 
 | run | measured | budget |
 |---|---|---|
-| `make` (venvs included) | 127 s | |
-| unit tests | 146 s | |
-| `signoff run signoff/prims.toml` | 362 s (spec 200 s, faults 160 s, DRC 33 s, LVS 40 s, extraction 36 s; checks overlap) | 15 min |
-| `.ci/run` | 725 s | 30 min (the plan keeps 45; the specification allows 60) |
+| `make` (venvs included) | 137 s | |
+| unit tests | 199 s | |
+| `signoff run signoff/prims.toml` | 582 s (spec 337 s, faults 243 s, DRC 53 s, LVS 60 s, extraction 54 s; checks overlap) | 15 min |
+| `.ci/run` | 1055 s | 30 min (the plan keeps 45; the specification allows 60) |
+
+The same run at commit 2c72efb took 362 s of sign-off and 725 s in all; at 6a9cd35, 514 s and
+916 s. The two-core figures move by about a third from run to run, so the budgets keep that margin.
 
 The fault check runs the spec check once more on a clean copy, then wilson_open_prims's row in the
 faulted copy, whose build makes the own extraction of t_wilson_bias again (about 90 s).
