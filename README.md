@@ -42,8 +42,9 @@ Budgets on two cores, measured by `.ci/run` on a clean clone of commit 39649f5 h
 | `signoff run signoff/prims.toml` | 582 s (spec 337 s, faults 243 s, DRC 53 s, LVS 60 s, extraction 54 s; checks overlap) | 15 min |
 | `.ci/run` | 1055 s | 30 min (the plan keeps 45; the specification allows 60) |
 
-The same run at commit 2c72efb took 362 s of sign-off and 725 s in all; at 6a9cd35, 514 s and
-916 s. The two-core figures move by about a third from run to run, so the budgets keep that margin.
+The same run took 362 s of sign-off and 725 s in all at commit 2c72efb, and 514 s and 916 s at
+6a9cd35; the spec check's share grew from 200 s to 337 s over these runs, and the cause was not
+isolated (no timed run of one commit was repeated).
 
 The fault check runs the spec check once more on a clean copy, then wilson_open_prims's row in the
 faulted copy, whose build makes the own extraction of t_wilson_bias again (about 90 s).
