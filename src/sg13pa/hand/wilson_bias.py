@@ -1,5 +1,8 @@
-"""Hand analysis of the bias core (wilson_bias): the reversed base current it must sink, IQ with
-self-heating, Early effect and avalanche, and its small-signal Z(VB) and loop crossover.
+# -----------------------------------------------------------------------------
+# wilson_bias.py  hand sink current and IQ of the bias core
+# -----------------------------------------------------------------------------
+"""Hand analysis of the bias core (wilson_bias): the reversed base current it must sink, and IQ
+with self-heating, Early effect and avalanche. There is no hand Z(VB) or loop crossover here.
 
 Figures are held to the signed-off simulation by sg13pa.hand.crosscheck_wilson after signoff.
 """
