@@ -73,6 +73,19 @@ Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 item is on the pending list `signoff/pending`, which CI prints and which is the one list of
 unmet figures.
 
+## Listed misses
+
+Failing test cases stay in as strict xfails, which do not fail CI; each says its reason:
+
+| test | case |
+|---|---|
+| tests/test_guard_ring_check.py::test_flat_npn_without_ring | an npn13G2 whose PCell shapes lie in the top cell keeps its own diffusion ring as a candidate, so the check names that ring, not a missing one |
+| tests/test_guard_ring_check.py::test_unlabelled_ring_on_lone_drain | a lone pmos whose source and drain reach nothing else: an unlabelled n-ring on its drain passes |
+
+The unmet figures are in `signoff/pending`; the weaknesses found without a case are named in the
+datasheets (the stub model's range of validity in the tm_stub datasheet, the guard-ring check's
+limits in the guard_ring datasheet).
+
 ## Layout of the repository
 
     design/          one TOML per block: every size shared by netlist, layout and hand analysis
