@@ -33,6 +33,7 @@ from .. import design as design_mod
 from ..netlist import benches, testcells
 from ..prims import npn_array as na
 from ..prims.params import ParamError
+from ..tech.kit import KitError
 from . import npn_array as hand
 
 TOL = 0.30                                  # architecture section 12: hand against simulation
@@ -200,27 +201,62 @@ def current_inputs(design: dict, root: pathlib.Path) -> dict[str, str]:
     }
 
 
-def input_status(report: dict, current: dict[str, str | ReportError]) -> list[tuple[bool, str]]:
-    """One line per input: the report's sha256 against the current design's build (an error in
-    place of a current sha256 fails that input)."""
+def input_status(report: dict, current: dict[str, str | ReportError], record: str = "the report",
+                 reader: str = "signoff") -> list[tuple[bool, str]]:
+    """One line per input: the sha256 that `reader` recorded in `record` (report["inputs"]) against
+    the current design's build (an error in place of a current sha256 fails that input)."""
     recorded = report.get("inputs")
     if not isinstance(recorded, dict):
-        return [(False, "FAIL inputs: the report has no 'inputs' object, so the build signoff read is unknown")]
+        return [(False, f"FAIL inputs: {record} has no 'inputs' object, so the build {reader} read is unknown")]
     lines = []
     for path, now in current.items():
         was = recorded.get(path)
         if was is None:
-            lines.append((False, f"FAIL input {path}: no entry in the report's inputs"))
+            lines.append((False, f"FAIL input {path}: no entry in {record}'s inputs"))
         elif isinstance(now, ReportError):
-            lines.append((False, f"FAIL input {path}: {now}, nothing to hold the report's entry to"))
+            lines.append((False, f"FAIL input {path}: {now}, nothing to hold {record}'s entry to"))
         elif not isinstance(was, str) or not SHA256.fullmatch(was):
-            lines.append((False, f"FAIL input {path}: report entry {was!r} is not a sha256 hex digest"))
+            lines.append((False, f"FAIL input {path}: entry {was!r} of {record} is not a sha256 hex digest"))
         elif was != now:
-            lines.append((False, f"FAIL input {path}: stale, signoff read sha256 {was[:12]}, the current build is"
+            lines.append((False, f"FAIL input {path}: stale, {reader} read sha256 {was[:12]}, the current build is"
                                  f" {now[:12]}: run make and signoff again"))
         else:
-            lines.append((True, f"PASS input {path}: sha256 {now[:12]}, as signoff read it"))
+            lines.append((True, f"PASS input {path}: sha256 {now[:12]}, as {reader} read it"))
     return lines
+
+
+def layout_value(rows: list[dict], row: str, at, where: str, unit: str) -> float:
+    """The one value of `row` for the extracted layout at the point that at(where column) picks."""
+    hits = [r for r in rows if r["row"] == row and r["netlist"] == "layout" and at(r["where"])]
+    if len(hits) != 1:
+        raise ReportError(f"{len(hits)} {row} values of the extracted layout at {where}, expected 1")
+    if hits[0]["unit"] != unit:
+        raise ReportError(f"{row} in {hits[0]['unit']!r}, expected {unit!r}")
+    return _number(hits[0]["value"], f"{row} at {where}")
+
+
+def held_check(label: str, report_path: pathlib.Path, rows: list[str], simulated, built,
+               design: dict | None = None, root: pathlib.Path | None = None,
+               pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
+    """The frame of the rppd, cmim_array and bias-core cross-checks: (passed, line) for each compared
+    spec item, each input and what follows. simulated(values rows) -> the simulated figures;
+    built(design, root, figures) -> (current inputs, the lines after the inputs). A report that
+    cannot be read is one failed line. root defaults to the project root, pending to
+    signoff/pending under it."""
+    root = design_mod.ROOT if root is None else pathlib.Path(root)
+    try:
+        report, values = load(report_path)
+        sims = simulated(values)
+    except ReportError as err:
+        return [(False, f"FAIL {label} cross-check: {err}")]
+    pending = root / PENDING if pending is None else pending
+    lines = [item_status(report, row, "layout", pending) for row in rows]
+    try:
+        design = design_mod.load("pa_output") if design is None else design
+        current, after = built(design, root, sims)
+    except (OSError, KeyError, ValueError, KitError) as err:
+        return lines + [(False, f"FAIL {label} cross-check: the current design does not build: {err}")]
+    return lines + input_status(report, current) + after
 
 
 def compare(name: str, hand_value: float, sim_value: float, how: str) -> tuple[bool, str]:

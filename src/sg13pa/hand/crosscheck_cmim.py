@@ -21,12 +21,11 @@ from __future__ import annotations
 import pathlib
 import sys
 
-from .. import build, design
+from .. import build
 from ..netlist import testcells
 from ..prims import cmim_array as ca
-from ..tech.kit import KitError
 from .cmim import agrees
-from .crosscheck import PENDING, ReportError, _number, file_sha256, input_status, item_status, load, run_cli, text_sha256
+from .crosscheck import ReportError, file_sha256, held_check, layout_value, run_cli, text_sha256
 
 TOL = 0.10
 ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin"}
@@ -40,12 +39,7 @@ def netlist_path(cell: str) -> str:
 
 
 def simulated_c(rows: list[dict], row: str) -> float:
-    hits = [r for r in rows if r["row"] == row and r["where"] == TYP_WHERE and r["netlist"] == "layout"]
-    if len(hits) != 1:
-        raise ReportError(f"{len(hits)} {row} values of the extracted layout at '{TYP_WHERE}', expected 1")
-    if hits[0]["unit"] != UNIT:
-        raise ReportError(f"{row} in {hits[0]['unit']!r}, expected {UNIT!r}")
-    return _number(hits[0]["value"], f"{row} at {TYP_WHERE}")
+    return layout_value(rows, row, TYP_WHERE.__eq__, f"'{TYP_WHERE}'", UNIT)
 
 
 def hand_c(dsn: dict, cell: str) -> float:
@@ -72,23 +66,13 @@ def compare(row: str, hand: float, sim: float) -> tuple[bool, str]:
 
 def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
           pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
-    """(passed, line) for each spec item, input and comparison; a report that cannot be read is one
-    failed line. root defaults to the project root, pending to signoff/pending under it."""
-    root = design.ROOT if root is None else pathlib.Path(root)
-    try:
-        report, rows = load(report_path)
-        sims = {row: simulated_c(rows, row) for row in ROWS}
-    except ReportError as err:
-        return [(False, f"FAIL cmim_array cross-check: {err}")]
-    pending = root / PENDING if pending is None else pending
-    lines = [item_status(report, row, "layout", pending) for row in ROWS]
-    try:
-        dsn = design.load("pa_output") if dsn is None else dsn
-        current = current_inputs(dsn, root)
-        hands = {row: hand_c(dsn, cell) for row, cell in ROWS.items()}
-    except (OSError, KeyError, ValueError, KitError) as err:
-        return lines + [(False, f"FAIL cmim_array cross-check: the current design does not build: {err}")]
-    return lines + input_status(report, current) + [compare(row, hands[row], sims[row]) for row in ROWS]
+    """(passed, line) for each spec item, input and comparison (crosscheck.held_check)."""
+    def simulated(rows):
+        return {row: simulated_c(rows, row) for row in ROWS}
+
+    def built(dsn, root, sims):
+        return current_inputs(dsn, root), [compare(row, hand_c(dsn, cell), sims[row]) for row, cell in ROWS.items()]
+    return held_check("cmim_array", report_path, list(ROWS), simulated, built, dsn, root, pending)
 
 
 def main(argv: list[str] | None = None) -> int:

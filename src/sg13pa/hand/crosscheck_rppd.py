@@ -20,12 +20,10 @@ from __future__ import annotations
 import pathlib
 import sys
 
-from .. import design
 from ..netlist import benches, testcells
 from ..prims import rppd as rp
-from ..tech.kit import KitError
 from . import rppd as hand
-from .crosscheck import PENDING, ReportError, _number, file_sha256, input_status, item_status, load, run_cli, text_sha256
+from .crosscheck import ReportError, file_sha256, held_check, layout_value, run_cli, text_sha256
 
 ROW = "rppd_resistance"
 TOL = 0.10
@@ -43,12 +41,7 @@ def _at_typ(where: str) -> bool:
 
 
 def simulated_ohm(rows: list[dict]) -> float:
-    hits = [r for r in rows if r["row"] == ROW and r["netlist"] == "layout" and _at_typ(r["where"])]
-    if len(hits) != 1:
-        raise ReportError(f"{len(hits)} {ROW} values of the extracted layout at {CORNER}, {TEMP} degC, expected 1")
-    if hits[0]["unit"] != UNIT:
-        raise ReportError(f"{ROW} in {hits[0]['unit']!r}, expected {UNIT!r}")
-    return _number(hits[0]["value"], f"{ROW} at {CORNER} {TEMP} degC")
+    return layout_value(rows, ROW, _at_typ, f"{CORNER}, {TEMP} degC", UNIT)
 
 
 def hand_ohm(dsn: dict) -> float:
@@ -77,22 +70,10 @@ def compare(sim: float, hand_value: float) -> tuple[bool, str]:
 
 def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
           pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
-    """(passed, line) for the spec item, each input and the comparison; a report that cannot be read
-    is one failed line. root defaults to the project root, pending to signoff/pending under it."""
-    root = design.ROOT if root is None else pathlib.Path(root)
-    try:
-        report, rows = load(report_path)
-        sim = simulated_ohm(rows)
-    except ReportError as err:
-        return [(False, f"FAIL rppd cross-check: {err}")]
-    lines = [item_status(report, ROW, "layout", root / PENDING if pending is None else pending)]
-    try:
-        dsn = design.load("pa_output") if dsn is None else dsn
-        current = current_inputs(dsn, root)
-        hand_value = hand_ohm(dsn)
-    except (OSError, KeyError, ValueError, KitError) as err:
-        return lines + [(False, f"FAIL rppd cross-check: the current design does not build: {err}")]
-    return lines + input_status(report, current) + [compare(sim, hand_value)]
+    """(passed, line) for the spec item, each input and the comparison (crosscheck.held_check)."""
+    def built(dsn, root, sim):
+        return current_inputs(dsn, root), [compare(sim, hand_ohm(dsn))]
+    return held_check("rppd", report_path, [ROW], simulated_ohm, built, dsn, root, pending)
 
 
 def main(argv: list[str] | None = None) -> int:

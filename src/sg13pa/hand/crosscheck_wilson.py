@@ -27,15 +27,13 @@ import pathlib
 import re
 import sys
 
-from .. import design
 from ..netlist import benches
 from ..netlist import wilson_bias as wilson_netlist
 from ..prims import npn_array as na
 from ..prims import wilson_bias as wb
-from ..tech.kit import KitError
 from . import wilson_bias as hw
-from .crosscheck import (PENDING, TYP_WHERE, ReportError, _number, file_sha256, input_status, item_status, load,
-                         run_cli, text_sha256)
+from .crosscheck import (TYP_WHERE, ReportError, file_sha256, held_check, input_status, layout_value, run_cli,
+                         text_sha256)
 
 ROW_IQ = "wilson_bias_iq"
 TOL_IQ = 0.10
@@ -52,12 +50,7 @@ RECORD_LINE = re.compile(r"^([0-9a-f]{64})  (\S+)$")
 
 
 def simulated_iq(rows: list[dict]) -> float:
-    hits = [r for r in rows if r["row"] == ROW_IQ and r["where"] == TYP_WHERE and r["netlist"] == "layout"]
-    if len(hits) != 1:
-        raise ReportError(f"{len(hits)} {ROW_IQ} values of the extracted layout at '{TYP_WHERE}', expected 1")
-    if hits[0]["unit"] != "mA":
-        raise ReportError(f"{ROW_IQ} in {hits[0]['unit']!r}, expected 'mA'")
-    return _number(hits[0]["value"], f"{ROW_IQ} at {TYP_WHERE}")
+    return layout_value(rows, ROW_IQ, TYP_WHERE.__eq__, f"'{TYP_WHERE}'", "mA")
 
 
 def _output_units(arr: na.ArrayParams, group: str) -> int:
@@ -70,13 +63,14 @@ def hand_iq(dsn: dict) -> float:
     return hw.iq_ma(i_ref, _output_units(arr, "ref"), _output_units(arr, "out"), TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
 
 
-def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
-    """sha256 of the include and the test cell's netlist as sg13pa.build writes them, and of the
-    extracted netlist under root."""
+def current_inputs(dsn: dict, root: pathlib.Path) -> tuple[dict[str, str | ReportError], dict[str, str | ReportError]]:
+    """sha256 of what the report records (the include and the test cell's netlist as sg13pa.build
+    writes them, the extracted netlist under root), and of what the run record holds (the wilson_dc
+    deck and the runner under root, wilson_lv.inc as sg13pa.build writes it)."""
     p, arr, cb = wb.from_design(dsn), na.from_design(dsn, split_emitters=True), wb.cb_from_design(dsn)
     _, sink_ma = hw.sink_need_ma(_output_units(arr, "out"))
-    include, _ = benches.wilson_bench(dsn, sink_ma)
-    return {
+    include, lv = benches.wilson_bench(dsn, sink_ma)
+    report = {
         INCLUDE: text_sha256(include),
         NETLIST: text_sha256(wilson_netlist.testcell(p, arr, cb, CELL, "pa_output")),
         # The own extraction (`make extract`, KLayout) cannot be rerun here, so the report is held
@@ -84,6 +78,8 @@ def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError
         # older than the design.
         EXTRACTED: file_sha256(root, EXTRACTED),
     }
+    command = {DECK: file_sha256(root, DECK), LV_INCLUDE: text_sha256(lv), RUNNER: file_sha256(root, RUNNER)}
+    return report, command
 
 
 def run_record(report_path: pathlib.Path) -> dict[str, str]:
@@ -100,21 +96,6 @@ def run_record(report_path: pathlib.Path) -> dict[str, str]:
     return record
 
 
-def command_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
-    """sha256 of the wilson_dc deck and the runner under root, and of wilson_lv.inc as sg13pa.build writes it."""
-    arr = na.from_design(dsn, split_emitters=True)
-    _, sink_ma = hw.sink_need_ma(_output_units(arr, "out"))
-    _, lv = benches.wilson_bench(dsn, sink_ma)
-    return {DECK: file_sha256(root, DECK), LV_INCLUDE: text_sha256(lv), RUNNER: file_sha256(root, RUNNER)}
-
-
-def record_status(record: dict[str, str], current: dict[str, str | ReportError]) -> list[tuple[bool, str]]:
-    """input_status's lines against the run record instead of the report's inputs."""
-    return [(ok, line.replace("the report's inputs", "the run record").replace("signoff read", "the run read")
-             .replace("as signoff read it", "as the run read it").replace("report entry", "run record entry"))
-            for ok, line in input_status({"inputs": record}, current)]
-
-
 def compare(sim: float, hand: float) -> tuple[bool, str]:
     """Within TOL_IQ of the hand figure; a non-positive hand figure is a failed comparison."""
     if not hand > 0:
@@ -127,28 +108,16 @@ def compare(sim: float, hand: float) -> tuple[bool, str]:
 
 def check(report_path: pathlib.Path, dsn: dict | None = None, root: pathlib.Path | None = None,
           pending: pathlib.Path | None = None) -> list[tuple[bool, str]]:
-    """(passed, line) for the spec item, each input and the comparison; a report that cannot be read
-    is one failed line. root defaults to the project root, pending to signoff/pending under it."""
-    root = design.ROOT if root is None else pathlib.Path(root)
-    try:
-        report, rows = load(report_path)
-        sim = simulated_iq(rows)
-    except ReportError as err:
-        return [(False, f"FAIL wilson_bias cross-check: {err}")]
-    lines = [item_status(report, ROW_IQ, "layout", root / PENDING if pending is None else pending)]
-    try:
-        dsn = design.load("pa_output") if dsn is None else dsn
-        current = current_inputs(dsn, root)
-        hand = hand_iq(dsn)
-        command = command_inputs(dsn, root)
-    except (OSError, KeyError, ValueError, KitError) as err:
-        return lines + [(False, f"FAIL wilson_bias cross-check: the current design does not build: {err}")]
-    lines += input_status(report, current)
-    try:
-        lines += record_status(run_record(report_path), command)
-    except (OSError, UnicodeDecodeError, ReportError) as err:
-        lines.append((False, f"FAIL wilson_bias cross-check: {err}"))
-    return lines + [compare(sim, hand)]
+    """(passed, line) for the spec item, each input of the report and of the run record, and the
+    comparison (crosscheck.held_check)."""
+    def built(dsn, root, sim):
+        current, command = current_inputs(dsn, root)
+        try:
+            record = input_status({"inputs": run_record(report_path)}, command, "the run record", "the run")
+        except (OSError, UnicodeDecodeError, ReportError) as err:
+            record = [(False, f"FAIL wilson_bias cross-check: {err}")]
+        return current, record + [compare(sim, hand_iq(dsn))]
+    return held_check("wilson_bias", report_path, [ROW_IQ], simulated_iq, built, dsn, root, pending)
 
 
 def main(argv: list[str] | None = None) -> int:
