@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_extract.py  the own extraction and its stitcher
+# -----------------------------------------------------------------------------
 """The own extraction (sg13pa.extract): schematic names kept, every device present, bench probes resolve;
 a missing or garbled LVS or kpex output, or a stub without its trace capacitance, fails."""
 import re

@@ -113,6 +113,12 @@ def test_kit_numbers_in_the_model_are_the_kits():
     assert model_param("gmd") == tm_stub.GMD
 
 
+def test_fitted_numbers_in_the_model_are_the_twins():
+    # written in both files; the 1 % ngspice comparison alone would let a small slip through
+    assert model_param("kap") == tm_stub.KAPPA
+    assert model_param("fcr") == tm_stub.F_CROWD_HZ
+
+
 @needs_ngspice
 @pytest.mark.parametrize("inst, runs", [
     ("nr_r=1", True),

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# plot.py  |Z(VB)| plot of t_wilson_bias
+# -----------------------------------------------------------------------------
 """|Z(VB)| of t_wilson_bias from 1 Hz to 20 GHz: doc/prims/plots/wilson_zbias.png.
 
 Reads the quiescent curve that benches/prims/wilson_zbias.sp writes (zbias_curve.txt, wrdata of

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# schematic.py  the cell's schematic read and flattened
+# -----------------------------------------------------------------------------
 """The cell's schematic (build/netlist/<cell>.spice) read and flattened to kit devices.
 
 Flattened names follow signoff's rule for nets (x1/n becomes x1_n) and the same for devices:
@@ -117,9 +120,9 @@ def flatten(path: pathlib.Path, cell: str, sep: str = "_", kit_only: bool = True
             return f"{prefix}{n}"
 
         for no, words in sub.lines:
-            if words[0][0].upper() != "X" and not kit_only:
-                continue
             if words[0][0].upper() != "X":
+                if not kit_only:
+                    continue
                 raise NetlistError(f"{path}:{no}: only X instances of kit devices or subcircuits are read: '{' '.join(words)}'")
             nets, model, params = _split_call(words)
             name = f"{prefix}{words[0]}"

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# npn_array_doc.py  generated figure tables of the npn_array datasheet
+# -----------------------------------------------------------------------------
 """Generated figure tables of the npn_array datasheet: centroids, strap resistance, EM, bus width.
 
 Reads design/pa_output.toml and what the layout generator recorded (build/layout/<cell>.sizes.json

@@ -39,6 +39,7 @@ ERRORS = ("Error", "error:", "could not be simulated", "simulation(s) aborted")
 NO_CONVERGENCE = re.compile(r"could not be simulated|without convergence|stepping failed|"
                             r"Transient op failed|timestep too small|singular matrix", re.I)
 STEPPING = re.compile(r"^Note: Starting dynamic gmin stepping", re.M)    # the first of ngspice's fallbacks
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.I | re.M)
 ITERATIONS = re.compile(r"^Total iterations = (\d+)\s*$", re.M)
 HBT_SECTION = re.compile(r"^\.lib\s+\S*cornerHBT\.lib\s+(\S+)\s*$", re.M | re.I)
 NPN = "npn13g2"
@@ -70,7 +71,7 @@ def _env(name: str) -> str:
 
 def _control_include(line: str) -> pathlib.Path | None:
     """The file of an .include that holds a .control section (it belongs to the measuring run)."""
-    m = re.match(r'^\.include\s+"?([^"\s]+)"?', line.strip(), re.I)
+    m = INCLUDE.match(line.strip())
     if not m:
         return None
     path = pathlib.Path(m.group(1))
@@ -255,7 +256,6 @@ def figures(stdout: str) -> list[str]:
 
 
 RECORD = "inputs.sha256"
-INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.I | re.M)
 
 
 def run_record(deck_path: pathlib.Path, deck_text: str) -> str:
