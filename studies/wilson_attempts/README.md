@@ -41,7 +41,7 @@ Every attempt is measured by the sign-off benches themselves: wilson_zbias (|Z(V
 100 MHz at 100 points per decade, quiescent and with 0.8 mA forced into VB, the worst of both as
 z_max_ohm) and wilson_loop (the margin by Tian's two-run probe between CQ and CS, not a loop break
 with a large L and C). The loop bench prints a margin only where T(0) > 0. Both run through the
-project's runner `sg13pa.measure.two_pass`, as signoff runs them; run_point.sh writes its header
+project's runner `sg13pa.measure.two_pass`, as signoff runs them; ../run_point.sh writes its header
 (the kit's corner sections, `.temp`, `.param vdd`) and a .spiceinit loading the kit's OSDI models.
 Attempt 3 also runs through `signoff sim signoff/prims.toml wilson_zbias` (and `wilson_loop`)
 `--schematic --corner X --at temp=T --at vdd=V` at each point, and `summary.py` fails the study
