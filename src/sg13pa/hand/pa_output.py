@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # pa_output.py  hand load line, clamped point and gain of pa_output
 # -----------------------------------------------------------------------------
-"""Hand analysis of the common-base output stage at 60 GHz (architecture section 3.2: load line and
-compression, second harmonic, device currents, breakdown; design review DR-9, DR-11, DR-12).
+"""Hand analysis of the common-base output stage at f0: load line, clamped point, emitter count,
+breakdown and small-signal gain.
 
 Every size comes from design/pa_output.toml and every limit from signoff/pa_output.limits.toml,
 read at each call, so the figures follow [load] and the network tables when they change. The
@@ -10,7 +10,7 @@ device comes from the kit's cards (sg13pa.hand.vbic, pa_output_device, cmim, tm_
 
 Clamped point. The supply-current ratio row asks for a mean I(VCC) + I(VCCO) at P1dB of `ratio`
 times the quiescent total. With the bias core's I(VCC) unchanged under drive, the collectors must
-carry I_dc = ratio (IQ + I_core) - I_core. By the clamping argument (architecture 3.1) the mean
+carry I_dc = ratio (IQ + I_core) - I_core. By the clamping argument the mean
 collector current rises to about the peak of the input current, so the input peak at P1dB is
 I_dc too, and the collector current swings from about 0 to 2 I_dc: class A with a fundamental of
 I_dc. The class-A power there is 1/2 I_dc (VCCO - V_knee) with R_opt = (VCCO - V_knee) / I_dc.
@@ -20,12 +20,13 @@ over the output units, and at the junction temperature of the clamped point.
 """
 from __future__ import annotations
 
-import cmath
 import dataclasses
 import math
 import pathlib
 import sys
 import tomllib
+
+import numpy as np
 
 from .. import design as design_mod
 from ..prims import cmim_array as ca
@@ -95,6 +96,8 @@ class Stage:
     cin: ca.CmimArrayParams
     cb: ca.CmimArrayParams
     tl_e: stub_prim.StubParams
+    tl_2f: stub_prim.StubParams
+    c2f: ca.CmimArrayParams
     damp_ohm: float            # C_b's damping resistor as the design draws it
     rd_ohm: float              # the bias core's R_d at VB
 
@@ -129,7 +132,8 @@ def stage(dsn: dict | None = None) -> Stage:
                  sense_drop_v=_number(dsn, "wilson", "sense_drop_v"),
                  cin=ca.from_design(dsn, "cin", "cmim_array_cin", "RFIN", "E"),
                  cb=ca.from_design(dsn, "cb", "cmim_array_cb", "VB", "GND"),
-                 tl_e=stub_prim.from_design(dsn, "tl_e"),
+                 tl_e=stub_prim.from_design(dsn, "tl_e"), tl_2f=stub_prim.from_design(dsn, "tl_2f"),
+                 c2f=ca.from_design(dsn, "c2f", "cmim_array_c2f", "T2F", "GND"),
                  damp_ohm=rppd.resistance_ohm(damp["w_um"], damp["l_um"], damp["units"], damp["connection"]),
                  rd_ohm=rppd.resistance_ohm(comp["rd_w_um"], comp["rd_l_um"], 1, "series"))
 
@@ -202,23 +206,32 @@ def output_capacitance_f(st: Stage, vdd: float, vb_v: float, temp_c: float, unit
     return st.n_out * (ss.c_mu + ss.c_bcx + ss.c_bco + ss.c_cs)
 
 
-def z_off_ohm(st: Stage, vb_v: float, temp_c: float, unit: dev.Unit | None = None, vbe_off_v: float = 0.0) -> complex:
+def z_off_ohm(st: Stage, temp_c: float, unit: dev.Unit | None = None) -> complex:
     """The emitter node with the junctions off: TL_E in parallel with the emitter junctions' capacitance
-    (depletion at VBE = vbe_off_v and the overlap). C_in is in series with the drive and does not shunt it."""
+    (depletion at zero bias, and the overlap). C_in is in series with the drive and does not shunt it."""
     unit = unit or dev.read_unit(st.nx, HBT, temp_c)
     x = unit.x
-    c_e = st.n_out * (dev.depletion_c(x["cje"], vbe_off_v, x["pe"], x["me"], x["fc"]) + x["cbeo"])
+    c_e = st.n_out * (dev.depletion_c(x["cje"], 0.0, x["pe"], x["me"], x["fc"]) + x["cbeo"])
     w = 2 * math.pi * st.f0_hz
     z_l = tm_stub.model(st.tl_e.w_um, st.tl_e.s_um, st.tl_e.d_um).z_ohm(st.f0_hz)
     return 1 / (1 / z_l + 1j * w * c_e)
 
 
-def reverse_veb_v(i_peak_a: float, i_mean_a: float, z_off: complex, vb_v: float) -> float:
-    """Peak V_E - V_B in the cut-off part of the cycle: the input current's excess over the TL_E current
-    (the mean emitter current) drives the off node, from the emitter's conducting level (0 V, TL_E's DC)."""
+def cutoff_vbe_v(st: Stage, unit: dev.Unit, tj_c: float, z_off: complex, vcb_v: float) -> float:
+    """VBE at which the output units stop holding the emitter node: where their junction resistance
+    nf Vt / I equals |Z_off|. Below that current the node follows the drive, not the junction."""
+    vt = vbic.K_OVER_Q * (vbic.T0_K + tj_c)
+    i_cut = unit.card.p["nf"] * vt / abs(z_off) / st.n_out
+    return vbic.at_collector_current(unit.card, i_cut, tj_c, vcb_v=vcb_v, self_heating=False).vbei_v
+
+
+def reverse_veb_v(i_peak_a: float, i_mean_a: float, z_off: complex, vbe_cut_v: float) -> float:
+    """Peak V_E - V_B in the cut-off part of the cycle. The emitter leaves the junction's hold at
+    VB - vbe_cut; from there the input current's excess over the TL_E current (the mean emitter
+    current) drives the off node."""
     if not (i_peak_a > 0 and i_mean_a >= 0):
         raise ValueError(f"input peak {i_peak_a!r} A, mean {i_mean_a!r} A: peak > 0, mean >= 0")
-    return max(i_peak_a - i_mean_a, 0.0) * abs(z_off) - vb_v
+    return max(i_peak_a - i_mean_a, 0.0) * abs(z_off) - vbe_cut_v
 
 
 @dataclasses.dataclass(frozen=True)
@@ -238,8 +251,8 @@ class LoadLine:
     p_load_w: float            # class-A current into [load]
     swing_load_v: float        # collector amplitude at [load]
     vcb_peak_load_v: float
+    vbe_cut_v: float
     veb_reverse_v: float       # upper bound: the input peak with no TL_E current
-    veb_reverse_clamp_v: float  # with the TL_E current at the clamped mean (excess 0 at P1dB)
 
 
 def dissipation_w(vdd: float, i_dc_a: float, p_out_w: float, n_out: int) -> float:
@@ -273,11 +286,50 @@ def load_line(st: Stage, vdd: float, temp_c: float, lim: dict | None = None, iq_
         raise RuntimeError("junction temperature of the clamped point did not settle in 30 steps")
     r_opt = swing / i_dc
     swing_load = min(i_dc * z_p, swing)
-    z_off = z_off_ohm(st, q.vb_v, temp_c, unit)
+    z_off = z_off_ohm(st, temp_c, unit)
+    vbe_cut = cutoff_vbe_v(st, unit, tj, z_off, vdd - q.vb_v)
     return LoadLine(vdd, temp_c, i_dc, tj, k.vce_v, swing, q.vb_v, peak_vcb_v(vdd, swing, q.vb_v),
                     class_a_w(i_dc, swing), r_opt, c_out, series_form(1 / r_opt, -w * c_out),
                     p_load, swing_load, peak_vcb_v(vdd, swing_load, q.vb_v),
-                    reverse_veb_v(i_dc, 0.0, z_off, q.vb_v), reverse_veb_v(i_dc, i_dc, z_off, q.vb_v))
+                    vbe_cut, reverse_veb_v(i_dc, 0.0, z_off, vbe_cut))
+
+
+def thermal_start_k(st: Stage, vdd: float, temp_c: float, lim: dict | None = None) -> tuple[float, float]:
+    """Thermal node rise (K) of an output and of a reference unit at the clamped point, rth times the
+    mean dissipation: the start of a transient at that drive (pa_output design rules, thermal balance)."""
+    ll = load_line(st, vdd, temp_c, lim)
+    unit = dev.read_unit(st.nx, HBT, temp_c)
+    i_ref_unit = st.i_ref_a / st.n_ref
+    pt = vbic.at_collector_current(unit.card, i_ref_unit, temp_c, vcb_v=vdd - st.sense_drop_v - ll.vb_v)
+    p_ref = i_ref_unit * (vdd - st.sense_drop_v) + pt.ib_a * ll.vb_v
+    return ll.tj_c - temp_c, unit.x["rth"] * p_ref
+
+
+# ---- second harmonic ----
+
+H2_OVER_MEAN = 2 / 3           # 2f0 over the mean of a half-sine current pulse train
+
+
+def trap_z_ohm(st: Stage, f_hz: float, temp_c: float = TYP_TEMP_C) -> complex:
+    """The 2f0 trap from the collectors to ground: tl_2f's model in series with c2f (cmim model)."""
+    c = cmim.array(st.c2f.w_um, st.c2f.l_um, st.c2f.units, CAP, temp_c, f_hz / 1e9)
+    return tm_stub.model(st.tl_2f.w_um, st.tl_2f.s_um, st.tl_2f.d_um).z_ohm(f_hz) + complex(c.esr_ohm, -c.x_ohm)
+
+
+def trap_resonance_hz(st: Stage) -> float:
+    """Series resonance of the trap, searched from f0 to 4 f0."""
+    from scipy.optimize import brentq
+    f = lambda x: trap_z_ohm(st, x).imag
+    lo, hi = st.f0_hz, 4 * st.f0_hz
+    if f(lo) > 0 or f(hi) < 0:
+        raise ValueError(f"the 2f0 trap has no series resonance from {lo / 1e9:g} to {hi / 1e9:g} GHz")
+    return brentq(f, lo, hi, xtol=1e3)
+
+
+def h2_ripple_v(i_dc_a: float, z_2f0: complex) -> float:
+    """2f0 amplitude at the collectors when the clamped current is a half-sine pulse train of mean
+    i_dc_a (2f0 current 2/3 of the mean), the most 2f0 the clamping leaves in it."""
+    return H2_OVER_MEAN * i_dc_a * abs(z_2f0)
 
 
 # ---- emitter count ----
@@ -358,7 +410,6 @@ def two_port(st: Stage, vdd: float, temp_c: float, damped: bool = True, z_load: 
         y[row][bi] += dbe + dbc
         y[row][ei] -= dbe
         y[row][ci] -= dbc
-    import numpy as np
     rhs = np.zeros(len(NODES), complex)
     rhs[idx["rfin"]] = 1.0
     v = np.linalg.solve(np.array(y), rhs)
@@ -375,15 +426,30 @@ def two_port(st: Stage, vdd: float, temp_c: float, damped: bool = True, z_load: 
 
 # ---- the figures ----
 
+def worst(points: list, key: str):
+    """The point with the greatest `key` (the first of equals); an empty list is an error."""
+    if not points:
+        raise ValueError(f"no points to take the worst {key} of")
+    best = points[0]
+    for p in points[1:]:
+        if getattr(p, key) > getattr(best, key):
+            best = p
+    return best
+
+
 def figures(dsn: dict | None = None) -> dict:
     """Every hand figure of the stage, by supply: a dict for the datasheet."""
     st = stage(dsn)
     lim = limits()
+    z2 = trap_z_ohm(st, 2 * st.f0_hz)
     out = {"limits": lim, "core_ma": st.core_a * 1e3, "iq_ma": st.iq_a * 1e3, "emitters": st.emitters,
-           "load_ohm": (st.z_load.real, st.z_load.imag), "f0_ghz": st.f0_hz / 1e9, "by_vdd": {}}
+           "load_ohm": (st.z_load.real, st.z_load.imag), "f0_ghz": st.f0_hz / 1e9,
+           "trap_resonance_ghz": trap_resonance_hz(st) / 1e9, "trap_z_2f0_ohm": (z2.real, z2.imag),
+           "trap_z_f0_ohm": (trap_z_ohm(st, st.f0_hz).real, trap_z_ohm(st, st.f0_hz).imag), "by_vdd": {}}
     for vdd in VDD_V:
-        typ = load_line(st, vdd, TYP_TEMP_C, lim)
-        worst = [load_line(st, vdd, t, lim) for t in TEMPS_C]
+        temps = [load_line(st, vdd, t, lim) for t in TEMPS_C]
+        typ = next(x for x in temps if x.temp_c == TYP_TEMP_C)
+        vcb, veb = worst(temps, "vcb_peak_v"), worst(temps, "veb_reverse_v")
         hot_iq = hot_iq_a(st, vdd)
         hot = load_line(st, vdd, HOT_TEMP_C, lim, iq_a=hot_iq)
         gain = two_port(st, vdd, TYP_TEMP_C)
@@ -392,10 +458,9 @@ def figures(dsn: dict | None = None) -> dict:
             "tj_c": typ.tj_c, "p_class_a_dbm": dbm(typ.p_class_a_w), "r_opt_ohm": typ.r_opt_ohm,
             "c_out_ff": typ.c_out_f * 1e15, "z_opt_ohm": (typ.z_opt.real, typ.z_opt.imag),
             "p_load_dbm": dbm(typ.p_load_w), "swing_load_v": typ.swing_load_v,
-            "vcb_peak_v": max(x.vcb_peak_v for x in worst),
-            "vcb_peak_temp_c": max(worst, key=lambda x: x.vcb_peak_v).temp_c,
-            "veb_reverse_v": max(x.veb_reverse_v for x in worst),
-            "veb_reverse_temp_c": max(worst, key=lambda x: x.veb_reverse_v).temp_c,
+            "vcb_peak_class_a_v": vcb.vcb_peak_v, "h2_ripple_v": h2_ripple_v(vcb.i_dc_a, z2),
+            "vcb_peak_v": vcb.vcb_peak_v + h2_ripple_v(vcb.i_dc_a, z2), "vcb_peak_temp_c": vcb.temp_c,
+            "veb_reverse_v": veb.veb_reverse_v, "veb_reverse_temp_c": veb.temp_c,
             "hot_iq_ma": hot_iq * 1e3, "hot_i_dc_ma": hot.i_dc_a * 1e3, "hot_tj_c": hot.tj_c,
             "ic_per_emitter_ma": per_emitter_a(hot.i_dc_a, st.emitters) * 1e3,
             "emitters_needed": smallest_emitters(hot.i_dc_a, lim["ic_emitter"] * 1e-3),
@@ -433,7 +498,9 @@ def lines(fig: dict) -> list[str]:
             ("R_opt, parallel", "ohm", "r_opt_ohm", "{:.1f}"),
             ("C_out of the output units", "fF", "c_out_ff", "{:.1f}"),
             ("class-A P into [load]", "dBm", "p_load_dbm", "{:.2f}"),
-            ("peak VCB at the largest swing (worst temp)", "V", "vcb_peak_v", "{:.3f}"),
+            ("peak VCB at the largest swing (worst temp)", "V", "vcb_peak_class_a_v", "{:.3f}"),
+            ("2f0 ripple of the clamped current on the trap", "V", "h2_ripple_v", "{:.3f}"),
+            ("peak VCB with the ripple", "V", "vcb_peak_v", "{:.3f}"),
             ("reverse VEB bound (worst temp)", "V", "veb_reverse_v", "{:.3f}"),
             ("IQ at 125 degC (bias core hand model)", "mA", "hot_iq_ma", "{:.2f}"),
             ("I_dc(P1dB) at 125 degC", "mA", "hot_i_dc_ma", "{:.1f}"),
@@ -447,6 +514,9 @@ def lines(fig: dict) -> list[str]:
         out.append(f"  {name:<46}{unit:<6}" + "".join(f"{fmt.format(fig['by_vdd'][v][key]):>11}" for v in vdds))
     z = "  ".join(f"{fig['by_vdd'][v]['z_opt_ohm'][0]:.1f}{fig['by_vdd'][v]['z_opt_ohm'][1]:+.1f}j" for v in vdds)
     out.append(f"  {'R_opt with C_out resonated, series form':<46}{'ohm':<6}  {z}")
+    z2, z1 = fig["trap_z_2f0_ohm"], fig["trap_z_f0_ohm"]
+    out.append(f"  2f0 trap (tl_2f, c2f): series resonance {fig['trap_resonance_ghz']:.1f} GHz, Z {z2[0]:.2f} {z2[1]:+.2f}j ohm"
+               f" at 2f0, {z1[0]:.2f} {z1[1]:+.1f}j ohm at f0 (part of what the network presents as [load])")
     out.append(f"  limits: peak VCB {lim['vcb']:g} V, reverse VEB {lim['veb']:g} V, {lim['ic_emitter']:g} mA per emitter,"
                f" G_P {lim['gain']:g} dB (the row's figure is at 50 ohm through the network, which only adds loss)")
     return out

@@ -1,0 +1,429 @@
+# -----------------------------------------------------------------------------
+# test_hand_pa_output.py  pa_output's hand figures against ngspice
+# -----------------------------------------------------------------------------
+"""The output stage's hand figures (sg13pa.hand.pa_output) held to ngspice at one point each, typ,
+27 degC, 2.0 V: the knee against a DC sweep of one unit, G_P against an ac run of t_wilson_bias's
+device set, the clamped mean, the power into [load], peak VCB and reverse VEB against one
+transient. Then the product code: limits just past, worst picks in both orders, missing and
+garbled inputs. The decks are in tests/cases/hand_pa_output; the sizes reach them through
+header.inc and network.inc, written here from design/pa_output.toml."""
+import copy
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from sg13pa import design
+from sg13pa.hand import pa_output as hand
+from sg13pa.hand import pa_output_device as dev
+from sg13pa.hand import kit, tm_stub, vbic
+
+from conftest import CASES, ROOT
+
+DECKS = CASES / "hand_pa_output"
+NETLIST = ROOT / "build" / "netlist" / "t_wilson_bias.spice"
+STUB_MODEL = ROOT / "models" / "tm_stub.lib"
+VDD, TEMP = 2.0, 27.0
+TIMEOUT_S = 120
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+needs_build = pytest.mark.skipif(not NETLIST.is_file(), reason="no build/netlist/t_wilson_bias.spice: run make")
+
+
+# ---- running a deck ----
+
+def run_deck(folder, deck: str, header: str, network: str = "") -> dict[str, float]:
+    """Copy a deck of tests/cases/hand_pa_output into folder with its includes and run ngspice on one
+    thread; every `name = number` line it echoes. A failed run or a non-number fails the test."""
+    shutil.copy(DECKS / deck, folder / deck)
+    (folder / "header.inc").write_text(header)
+    (folder / "network.inc").write_text(network)
+    osdi = kit.kit_root() / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True,
+                       timeout=TIMEOUT_S)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out[-3000:]
+    assert not re.search(r"^Error|simulation\(s\) aborted|could not be simulated", out, re.M), out[-3000:]
+    figs = {}
+    for name, value in FIGURE.findall(r.stdout):
+        figs[name] = float(value)           # a garbled number raises here
+        assert math.isfinite(figs[name]), (name, value)
+    return figs
+
+
+def corner_header(extra: str) -> str:
+    models = kit.kit_root() / kit.MODELS
+    return (f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+            f".lib {models}/cornerCAP.lib cap_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
+            f".include {NETLIST}\n.include {STUB_MODEL}\n.temp {TEMP:g}\n{extra}")
+
+
+def input_network(st: hand.Stage, emitter_node: str) -> str:
+    """C_in from RFIN to the emitters and TL_E from emitter_node to ground, as the design sizes them."""
+    return (f"XCIN rfin eout cap_cmim w={st.cin.w_um:g}u l={st.cin.l_um:g}u m={st.cin.units}\n"
+            f"XTLE {emitter_node} 0 0 inductor2 w={st.tl_e.w_um:g}u s={st.tl_e.s_um:g}u d={st.tl_e.d_um:g}u nr_r=1\n")
+
+
+# ---- the knee ----
+
+@needs_ngspice
+def test_knee_against_dc_sweep(tmp_path):
+    # One unit at the clamped peak per unit (2 I_dc / 24 at 2.0 V), self-heated as a DC run is.
+    # Tolerances: knee VCE within 0.05 V of the sweep's (0.30 V: a factor of 2 is 0.15 V off),
+    # knee VCB within 0.08 V (a factor of 2 or a swapped sign is 0.4 V or more off), I_C at VCB = 0
+    # within 0.5 %. Seen: VCE 0.296 against 0.299 V, VCB -0.849 against -0.809 V.
+    st = hand.stage()
+    ie = 2 * hand.load_line(st, VDD, TEMP).i_dc_a / st.n_out
+    unit = dev.read_unit(st.nx, hand.HBT, TEMP)
+    k = dev.knee(unit, ie, TEMP)
+    ref = dev.at_vcb(unit, ie, 0.0, TEMP)
+    models = kit.kit_root() / kit.MODELS
+    p = design.load("pa_output")["unit"]
+    header = (f".lib {models}/cornerHBT.lib hbt_typ\n.temp {TEMP:g}\n"
+              f".param ie_a={ie:.6e} nx={p['nx']} le={p['le_um']}u we={p['we_um']}u\n.csparam loss={dev.KNEE_LOSS}\n")
+    sim = run_deck(tmp_path, "knee.sp", header)
+    assert abs(k.vce_v - sim["vce_knee_v"]) <= 0.05, (k.vce_v, sim)
+    assert abs(k.vcb_v - sim["vcb_knee_v"]) <= 0.08, (k.vcb_v, sim)
+    assert ref.ic_a == pytest.approx(sim["ic0_a"], rel=0.005)
+    assert k.ic_a == pytest.approx((1 - dev.KNEE_LOSS) * ref.ic_a, rel=1e-6)
+    assert k.vcb_v < 0 < k.vce_v < VDD
+
+
+# ---- G_P at f0 ----
+
+def load_network(z: complex, f0_hz: float) -> str:
+    """R + jX from node ld to ground through VLD (its current): L for X > 0, C for X < 0."""
+    w = 2 * math.pi * f0_hz
+    lines = ["VLD ld ldr 0", f"RLD ldr ldx {z.real:.6g}"]
+    if z.imag > 0:
+        lines.append(f"LLD ldx 0 {z.imag / w:.6e}")
+    elif z.imag < 0:
+        lines.append(f"CLD ldx 0 {-1 / (w * z.imag):.6e}")
+    else:
+        lines.append("VLX ldx 0 0")
+    return "\n".join(lines) + "\n"
+
+
+@needs_ngspice
+@needs_build
+@pytest.mark.slow
+def test_gain_against_ac(tmp_path):
+    # t_wilson_bias has no damping resistor yet, so the hand two-port runs undamped, at the IQ the
+    # simulation reached. Tolerance 0.5 dB on G_P (a factor of 2 in power is 3 dB) and 15 % on
+    # |Z_in|. Seen: 6.19 against 6.21 dB.
+    st = hand.stage()
+    header = corner_header(f".param vdd={VDD} iref_a={st.iref_a:.6e}\n.csparam f0={st.f0_hz:.6e}\n")
+    sim = run_deck(tmp_path, "gp.sp", header, input_network(st, "eout") + load_network(st.z_load, st.f0_hz))
+    g = hand.two_port(st, VDD, TEMP, damped=False, iq_a=sim["iq_a"])
+    assert abs(g["gp_db"] - sim["gp_db"]) <= 0.5, (g, sim)
+    z_sim = complex(sim["zin_re_ohm"], sim["zin_im_ohm"])
+    assert abs(g["z_in"] - z_sim) <= 0.15 * abs(z_sim), (g["z_in"], z_sim)
+    assert g["vb_v"] == pytest.approx(sim["vb_v"], abs=0.01)
+
+
+# ---- one transient at the clamped drive ----
+
+def tuner(z: complex, f0_hz: float, l_trap: float = 100e-12, c_block: float = 100e-12) -> dict[str, float]:
+    """Ideal elements that present z at the collectors at f0 and a short at 2 f0: a series L-C trap
+    resonant at 2 f0, a DC block into R, and the feed inductor that sets the susceptance left over."""
+    w = 2 * math.pi * f0_hz
+    y = 1 / z
+    c_trap = 1 / ((2 * w) ** 2 * l_trap)
+    y_trap = 1 / (1j * (w * l_trap - 1 / (w * c_trap)))
+    xc = 1 / (w * c_block)
+    assert 4 * (y.real * xc) ** 2 < 1, "block too small for the load's conductance"
+    r = (1 + math.sqrt(1 - 4 * (y.real * xc) ** 2)) / (2 * y.real)
+    b_feed = (y - y_trap - 1 / complex(r, -xc)).imag
+    assert b_feed < 0, f"load {z} needs a capacitive feed: this tuner cannot present it"
+    return {"l_trap": l_trap, "c_trap": c_trap, "c_block": c_block, "r": r, "l_feed": -1 / (w * b_feed)}
+
+
+def test_tuner_presents_the_load():
+    # the tuner's own elements at f0 and 2 f0, in both signs of X
+    for z in (complex(20, 10), complex(30, -5)):
+        try:
+            t = tuner(z, 60e9)
+        except AssertionError:
+            assert z.imag < 0          # a capacitive load with this trap needs a capacitive feed
+            continue
+        w = 2 * math.pi * 60e9
+        y = (1 / (1j * w * t["l_feed"]) + 1 / complex(t["r"], -1 / (w * t["c_block"]))
+             + 1 / (1j * (w * t["l_trap"] - 1 / (w * t["c_trap"]))))
+        assert 1 / y == pytest.approx(z, rel=1e-9)
+        assert abs(2j * w * t["l_trap"] + 1 / (2j * w * t["c_trap"])) < 1e-6
+
+
+def unit_names(netlist) -> tuple[list[str], list[str]]:
+    """(output, reference) npn13G2 instances of the test cell's array, by their collector net."""
+    text = netlist.read_text()
+    out = re.findall(r"^(XQ\d+) C_OUT ", text, re.M)
+    ref = re.findall(r"^(XQ\d+) C_REF ", text, re.M)
+    assert out and ref, f"{netlist}: no output or reference units"
+    return out, ref
+
+
+@pytest.fixture(scope="module")
+def transient(tmp_path_factory):
+    """One drive point, typ, 27 degC, 2.0 V: the input current's peak at the hand's I_dc(P1dB), the
+    thermal nodes started at the hand estimate of rth x dissipation at that point, the tuner at
+    [load] with a 2f0 short; figures over the last 10 of 50 periods."""
+    if shutil.which("ngspice") is None or not NETLIST.is_file():
+        pytest.skip("ngspice or build/netlist/t_wilson_bias.spice missing")
+    st = hand.stage()
+    ll = hand.load_line(st, VDD, TEMP)
+    dt_out, dt_ref = hand.thermal_start_k(st, VDD, TEMP)
+    t = tuner(st.z_load, st.f0_hz)
+    out, ref = unit_names(NETLIST)
+    ic = "".join(f".ic v(x1.xarr.{q.lower()}.t)={dt_out:.4g}\n" for q in out)
+    ic += "".join(f".ic v(x1.xarr.{q.lower()}.t)={dt_ref:.4g}\n" for q in ref)
+    network = (input_network(st, "tle")
+               + f"LFEED feed vcco {t['l_feed']:.6e}\nCBLK vcco ld {t['c_block']:.6e}\nRLD ld 0 {t['r']:.6g}\n"
+               + f"LTRAP vcco trap {t['l_trap']:.6e}\nCTRAP trap 0 {t['c_trap']:.6e}\n" + ic)
+    header = corner_header(f".param vdd={VDD} iref_a={st.iref_a:.6e} iin_a={ll.i_dc_a:.6e} f0_hz={st.f0_hz:.6e}\n"
+                           f".csparam f0={st.f0_hz:.6e}\n.csparam window=10\n.csparam rload={t['r']:.6g}\n")
+    sim = run_deck(tmp_path_factory.mktemp("ls"), "ls.sp", header, network)
+    return st, ll, sim
+
+
+@pytest.mark.slow
+def test_clamped_mean_current(transient):
+    # The clamping argument: the mean collector current rises to about the input current's peak.
+    # The junction conducts for part of the cycle only, so the mean stays under the peak: the
+    # simulated mean must lie within 0.7 to 1.1 of the hand's I_dc (seen: 0.80); a factor of 2
+    # either way falls outside.
+    st, ll, sim = transient
+    assert sim["iin_peak_ma"] == pytest.approx(ll.i_dc_a * 1e3, rel=0.01)
+    assert 0.7 <= sim["icc_ma"] / (ll.i_dc_a * 1e3) <= 1.1, (sim["icc_ma"], ll.i_dc_a)
+    assert sim["icore_ma"] == pytest.approx(st.core_a * 1e3, rel=0.05)
+
+
+@pytest.mark.slow
+def test_class_a_power_into_the_load(transient):
+    # Class A at the clamped point: a fundamental of I_dc into [load] with C_out; within 1.5 dB of
+    # the simulated fundamental power (a factor of 2 is 3 dB; seen: hand 1.1 dB above).
+    st, ll, sim = transient
+    assert abs(hand.dbm(ll.p_load_w) - hand.dbm(sim["pout_w"])) <= 1.5, (ll.p_load_w, sim["pout_w"])
+
+
+@pytest.mark.slow
+def test_peak_vcb(transient):
+    # VCCO + swing - VB with the swing the class-A current makes across [load] and C_out, within
+    # 0.3 V of the simulated peak (2.25 against 2.06 V seen; a doubled or halved swing is 0.5 V
+    # off, a swapped sign 2 V)
+    st, ll, sim = transient
+    assert abs(ll.vcb_peak_load_v - sim["vcb_peak_v"]) <= 0.3, (ll.vcb_peak_load_v, sim)
+    assert ll.vb_v == pytest.approx(sim["vb_mean_v"], abs=0.02)
+
+
+@pytest.mark.slow
+def test_reverse_veb(transient):
+    # The bound (the whole input peak into the off node) lies above the simulated peak V_E - V_B,
+    # and the estimate from the simulated excess of the input peak over the TL_E current lies within
+    # 0.08 V of it (seen: -0.475 against -0.463 V; with |Z_off| doubled or halved it is 0.14 V or
+    # more off, with the cut-off VBE's sign swapped 1.4 V).
+    st, ll, sim = transient
+    assert sim["veb_peak_v"] <= ll.veb_reverse_v
+    z = hand.z_off_ohm(st, TEMP)
+    est = hand.reverse_veb_v(sim["iin_peak_ma"] * 1e-3, sim["itle_ma"] * 1e-3, z, ll.vbe_cut_v)
+    assert abs(est - sim["veb_peak_v"]) <= 0.08, (est, sim)
+
+
+# ---- product code: limits, picks, inputs ----
+
+def test_clamped_current_by_hand():
+    # 3 (10 + 6.818) - 6.818 = 43.64 mA; a ratio under 1 or no IQ is refused
+    assert hand.clamped_current_a(10e-3, 5e-3 * 15 / 11, 3.0) == pytest.approx(43.636e-3, rel=1e-4)
+    for args in ((0.0, 6e-3, 3.0), (10e-3, -1e-3, 3.0), (10e-3, 6e-3, 0.9)):
+        with pytest.raises(ValueError):
+            hand.clamped_current_a(*args)
+
+
+def test_class_a_and_peak_vcb_by_hand():
+    assert hand.class_a_w(40e-3, 1.5) == pytest.approx(0.030)
+    assert hand.dbm(0.030) == pytest.approx(14.771, abs=1e-3)
+    assert hand.peak_vcb_v(2.2, 1.9, 0.83) == pytest.approx(3.27)      # + swing, - VB
+    for args in ((0.0, 1.5), (40e-3, 0.0)):
+        with pytest.raises(ValueError):
+            hand.class_a_w(*args)
+    with pytest.raises(ValueError):
+        hand.dbm(0.0)
+
+
+def test_series_form():
+    z = hand.series_form(1 / 40, -0.02)        # 40 ohm parallel, inductive susceptance
+    assert z.real == pytest.approx(0.025 / (0.025 ** 2 + 0.02 ** 2))
+    assert z.imag == pytest.approx(0.02 / (0.025 ** 2 + 0.02 ** 2))
+    with pytest.raises(ValueError):
+        hand.series_form(0.0, 0.0)
+
+
+@pytest.mark.parametrize("i_ma, need", [(45.5, 13), (45.6, 14), (3.5, 1), (3.6, 2)])
+def test_smallest_emitters_just_past(i_ma, need):
+    assert hand.smallest_emitters(i_ma * 1e-3, 3.5e-3) == need
+
+
+def test_emitter_inputs_refused():
+    for args in ((0.0, 3.5e-3), (45e-3, 0.0)):
+        with pytest.raises(ValueError):
+            hand.smallest_emitters(*args)
+    for n in (0, -24, True, 24.0):
+        with pytest.raises(ValueError):
+            hand.per_emitter_a(45e-3, n)
+    assert hand.per_emitter_a(45e-3, 24) == pytest.approx(1.875e-3)
+
+
+def test_reverse_veb_takes_the_excess_only():
+    z = complex(3.0, 30.0)
+    assert hand.reverse_veb_v(40e-3, 30e-3, z, 0.7) == pytest.approx(10e-3 * abs(z) - 0.7)
+    assert hand.reverse_veb_v(30e-3, 40e-3, z, 0.7) == pytest.approx(-0.7)     # no excess: never negative
+    with pytest.raises(ValueError):
+        hand.reverse_veb_v(0.0, 0.0, z, 0.8)
+
+
+class Point:
+    def __init__(self, temp_c, v):
+        self.temp_c, self.vcb_peak_v = temp_c, v
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_in_both_orders(order):
+    pts = {1: Point(-40.0, 3.1), 2: Point(125.0, 3.4)}
+    assert hand.worst([pts[k] for k in order], "vcb_peak_v").temp_c == 125.0
+    with pytest.raises(ValueError):
+        hand.worst([], "vcb_peak_v")
+
+
+def figure(vdd=2.2, **over):
+    f = {"vcb_peak_v": 3.0, "veb_reverse_v": 0.5, "ic_per_emitter_ma": 2.0, "gp_db": 6.0}
+    f.update(over)
+    return {"limits": {"vcb": 3.8, "veb": 1.0, "ic_emitter": 3.5, "gain": 4.0, "ratio": 3.0},
+            "by_vdd": {vdd: f}}
+
+
+@pytest.mark.parametrize("key, inside, past", [("vcb_peak_v", 3.8, 3.801), ("veb_reverse_v", 1.0, 1.001),
+                                               ("ic_per_emitter_ma", 3.5, 3.501), ("gp_db", 4.0, 3.999)])
+def test_errors_just_past_each_limit(key, inside, past):
+    assert hand.errors(figure(**{key: inside})) == []
+    errs = hand.errors(figure(**{key: past}))
+    assert len(errs) == 1 and "past its limit" in errs[0]
+
+
+def test_limits_read_and_refused(tmp_path):
+    lim = hand.limits()
+    assert lim == {"ratio": 3.0, "vcb": 3.8, "veb": 1.0, "ic_emitter": 3.5, "gain": 4.0}
+    src = (ROOT / "signoff" / "pa_output.limits.toml").read_text()
+    missing = tmp_path / "missing.toml"
+    missing.write_text(src.replace('name = "soa_vcb_peak"', 'name = "soa_vcb_peak_gone"'))
+    with pytest.raises(hand.HandError, match="soa_vcb_peak"):
+        hand.limits(missing)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(src.replace("max = 3.8\n", 'max = "3.8"\n'))
+    with pytest.raises(hand.HandError):
+        hand.limits(garbled)
+
+
+@pytest.mark.parametrize("table, key, value", [("load", "r_ohm", None), ("load", "x_ohm", "ten"),
+                                               ("stage", "f0_ghz", None), ("stage", "f0_ghz", -60.0),
+                                               ("load", "r_ohm", 0.0), ("wilson", "i_ref_over_iref", None)])
+def test_stage_refuses_missing_or_garbled_design(table, key, value):
+    dsn = copy.deepcopy(design.load("pa_output"))
+    if value is None:
+        del dsn[table][key]
+    else:
+        dsn[table][key] = value
+    with pytest.raises(hand.HandError, match=key):
+        hand.stage(dsn)
+
+
+def test_stage_refuses_missing_damping_table():
+    dsn = copy.deepcopy(design.load("pa_output"))
+    del dsn["cb"]["damp"]
+    with pytest.raises(hand.HandError, match="cb.damp"):
+        hand.stage(dsn)
+
+
+def test_figures_follow_the_load():
+    # the gain and the power into the load are read from [load] at each call
+    dsn = copy.deepcopy(design.load("pa_output"))
+    before = hand.stage(dsn)
+    a = hand.two_port(before, VDD, TEMP)["gp_db"]
+    dsn["load"]["r_ohm"] *= 2
+    dsn["load"]["x_ohm"] = -dsn["load"]["x_ohm"]
+    st = hand.stage(dsn)
+    b = hand.two_port(st, VDD, TEMP)["gp_db"]
+    assert st.z_load == complex(2 * before.z_load.real, -before.z_load.imag)
+    assert b == pytest.approx(hand.two_port(before, VDD, TEMP, z_load=st.z_load)["gp_db"], abs=1e-9)
+    assert abs(a - b) > 0.1
+    assert hand.load_line(st, VDD, TEMP).p_load_w != pytest.approx(hand.load_line(before, VDD, TEMP).p_load_w, rel=0.01)
+
+
+def garbled_card(tmp_path, old: str, new: str):
+    src = kit.kit_file(vbic.HBT_LIB).read_text(encoding="latin-1")
+    assert old in src, f"the kit's card has no {old!r}: this case needs updating"
+    path = tmp_path / "hbt.lib"
+    path.write_text(src.replace(old, new, 1), encoding="latin-1")
+    return path
+
+
+@pytest.mark.parametrize("old, new", [("+ rbi = ", "+ rbi_gone = "), ("+ gamm = ", "+ gamm_gone = "),
+                                      ("Csub s1 bn", "Cgone s1 bn"), ("+ rci = '1.29E+01", "+ rci = '1.29E+01*(")])
+def test_card_missing_or_garbled(tmp_path, old, new):
+    with pytest.raises(kit.KitError):
+        dev.read_unit(1, hand.HBT, TEMP, path=garbled_card(tmp_path, old, new))
+
+
+def test_knee_refuses_a_loss_outside_0_1():
+    unit = dev.read_unit(1, hand.HBT, TEMP)
+    for loss in (0.0, 1.0, -0.1):
+        with pytest.raises(ValueError):
+            dev.knee(unit, 3e-3, TEMP, loss=loss)
+
+
+def test_knee_moves_out_with_current():
+    # more current through the collector resistance: the knee's VCE rises (an edge taken on the
+    # wrong side of the sweep would not)
+    unit = dev.read_unit(1, hand.HBT, TEMP)
+    lo, hi = (dev.knee(unit, i, TEMP, tj_c=50.0) for i in (1e-3, 4e-3))
+    assert 0 < lo.vce_v < hi.vce_v
+
+
+def test_main_prints_and_fails_past_a_limit(monkeypatch, capsys):
+    assert hand.main() == 0
+    out = capsys.readouterr().out
+    assert "I_dc(P1dB)" in out and "G_P at [load]" in out
+    real = hand.limits
+    monkeypatch.setattr(hand, "limits", lambda path=None: {**real(path), "vcb": 1.0})
+    assert hand.main() == 1
+    assert "peak VCB" in capsys.readouterr().err
+
+
+def test_trap_resonates_near_2f0_and_refuses_none():
+    # the design's trap: its series resonance from tl_2f and c2f's models within 10 % of 2 f0, its
+    # impedance at 2 f0 small against [load]; with c2f ten times larger it resonates under f0
+    st = hand.stage()
+    f = hand.trap_resonance_hz(st)
+    assert abs(f / (2 * st.f0_hz) - 1) < 0.1
+    assert abs(hand.trap_z_ohm(st, f).imag) < 1e-3
+    assert abs(hand.trap_z_ohm(st, 2 * st.f0_hz)) < 0.2 * abs(st.z_load)
+    dsn = copy.deepcopy(design.load("pa_output"))
+    dsn["c2f"]["c_pf"] *= 10
+    with pytest.raises(ValueError, match="no series resonance"):
+        hand.trap_resonance_hz(hand.stage(dsn))
+
+
+def test_h2_ripple_by_hand():
+    assert hand.h2_ripple_v(45e-3, complex(3, 4)) == pytest.approx(2 / 3 * 45e-3 * 5)
+
+
+@pytest.mark.parametrize("table", ["c2f", "tl_2f", "cin", "tl_e"])
+def test_stage_refuses_a_missing_network_table(table):
+    dsn = copy.deepcopy(design.load("pa_output"))
+    del dsn[table]
+    with pytest.raises(ValueError):
+        hand.stage(dsn)
