@@ -6,7 +6,8 @@
 device set, the clamped mean, the power into [load], peak VCB and reverse VEB against one
 transient. Then the product code: limits just past, worst picks in both orders, missing and
 garbled inputs. The decks are in tests/cases/hand_pa_output; the sizes reach them through
-header.inc and network.inc, written here from design/pa_output.toml."""
+header.inc and network.inc, written here from design/pa_output.toml. The figures "seen" in the
+comments are from this file's run at commit 02184ed, 2026-12-21."""
 import copy
 import math
 import os
@@ -30,15 +31,16 @@ VDD, TEMP = 2.0, 27.0
 TIMEOUT_S = 120
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-needs_build = pytest.mark.skipif(not NETLIST.is_file(), reason="no build/netlist/t_wilson_bias.spice: run make")
 
 
 # ---- running a deck ----
 
 def run_deck(folder, deck: str, header: str, network: str = "") -> dict[str, float]:
     """Copy a deck of tests/cases/hand_pa_output into folder with its includes and run ngspice on one
-    thread; every `name = number` line it echoes. A failed run or a non-number fails the test."""
+    thread; every `name = number` line it echoes. A failed run or a non-number fails the test, and so
+    does a missing ngspice or test-cell netlist: a comparison that cannot run is not skipped."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert NETLIST.is_file(), f"{NETLIST} missing: run make"
     shutil.copy(DECKS / deck, folder / deck)
     (folder / "header.inc").write_text(header)
     (folder / "network.inc").write_text(network)
@@ -61,7 +63,7 @@ def corner_header(extra: str) -> str:
     models = kit.kit_root() / kit.MODELS
     return (f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
             f".lib {models}/cornerCAP.lib cap_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
-            f".include {NETLIST}\n.include {STUB_MODEL}\n.temp {TEMP:g}\n{extra}")
+            f".include {NETLIST}\n.include {STUB_MODEL}\n.option seed=1\n.temp {TEMP:g}\n{extra}")
 
 
 def input_network(st: hand.Stage, emitter_node: str) -> str:
@@ -72,7 +74,6 @@ def input_network(st: hand.Stage, emitter_node: str) -> str:
 
 # ---- the knee ----
 
-@needs_ngspice
 def test_knee_against_dc_sweep(tmp_path):
     # One unit at the clamped peak per unit (2 I_dc / 24 at 2.0 V), self-heated as a DC run is.
     # Tolerances: knee VCE within 0.05 V of the sweep's (0.30 V: a factor of 2 is 0.15 V off),
@@ -85,7 +86,7 @@ def test_knee_against_dc_sweep(tmp_path):
     ref = dev.at_vcb(unit, ie, 0.0, TEMP)
     models = kit.kit_root() / kit.MODELS
     p = design.load("pa_output")["unit"]
-    header = (f".lib {models}/cornerHBT.lib hbt_typ\n.temp {TEMP:g}\n"
+    header = (f".lib {models}/cornerHBT.lib hbt_typ\n.option seed=1\n.temp {TEMP:g}\n"
               f".param ie_a={ie:.6e} nx={p['nx']} le={p['le_um']}u we={p['we_um']}u\n.csparam loss={dev.KNEE_LOSS}\n")
     sim = run_deck(tmp_path, "knee.sp", header)
     assert abs(k.vce_v - sim["vce_knee_v"]) <= 0.05, (k.vce_v, sim)
@@ -110,8 +111,6 @@ def load_network(z: complex, f0_hz: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-@needs_ngspice
-@needs_build
 @pytest.mark.slow
 def test_gain_against_ac(tmp_path):
     # t_wilson_bias has no damping resistor yet, so the hand two-port runs undamped, at the IQ the
@@ -173,12 +172,11 @@ def transient(tmp_path_factory):
     """One drive point, typ, 27 degC, 2.0 V: the input current's peak at the hand's I_dc(P1dB), the
     thermal nodes started at the hand estimate of rth x dissipation at that point, the tuner at
     [load] with a 2f0 short; figures over the last 10 of 50 periods."""
-    if shutil.which("ngspice") is None or not NETLIST.is_file():
-        pytest.skip("ngspice or build/netlist/t_wilson_bias.spice missing")
     st = hand.stage()
     ll = hand.load_line(st, VDD, TEMP)
     dt_out, dt_ref = hand.thermal_start_k(st, VDD, TEMP)
     t = tuner(st.z_load, st.f0_hz)
+    assert NETLIST.is_file(), f"{NETLIST} missing: run make"
     out, ref = unit_names(NETLIST)
     ic = "".join(f".ic v(x1.xarr.{q.lower()}.t)={dt_out:.4g}\n" for q in out)
     ic += "".join(f".ic v(x1.xarr.{q.lower()}.t)={dt_ref:.4g}\n" for q in ref)
@@ -415,6 +413,16 @@ def test_trap_resonates_near_2f0_and_refuses_none():
     dsn["c2f"]["c_pf"] *= 10
     with pytest.raises(ValueError, match="no series resonance"):
         hand.trap_resonance_hz(hand.stage(dsn))
+
+
+def test_thermal_start_by_hand():
+    # reference: rth x I_ref / 12 x (VCC - 0.4 V) and a little base power; output: the clamped point's rise
+    st = hand.stage()
+    out, ref = hand.thermal_start_k(st, VDD, TEMP)
+    rth = dev.read_unit(1, hand.HBT, TEMP).x["rth"]
+    assert ref == pytest.approx(rth * st.i_ref_a / st.n_ref * (VDD - st.sense_drop_v), rel=0.01)
+    assert out == pytest.approx(hand.load_line(st, VDD, TEMP).tj_c - TEMP, rel=1e-9)
+    assert out > ref > 0
 
 
 def test_h2_ripple_by_hand():

@@ -420,7 +420,7 @@ def two_port(st: Stage, vdd: float, temp_c: float, damped: bool = True, z_load: 
         raise ValueError(f"input takes no power ({p_in!r} W): the two-port is active at the input")
     gp = p_load / p_in
     return {"gp_db": 10 * math.log10(gp), "z_in": complex(v[idx["rfin"]]), "vb_v": q.vb_v,
-            "f_alpha_ghz": ss.f_alpha_hz() / 1e9, "f_t_ghz": ss.f_t_hz() / 1e9,
+            "f_alpha_ghz": ss.f_alpha_hz() / 1e9,
             "c_out_ff": n * (ss.c_mu + ss.c_bcx + ss.c_bco + ss.c_cs) * 1e15}
 
 
@@ -465,7 +465,7 @@ def figures(dsn: dict | None = None) -> dict:
             "ic_per_emitter_ma": per_emitter_a(hot.i_dc_a, st.emitters) * 1e3,
             "emitters_needed": smallest_emitters(hot.i_dc_a, lim["ic_emitter"] * 1e-3),
             "gp_db": gain["gp_db"], "gp_undamped_db": two_port(st, vdd, TYP_TEMP_C, damped=False)["gp_db"],
-            "f_alpha_ghz": gain["f_alpha_ghz"], "f_t_ghz": gain["f_t_ghz"]}
+            "f_alpha_ghz": gain["f_alpha_ghz"]}
     return out
 
 
@@ -507,6 +507,7 @@ def lines(fig: dict) -> list[str]:
             ("Tj at P1dB, 125 degC", "degC", "hot_tj_c", "{:.1f}"),
             ("I_C per emitter at P1dB, 125 degC", "mA", "ic_per_emitter_ma", "{:.3f}"),
             ("fewest emitters for that current", "", "emitters_needed", "{:d}"),
+            ("f_alpha = gm / C_pi at IQ (card)", "GHz", "f_alpha_ghz", "{:.0f}"),
             ("G_P at [load], C_b damped (27 degC)", "dB", "gp_db", "{:.2f}"),
             ("G_P at [load], C_b undamped", "dB", "gp_undamped_db", "{:.2f}")]
     out.append(f"  {'figure':<46}{'unit':<6}" + "".join(f"{v:>9g} V" for v in vdds))

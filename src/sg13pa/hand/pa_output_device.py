@@ -9,7 +9,9 @@ module adds what the load line and the gain need from the same card: the termina
 velocity saturation vo, hrcf, as ngspice's VBIC computes it), the depletion capacitances and the
 forward transit time. Temperature mapping as VBIC: resistances by rT^x (xre, xrb, xrc), vo by
 rT^xvo, gamm by rT^xis exp(-ea (1 - rT) / Vt). The parasitic pnp and the substrate resistance are
-left out (at the knee the parasitic currents are under 1e-5 of I_C).
+left out. At the knee the pnp takes some of the emitter's current to the substrate (1.8 % of I_C
+in the knee test's sweep at 3.6 mA, one run with a probe on the substrate), so the hand knee lies
+a little beyond the simulated one.
 
 Knee. With the emitter current held, the collector current falls once the internal base-collector
 junction is forward biased far enough that reverse transport and the BC diode take a share of the
@@ -218,7 +220,7 @@ class SmallSignal:
     """One unit at its operating point: transport derivatives (S) and capacitances (F)."""
     ic_a: float
     tj_c: float
-    g: dict[str, float]        # dIc/dvbe, dIc/dvbc, dIb/dvbe, dIb/dvbc (internal junctions)
+    g: dict[str, float]        # ce dIc/dvbe, cc dIc/dvbc, be dIb/dvbe, bc dIb/dvbc (internal junctions)
     r: dict[str, float]        # re, rbx, rbi, rcx, rci at tj
     c_pi: float                # bi-ei: depletion plus diffusion
     c_mu: float                # bi-ci, intrinsic
@@ -231,13 +233,6 @@ class SmallSignal:
         """Intrinsic alpha corner: gm / (2 pi C_pi)."""
         return self.g["ce"] / (2 * math.pi * self.c_pi)
 
-    def f_t_hz(self) -> float:
-        """fT with the junction and extrinsic delays: 1 / (2 pi (C_pi + C_mu,all) / gm + C_mu,all (re + rc))."""
-        gm = self.g["ce"]
-        cmu = self.c_mu + self.c_bcx + self.c_bco
-        tau = (self.c_pi + cmu + self.c_beo) / gm + cmu * (self.r["re"] + self.r["rcx"] + self.r["rci"])
-        return 1 / (2 * math.pi * tau)
-
 
 def small_signal(u: Unit, ic_a: float, vcb_v: float, temp_c: float, vcs_v: float) -> SmallSignal:
     """Small-signal unit at collector current ic_a, external VCB and collector-substrate voltage vcs_v,
@@ -248,12 +243,11 @@ def small_signal(u: Unit, ic_a: float, vcb_v: float, temp_c: float, vcs_v: float
     vbci = -vcb_v + ic_a * (r["rcx"] + r["rci"])
     dv = 1e-6
     g = {}
-    for name, (dbe, dbc) in (("be", (dv, 0.0)), ("bc", (0.0, dv))):
+    for junction, (dbe, dbc) in (("e", (dv, 0.0)), ("c", (0.0, dv))):
         hi = vbic.currents(u.card, pt.vbei_v + dbe, vbci + dbc, tj)
         lo = vbic.currents(u.card, pt.vbei_v - dbe, vbci - dbc, tj)
-        g["c" + name[1]] = (hi[0] - lo[0]) / (2 * dv)
-        g["b" + name[1]] = (hi[1] - lo[1]) / (2 * dv)
-    # g: ce = dIc/dvbe, cc = dIc/dvbc, be = dIb/dvbe, bc = dIb/dvbc
+        g["c" + junction] = (hi[0] - lo[0]) / (2 * dv)
+        g["b" + junction] = (hi[1] - lo[1]) / (2 * dv)
     rt = _rt(u, tj)
     vt = vbic.K_OVER_Q * (vbic.T0_K + tj)
     pe = vbic._junction_potential(x["pe"], u.card.p["eaie"], rt, vt)
