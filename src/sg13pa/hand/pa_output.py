@@ -272,7 +272,6 @@ def load_line(st: Stage, vdd: float, temp_c: float, lim: dict | None = None, iq_
     r_load_p = 1 / y_total.real
     z_p = abs(1 / y_total)
     # junction temperature from the power into [load]; the knee at the clamped peak per unit
-    p_load = 0.5 * i_dc ** 2 * r_load_p
     tj = temp_c
     for _ in range(30):                 # knee, power and dissipation agree (count bound)
         k = dev.knee(unit, 2 * i_dc / st.n_out, temp_c, tj_c=tj)
