@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_npn_array_doc.py  the npn_array datasheet's generated tables
+# -----------------------------------------------------------------------------
 """The datasheet's generated tables: centroids and strap figures from the build; missing input fails."""
 import shutil
 
@@ -11,9 +14,12 @@ from sg13pa.prims import npn_array as na
 
 def test_tables_from_the_build(tmp_path):
     text = npn_array_doc.write(tmp_path / "figures.md").read_text()
-    # 12 A and 24 B, both centred at column 3.5, row 2.5; 6.7 um x and 11.5 um y pitch in t_npn_array
+    # 12 A, 12 B and 12 C, all centred at column 3.5, row 2.5; 6.7 um x and 11.5 um y pitch in t_npn_array
     assert "| t_npn_array | ref (A) | 12 | 3.500, 2.500 | 23.45, 28.75 |" in text
-    assert "| t_npn_array | out (B) | 24 | 3.500, 2.500 | 23.45, 28.75 |" in text
+    assert "| t_npn_array | out_a (B) | 12 | 3.500, 2.500 | 23.45, 28.75 |" in text
+    assert "| t_npn_array | out_b (C) | 12 | 3.500, 2.500 | 23.45, 28.75 |" in text
+    # spreads of the output groups taken together, as the mirror's output
+    assert "| 2 (design) | ref 0.90, out 0.90 |" in text
     d = design.load("pa_output")
     f = hand.strap_figures(na.from_design(d), hand.bench(d), design.BUILD_DIR / "layout" / "t_npn_array.straps.json")
     r = f.r_eff_ohm["E"]

@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# test_npn_array_params.py  illegal npn_array parameters refused
+# -----------------------------------------------------------------------------
 """The generator refuses each illegal parameter, one case just past each limit, and writes no GDS."""
 import copy
 import tomllib
@@ -123,7 +126,7 @@ def test_design_pattern_is_common_centroid():
     d = design.load("pa_output")
     p = na.from_design(d)
     assert p.common_centroid
-    assert na.centroids(p.pattern, "AB") == {"A": (3.5, 2.5), "B": (3.5, 2.5)}
+    assert na.centroids(p.pattern, "ABC") == {"A": (3.5, 2.5), "B": (3.5, 2.5), "C": (3.5, 2.5)}
 
 
 def _design(**change):

@@ -132,7 +132,7 @@ def write_wilson_bench_includes(dsn: dict) -> list:
     figure with its margin), the lv terminal pairs."""
     from .hand import wilson_bias as hw
     arr = na.from_design(dsn, split_emitters=True)
-    _, sink_ma = hw.sink_need_ma(sum(1 for u in na.units(arr) if u.group and u.group.name == "out"))
+    _, sink_ma = hw.sink_need_ma(na.unit_count(arr, "out"))
     return benches.write_wilson_bench(dsn, sink_ma)
 
 

@@ -53,14 +53,10 @@ def simulated_iq(rows: list[dict]) -> float:
     return layout_value(rows, ROW_IQ, TYP_WHERE.__eq__, f"'{TYP_WHERE}'", "mA")
 
 
-def _output_units(arr: na.ArrayParams, group: str) -> int:
-    return sum(1 for u in na.units(arr) if u.group and u.group.name == group)
-
-
 def hand_iq(dsn: dict) -> float:
     p, arr = wb.from_design(dsn), na.from_design(dsn, split_emitters=True)
     i_ref = na.design_i_ref_ma(dsn)
-    return hw.iq_ma(i_ref, _output_units(arr, "ref"), _output_units(arr, "out"), TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
+    return hw.iq_ma(i_ref, na.unit_count(arr, "ref"), na.unit_count(arr, "out"), TYP_VCC_V, p.drop_v, TYP_TEMP_C)[0]
 
 
 def current_inputs(dsn: dict, root: pathlib.Path) -> tuple[dict[str, str | ReportError], dict[str, str | ReportError]]:
@@ -68,7 +64,7 @@ def current_inputs(dsn: dict, root: pathlib.Path) -> tuple[dict[str, str | Repor
     writes them, the extracted netlist under root), and of what the run record holds (the wilson_dc
     deck and the runner under root, wilson_lv.inc as sg13pa.build writes it)."""
     p, arr, cb = wb.from_design(dsn), na.from_design(dsn, split_emitters=True), wb.cb_from_design(dsn)
-    _, sink_ma = hw.sink_need_ma(_output_units(arr, "out"))
+    _, sink_ma = hw.sink_need_ma(na.unit_count(arr, "out"))
     include, lv = benches.wilson_bench(dsn, sink_ma)
     report = {
         INCLUDE: text_sha256(include),

@@ -1,7 +1,10 @@
+# -----------------------------------------------------------------------------
+# npn_array.py  hand figures of the mirror array
+# -----------------------------------------------------------------------------
 """npn_array hand analysis: the bench's ratio error, mismatch, strap drops and the reference budget.
 
 Bench (benches/prims/npn_array.sp): I_ref into the diode-connected reference group (K_ref units),
-the output group (K_out units) at the same VBE and VCE, M = emitters_out / emitters_ref. With
+the output (K_out units, groups out_a and out_b together) at the same VBE and VCE, M = emitters_out / emitters_ref. With
 equal density every unit carries the same I_C and I_B = I_C / beta, and I_ref feeds all bases:
     I_ref = K_ref I_C + (K_ref + K_out) I_C / beta,   I_out = K_out I_C
     I_out / (M I_ref) - 1 = -(1 + M) / (beta + 1 + M)          (about -(1 + M) / beta)
@@ -75,8 +78,7 @@ def bench(design: dict) -> Bench:
     """The bench's I_ref and M from design/pa_output.toml, as build/bench/npn_array.inc has them;
     K_ref and K_out are counted in the pattern."""
     p = na.from_design(design)
-    k_ref = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "ref")
-    k_out = sum(1 for u in na.units(p) if u.group is not None and u.group.name == "out")
+    k_ref, k_out = na.unit_count(p, "ref"), na.unit_count(p, "out")
     m = na.mirror_ratio(p, design)
     return Bench(na.design_iq_ma(design) / m * 1e-3, m, k_ref, k_out, p.nx)
 
@@ -182,11 +184,12 @@ def strap_figures(p: na.ArrayParams, b: Bench, source, temp_c: float = TYP_TEMP_
     the spread within each group, the ratio error from the emitter and base drops, and the worst
     EM use with each unit at its group's strap_ma_per_emitter x Nx (C and E nets; B carries 1/beta
     of that). source: a straps.json path or parsed nets. Every group's C, B and E net must be in it,
-    and groups ref and out must both be there: a missing one is an error, never a dropped term."""
+    and groups ref and out (or out_a, out_b, counted as out) must both be there: a missing one is
+    an error, never a dropped term. Spreads and drops are taken per counted name (ref, out)."""
     nets = source if isinstance(source, dict) else straps.load(source)
-    names = {g.name for g in p.groups}
+    names = {na.role(g.name) for g in p.groups}
     if not {"ref", "out"} <= names:
-        raise straps.StrapError(f"groups {sorted(names)}: the ratio needs groups ref and out")
+        raise straps.StrapError(f"groups {sorted(g.name for g in p.groups)}: the ratio needs groups ref and out")
     for g in p.groups:
         for kind in "CBE":
             name = getattr(g, kind.lower())
@@ -213,14 +216,14 @@ def strap_figures(p: na.ArrayParams, b: Bench, source, temp_c: float = TYP_TEMP_
         v = straps.solve(net, {u.name: i_unit for u in members})
         r_eff[name] = {u.name: v[net.taps[u.name]] / i_unit for u in members}
         spread[name] = {}
-        for g in p.groups:
-            rs = [r_eff[name][u.name] for u in members if u.group is g]
+        for g in dict.fromkeys(na.role(g.name) for g in p.groups):
+            rs = [r_eff[name][u.name] for u in members if na.role(u.group.name) == g]
             if rs:
-                spread[name][g.name] = max(rs) - min(rs)
+                spread[name][g] = max(rs) - min(rs)
         if net.kind in drops:
             # split emitters (E_REF, E_OUT) count alike: their ports sit at the same 0 V
             for u in members:
-                drops[net.kind].setdefault(u.group.name, []).append(v[net.taps[u.name]])
+                drops[net.kind].setdefault(na.role(u.group.name), []).append(v[net.taps[u.name]])
             unit_spread[name] = 100.0 * max(spread[name].values()) * i_unit * scale[net.kind] / nvt
         if net.kind in ("C", "E"):
             vs = straps.solve(net, {u.name: u.group.strap_ma_per_emitter * 1e-3 * p.nx for u in members})

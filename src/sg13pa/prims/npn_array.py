@@ -1,10 +1,18 @@
+# -----------------------------------------------------------------------------
+# npn_array.py  groups of npn13G2 units at equal emitter density
+# -----------------------------------------------------------------------------
 """npn_array: groups of npn13G2 unit instances at equal emitter current density.
 
 Every unit has the same Nx, le and we. A group is a set of units sharing collector, base
 and emitter nets; groups with the same net share that net's straps. The pattern is one
 string per row (bottom row first): the i-th capital letter is the i-th group, 'x' a dummy
 (all terminals on the substrate net). `array_params` validates; `npn_array` returns the
-laygo2 design and the netlist parameters.
+laygo2 design and the netlist parameters. A dummy between two units of a row is legal in the
+netlist but cannot be drawn (the layout ties dummies to the ring from the row's ends), so
+`npn_array` refuses it.
+
+pa_output's mirror has two output groups, out_a and out_b, on the same nets: a count of the
+group name "out" (unit_count, emitters) takes both, as the mirror's output is their sum.
 
 Common centroid: where an array declares it (design/pa_output.toml [mirror] common_centroid),
 the centroid of every group, in unit pitches, must lie within centroid_tol_pitch of every other
@@ -66,6 +74,9 @@ class Unit:
 
 E_BUS_SCALE_RANGE = (1.0, 10.0)
 
+# Group names that a count of another name takes together
+GROUP_SETS = {"out": ("out_a", "out_b")}
+
 
 def nets(groups, kind: str) -> list[str]:
     """Distinct nets of one terminal kind ('c', 'b' or 'e'), in group order."""
@@ -121,7 +132,7 @@ def array_params(name: str, nx, groups, pattern, sub: str = "GND",
             raise ParamError(PRIM, f"groups ({kind.upper()} nets)", nets(groups, kind),
                              f"at most {MAX_NETS_PER_KIND} distinct {kind.upper()} nets per array")
     letters = string.ascii_uppercase[:len(groups)]
-    pattern = pat.check(PRIM, pattern, letters)
+    pattern = pat.check(PRIM, pattern, letters, inner_dummies=True)
     if not isinstance(e_bus_scale, (int, float)) or not E_BUS_SCALE_RANGE[0] <= e_bus_scale <= E_BUS_SCALE_RANGE[1]:
         raise ParamError(PRIM, "e_bus_scale", e_bus_scale, f"{E_BUS_SCALE_RANGE[0]:g} to {E_BUS_SCALE_RANGE[1]:g}")
     pat.check_tolerance(PRIM, common_centroid, centroid_tol_pitch)
@@ -151,8 +162,21 @@ def ports(p: ArrayParams) -> list[str]:
     return [n for kind in "cbe" for n in nets(p.groups, kind)]
 
 
+def role(name: str) -> str:
+    """The name a group is counted under: "out" for out_a and out_b, else its own."""
+    for key, members in GROUP_SETS.items():
+        if name in members:
+            return key
+    return name
+
+
+def unit_count(p: ArrayParams, group: str) -> int:
+    """Units of the group, or of every group counted under that name ("out": out_a and out_b)."""
+    return sum(1 for u in units(p) if u.group is not None and group in (u.group.name, role(u.group.name)))
+
+
 def emitters(p: ArrayParams, group: str) -> int:
-    return p.nx * sum(1 for u in units(p) if u.group is not None and u.group.name == group)
+    return p.nx * unit_count(p, group)
 
 
 # The keys of design/pa_output.toml that this primitive reads, and only these: a size written
@@ -209,7 +233,9 @@ def mirror_ratio(p: ArrayParams, design: dict) -> float:
 
 
 def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bool = False) -> ArrayParams:
-    """The pa_output mirror array as design/pa_output.toml sizes it (groups ref and out).
+    """The pa_output mirror array as design/pa_output.toml sizes it: groups ref (A), out_a (B)
+    and out_b (C), the two output groups on the same nets. A pattern without C gives ref and
+    out_a alone (the emitter fault removes out_b); A and B are required.
 
     split_emitters: the reference emitters on E_REF and the output emitters on E_OUT, as in
     pa_output, where the output emitters feed the emitter line and the reference's go to ground.
@@ -217,10 +243,12 @@ def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bo
     m, u = _section(design, "mirror"), _section(design, "unit")
     _section(design, "bias")
     e_ref, e_out = ("E_REF", "E_OUT") if split_emitters else ("E", "E")
-    groups = (
-        Group("ref", c="C_REF", b="B", e=e_ref, strap_ma_per_emitter=m["strap_ma_per_emitter_ref"]),
-        Group("out", c="C_OUT", b="B", e=e_out, strap_ma_per_emitter=m["strap_ma_per_emitter_out"]),
-    )
+    groups = [Group("ref", c="C_REF", b="B", e=e_ref, strap_ma_per_emitter=m["strap_ma_per_emitter_ref"])]
+    groups += [Group(g, c="C_OUT", b="B", e=e_out, strap_ma_per_emitter=m["strap_ma_per_emitter_out"])
+               for g in GROUP_SETS["out"]]
+    rows = m["pattern"] if isinstance(m["pattern"], (list, tuple)) else []
+    if not any(isinstance(r, str) and "C" in r for r in rows):
+        groups.pop()                  # out_b not placed
     return array_params(name, u["nx"], groups, m["pattern"], le_um=u["le_um"], we_um=u["we_um"],
                         e_bus_scale=m["emitter_bus_scale"], common_centroid=m.get("common_centroid", False),
                         centroid_tol_pitch=m.get("centroid_tol_pitch", CENTROID_TOL_PITCH))
@@ -229,6 +257,10 @@ def from_design(design: dict, name: str = "npn_array_mirror", split_emitters: bo
 def npn_array(p: ArrayParams, cell: str | None = None):
     """The entry function: validated parameters in, (laygo2 design, strap network, sizes, netlist parameters) out."""
     from . import npn_array_layout
+    inner = pat.inner_dummy_rows(p.pattern)
+    if inner:
+        raise ParamError(PRIM, "pattern", inner[0], f"dummies '{DUMMY}' only at the ends of a row, where the layout"
+                         " ties them to the ring")
     canvas, sizes = npn_array_layout.draw(p, cell)
     return canvas.dsn, canvas.nets, sizes, {"ports": ports(p) + [p.sub], "units": units(p)}
 
@@ -265,10 +297,10 @@ def main(argv=None) -> int:
         return 2
     try:
         p = params_from_toml(args[0])
+        dsn, _, sizes, _ = npn_array(p)
     except ParamError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
-    dsn, _, sizes, _ = npn_array(p)
     export.write_gds(dsn, pathlib.Path(args[1]))
     print(f"{p.name}: {sizes['width_um']:.2f} x {sizes['height_um']:.2f} um -> {args[1]}")
     return 0

@@ -1,7 +1,10 @@
+# -----------------------------------------------------------------------------
+# pattern.py  unit patterns of the array primitives
+# -----------------------------------------------------------------------------
 """Unit patterns shared by the array primitives (npn_array, mirror_cc).
 
-One string per row, bottom row first; a capital letter is a group's unit, 'x' a dummy. Dummies
-stand only at the ends of a row, where they are tied to the ring. Centroids are in unit
+One string per row, bottom row first; a capital letter is a group's unit, 'x' a dummy. A drawn
+dummy stands only at the ends of a row, where it is tied to the ring. Centroids are in unit
 pitches (column, row) from the bottom-left unit.
 """
 from __future__ import annotations
@@ -13,9 +16,9 @@ CENTROID_TOL_PITCH = 0.05     # default: group centroids within 1/20 of a unit p
 CENTROID_TOL_RANGE = (0.0, 0.5)
 
 
-def check(prim: str, pattern, letters: str) -> tuple[str, ...]:
+def check(prim: str, pattern, letters: str, inner_dummies: bool = False) -> tuple[str, ...]:
     """The pattern as a tuple of rows, or ParamError: equal non-empty rows, only the groups'
-    letters and dummies, dummies only at the ends of a row, every group placed."""
+    letters and dummies, dummies only at the ends of a row (unless inner_dummies), every group placed."""
     if isinstance(pattern, str):
         raise ParamError(prim, "pattern", pattern, "a list of row strings, bottom row first")
     pattern = tuple(pattern)
@@ -28,13 +31,18 @@ def check(prim: str, pattern, letters: str) -> tuple[str, ...]:
     if bad:
         raise ParamError(prim, "pattern", "".join(sorted(bad)),
                          f"letters {letters} for the {len(letters)} groups, '{DUMMY}' for a dummy")
-    for r in pattern:
-        if DUMMY in r.strip(DUMMY):
-            raise ParamError(prim, "pattern", r, f"dummies '{DUMMY}' only at the ends of a row (they are tied to the ring there)")
+    inner = inner_dummy_rows(pattern)
+    if inner and not inner_dummies:
+        raise ParamError(prim, "pattern", inner[0], f"dummies '{DUMMY}' only at the ends of a row (they are tied to the ring there)")
     missing = set(letters) - used
     if missing:
         raise ParamError(prim, "pattern", "".join(sorted(missing)), "every group's letter placed at least once")
     return pattern
+
+
+def inner_dummy_rows(pattern) -> list[str]:
+    """Rows holding a dummy between two units."""
+    return [r for r in pattern if DUMMY in r.strip(DUMMY)]
 
 
 def centroids(pattern, letters: str) -> dict[str, tuple[float, float]]:

@@ -19,9 +19,9 @@ Netlist: `src/sg13pa/netlist/templates/npn_array.spice.j2`. Sizes: design/pa_out
 |---|---|---|
 | nx (emitters per unit, npn13G2 Nx) | 1 to 10 | 1 |
 | le, we | 0.9 um, 0.07 um (the npn13G2 model's only emitter) | 0.9 um, 0.07 um |
-| groups | 1 or more; at most two distinct nets of each kind (C, B, E) | ref (C_REF, B, E), out (C_OUT, B, E) |
-| pattern | rows of equal length; the i-th capital letter is group i, `x` a dummy at a row's ends; every group placed | 6 rows x 8, below |
-| strap_ma_per_emitter (per group) | above 0, at most 3.2 mA: the smaller of ICMAX (3.5 mA) and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA, the kit's tech LEF) | ref 0.5 mA, out 3.2 mA |
+| groups | 1 or more; at most two distinct nets of each kind (C, B, E) | ref (C_REF, B, E), out_a and out_b (both C_OUT, B, E) |
+| pattern | rows of equal length; the i-th capital letter is group i, `x` a dummy; every group placed. The layout draws a dummy only at a row's ends | 6 rows x 8, below |
+| strap_ma_per_emitter (per group) | above 0, at most 3.2 mA: the smaller of ICMAX (3.5 mA) and what the PCell's own emitter Via1 carries (8 cuts x 0.4 mA, the kit's tech LEF) | ref 0.5 mA, out_a and out_b 3.2 mA |
 | e_bus_scale | 1 to 10 x the EM width of the emitter buses | 2 |
 | common_centroid | true or false: when true, the group centroids must coincide | true |
 | centroid_tol_pitch | 0 to 0.5 unit pitch: how far apart, in x and in y, two group centroids may lie | 0.05 |
@@ -34,20 +34,22 @@ An illegal parameter stops the generator with a message naming the parameter and
 range; it exits 2 and writes no GDS (`python -m sg13pa.prims.npn_array PARAMS.toml OUT.gds`;
 tests/test_npn_array_params.py, one case just past each limit).
 
-Pattern of t_npn_array (A reference, B output, x dummy; symmetric top to bottom, so the order of
-the rows does not matter). Every row holds two A; columns 1 to 6 hold two A each, and the dummy
-columns 0 and 7 none. The centroids of A and B both lie at column 3.5, row 2.5 (in unit pitches
-from the bottom-left unit); the generator computes them and, as `common_centroid` is declared,
-refuses a pattern whose centroids lie more than 0.05 pitch apart in x or y. The centroids of
-every test cell are printed in the generated tables,
-[npn_array_figures.md](npn_array_figures.md) ("Group centroids").
+Pattern of t_npn_array, bottom row first (A reference, B the output group out_a, C the output
+group out_b, x dummy). The two output groups share the nets C_OUT, B and E_OUT, so the mirror's
+output is their sum (24 units) and every test cell's ports and nets are those of a single output
+group. They are kept apart because the emitter fault of pa_output removes one of them. Every row
+holds two of each letter, and each letter is point-symmetric about the array's centre, so the
+centroids of A, B and C all lie at column 3.5, row 2.5 (in unit pitches from the bottom-left
+unit). The generator computes them and, as `common_centroid` is declared, refuses a pattern whose
+centroids lie more than 0.05 pitch apart in x or y. The centroids of every test cell are printed
+in the generated tables, [npn_array_figures.md](npn_array_figures.md) ("Group centroids").
 
-    xABBBBAx
-    xBABBABx
-    xBBAABBx
-    xBBAABBx
-    xBABBABx
-    xABBBBAx
+    xABCBCAx
+    xBACBACx
+    xBCAACBx
+    xBCAACBx
+    xCABCABx
+    xACBCBAx
 
 ## Ports
 
@@ -63,11 +65,11 @@ every test cell are printed in the generated tables,
 
 | quantity | value | why |
 |---|---|---|
-| K_ref, K_out | 12, 24 units of Nx = 1, counted in the pattern | sigma(ratio) = 10 % x sqrt(1/12 + 1/24) = 3.54 %: 4 % less one standard error of a 30-sample sigma (13 %) |
+| K_ref, K_out | 12, 24 units of Nx = 1 (out_a 12 and out_b 12), counted in the pattern | sigma(ratio) = 10 % x sqrt(1/12 + 1/24) = 3.54 %: 4 % less one standard error of a 30-sample sigma (13 %) |
 | M = emitters_out / emitters_ref | 2 | I_ref = IQ / M = 5 mA, what the supply-current ratio affords (budget below) |
 | density | 0.417 mA per emitter at IQ = 10 mA | fT 274 to 303 GHz at 0.4 to 0.5 mA per emitter (studies/npn13g2_ft, VCE 1.5 V, typ, 27 degC) |
 | unit via stacks | the same for every unit: the PCell's own 8 emitter Via1 cuts, then Via2 to Via4 arrays of 4 x 3 cuts on the emitter pad, 2 x 2 TopVia1; collector 4 x 2 Via1, 3 x 3 Via2 to Via4, 2 x 2 TopVia1, one TopVia2 | sized for the largest group current (3.2 mA); equal stacks keep reference and output emitter resistance equal |
-| straps and buses | by the kit's DC densities (tech LEF): emitter straps 2.1 um TopMetal1, collector straps 2.0 um TopMetal2, emitter buses 11.04 um (2 x EM, both sides), C_OUT bus 4.8 um | the out group's straps carry 3.2 mA per emitter, the limit that the PCell's own emitter Via1 array sets (8 x 0.4 mA), under ICMAX |
+| straps and buses | by the kit's DC densities (tech LEF): emitter straps 2.1 um TopMetal1, collector straps 2.0 um TopMetal2, emitter buses 11.04 um (2 x EM, both sides), C_OUT bus 4.8 um | the output groups' straps carry 3.2 mA per emitter, the limit that the PCell's own emitter Via1 array sets (8 x 0.4 mA), under ICMAX |
 | cell | 73.48 x 89.96 um (t_npn_array), 66.76 x 100.30 um (split) | `make`, build/layout/*.sizes.json |
 
 Reference budget (hand, `python -m sg13pa.hand.summary`): with I_bias = I_ref (1 + 1/10) +

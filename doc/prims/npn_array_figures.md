@@ -15,9 +15,11 @@ common_centroid = true, centroid_tol_pitch = 0.05 (design/pa_output.toml [mirror
 | cell | group | units | column, row (pitches) | x, y (um) |
 |---|---|---|---|---|
 | t_npn_array | ref (A) | 12 | 3.500, 2.500 | 23.45, 28.75 |
-| t_npn_array | out (B) | 24 | 3.500, 2.500 | 23.45, 28.75 |
+| t_npn_array | out_a (B) | 12 | 3.500, 2.500 | 23.45, 28.75 |
+| t_npn_array | out_b (C) | 12 | 3.500, 2.500 | 23.45, 28.75 |
 | t_npn_array_split | ref (A) | 12 | 3.500, 2.500 | 23.45, 38.25 |
-| t_npn_array_split | out (B) | 24 | 3.500, 2.500 | 23.45, 38.25 |
+| t_npn_array_split | out_a (B) | 12 | 3.500, 2.500 | 23.45, 38.25 |
+| t_npn_array_split | out_b (C) | 12 | 3.500, 2.500 | 23.45, 38.25 |
 
 ## Strap resistance per unit
 
@@ -40,7 +42,7 @@ common_centroid = true, centroid_tol_pitch = 0.05 (design/pa_output.toml [mirror
 
 ## EM at the strap currents
 
-Each unit at its group's strap_ma_per_emitter (ref 0.5, out 3.2 mA per emitter), against the kit's DC densities (tech LEF); the PCell's own emitter Via1 is in the network.
+Each unit at its group's strap_ma_per_emitter (ref 0.5, out_a 3.2, out_b 3.2 mA per emitter), against the kit's DC densities (tech LEF); the PCell's own emitter Via1 is in the network.
 
 | cell | net | worst element | share of the LEF density |
 |---|---|---|---|
