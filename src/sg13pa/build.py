@@ -1,14 +1,16 @@
 # -----------------------------------------------------------------------------
-# build.py  every test cell's layout, netlist and bench include
+# build.py  layouts, netlists and bench includes of the design
 # -----------------------------------------------------------------------------
 """`make`: every netlist and layout of the default design into build/, then the hand-analysis summary."""
 from __future__ import annotations
 
 import json
+import pathlib
 import sys
 
 from . import design
 from .netlist import benches, testcells
+from .netlist import pa_output as pa_netlist
 from .netlist import wilson_bias as wilson_netlist
 from .prims import cmim_array as ca
 from .prims import mirror_cc as mc
@@ -136,8 +138,18 @@ def write_wilson_bench_includes(dsn: dict) -> list:
     return benches.write_wilson_bench(dsn, sink_ma)
 
 
+def write_pa_output(text: str, build=design.BUILD_DIR) -> pathlib.Path:
+    """build/netlist/pa_output.spice, the block's schematic netlist as pa_netlist.render gave it."""
+    out = build / "netlist" / "pa_output.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def main() -> int:
     try:
+        # pa_output first: a missing or illegal table stops the build before anything is written
+        pa_text = pa_netlist.render(design.load("pa_output"))
         cells = [(na.from_design(design.load("pa_output"), split_emitters=split), cell, "pa_output")
                  for cell, split in NPN_ARRAY_CELLS.items()]
         cells += [(na.params_from_toml(design.DESIGN_DIR / f"{cell}.toml"), cell, cell) for cell in NPN_ARRAY_VARIANTS]
@@ -168,7 +180,8 @@ def main() -> int:
             print(f"t_wilson_bias -> {inc.relative_to(design.ROOT)}")
         inc = benches.write_rppd_bench(design.load("pa_output"))
         print(f"t_rppd, t_rppd_ratio -> {inc.relative_to(design.ROOT)}")
-    except ParamError as err:
+        print(f"pa_output: schematic netlist -> {write_pa_output(pa_text).relative_to(design.ROOT)}")
+    except (ParamError, pa_netlist.NetlistRuleError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     except KitError as err:
