@@ -195,6 +195,14 @@ def test_lines_outside_the_rule_caught(text, extra):
         po.check(extra + "\n" + text)
 
 
+@pytest.mark.parametrize("cut", ["", "head", "tail"])
+def test_empty_or_cut_netlist_fails(text, cut):
+    lines = text.splitlines()
+    garbled = {"": "", "head": "\n".join(lines[: len(lines) // 2]), "tail": "\n".join(lines[len(lines) // 2:])}[cut]
+    with pytest.raises(po.NetlistRuleError):
+        po.check(garbled)
+
+
 def test_port_list_checked(text):
     with pytest.raises(po.NetlistRuleError, match="ports"):
         po.check(text.replace(".subckt pa_output RFIN RFOUT VCC VCCO IREF VB GND",
