@@ -23,7 +23,7 @@ let s11_db = 20*log10(mag(s_1_1))
 let s22_db = 20*log10(mag(s_2_2))
 meas sp s11_60_db find s11_db at=60e9
 meas sp s22_60_db find s22_db at=60e9
-echo "gp_db = $&gp_60_db"
+echo "gp_ngspice_db = $&gp_60_db"
 echo "s11_db = $&s11_60_db"
 echo "s22_db = $&s22_60_db"
 .endc
