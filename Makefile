@@ -55,7 +55,7 @@ build/.hand: build/.layout
 hand: build/.hand
 
 build/.figures: build/.layout
-	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring t_rppd t_rppd_ratio t_cmim_array t_cmim_array_cin t_tm_stub t_tm_stub_out; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
+	for c in t_npn_array t_npn_array_split t_mirror_cc t_mirror_cc_n t_wilson_bias t_guard_ring t_rppd t_rppd_ratio t_cmim_array t_cmim_array_cin t_cmim_array_cout t_cmim_array_c2f t_tm_stub t_tm_stub_out t_tm_stub_sh t_tm_stub_2f; do $(PY) -m sg13pa.tech.render build/gds/$$c.gds build/fig/$$c.png; done
 	touch $@
 figures: build/.figures
 
@@ -65,7 +65,7 @@ build/doc/npn_array_figures.md: build/.layout
 doc: build/doc/npn_array_figures.md
 
 # The own extracted netlist of each cell that signoff takes as `extracted` (cells with a stub)
-EXTRACT_CELLS ?= t_tm_stub t_tm_stub_out t_wilson_bias
+EXTRACT_CELLS ?= t_tm_stub t_tm_stub_out t_tm_stub_sh t_tm_stub_2f t_wilson_bias
 extract: build/.layout $(VENV_PEX)/.installed
 	$(PY) -m sg13pa.extract $(EXTRACT_CELLS)
 

@@ -25,7 +25,9 @@ NPN_ARRAY_VARIANTS = ["t_npn_array_nx3"]     # generator test cells with their o
 # mirror_cc test cell -> its table in design/pa_output.toml
 MIRROR_CC_CELLS = {"t_mirror_cc": "wilson.cmp_p", "t_mirror_cc_n": "wilson.cmp_n"}
 # cmim_array test cell -> (its table in design/pa_output.toml, top-plate net, bottom-plate net)
-CMIM_ARRAY_CELLS = {"t_cmim_array": ("cb", "VB", "GND"), "t_cmim_array_cin": ("cin", "RFIN", "E")}
+# [cdec] equals [cb] and shares t_cmim_array
+CMIM_ARRAY_CELLS = {"t_cmim_array": ("cb", "VB", "GND"), "t_cmim_array_cin": ("cin", "RFIN", "E"),
+                    "t_cmim_array_cout": ("cout", "RFOUT", "C"), "t_cmim_array_c2f": ("c2f", "T", "GND")}
 
 
 def cmim_array_params(dsg: dict, cell: str) -> ca.CmimArrayParams:
@@ -110,8 +112,8 @@ def write_rppd_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
 
 
 def write_tm_stub_cells(dsg: dict, build=design.BUILD_DIR) -> dict:
-    """t_tm_stub (TL_E, [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) into build/;
-    both sizes validated and drawn before anything is written."""
+    """The stub test cells of tm_stub_layout.CELLS (t_tm_stub for TL_E, t_tm_stub_out, t_tm_stub_sh and
+    t_tm_stub_2f for the output network) into build/; every size validated and drawn before anything is written."""
     from .prims import tm_stub as ts
     from .prims import tm_stub_layout as tsl
     drawn = {}

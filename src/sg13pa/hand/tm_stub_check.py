@@ -31,7 +31,7 @@ that sg13pa.hand.inductance uses (its G), vectorised; nearer pairs go through in
 tests/test_tm_stub_check.py holds the fast route to mutual_ph on a sample.
 
     python -m sg13pa.hand.tm_stub_check 6 10 28      # w s d in um: L, R, Q at 60 GHz
-    python -m sg13pa.hand.tm_stub_check --design     # both design sizes against the model, exit 1 past TOL
+    python -m sg13pa.hand.tm_stub_check --design     # the design sizes against the model, exit 1 past TOL
 """
 from __future__ import annotations
 
@@ -53,7 +53,7 @@ NW, NT = 12, 8            # across width and thickness; w 6 s 10 d 28 at 60 GHz,
 FAR_RATIO = 1.0           # the same switch as inductance.py; 3 Gauss points hold 2e-6 there (tests)
 N_FAST = 3                # Gauss points per cross-section side, fast route
 TOL = 0.08                # model against this calculation at 60 GHz, L and R each
-DESIGN_TABLES = ("tl_e", "tl_out")
+DESIGN_TABLES = ("tl_e", "tl_out", "tl_sh", "tl_2f")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -283,7 +283,7 @@ def main(argv=None) -> int:
 
 
 def design_main(dsg: dict | None = None) -> int:
-    """Both design sizes at 60 GHz, model (twin) against this calculation; 1 if any is past TOL."""
+    """The design sizes at 60 GHz, model (twin) against this calculation; 1 if any is past TOL."""
     bad = 0
     for table, w, s, d in design_sizes(dsg):
         c = loop_lr(w, s, d)

@@ -1,5 +1,9 @@
-"""Layout of the tm_stub test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output
-shunt stub, [tl_out]): the stub alone, ports LA and LB on its leads, inside a p-tap ring on GND.
+# -----------------------------------------------------------------------------
+# tm_stub_layout.py  stub test cells inside a p-tap ring
+# -----------------------------------------------------------------------------
+"""Layout of the tm_stub test cells t_tm_stub (TL_E, design [tl_e]), t_tm_stub_out (the feed stub,
+[tl_out]), t_tm_stub_sh (the shunt stub at RFOUT, [tl_sh]) and t_tm_stub_2f (the 2f0 trap's stub,
+[tl_2f]): the stub alone, ports LA and LB on its leads, inside a p-tap ring on GND.
 
 The ring ties the substrate that the kit's LVS deck gives the inductor2 as its third terminal
 (the PWell around the stub's PWell:block), so the schematic's `XL1 LA LB GND inductor2 ...`
@@ -15,7 +19,8 @@ from . import guard_ring
 from . import tm_stub as ts
 
 PORTS = ["LA", "LB", "GND"]
-CELLS = {"t_tm_stub": "tl_e", "t_tm_stub_out": "tl_out"}    # test cell -> its table in design/pa_output.toml
+# test cell -> its table in design/pa_output.toml
+CELLS = {"t_tm_stub": "tl_e", "t_tm_stub_out": "tl_out", "t_tm_stub_sh": "tl_sh", "t_tm_stub_2f": "tl_2f"}
 RING_GAP_UM = 10.0          # stub (loop and leads) to the ring's diffusion
 RING_W_UM = 1.0
 
