@@ -22,13 +22,14 @@ PENDING_REASON = "10.92 mA at fast 125 degC 2.2 V (limit 9.4 to 10.6 mA)"
 # module, compared rows, cases folder, decks under the root, the comparison's sense
 CHECKS = {
     "rppd": (crosscheck_rppd, ["rppd_resistance"], "crosscheck_rppd", ["benches/prims/rppd.sp"], "sim/hand"),
-    "cmim": (crosscheck_cmim, ["cmim_array_capacitance", "cmim_array_capacitance_cin"], "crosscheck_cmim",
-             ["benches/prims/cmim_array.sp"], "hand/sim"),
+    "cmim": (crosscheck_cmim, ["cmim_array_capacitance", "cmim_array_capacitance_cin", "cmim_array_capacitance_cout",
+                               "cmim_array_capacitance_c2f"], "crosscheck_cmim", ["benches/prims/cmim_array.sp"], "hand/sim"),
     "wilson": (crosscheck_wilson, ["wilson_bias_iq"], "crosscheck_wilson", [], "sim/hand"),
 }
 INPUTS = {
     "rppd": ["build/bench/rppd.inc", "build/netlist/t_rppd.spice", "benches/prims/rppd.sp"],
-    "cmim": ["build/netlist/t_cmim_array.spice", "build/netlist/t_cmim_array_cin.spice", "benches/prims/cmim_array.sp"],
+    "cmim": ["build/netlist/t_cmim_array.spice", "build/netlist/t_cmim_array_cin.spice",
+             "build/netlist/t_cmim_array_cout.spice", "build/netlist/t_cmim_array_c2f.spice", "benches/prims/cmim_array.sp"],
     "wilson": ["build/bench/wilson_bias.inc", "build/netlist/t_wilson_bias.spice", EXTRACTED],
 }
 COMMAND_FILES = ["benches/prims/wilson_dc.sp", "src/sg13pa/measure/two_pass.py"]    # under the root
@@ -295,6 +296,7 @@ def test_input_one_digit_off_fails(name, path, case, root):
     ("rppd", ("cb", "damp", "arrangement"), "row", "build/netlist/t_rppd.spice"),
     ("cmim", ("cb", "units"), 5, "build/netlist/t_cmim_array.spice"),
     ("cmim", ("cin", "c_pf"), 0.75, "build/netlist/t_cmim_array_cin.spice"),
+    ("cmim", ("c2f", "units"), 2, "build/netlist/t_cmim_array_c2f.spice"),
     ("wilson", ("bias", "iq_ma"), 9.0, "build/bench/wilson_bias.inc"),
     ("wilson", ("wilson", "sink", "w_um"), 6.0, "build/netlist/t_wilson_bias.spice"),
 ])

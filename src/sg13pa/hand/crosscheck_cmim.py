@@ -1,17 +1,19 @@
 # -----------------------------------------------------------------------------
-# crosscheck_cmim.py  hand C of C_b and C_in against signoff
+# crosscheck_cmim.py  hand C of the cmim_array test cells against signoff
 # -----------------------------------------------------------------------------
 """Cross-check after signoff: the hand C of the cmim_array test cells against their simulated C.
 
 python -m sg13pa.hand.crosscheck_cmim build/signoff/prims/report.json
 
 At the typ corner, 27 degC (spec/values.csv names the point "typ temp=27"), the extracted
-netlist's cmim_array_capacitance (t_cmim_array, C_b) and cmim_array_capacitance_cin
-(t_cmim_array_cin, C_in) must each lie within 10 % of sg13pa.hand.cmim (the model's area and
-perimeter coefficients, design/pa_output.toml [cb], [cin]). Each value counts only if its spec
-item is in the report once with status "pass", and only if the report's inputs (path -> sha256)
-hold what the current design builds: both test cells' netlists as sg13pa.build writes them, and
-the bench deck benches/prims/cmim_array.sp under the project root (the bench reads no include).
+netlist's cmim_array_capacitance (t_cmim_array, C_b), cmim_array_capacitance_cin
+(t_cmim_array_cin, C_in), cmim_array_capacitance_cout (t_cmim_array_cout, C_s) and
+cmim_array_capacitance_c2f (t_cmim_array_c2f, the 2f0 trap's C) must each lie within 10 % of
+sg13pa.hand.cmim (the model's area and perimeter coefficients, design/pa_output.toml [cb], [cin],
+[cout], [c2f]). Each value counts only if its spec item is in the report once with status "pass",
+and only if the report's inputs (path -> sha256) hold what the current design builds: the test
+cells' netlists as sg13pa.build writes them, and the bench deck benches/prims/cmim_array.sp under
+the project root (the bench reads no include).
 An item that did not pass is accepted only when signoff wrote it as pending and signoff/pending
 still holds its prims:spec row, and a PENDING line says so. A missing or garbled report, a
 missing input entry or file, or a value that is not there once fails.
@@ -28,7 +30,8 @@ from .cmim import agrees
 from .crosscheck import ReportError, file_sha256, held_check, layout_value, run_cli, text_sha256
 
 TOL = 0.10
-ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin"}
+ROWS = {"cmim_array_capacitance": "t_cmim_array", "cmim_array_capacitance_cin": "t_cmim_array_cin",
+        "cmim_array_capacitance_cout": "t_cmim_array_cout", "cmim_array_capacitance_c2f": "t_cmim_array_c2f"}
 UNIT = "pF"
 TYP_WHERE = "typ temp=27"   # the rows run at -40, 27 and 125 degC (`at`), with no supply
 DECK = "benches/prims/cmim_array.sp"
@@ -47,7 +50,7 @@ def hand_c(dsn: dict, cell: str) -> float:
 
 
 def current_inputs(dsn: dict, root: pathlib.Path) -> dict[str, str | ReportError]:
-    """sha256 of both test cells' netlists as sg13pa.build writes them, and of the deck under root."""
+    """sha256 of the test cells' netlists as sg13pa.build writes them, and of the deck under root."""
     current = {}
     for cell in ROWS.values():
         table = build.CMIM_ARRAY_CELLS[cell][0]
