@@ -60,7 +60,6 @@ SCALE_SPAN = 2.0                    # tolerance search from 1 / SCALE_SPAN to SC
 COARSE_STEP_UM = 1.0                # trap scan, then bisection on the generator's step
 SUPPORTED_H2 = ("short",)
 
-STUBS = ("tl_out", "tl_2f", "tl_sh")
 CAPS = {"cdec": ("VCCO", "GND"), "c2f": ("T", "GND"), "cout": ("RFOUT", "C")}     # top plate, bottom plate
 ELEMENTS = ("tl_out", "cdec", "tl_2f", "c2f", "cout", "tl_sh")
 PLATES = CAPS | {"cb": ("VB", "GND")}
@@ -68,6 +67,10 @@ PLATES = CAPS | {"cb": ("VB", "GND")}
 
 class NetworkError(ValueError):
     """A missing or garbled table, or a load that the network cannot reach."""
+
+
+class OutOfReach(NetworkError):
+    """A load that no legal size of the network reaches."""
 
 
 # ---- elements ----
@@ -111,10 +114,6 @@ def stub(table: str, w_um: float, s_um: float, d_um: float, on_step: bool = True
     metal, coeffs = _kit()
     return Stub(table, p, tm_stub.model(p.w_um, p.s_um, p.d_um, kit=metal),
                 tm_stub.trace_cap_ff(p.w_um, p.s_um, p.d_um, coeffs) * 1e-15)
-
-
-def cap(table: str, p: ca.CmimArrayParams) -> Cap:
-    return Cap(table, p)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -188,7 +187,7 @@ def _stub_from_design(dsg: dict, table: str) -> Stub:
 def _cap_from_design(dsg: dict, table: str) -> Cap:
     top, bottom = PLATES[table]
     try:
-        return cap(table, ca.from_design(dsg, table, f"{ca.PRIM}_{table}", top, bottom))
+        return Cap(table, ca.from_design(dsg, table, f"{ca.PRIM}_{table}", top, bottom))
     except ParamError as err:
         raise NetworkError(f"[{table}]: {err}") from None
 
@@ -237,24 +236,13 @@ def efficiency(net: Network, corner: str = "typ") -> float:
     """Power into the 50 ohm load over power into the network at C, at f0."""
     b = branches(net, net.f0_hz, corner)
     z = z_collector(net, net.f0_hz, corner)
-    v_rf = 1.0 * z / b["out"] * b["rf"]               # 1 A into C
+    v_rf = z / b["out"] * b["rf"]                      # 1 A into C
     return abs(v_rf) ** 2 / R_LOAD_OHM / z.real
 
 
-@dataclasses.dataclass(frozen=True)
-class Figures:
-    z: dict                     # (corner, harmonic) -> complex
-    z2_max_ohm: float
-    radius_ohm: float
-    efficiency: float
-
-    def z_f0_error_ohm(self, z_load: complex, corner: str = "typ") -> float:
-        return abs(self.z[(corner, 1)] - z_load)
-
-
-def evaluate(net: Network) -> Figures:
-    z = {(c, h): z_collector(net, h * net.f0_hz, c) for c in CAP_CORNERS for h in HARMONICS}
-    return Figures(z, z2_max_ohm(net.z_load), TUNE_RADIUS * abs(net.z_load), efficiency(net))
+def evaluate(net: Network) -> dict[tuple[str, int], complex]:
+    """Z at the collectors, (cap corner, harmonic) -> ohm."""
+    return {(c, h): z_collector(net, h * net.f0_hz, c) for c in CAP_CORNERS for h in HARMONICS}
 
 
 def judge(z_f0: complex, z_2f0: dict, z_load: complex) -> list[tuple[bool, str]]:
@@ -277,8 +265,8 @@ def judge(z_f0: complex, z_2f0: dict, z_load: complex) -> list[tuple[bool, str]]
 
 
 def checks(net: Network) -> list[tuple[bool, str]]:
-    fig = evaluate(net)
-    return judge(fig.z[("typ", 1)], {c: fig.z[(c, 2)] for c in CAP_CORNERS}, net.z_load)
+    z = evaluate(net)
+    return judge(z[("typ", 1)], {c: z[(c, 2)] for c in CAP_CORNERS}, net.z_load)
 
 
 def fmt(z: complex) -> str:
@@ -304,7 +292,7 @@ def propose_cmim(table: str, c_f: float) -> Cap:
             break
     top, bottom = CAPS[table]
     try:
-        return cap(table, ca.params(f"{ca.PRIM}_{table}", round(side, 3), round(side, 3), top, bottom, units=units))
+        return Cap(table, ca.params(f"{ca.PRIM}_{table}", round(side, 3), round(side, 3), top, bottom, units=units))
     except ParamError as err:
         raise NetworkError(f"[{table}]: no cmim_array meets {c_f * 1e12:.4g} pF: {err}") from None
 
@@ -315,7 +303,7 @@ def propose_cdec(dsg: dict, feed: Stub, f0_hz: float) -> Cap:
     x_feed = feed.z(f0_hz).imag
     top, bottom = CAPS["cdec"]
     for units in range(cb.p.units, ca.MAX_UNITS + 1):
-        c = cap("cdec", ca.params(f"{ca.PRIM}_cdec", cb.p.w_um, cb.p.l_um, top, bottom, units=units))
+        c = Cap("cdec", ca.params(f"{ca.PRIM}_cdec", cb.p.w_um, cb.p.l_um, top, bottom, units=units))
         if abs(c.z(f0_hz).imag) <= CDEC_X_FRACTION * x_feed:
             return c
     raise NetworkError(f"[cdec]: no count of [cb]'s unit holds VCCO within {CDEC_X_FRACTION:.0%} of the feed stub")
@@ -334,7 +322,7 @@ def solve_output(f0_hz: float, z_load: complex, feed: Stub, cdec: Cap, trap: Stu
               + feed.half_trace_y(f0_hz) + trap.half_trace_y(f0_hz))
     y_out = 1 / z_load - y_rest
     if y_out.real <= 0:
-        raise NetworkError(f"load {fmt(z_load)} cannot be reached: the feed and trap alone take "
+        raise OutOfReach(f"load {fmt(z_load)} cannot be reached: the feed and trap alone take "
                            f"{y_rest.real * 1e3:.2f} mS at C, the load {(1 / z_load).real * 1e3:.2f} mS")
     z_out = 1 / y_out
 
@@ -346,7 +334,7 @@ def solve_output(f0_hz: float, z_load: complex, feed: Stub, cdec: Cap, trap: Stu
     esr = cmim.card().r1_ohm
     for _ in range(2):                                   # the unit count sets the ESR
         if not re_out(d_lo, esr) < 0 < re_out(d_hi, esr):
-            raise NetworkError(
+            raise OutOfReach(
                 f"load {fmt(z_load)} cannot be reached: the output section needs Re Z {z_out.real:.2f} ohm toward "
                 f"RFOUT, and tl_sh at w {w_um:g} s {s_um:g} um gives {re_out(d_lo, esr) + z_out.real:.2f} to "
                 f"{re_out(d_hi, esr) + z_out.real:.2f} ohm over its legal d ({d_lo:g} to {d_hi:g} um)")
@@ -359,7 +347,7 @@ def solve_output(f0_hz: float, z_load: complex, feed: Stub, cdec: Cap, trap: Stu
         z_rf = par(R_LOAD_OHM, sh.z(f0_hz), 1 / sh.half_trace_y(f0_hz))
         x_cs = z_rf.imag - z_out.imag
         if x_cs <= 0:
-            raise NetworkError(f"load {fmt(z_load)} cannot be reached: the output section needs a series "
+            raise OutOfReach(f"load {fmt(z_load)} cannot be reached: the output section needs a series "
                                f"reactance of {-x_cs:+.2f} ohm, inductive, and C_s is a capacitor")
         cout = propose_cmim("cout", 1 / (2 * math.pi * f0_hz * x_cs))
         if math.isclose(esr, cmim.card().r1_ohm / cout.p.units):
@@ -372,7 +360,6 @@ def solve_output(f0_hz: float, z_load: complex, feed: Stub, cdec: Cap, trap: Stu
 class Proposal:
     net: Network
     worst_z2_ohm: float
-    trap_scan: list             # (d, worst |Z(2f0)| or None where the load is out of reach)
 
     def tables(self) -> dict[str, dict]:
         out = {}
@@ -418,22 +405,19 @@ def propose(dsg: dict) -> Proposal:
     def worst(d: float) -> float | None:
         try:
             return worst_z2(_candidate(dsg, f0, zl, feed, cdec, d))
-        except NetworkError as err:
-            if "cannot be reached" in str(err):
-                reasons[d] = str(err)
-                return None
-            raise
+        except OutOfReach as err:
+            reasons[d] = str(err)
+            return None
     steps = int((d_max - d_min) // COARSE_STEP_UM)
-    scan = [(round(d_min + k * COARSE_STEP_UM, 2), None) for k in range(steps + 1)]
-    scan = [(d, worst(d)) for d, _ in scan]
+    scan = [(d, worst(d)) for d in (round(d_min + k * COARSE_STEP_UM, 2) for k in range(steps + 1))]
     good = [d for d, z in scan if z is not None and z <= bound]
     if not good:
         reached = [z for _, z in scan if z is not None]
         if reached:
-            raise NetworkError(f"load {fmt(zl)} cannot be reached with a 2f0 trap: the least worst-corner "
+            raise OutOfReach(f"load {fmt(zl)} cannot be reached with a 2f0 trap: the least worst-corner "
                                f"|Z(2f0)| over tl_2f's d is {min(reached):.2f} ohm, over {bound:.2f} ohm")
         last = max(reasons)
-        raise NetworkError(f"{reasons[last]} (at tl_2f's d {last:g} um, the least f0 load of the trap sizes "
+        raise OutOfReach(f"{reasons[last]} (at tl_2f's d {last:g} um, the least f0 load of the trap sizes "
                            f"{d_min:g} to {d_max:g} um)")
     lo = max(good)
     hi = next((d for d, _ in scan if d > lo), None)
@@ -445,7 +429,7 @@ def propose(dsg: dict) -> Proposal:
             n_lo, n_hi = (mid, n_hi) if z is not None and z <= bound else (n_lo, mid)
         lo = n_lo * prim.STEP_UM
     net = _candidate(dsg, f0, zl, feed, cdec, lo)
-    return Proposal(net, worst_z2(net), scan)
+    return Proposal(net, worst_z2(net))
 
 
 # ---- tolerance of each element ----
@@ -573,13 +557,13 @@ def main(argv=None) -> int:
     same = prop.tables() == {k: {kk: dsg[k].get(kk) for kk in v} for k, v in prop.tables().items()}
     print(f"design tables {'hold' if same else 'DIFFER FROM'} the proposal")
 
-    fig = evaluate(net)
+    z = evaluate(net)
     print("Z at the collectors, design sizes:")
     for c in CAP_CORNERS:
-        row = ", ".join(f"{h}f0 {fmt(fig.z[(c, h)])} (|Z| {abs(fig.z[(c, h)]):.2f}, "
-                        f"{math.degrees(cmath.phase(fig.z[(c, h)])):+.1f} deg)" for h in HARMONICS)
+        row = ", ".join(f"{h}f0 {fmt(z[(c, h)])} (|Z| {abs(z[(c, h)]):.2f}, "
+                        f"{math.degrees(cmath.phase(z[(c, h)])):+.1f} deg)" for h in HARMONICS)
         print(f"  cap_{c}: {row}")
-    print(f"  efficiency at f0 (power into 50 ohm over power into C, typ): {fig.efficiency:.3f}")
+    print(f"  efficiency at f0 (power into 50 ohm over power into C, typ): {efficiency(net):.3f}")
 
     esl = {name: _esl_ph(net.element(name)) for name in CAPS}
     if all(v is not None for v in esl.values()):
