@@ -273,7 +273,7 @@ def _with(dsg, table, key, value):
 
 @pytest.mark.parametrize("r, x, says", [(45.0, 0.0, "Re Z"), (20.0, 40.0, "Re Z"), (5.0, 0.0, "worst-corner")])
 def test_load_out_of_reach_fails_clearly(dsg, r, x, says):
-    with pytest.raises(pon.NetworkError, match="cannot be reached") as err:
+    with pytest.raises(pon.OutOfReach, match="cannot be reached") as err:
         pon.propose(_with(_with(dsg, "load", "r_ohm", r), "load", "x_ohm", x))
     assert says in str(err.value)
 
