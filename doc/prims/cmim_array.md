@@ -3,24 +3,35 @@
 Equal cap_cmim units (the kit's SG13_dev cmim PCell) in parallel, in a near-square grid: the
 bottom plates (Metal5) are one plane under the whole array, 1 um wider than the units' rims on
 every side; the top plates (TopMetal1, as the PCell draws them) are joined by bridges half a plate
-wide and, along the bottom row, by a feed strip. It draws pa_output's base decoupling C_b (also
-inside t_wilson_bias) and its emitter input coupling C_in.
+wide and, along the bottom row, by a feed strip. It draws every capacitor of pa_output: the base
+decoupling C_b (also inside t_wilson_bias), the emitter input coupling C_in and the three of the
+output network. The VCCO decoupling [cdec] gives the collector feed stub its RF ground at VCCO.
+The series C_s [cout], from the collectors to RFOUT, steps 50 ohm down to the collector load with
+the shunt stub [tl_sh] at RFOUT. The trap's C [c2f], in series with the trap stub [tl_2f], holds
+the collectors at a low impedance at 2f0.
 
 Generator: `sg13pa.prims.cmim_array` (`params` validates, `cmim_array` returns the laygo2 design,
 the layout record and the netlist parameters; `python -m sg13pa.prims.cmim_array PARAMS.toml
 OUT.gds`), layout `sg13pa.prims.cmim_array_layout`, netlist
 `src/sg13pa/netlist/templates/cmim_array.spice.j2` (one `cap_cmim` line per unit, top plate
-first). Sizes: design/pa_output.toml [cb] and [cin].
+first). Sizes: design/pa_output.toml [cb], [cin], [cdec], [cout] and [c2f]; the output network's
+three come from `sg13pa.hand.pa_output_network` for the load 25 + j0 ohm.
 
-## Parameters
+## 1. Parameters
 
-| parameter | legal range (read from the kit at run time) | t_cmim_array ([cb]) | t_cmim_array_cin ([cin]) |
-|---|---|---|---|
-| w_um, l_um (unit sides) | cmim_minLW to cmim_maxLW, 1.14 to 1000 um, on the 5 nm grid | 18 x 18 | 12.8 x 12.8 |
-| unit C | at most cmim_maxC, 8 pF (a square unit up to 72.975 um) | 0.489 pF | 0.248 pF |
-| units | 1 to 64 (an 8 x 8 grid at most), or derived from c_pf | 4 | 2 (derived) |
-| c_pf (target) | met by a whole number of 1 to 64 units within 5 %; exactly one of units and c_pf | | 0.5 pF |
-| top, bottom | net names, not equal | VB, GND | RFIN, E |
+The legal ranges and the four test cells' sizes are given in the table below.
+
+| parameter | legal range (read from the kit at run time) | t_cmim_array ([cb], [cdec]) | t_cmim_array_cin ([cin]) | t_cmim_array_cout ([cout]) | t_cmim_array_c2f ([c2f]) |
+|---|---|---|---|---|---|
+| w_um, l_um (unit sides) | cmim_minLW to cmim_maxLW, 1.14 to 1000 um, on the 5 nm grid | 18 x 18 | 12.8 x 12.8 | 8.145 x 8.145 | 5.12 x 5.12 |
+| unit C | at most cmim_maxC, 8 pF (a square unit up to 72.975 um) | 0.489 pF | 0.248 pF | 0.1008 pF | 0.0401 pF |
+| units | 1 to 64 (an 8 x 8 grid at most), or derived from c_pf | 4 | 2 (derived) | 1 | 1 |
+| c_pf (target) | met by a whole number of 1 to 64 units within 5 %; exactly one of units and c_pf | | 0.5 pF | | |
+| top, bottom | net names, not equal | VB, GND | RFIN, E | RFOUT, C | T, GND |
+
+[cdec] has [cb]'s sizes, so t_cmim_array stands for both (its pins are named VB and GND; in
+pa_output the array lies between VCCO and GND). The output network's tests fail if [cdec]
+leaves [cb]'s sizes, because the cell would then no longer stand for it.
 
 Each illegal parameter is refused with its legal range before anything is drawn or written
 (tests/test_cmim_array.py: each side 5 nm under 1.14 um and over 1000 um, off the grid, a square
@@ -28,9 +39,10 @@ unit 5 nm past 8 pF, 0 and 65 units, a float or boolean count, both or neither o
 a target 0.2 fF past either end of the 5 % band of 2 units, a target of 65 units, bad and equal
 nets, an unknown key; the limits themselves accepted).
 
-## Layout
+## 2. Layout
 
 ![t_cmim_array](t_cmim_array.png) ![t_cmim_array_cin](t_cmim_array_cin.png)
+![t_cmim_array_cout](t_cmim_array_cout.png) ![t_cmim_array_c2f](t_cmim_array_c2f.png)
 
 C_b's loop inductance decides pa_output's stability (the architecture's base-inductance
 constraint), so the current's loop is drawn short and wide: both pins lie on the array's south
@@ -47,27 +59,35 @@ ESL.
 In t_wilson_bias the same generator draws C_b with the plane's pins stripped; the feed strip is
 the only shape it added there (one TopMetal1 box between the two lower plates).
 
-## Bench and rows
+## 3. Bench and rows
 
 benches/prims/cmim_array.sp drives each cell's top plate with a 1 V ac source, bottom plate on
-ground, and prints for C_b (cb_) and C_in (cin_): c_pf = Im(Y) / (2 pi f) at 1 GHz; esr_mohm =
-Re(Z), x_ohm = -Im(Z) and q_60ghz = -Im(Z) / Re(Z) at 60 GHz; srf_found, 1 if Im(Z) turns
-inductive from 0.5 to 200 GHz (0.5 GHz steps), with srf_ghz only then. The kit's cap_cmim model
-has no inductance and the extraction adds none, so srf_found = 0 says only that the simulated
-netlist holds no resonance: no row judges it, and no srf_ghz is printed for it.
+ground, and prints for C_b (cb_), C_in (cin_), C_s (cout_) and C_2f (c2f_): c_pf = Im(Y) / (2 pi f)
+at 1 GHz; esr_mohm = Re(Z), x_ohm = -Im(Z) and q_60ghz = -Im(Z) / Re(Z) at 60 GHz; srf_found, 1 if
+Im(Z) turns inductive from 0.5 to 200 GHz (0.5 GHz steps), with srf_ghz only then. The kit's
+cap_cmim model has no inductance and the extraction adds none, so srf_found = 0 says only that the
+simulated netlist holds no resonance: no row judges it, and no srf_ghz is printed for it. The rows
+are given in the table below.
 
 | row | figure | limit | why |
 |---|---|---|---|
 | cmim_array_capacitance | cmim_array.cb_c_pf (t_cmim_array) | 1.77 to 2.17 pF, every corner | the span over which wilson_bias_loop_pm holds the bias loop (DR-17): t_wilson_bias carries this array, and its corners put C_b at 0.9x (cap_bcs, -40 degC) and 1.1x (cap_wcs, 125 degC) of the area term, 1.761 and 2.151 pF by hand, plus the 18 fF of plate wiring across the ports in Magic's extraction, rounded outward to 10 fF |
 | cmim_array_capacitance_cin | cmim_array.cin_c_pf (t_cmim_array_cin) | 0.45 to 0.56 pF, every corner | provisional, as pa_output is not designed yet: the planned 0.5 pF (5.3 ohm at 60 GHz) at the kit's cap corners (0.446 to 0.545 pF by hand) plus 7 fF of extracted wiring, rounded outward; it catches a lost unit or a wrong size, not a loss of match |
+| cmim_array_capacitance_cout | cmim_array.cout_c_pf (t_cmim_array_cout) | 0.0867 to 0.1222 pF, every corner | the span of C_s over which the output network keeps Z(f0) at the collectors within 2.50 ohm of 25 + j0 ohm and \|Z(2f0)\| under 5.89 ohm, C_s alone moved, at each cap corner: 0.0867 pF (cap_bcs) to 0.1222 pF (cap_wcs), rounded inward to 0.1 fF |
+| cmim_array_capacitance_c2f | cmim_array.c2f_c_pf (t_cmim_array_c2f) | 0.0326 to 0.0503 pF, every corner | the same for the trap's C: 32.6 fF (cap_bcs) to 50.3 fF (cap_wcs) |
 
-Both windows were first written with 1 % of the design value for wiring; Magic's extraction then
-showed 18 fF across C_b's ports (top plate to plane outside the MIM 12.9 fF, top plate to the
-substrate 5.3 fF) and 7 fF across C_in's (4.3 and 2.7 fF), so both were set from the extracted figure.
-The upper end of C_b's window lies 1 fF over its value at the slow corner (2.1689 pF, `signoff sim signoff/prims.toml cmim_array --corner slow` on the extracted cell): any shape that the array adds
-across its ports moves the row, and with it the span the loop's margin must be held over.
+The output network's windows leave out the plate wiring that Magic extracts across the ports
+(2.0 fF for C_s, 1.4 fF for C_2f in the run of section 4), which the readings hold.
 
-## Figures
+C_b's and C_in's windows were first written with 1 % of the design value for wiring; Magic's
+extraction then showed 18 fF across C_b's ports (top plate to plane outside the MIM 12.9 fF, top
+plate to the substrate 5.3 fF) and 7 fF across C_in's (4.3 and 2.7 fF), so both were set from the
+extracted figure. The upper end of C_b's window lies 1 fF over its value at the slow corner (2.1689
+pF, `signoff sim signoff/prims.toml cmim_array --corner slow` on the extracted cell): any shape
+that the array adds across its ports moves the row, and with it the span the loop's margin must be
+held over.
+
+## 4. Figures
 
 `signoff sim signoff/prims.toml cmim_array --corner C` for each of the five corners, on the
 extracted cells (Magic), commit 63fd774 with the rows' temperatures (-40, 27, 125 degC); the
@@ -81,28 +101,57 @@ whole sign-off run of the issue's stop command repeats them.
 | slowhbt_fastpassive | as fast | as fast | as fast | as fast | no |
 | fasthbt_slowpassive | as slow | as slow | as slow | as slow | no |
 
+The rows' worst figures in those runs are given in the table below.
+
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | cmim_array_capacitance | 1.77 to 2.17 pF | 2.16887 pF (1.1 fF under the limit) and 1.77886 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
 | cmim_array_capacitance_cin | 0.45 to 0.56 pF | 0.55192 pF and 0.45330 pF | slow 125 degC; fast -40 degC | met |
 
+C_s and C_2f were first read in the whole-library run `signoff run signoff/prims.toml -j 2 --only
+drc,lvs,pex,spec,rebuilt` at commit f4239c6 (2026-12-21 15:50 to 15:55 UTC, 308 s), on Magic's
+extraction of their test cells. The same run read C_b and C_in as the tables above give them, to
+the digits shown. Its C_s and C_2f figures are given in the following table.
+
+| corner | C_s, pF (-40 / 27 / 125 degC) | C_2f, pF | C_s ESR, mohm / X, ohm / Q at 60 GHz (27 degC) | C_2f ESR / X / Q | SRF found below 200 GHz |
+|---|---|---|---|---|---|
+| typ | 0.10277 / 0.10280 / 0.10283 | 0.041574 / 0.041584 / 0.041598 | 52.90 / 25.80 / 487.8 | 51.25 / 63.79 / 1244.7 | no (the model has no L) |
+| slow | 0.11272 / 0.11275 / 0.11279 | 0.045505 / 0.045516 / 0.045532 | 53.08 / 23.53 / 443.2 | 51.57 / 58.28 / 1130.1 | no |
+| fast | 0.092824 / 0.092845 / 0.092879 | 0.037643 / 0.037651 / 0.037665 | 52.68 / 28.57 / 542.4 | 50.87 / 70.45 / 1385.0 | no |
+| slowhbt_fastpassive | as fast | as fast | as fast | as fast | no |
+| fasthbt_slowpassive | as slow | as slow | as slow | as slow | no |
+
+Their rows in that run are given in the table below.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| cmim_array_capacitance_cout | 0.0867 to 0.1222 pF | 0.11279 pF and 0.092824 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
+| cmim_array_capacitance_c2f | 0.0326 to 0.0503 pF | 0.045532 pF and 0.037643 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
+
+The ESR of C_s and C_2f reads under the model's 55 mohm because the extracted wiring capacitance
+lies across the unit, which scales the series R by about (C / (C + C_wiring))^2.
+
 Q at 60 GHz is the model's R1 alone (13.5 mohm for C_b's four units in parallel): the plates,
 Vmim cuts and feeds have resistance that neither the model nor Magic's extraction holds, so the
 real Q is lower; no figure here bounds it.
 
-## ESL and self-resonance (hand, from the drawn plates)
+## 5. ESL and self-resonance (hand, from the drawn plates)
 
 `sg13pa.hand.cmim_esl` takes the plates record and sums the partial inductances
 (`sg13pa.hand.inductance`, mutual terms included) of the top conductor and its Metal5 return
 beneath, cut into 2 um segments, each carrying the current still to pass into the plates north
 of it (both pins are on the south edge). The top electrode's current is taken either in the
 TopMetal1 cover (upper figure) or in the MIM plate just over Metal5 (lower); uniform current in
-each bar, no skin effect, nothing beyond the pins (`make hand`, commit 63fd774):
+each bar, no skin effect, nothing beyond the pins (`make hand`, commit 63fd774; the rows of C_s
+and C_2f from `python -m sg13pa.hand.summary` at commit a5b68d9, 2026-12-21 15:57 UTC). The table
+below gives the figures.
 
 | cell | C (hand, typ) | ESL | self-resonance |
 |---|---|---|---|
 | t_cmim_array (C_b) | 1.956 pF | 0.09 to 0.55 pH | 372 to 153 GHz |
 | t_cmim_array_cin (C_in) | 0.496 pF | 0.03 to 0.18 pH | 1231 to 540 GHz |
+| t_cmim_array_cout (C_s) | 0.101 pF | 0.05 to 0.23 pH | 2202 to 1047 GHz |
+| t_cmim_array_c2f (C_2f) | 0.040 pF | 0.04 to 0.14 pH | 4096 to 2116 GHz |
 
 Beside the loop budget: 10 pH between the output bases and C_b's ground took mu from 1.09 to
 0.49 in a probe (architecture, section 3.2). The plates themselves take well under a tenth of
@@ -110,9 +159,11 @@ that; what is left of the budget belongs to the base straps, the feed to C_b and
 return in pa_output's layout, which this cell does not hold. The code is held to Rosa's formula
 for one bar and to the filament formula for two parallel bars (a factor of 2 fails both;
 tests/test_inductance.py), and the tapered current to a third of the even current's energy on a
-long plate (tests/test_cmim_esl.py).
+long plate (tests/test_cmim_esl.py). In the output network each array's ESL is under 1 % of what
+it is in series with (C_s: its own reactance at f0; C_2f: the trap stub's L; [cdec]: the feed
+stub's L), so the network's hand evaluation leaves it out.
 
-## Hand analysis
+## 6. Hand analysis
 
 `sg13pa.hand.cmim` reads the kit's capacitor model at run time: cap_cmim is R1 = 55 mohm in
 series with cmim_core, CJ = cap_carea (1.5 fF/um2 at typ; 0.9x cap_bcs, 1.1x cap_wcs) and
@@ -122,14 +173,18 @@ CJSW = 0.04 fF/um, TC1 = 3.6e-6 /K, TC2 = 2e-9 /K2 about 27 degC:
 
 The PCell technology file's cmim_caspec (1.5 fF/um2) and cmim_cpspec (0.04 fF/um) agree with the
 model (checked at run time, `pcell_agrees`); the PCell's own C label adds cmim_lwd (0.01 um) to w
-and l, which the model does not, so the model's form is used.
+and l, which the model does not, so the model's form is used. The hand figures are given in the
+table below.
 
 | cell | C typ | C cap_bcs / cap_wcs | R | X at 60 GHz | Q at 60 GHz |
 |---|---|---|---|---|---|
 | t_cmim_array (C_b) | 1.9555 pF | 1.7611 / 2.1499 pF | 13.75 mohm | 1.356 ohm | 98.7 |
 | t_cmim_array_cin (C_in) | 0.4956 pF | 0.4465 / 0.5448 pF | 27.5 mohm | 5.352 ohm | 194.6 |
+| t_cmim_array_cout (C_s) | 0.1008 pF | 0.0909 / 0.1108 pF | 55.0 mohm | 26.311 ohm | 478.4 |
+| t_cmim_array_c2f (C_2f) | 0.0401 pF | 0.0362 / 0.0441 pF | 55.0 mohm | 66.082 ohm | 1201.5 |
 
-(`python -m sg13pa.hand.summary`.) R and Q hold only the model's R1: no plate, via or feed
-resistance and no inductance. `sg13pa.hand.crosscheck_cmim` holds the hand C to both rows'
-extracted figure at typ, 27 degC, within 10 % (pytest marker after_signoff, reading
-build/signoff/prims/report.json); a missing or garbled report fails it.
+(`python -m sg13pa.hand.summary`; the rows of C_s and C_2f at commit a5b68d9.) R and Q hold only
+the model's R1: no plate, via or feed resistance and no inductance. `sg13pa.hand.crosscheck_cmim`
+holds the hand C to each of the four rows' extracted figure at typ, 27 degC, within 10 % (pytest
+marker after_signoff, reading build/signoff/prims/report.json); a missing or garbled report fails
+it.
