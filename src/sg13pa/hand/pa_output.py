@@ -8,15 +8,38 @@ Every size comes from design/pa_output.toml and every limit from signoff/pa_outp
 read at each call, so the figures follow [load] and the network tables when they change. The
 device comes from the kit's cards (sg13pa.hand.vbic, pa_output_device, cmim, tm_stub, rppd).
 
-Clamped point. The supply-current ratio row asks for a mean I(VCC) + I(VCCO) at P1dB of `ratio`
-times the quiescent total. With the bias core's I(VCC) unchanged under drive, the collectors must
-carry I_dc = ratio (IQ + I_core) - I_core. By the clamping argument the mean
-collector current rises to about the peak of the input current, so the input peak at P1dB is
-I_dc too, and the collector current swings from about 0 to 2 I_dc: class A with a fundamental of
-I_dc. The class-A power there is 1/2 I_dc (VCCO - V_knee) with R_opt = (VCCO - V_knee) / I_dc.
+Clamped point. Once the input current's swing exceeds IQ the mean collector current rises with
+the drive, and the collector current swings from about zero to twice its mean. A raised cosine of
+that kind has a fundamental equal to its mean (H1_OVER_MEAN = 1). The stage compresses where the
+collectors' fundamental swing meets the knee, so at P1dB
 
-Knee. The unit's knee (pa_output_device) is taken at the peak collector current per unit, 2 I_dc
-over the output units, and at the junction temperature of the clamped point.
+    I_dc(P1dB) = (VCCO - V_knee) / (H1_OVER_MEAN |Z|)
+
+with Z the impedance the collectors see at f0: [load] in parallel with the output units' C_out.
+The knee is the unit's (pa_output_device) at the clamped peak, 2 I_dc over the output units, at
+the junction temperature of that point, so I_dc, V_knee and Tj are solved together. The class-A
+estimate there, 1/2 I_dc(P1dB) (VCCO - V_knee), is the hand P1dB (DR-9). Of it, [load] takes
+1/2 (VCCO - V_knee)^2 Re(1 / [load]) and C_out the reactive rest. The supply-current ratio at
+P1dB is (I_dc + I_core) / (IQ + I_core), with the bias core's I(VCC) unchanged under drive; the
+ratio row alone would need only I_need = ratio (IQ + I_core) - I_core, printed beside it.
+
+Drive. The available power for P1dB is the class-A estimate over the small-signal G_P less 1 dB,
+raised by the input mismatch of the two-port's small-signal Z_in against the 50 ohm source. Under
+drive Z_in moves away from its small-signal value, so this is a first estimate of the drive.
+
+Held to ngspice (tests/test_hand_pa_output.py, one transient at 2.0 V and one at 2.2 V, typ,
+27 degC, an ideal tuner at [load] with a 2f0 short, driven from 50 ohm at this available power):
+the mean collector current, the fundamental output power against the class-A estimate, the
+collectors' fundamental swing against VCCO - V_knee, that swing over |Z| against the mean, the
+compression and peak VCB. The swing over |Z| came out at 1.06 to 1.08 times the mean, which
+bears out H1_OVER_MEAN. The simulated swing ran about 0.2 V past VCCO - V_knee, which a swing
+flattened at the knee can do, since its fundamental exceeds its excursion. The hand's I_dc(P1dB),
+current per emitter and peak VCB therefore come out 5 to 6 % and 0.2 V under the simulation's,
+and the tests list both as misses.
+
+Reverse VEB is bounded at the ratio row's drive only (an input peak of I_need with no TL_E
+current). With an input peak of I_dc(P1dB) the same bound gives 1.4 to 1.6 V, past the 1.0 V row,
+while the P1dB transients read -0.04 and +0.02 V, so no figure is printed for that drive.
 """
 from __future__ import annotations
 
@@ -165,11 +188,31 @@ def quiescent(st: Stage, vdd: float, temp_c: float, unit: dev.Unit | None = None
 
 # ---- clamped point and load line ----
 
-def clamped_current_a(iq_a: float, core_a: float, ratio: float) -> float:
+H1_OVER_MEAN = 1.0             # fundamental over mean of the clamped collector current (raised cosine)
+LOAD_LINE_ITER = 60            # count bound of the I_dc, knee and Tj loop
+R_SOURCE_OHM = 50.0            # RFIN's source
+COMPRESSION_DB = 1.0           # the gain lost at P1dB
+
+
+def ratio_need_a(iq_a: float, core_a: float, ratio: float) -> float:
     """Mean collector current at P1dB that the supply-current ratio needs: ratio (IQ + I_core) - I_core."""
     if not (iq_a > 0 and core_a >= 0 and ratio >= 1):
         raise ValueError(f"IQ {iq_a!r} A, core {core_a!r} A, ratio {ratio!r}: IQ > 0, core >= 0, ratio >= 1")
     return ratio * (iq_a + core_a) - core_a
+
+
+def supply_ratio(i_dc_a: float, iq_a: float, core_a: float) -> float:
+    """(I_dc + I_core) / (IQ + I_core): the supply-current ratio with the core's I(VCC) unchanged."""
+    if not (i_dc_a > 0 and iq_a > 0 and core_a >= 0):
+        raise ValueError(f"I_dc {i_dc_a!r} A, IQ {iq_a!r} A, core {core_a!r} A: I_dc, IQ > 0, core >= 0")
+    return (i_dc_a + core_a) / (iq_a + core_a)
+
+
+def collector_z(z_load: complex, c_out_f: float, f_hz: float) -> complex:
+    """[load] in parallel with the output capacitance: what the collectors' current sees at f_hz."""
+    if not (z_load.real > 0 and c_out_f >= 0 and f_hz > 0):
+        raise ValueError(f"load {z_load!r} ohm, C_out {c_out_f!r} F, f {f_hz!r} Hz: Re > 0, C_out >= 0, f > 0")
+    return 1 / (1 / z_load + 2j * math.pi * f_hz * c_out_f)
 
 
 def class_a_w(i_dc_a: float, swing_v: float) -> float:
@@ -177,6 +220,23 @@ def class_a_w(i_dc_a: float, swing_v: float) -> float:
     if not (i_dc_a > 0 and swing_v > 0):
         raise ValueError(f"I_dc {i_dc_a!r} A, swing {swing_v!r} V: both must be above 0")
     return 0.5 * i_dc_a * swing_v
+
+
+def load_power_w(swing_v: float, z_load: complex) -> float:
+    """1/2 V^2 Re(1 / Z): the part of the collectors' power that [load] takes."""
+    if not (swing_v >= 0 and z_load.real > 0):
+        raise ValueError(f"swing {swing_v!r} V, load {z_load!r} ohm: swing >= 0, Re > 0")
+    return 0.5 * swing_v ** 2 * (1 / z_load).real
+
+
+def available_power_w(p_out_w: float, gp_db: float, z_in: complex, r_source_ohm: float = R_SOURCE_OHM,
+                      compression_db: float = COMPRESSION_DB) -> float:
+    """Available power that gives p_out_w at G_P compressed by compression_db, through the source's
+    mismatch to z_in."""
+    if not (p_out_w > 0 and r_source_ohm > 0 and z_in.real > 0):
+        raise ValueError(f"P_out {p_out_w!r} W, source {r_source_ohm!r} ohm, Z_in {z_in!r} ohm: all with Re > 0")
+    gamma = (z_in - r_source_ohm) / (z_in + r_source_ohm)
+    return p_out_w / 10 ** ((gp_db - compression_db) / 10) / (1 - abs(gamma) ** 2)
 
 
 def dbm(p_w: float) -> float:
@@ -188,14 +248,6 @@ def dbm(p_w: float) -> float:
 def peak_vcb_v(vcco: float, swing_v: float, vb_v: float) -> float:
     """VCCO + swing - VB: the collector's crest over the base."""
     return vcco + swing_v - vb_v
-
-
-def series_form(g_s: float, b_s: float) -> complex:
-    """Z = 1 / (G + jB)."""
-    y = complex(g_s, b_s)
-    if y == 0:
-        raise ValueError("admittance 0 has no series form")
-    return 1 / y
 
 
 def output_capacitance_f(st: Stage, vdd: float, vb_v: float, temp_c: float, unit: dev.Unit | None = None) -> float:
@@ -238,21 +290,22 @@ def reverse_veb_v(i_peak_a: float, i_mean_a: float, z_off: complex, vbe_cut_v: f
 class LoadLine:
     vdd_v: float
     temp_c: float
-    i_dc_a: float              # mean collector current at P1dB
-    tj_c: float                # output units at the clamped point
+    i_dc_a: float              # mean collector current at P1dB, from the load line
+    i_need_a: float            # the least mean current the ratio row needs at P1dB
+    iq_a: float
+    ratio: float               # supply-current ratio at P1dB
+    tj_c: float                # output units at P1dB
     v_knee_v: float
-    swing_v: float
+    swing_v: float             # VCCO - V_knee: the collectors' fundamental at P1dB
     vb_v: float
-    vcb_peak_v: float          # at the largest swing
-    p_class_a_w: float         # at R_opt
-    r_opt_ohm: float           # parallel form
+    vcb_peak_v: float          # at that swing, no 2f0
+    p_class_a_w: float         # P1dB, 1/2 I_dc swing
+    p_load_w: float            # of it into [load]
     c_out_f: float
-    z_opt: complex             # series form with C_out resonated
-    p_load_w: float            # class-A current into [load]
-    swing_load_v: float        # collector amplitude at [load]
-    vcb_peak_load_v: float
+    z_c: complex               # [load] with C_out, at the collectors
+    p_need_w: float            # into [load] with a fundamental of I_need
     vbe_cut_v: float
-    veb_reverse_v: float       # upper bound: the input peak with no TL_E current
+    veb_reverse_v: float       # upper bound at the ratio row's drive: input peak I_need, no TL_E current
 
 
 def dissipation_w(vdd: float, i_dc_a: float, p_out_w: float, n_out: int) -> float:
@@ -261,47 +314,58 @@ def dissipation_w(vdd: float, i_dc_a: float, p_out_w: float, n_out: int) -> floa
 
 
 def load_line(st: Stage, vdd: float, temp_c: float, lim: dict | None = None, iq_a: float | None = None) -> LoadLine:
-    """The clamped point, knee, swing, powers and breakdown figures at one supply and ambient."""
+    """The clamped point at P1dB, its knee, swing, powers, ratio and breakdown figures at one supply
+    and ambient; iq_a (default the design's IQ) is what the ratio is taken against."""
     lim = lim or limits()
     unit = dev.read_unit(st.nx, HBT, temp_c)
     q = quiescent(st, vdd, temp_c, unit)
-    i_dc = clamped_current_a(st.iq_a if iq_a is None else iq_a, st.core_a, lim["ratio"])
+    iq = st.iq_a if iq_a is None else iq_a
+    i_need = ratio_need_a(iq, st.core_a, lim["ratio"])
     c_out = output_capacitance_f(st, vdd, q.vb_v, temp_c, unit)
-    w = 2 * math.pi * st.f0_hz
-    y_total = 1 / st.z_load + 1j * w * c_out
-    r_load_p = 1 / y_total.real
-    z_p = abs(1 / y_total)
-    # junction temperature from the power into [load]; the knee at the clamped peak per unit
-    tj = temp_c
-    for _ in range(30):                 # knee, power and dissipation agree (count bound)
-        k = dev.knee(unit, 2 * i_dc / st.n_out, temp_c, tj_c=tj)
+    z_c = collector_z(st.z_load, c_out, st.f0_hz)
+
+    # I_dc, knee and junction temperature together, from the ratio row's need
+    i_dc, tj = i_need, temp_c
+    for _ in range(LOAD_LINE_ITER):
+        k = dev.knee(unit, (1 + H1_OVER_MEAN) * i_dc / st.n_out, temp_c, tj_c=tj)
         swing = vdd - k.vce_v
-        p_load = min(0.5 * i_dc ** 2 * r_load_p, 0.5 * swing ** 2 / r_load_p)
-        tj_new = temp_c + unit.x["rth"] * dissipation_w(vdd, i_dc, p_load, st.n_out)
-        if abs(tj_new - tj) < 1e-3:
+        if not swing > 0:
+            raise ValueError(f"{vdd:g} V, {temp_c:g} degC: the knee {k.vce_v:.3f} V leaves no swing")
+        i_new = swing / (H1_OVER_MEAN * abs(z_c))
+        p_load = load_power_w(swing, st.z_load)
+        tj_new = temp_c + unit.x["rth"] * dissipation_w(vdd, i_new, p_load, st.n_out)
+        done = abs(i_new - i_dc) < 1e-7 and abs(tj_new - tj) < 1e-3
+        i_dc, tj = i_new, tj_new
+        if done:
             break
-        tj = tj_new
     else:
-        raise RuntimeError("junction temperature of the clamped point did not settle in 30 steps")
-    r_opt = swing / i_dc
-    swing_load = min(i_dc * z_p, swing)
+        raise RuntimeError(f"the clamped point did not settle in {LOAD_LINE_ITER} steps")
+
     z_off = z_off_ohm(st, temp_c, unit)
     vbe_cut = cutoff_vbe_v(st, unit, tj, z_off, vdd - q.vb_v)
-    return LoadLine(vdd, temp_c, i_dc, tj, k.vce_v, swing, q.vb_v, peak_vcb_v(vdd, swing, q.vb_v),
-                    class_a_w(i_dc, swing), r_opt, c_out, series_form(1 / r_opt, -w * c_out),
-                    p_load, swing_load, peak_vcb_v(vdd, swing_load, q.vb_v),
-                    vbe_cut, reverse_veb_v(i_dc, 0.0, z_off, vbe_cut))
+    p_need = load_power_w(min(H1_OVER_MEAN * i_need * abs(z_c), swing), st.z_load)
+    return LoadLine(vdd, temp_c, i_dc, i_need, iq, supply_ratio(i_dc, iq, st.core_a), tj, k.vce_v, swing,
+                    q.vb_v, peak_vcb_v(vdd, swing, q.vb_v), class_a_w(i_dc, swing), p_load, c_out, z_c,
+                    p_need, vbe_cut, reverse_veb_v(i_need, 0.0, z_off, vbe_cut))
 
 
-def thermal_start_k(st: Stage, vdd: float, temp_c: float, lim: dict | None = None) -> tuple[float, float]:
-    """Thermal node rise (K) of an output and of a reference unit at the clamped point, rth times the
-    mean dissipation: the start of a transient at that drive (pa_output design rules, thermal balance)."""
-    ll = load_line(st, vdd, temp_c, lim)
+def thermal_start_k(st: Stage, vdd: float, temp_c: float, i_dc_a: float, p_out_w: float) -> tuple[float, float]:
+    """Thermal node rise (K) of an output and of a reference unit at a drive point with mean collector
+    current i_dc_a and output power p_out_w, rth times the mean dissipation: the start of a transient
+    at that drive (pa_output design rules, thermal balance)."""
     unit = dev.read_unit(st.nx, HBT, temp_c)
+    q = quiescent(st, vdd, temp_c, unit)
     i_ref_unit = st.i_ref_a / st.n_ref
-    pt = vbic.at_collector_current(unit.card, i_ref_unit, temp_c, vcb_v=vdd - st.sense_drop_v - ll.vb_v)
-    p_ref = i_ref_unit * (vdd - st.sense_drop_v) + pt.ib_a * ll.vb_v
-    return ll.tj_c - temp_c, unit.x["rth"] * p_ref
+    pt = vbic.at_collector_current(unit.card, i_ref_unit, temp_c, vcb_v=vdd - st.sense_drop_v - q.vb_v)
+    p_ref = i_ref_unit * (vdd - st.sense_drop_v) + pt.ib_a * q.vb_v
+    return unit.x["rth"] * dissipation_w(vdd, i_dc_a, p_out_w, st.n_out), unit.x["rth"] * p_ref
+
+
+def p1db_drive(st: Stage, vdd: float, temp_c: float, lim: dict | None = None, damped: bool = True) -> dict:
+    """The load line's point, the small-signal two-port (G_P, Z_in) and the available power for P1dB."""
+    ll = load_line(st, vdd, temp_c, lim)
+    g = two_port(st, vdd, temp_c, damped=damped)
+    return {"load_line": ll, "gain": g, "p_av_w": available_power_w(ll.p_class_a_w, g["gp_db"], g["z_in"])}
 
 
 # ---- second harmonic ----
@@ -436,6 +500,17 @@ def worst(points: list, key: str):
     return best
 
 
+def least(points: list, key: str):
+    """The point with the smallest `key` (the first of equals); an empty list is an error."""
+    if not points:
+        raise ValueError(f"no points to take the least {key} of")
+    best = points[0]
+    for p in points[1:]:
+        if getattr(p, key) < getattr(best, key):
+            best = p
+    return best
+
+
 def figures(dsn: dict | None = None) -> dict:
     """Every hand figure of the stage, by supply: a dict for the datasheet."""
     st = stage(dsn)
@@ -446,24 +521,33 @@ def figures(dsn: dict | None = None) -> dict:
            "trap_resonance_ghz": trap_resonance_hz(st) / 1e9, "trap_z_2f0_ohm": (z2.real, z2.imag),
            "trap_z_f0_ohm": (trap_z_ohm(st, st.f0_hz).real, trap_z_ohm(st, st.f0_hz).imag), "by_vdd": {}}
     for vdd in VDD_V:
-        temps = [load_line(st, vdd, t, lim) for t in TEMPS_C]
-        typ = next(x for x in temps if x.temp_c == TYP_TEMP_C)
-        vcb, veb = worst(temps, "vcb_peak_v"), worst(temps, "veb_reverse_v")
+        # the ratio at 125 degC is taken against the bias core's own IQ there
         hot_iq = hot_iq_a(st, vdd)
-        hot = load_line(st, vdd, HOT_TEMP_C, lim, iq_a=hot_iq)
-        gain = two_port(st, vdd, TYP_TEMP_C)
+        drive = p1db_drive(st, vdd, TYP_TEMP_C, lim)
+        temps = [drive["load_line"] if t == TYP_TEMP_C else load_line(st, vdd, t, lim, iq_a=hot_iq if t == HOT_TEMP_C else None)
+                 for t in TEMPS_C]
+        typ, gain = drive["load_line"], drive["gain"]
+        cold = next(x for x in temps if x.temp_c == min(TEMPS_C))
+        hot = next(x for x in temps if x.temp_c == HOT_TEMP_C)
+        vcb, veb, most = worst(temps, "vcb_peak_v"), worst(temps, "veb_reverse_v"), worst(temps, "i_dc_a")
+        low = least(temps, "ratio")
         out["by_vdd"][vdd] = {
-            "i_dc_ma": typ.i_dc_a * 1e3, "v_knee_v": typ.v_knee_v, "swing_v": typ.swing_v, "vb_v": typ.vb_v,
-            "tj_c": typ.tj_c, "p_class_a_dbm": dbm(typ.p_class_a_w), "r_opt_ohm": typ.r_opt_ohm,
-            "c_out_ff": typ.c_out_f * 1e15, "z_opt_ohm": (typ.z_opt.real, typ.z_opt.imag),
-            "p_load_dbm": dbm(typ.p_load_w), "swing_load_v": typ.swing_load_v,
+            "i_dc_ma": typ.i_dc_a * 1e3, "z_c_ohm": abs(typ.z_c), "c_out_ff": typ.c_out_f * 1e15,
+            "v_knee_v": typ.v_knee_v, "swing_v": typ.swing_v, "vb_v": typ.vb_v,
+            "p1db_dbm": dbm(typ.p_class_a_w), "p_load_dbm": dbm(typ.p_load_w),
+            "gp_db": gain["gp_db"], "gp_undamped_db": two_port(st, vdd, TYP_TEMP_C, damped=False)["gp_db"],
+            "z_in_ohm": (gain["z_in"].real, gain["z_in"].imag), "p_av_dbm": dbm(drive["p_av_w"]),
+            "i_need_ma": typ.i_need_a * 1e3, "need_over": typ.i_dc_a / typ.i_need_a,
+            "p_need_dbm": dbm(typ.p_need_w), "ratio": typ.ratio,
+            "ratio_min": low.ratio, "ratio_min_temp_c": low.temp_c, "hot_iq_ma": hot_iq * 1e3,
+            "tj_c": typ.tj_c, "hot_tj_c": hot.tj_c,
+            "cold_ic_per_emitter_ma": per_emitter_a(cold.i_dc_a, st.emitters) * 1e3,
+            "hot_ic_per_emitter_ma": per_emitter_a(hot.i_dc_a, st.emitters) * 1e3,
+            "ic_per_emitter_ma": per_emitter_a(most.i_dc_a, st.emitters) * 1e3, "ic_per_emitter_temp_c": most.temp_c,
+            "emitters_needed": smallest_emitters(most.i_dc_a, lim["ic_emitter"] * 1e-3),
             "vcb_peak_class_a_v": vcb.vcb_peak_v, "h2_ripple_v": h2_ripple_v(vcb.i_dc_a, z2),
             "vcb_peak_v": vcb.vcb_peak_v + h2_ripple_v(vcb.i_dc_a, z2), "vcb_peak_temp_c": vcb.temp_c,
             "veb_reverse_v": veb.veb_reverse_v, "veb_reverse_temp_c": veb.temp_c,
-            "hot_iq_ma": hot_iq * 1e3, "hot_i_dc_ma": hot.i_dc_a * 1e3, "hot_tj_c": hot.tj_c,
-            "ic_per_emitter_ma": per_emitter_a(hot.i_dc_a, st.emitters) * 1e3,
-            "emitters_needed": smallest_emitters(hot.i_dc_a, lim["ic_emitter"] * 1e-3),
-            "gp_db": gain["gp_db"], "gp_undamped_db": two_port(st, vdd, TYP_TEMP_C, damped=False)["gp_db"],
             "f_alpha_ghz": gain["f_alpha_ghz"]}
     return out
 
@@ -472,12 +556,13 @@ def errors(fig: dict) -> list[str]:
     """Every figure past its limit, by supply."""
     lim, out = fig["limits"], []
     for vdd, f in fig["by_vdd"].items():
-        checks = (("peak VCB", f["vcb_peak_v"], lim["vcb"], "V", 1), ("reverse VEB", f["veb_reverse_v"], lim["veb"], "V", 1),
-                  ("I_C per emitter", f["ic_per_emitter_ma"], lim["ic_emitter"], "mA", 1),
-                  ("G_P at [load]", f["gp_db"], lim["gain"], "dB", -1))
+        checks = (("peak VCB", f["vcb_peak_v"], lim["vcb"], " V", 1), ("reverse VEB", f["veb_reverse_v"], lim["veb"], " V", 1),
+                  ("I_C per emitter", f["ic_per_emitter_ma"], lim["ic_emitter"], " mA", 1),
+                  ("G_P at [load]", f["gp_db"], lim["gain"], " dB", -1),
+                  ("supply-current ratio at P1dB", f["ratio_min"], lim["ratio"], "", -1))
         for name, value, bound, unit, sense in checks:
             if sense * (value - bound) > 0:
-                out.append(f"{vdd:g} V: {name} {value:.3f} {unit} is past its limit {bound:g} {unit}")
+                out.append(f"{vdd:g} V: {name} {value:.3f}{unit} is past its limit {bound:g}{unit}")
     return out
 
 
@@ -487,38 +572,51 @@ def lines(fig: dict) -> list[str]:
     out = [f"pa_output hand analysis (design/{BLOCK}.toml, kit cards at {HBT} and cap {CAP}; [load] {r:g} {x:+g}j ohm"
            f" at {fig['f0_ghz']:g} GHz)",
            f"  IQ {fig['iq_ma']:g} mA, bias core {fig['core_ma']:.2f} mA, {fig['emitters']} output emitters;"
-           f" the ratio row (>= {lim['ratio']:g} at P1dB) sets I_dc below"]
+           f" P1dB where the collectors' swing meets the knee, fundamental = mean (27 degC unless named)"]
     vdds = list(fig["by_vdd"])
-    rows = [("I_dc(P1dB), mean collector current", "mA", "i_dc_ma", "{:.1f}"),
-            ("knee VCE at 2 I_dc per unit, 27 degC ambient", "V", "v_knee_v", "{:.3f}"),
-            ("largest swing VCCO - V_knee", "V", "swing_v", "{:.3f}"),
-            ("VB, quiescent", "V", "vb_v", "{:.3f}"),
-            ("class-A P = 1/2 I_dc (VCCO - V_knee)", "dBm", "p_class_a_dbm", "{:.2f}"),
-            ("R_opt, parallel", "ohm", "r_opt_ohm", "{:.1f}"),
+    rows = [("I_dc(P1dB) = (VCCO - V_knee) / |Z|", "mA", "i_dc_ma", "{:.1f}"),
+            ("|Z| at the collectors, [load] with C_out", "ohm", "z_c_ohm", "{:.2f}"),
             ("C_out of the output units", "fF", "c_out_ff", "{:.1f}"),
-            ("class-A P into [load]", "dBm", "p_load_dbm", "{:.2f}"),
-            ("peak VCB at the largest swing (worst temp)", "V", "vcb_peak_class_a_v", "{:.3f}"),
+            ("knee VCE at 2 I_dc per unit", "V", "v_knee_v", "{:.3f}"),
+            ("swing VCCO - V_knee", "V", "swing_v", "{:.3f}"),
+            ("VB, quiescent", "V", "vb_v", "{:.3f}"),
+            ("P1dB, class A 1/2 I_dc (VCCO - V_knee)", "dBm", "p1db_dbm", "{:.2f}"),
+            ("of it into [load]", "dBm", "p_load_dbm", "{:.2f}"),
+            ("G_P at [load], C_b damped", "dB", "gp_db", "{:.2f}"),
+            ("G_P at [load], C_b undamped", "dB", "gp_undamped_db", "{:.2f}"),
+            ("P_av at P1dB, 50 ohm source", "dBm", "p_av_dbm", "{:.2f}"),
+            ("least I_dc the ratio row needs", "mA", "i_need_ma", "{:.1f}"),
+            ("I_dc(P1dB) over that need", "", "need_over", "{:.2f}"),
+            ("P into [load] where the row is just met", "dBm", "p_need_dbm", "{:.2f}"),
+            ("supply-current ratio at P1dB", "", "ratio", "{:.2f}"),
+            ("least ratio (over temps)", "", "ratio_min", "{:.2f}"),
+            ("IQ at 125 degC (bias core hand model)", "mA", "hot_iq_ma", "{:.2f}"),
+            ("Tj at P1dB", "degC", "tj_c", "{:.1f}"),
+            ("Tj at P1dB, 125 degC", "degC", "hot_tj_c", "{:.1f}"),
+            ("I_C per emitter at P1dB, -40 degC", "mA", "cold_ic_per_emitter_ma", "{:.3f}"),
+            ("I_C per emitter at P1dB, 125 degC", "mA", "hot_ic_per_emitter_ma", "{:.3f}"),
+            ("fewest emitters for the most (over temps)", "", "emitters_needed", "{:d}"),
+            ("peak VCB at the P1dB swing (worst temp)", "V", "vcb_peak_class_a_v", "{:.3f}"),
             ("2f0 ripple of the clamped current on the trap", "V", "h2_ripple_v", "{:.3f}"),
             ("peak VCB with the ripple", "V", "vcb_peak_v", "{:.3f}"),
-            ("reverse VEB bound (worst temp)", "V", "veb_reverse_v", "{:.3f}"),
-            ("IQ at 125 degC (bias core hand model)", "mA", "hot_iq_ma", "{:.2f}"),
-            ("I_dc(P1dB) at 125 degC", "mA", "hot_i_dc_ma", "{:.1f}"),
-            ("Tj at P1dB, 125 degC", "degC", "hot_tj_c", "{:.1f}"),
-            ("I_C per emitter at P1dB, 125 degC", "mA", "ic_per_emitter_ma", "{:.3f}"),
-            ("fewest emitters for that current", "", "emitters_needed", "{:d}"),
-            ("f_alpha = gm / C_pi at IQ (card)", "GHz", "f_alpha_ghz", "{:.0f}"),
-            ("G_P at [load], C_b damped (27 degC)", "dB", "gp_db", "{:.2f}"),
-            ("G_P at [load], C_b undamped", "dB", "gp_undamped_db", "{:.2f}")]
+            ("reverse VEB bound, ratio row's drive", "V", "veb_reverse_v", "{:.3f}"),
+            ("f_alpha = gm / C_pi at IQ (card)", "GHz", "f_alpha_ghz", "{:.0f}")]
     out.append(f"  {'figure':<46}{'unit':<6}" + "".join(f"{v:>9g} V" for v in vdds))
     for name, unit, key, fmt in rows:
         out.append(f"  {name:<46}{unit:<6}" + "".join(f"{fmt.format(fig['by_vdd'][v][key]):>11}" for v in vdds))
-    z = "  ".join(f"{fig['by_vdd'][v]['z_opt_ohm'][0]:.1f}{fig['by_vdd'][v]['z_opt_ohm'][1]:+.1f}j" for v in vdds)
-    out.append(f"  {'R_opt with C_out resonated, series form':<46}{'ohm':<6}  {z}")
+    z = "  ".join(f"{fig['by_vdd'][v]['z_in_ohm'][0]:.2f}{fig['by_vdd'][v]['z_in_ohm'][1]:+.2f}j" for v in vdds)
+    out.append(f"  {'Z_in at RFIN, small signal':<46}{'ohm':<6}  {z}")
+    for vdd in vdds:
+        f = fig["by_vdd"][vdd]
+        larger = "the load line's" if f["need_over"] > 1 else "the ratio row's need"
+        out.append(f"  {vdd:g} V: {larger} I_dc is the larger; least ratio at {f['ratio_min_temp_c']:g} degC, most current per"
+                   f" emitter at {f['ic_per_emitter_temp_c']:g} degC, peak VCB at {f['vcb_peak_temp_c']:g} degC")
     z2, z1 = fig["trap_z_2f0_ohm"], fig["trap_z_f0_ohm"]
     out.append(f"  2f0 trap (tl_2f, c2f): series resonance {fig['trap_resonance_ghz']:.1f} GHz, Z {z2[0]:.2f} {z2[1]:+.2f}j ohm"
                f" at 2f0, {z1[0]:.2f} {z1[1]:+.1f}j ohm at f0 (part of what the network presents as [load])")
     out.append(f"  limits: peak VCB {lim['vcb']:g} V, reverse VEB {lim['veb']:g} V, {lim['ic_emitter']:g} mA per emitter,"
-               f" G_P {lim['gain']:g} dB (the row's figure is at 50 ohm through the network, which only adds loss)")
+               f" G_P {lim['gain']:g} dB (the row's figure is at 50 ohm through the network, which only adds loss),"
+               f" ratio {lim['ratio']:g}")
     return out
 
 
