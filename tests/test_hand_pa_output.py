@@ -243,9 +243,6 @@ def test_clamped_mean_current(transient):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="at [load] 25 + j0 ohm the hand reads 13.77 dBm, 2.18 dB above the transient's "
-                   "11.58 dBm: load_line takes 0.5 I_dc^2 / Re(Y) as if C_out were resonated, and the 24 mS of C_out "
-                   "against the load's 40 mS alone takes 1.36 dB of it (12.41 dBm with the split)")
 def test_class_a_power_into_the_load(transient):
     # A fundamental of I_need through [load] with C_out: within 1.5 dB of the simulated fundamental
     # power (a factor of 2 is 3 dB; seen: hand 0.83 dB above). Before C_out's share was taken out of

@@ -118,7 +118,7 @@ def test_missing_cb_fails():
 GARBLED = [
     (dict(cout__w_um="8.5"), "cout.w_um"),                  # a string for a number
     (dict(cdec__units=0), "cdec.units"),
-    (dict(c2f__c_pf=0.053), "c2f.c_pf"),                    # 1.5 units of 4.8 um: no whole number within 5 %
+    (dict(c2f__units=1.5), "c2f.units"),                    # a unit count that is no whole number
     (dict(tl_sh__d_um=-46.5), "tl_sh.d_um"),
     (dict(tl_2f__s_um=None), "tl_2f.s_um"),
     (dict(tl_e__w_um=[6.0]), "tl_e.w_um"),
