@@ -1,0 +1,219 @@
+# -----------------------------------------------------------------------------
+# test_measure.py  short tests of the load-pull measurements and tuner
+# -----------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import tuner  # noqa: E402
+
+PP = 64
+
+
+def wave(periods, *harmonics):
+    n = np.arange(periods * PP)
+    return sum(a * np.cos(2 * np.pi * k * n / PP + ph) for k, a, ph in harmonics)
+
+
+# ---- FFT power
+
+def test_power_of_known_sinusoid():
+    v = wave(16, (1, 2.0, 0.3), (2, 0.5, 1.0), (3, 0.2, 0.0)) + 1.8
+    i = wave(16, (1, 0.05, 0.3 - 0.4), (3, 0.01, 2.0)) + 0.03
+    assert measure.power_w(v, i, 16) == pytest.approx(0.5 * 2.0 * 0.05 * math.cos(0.4), rel=1e-9)
+    assert abs(measure.phasor(v, 16, 2)) == pytest.approx(0.5, rel=1e-9)
+    assert measure.dbm(measure.power_w(v, i, 16)) == pytest.approx(10 * math.log10(0.05 * math.cos(0.4) / 1e-3))
+
+
+def test_window_keeps_whole_periods():
+    x = np.arange(50 * PP + 1, dtype=float)
+    assert len(measure.window(x, 16, PP)) == 16 * PP
+    with pytest.raises(measure.MeasureError):
+        measure.window(x[:10 * PP], 16, PP)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(np.ones(16 * PP + 3), 16)
+
+
+def test_no_dbm_of_zero_or_negative_power():
+    for p in (0.0, -1e-3, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.dbm(p)
+
+
+# ---- P1dB
+
+GAIN = [6.0, 6.0, 5.9, 5.7, 5.4]
+POUT = [0.0, 3.0, 6.0, 9.0, 12.0]
+
+
+def test_p1db_just_past_one_db():
+    p1, idx = measure.p1db(POUT + [14.0], GAIN + [4.99])
+    u = (1.0 - 0.6) / (1.01 - 0.6)
+    assert p1 == pytest.approx(12.0 + u * 2.0)
+    assert idx == pytest.approx(4 + u)
+
+
+def test_p1db_short_of_one_db_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(POUT + [14.0], GAIN + [5.01])
+
+
+def test_p1db_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.p1db([1.0, 2.0], [5.0])
+    with pytest.raises(measure.MeasureError):
+        measure.small_signal_gain([5.0])
+
+
+def test_small_signal_check_sign():
+    assert measure.small_signal_gain([6.0, 5.88]) == (6.0, pytest.approx(-0.12))
+
+
+# ---- Psat and flattening
+
+PAV = [0.0, 4.0, 8.0, 10.0, 12.0]
+
+
+def test_psat_unequal_maxima_both_orders():
+    a = measure.saturation(PAV, [5.0, 9.0, 12.0, 13.0, 13.05])
+    b = measure.saturation(PAV, [5.0, 9.0, 12.0, 13.05, 13.0])
+    assert a.psat_dbm == b.psat_dbm == 13.05
+    assert (a.index, b.index) == (4, 3)
+    assert a.flattened and b.flattened
+    assert (a.last_slope, b.last_slope) == (pytest.approx(0.025), pytest.approx(-0.025))
+    assert a.last_two_below_db == pytest.approx(0.05) and b.last_two_below_db == pytest.approx(0.05)
+
+
+def test_flattened_just_inside_and_just_past():
+    inside = measure.saturation(PAV, [5.0, 9.0, 12.9, 13.0, 12.901])
+    assert inside.flattened
+    past_level = measure.saturation(PAV, [5.0, 9.0, 12.0, 13.0, 12.89])
+    assert not past_level.flattened
+
+
+def test_slope_just_under_and_over_limit():
+    under = measure.saturation(PAV, [5.0, 9.0, 12.0, 12.95, 12.95 + 2 * 0.049])
+    over = measure.saturation(PAV, [5.0, 9.0, 12.0, 12.95, 12.95 + 2 * 0.051])
+    assert under.last_two_below_db < 0.1 and under.flattened
+    assert not over.flattened
+
+
+def test_rapp_like_sweep_cut_early_is_not_flattened():
+    p_av = [0.0, 2.0, 4.0, 6.0]
+    assert not measure.saturation(p_av, [10.0, 11.5, 12.3, 12.6]).flattened
+
+
+def test_saturation_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.saturation([0.0, 1.0], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.saturation([0.0, 2.0, 1.0], [1.0, 2.0, 3.0])
+
+
+# ---- thermal balance
+
+def test_balance_limit_both_sides():
+    rth = measure.RTH_NX1
+    ok = measure.balance({"a": 10.0, "b": 5.0}, {"a": (10.0 - 0.49) / rth, "b": 5.0 / rth})
+    assert ok.balanced and ok.worst_unit == "a"
+    bad = measure.balance({"a": 10.0, "b": 5.0}, {"a": 10.0 / rth, "b": (5.0 + 0.51) / rth})
+    assert not bad.balanced and bad.worst_unit == "b"
+    assert bad.target["b"] == pytest.approx(5.51)
+
+
+def test_balance_worst_in_both_orders():
+    rth = measure.RTH_NX1
+    p = {"a": 10.3 / rth, "b": 4.6 / rth}
+    assert measure.balance({"a": 10.0, "b": 5.0}, p).worst_unit == "b"
+    p = {"a": 10.4 / rth, "b": 4.7 / rth}
+    assert measure.balance({"a": 10.0, "b": 5.0}, p).worst_unit == "a"
+
+
+def test_balance_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.balance({"a": 1.0}, {"b": 1e-4})
+    with pytest.raises(measure.MeasureError):
+        measure.balance({"a": float("nan")}, {"a": 1e-4})
+    with pytest.raises(measure.MeasureError):
+        measure.balance({}, {})
+
+
+# ---- rows
+
+GOOD = dict(gp_ss_db=5.0, icc_ratio_p1db=3.5, psat_minus_p1db_db=1.2, vcb_peak_v=3.0, veb_reverse_peak_v=0.5,
+            ic_per_emitter_p1db_ma=3.0, flattened=True)
+
+
+def test_rows_met_and_each_just_past():
+    assert measure.missed(GOOD) == []
+    past = dict(gp_ss_db=3.99, icc_ratio_p1db=2.99, psat_minus_p1db_db=1.51, vcb_peak_v=3.81,
+                veb_reverse_peak_v=1.01, ic_per_emitter_p1db_ma=3.51)
+    for name, value in past.items():
+        assert measure.missed({**GOOD, name: value}) == [name]
+
+
+def test_rows_missing_figure_or_not_flattened_miss():
+    assert measure.missed({**GOOD, "icc_ratio_p1db": None}) == ["icc_ratio_p1db"]
+    assert measure.missed({**GOOD, "vcb_peak_v": float("nan")}) == ["vcb_peak_v"]
+    assert measure.missed({**GOOD, "flattened": False}) == ["psat_minus_p1db_db"]
+
+
+def point(p_av, p_load_mw, p_in_mw, balanced=True):
+    return dict(p_av_dbm=p_av, p_load_w=p_load_mw * 1e-3, p_in_w=p_in_mw * 1e-3, balanced=balanced,
+                vcb_peak_v=2.0, veb_reverse_peak_v=-0.5, t_out_k=20.0, ic_peak_per_emitter_ma=3.0, runs=2,
+                worst_imbalance_k=0.2, dvb_mv=0.1, settle_pct=0.1, i_supply_ma=40.0, ic_ma=33.0, p_dc_w=0.08)
+
+
+def test_load_figures_fails_on_unbalanced_point():
+    pts = [point(0, 4, 1), point(3, 8, 2), point(6, 16, 4, balanced=False)]
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(pts, 16.4, 27.0)
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(pts[:2], 0.0, 27.0)
+
+
+# ---- ngspice raw file
+
+def raw_bytes(names, data):
+    head = ["Title: t", "Date: d", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    head += [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
+    return ("\n".join(head) + "\nBinary:\n").encode() + np.asarray(data, dtype="<f8").tobytes()
+
+
+def test_read_raw(tmp_path):
+    f = tmp_path / "a.raw"
+    f.write_bytes(raw_bytes(["time", "v(c)"], [[0.0, 1.0], [1.0, 2.0], [2.0, 3.0]]))
+    d = measure.read_raw(f)
+    assert list(d) == ["time", "v(c)"] and d["v(c)"].tolist() == [1.0, 2.0, 3.0]
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    f = tmp_path / "a.raw"
+    good = raw_bytes(["time", "v(c)"], [[0.0, 1.0], [1.0, 2.0]])
+    for bad in (good[:-4], good.replace(b"Binary:", b"Binery:"), good.replace(b"No. Points: 2", b"No. Points: x"),
+                raw_bytes(["time", "v(c)"], [[0.0, 1.0], [1.0, float("nan")]]),
+                good.replace(b"No. Variables: 2", b"No. Variables: 3")):
+        f.write_bytes(bad)
+        with pytest.raises(measure.MeasureError):
+            measure.read_raw(f)
+
+
+# ---- tuner
+
+@pytest.mark.parametrize("z2", ["short", "open", "-20", "+15"])
+def test_tuner_presents_the_load_at_f0(z2):
+    t = tuner.design(20.0, 10.0, z2)
+    assert tuner.impedance(t, 60e9) == pytest.approx(complex(20.0, 10.0), abs=1e-6)
+
+
+def test_tuner_short_at_2f0_and_bad_terminations():
+    assert tuner.impedance(tuner.design(15.0, -5.0, "short"), 120e9) == 0
+    for r, x, z2 in ((0.0, 0.0, "short"), (-5.0, 0.0, "short"), (20.0, 0.0, "shrt"), (20.0, float("nan"), "open")):
+        with pytest.raises(ValueError):
+            tuner.design(r, x, z2)
