@@ -152,9 +152,11 @@ def run_once(folder: pathlib.Path, p_av_dbm: float | None, start_k: dict[str, fl
         raise RunFailed(f"{folder}: ngspice ran past {RUN_TIMEOUT_S} s") from None
     log = r.stdout + r.stderr
     (folder / "lp.log").write_text(log)
-    # singular-matrix warnings that gmin stepping resolves are not failures; these are
+    # singular-matrix warnings and a failed gmin stepping that source stepping then resolves are
+    # not failures (fast, -40 degC); an operating point that no stepping finds is
     bad = [ln for ln in log.splitlines() if re.search(r"\berror\b|could not be simulated|aborted|"
-                                                      r"timestep too small|op failed|stepping failed", ln, re.I)]
+                                                      r"timestep too small|op failed|source stepping failed",
+                                                      ln, re.I)]
     if r.returncode or bad or not raw.is_file():
         raise RunFailed(f"{folder}: ngspice failed: {(bad or [f'exit {r.returncode}'])[:3]}")
     return measure.read_raw(raw)
@@ -370,7 +372,7 @@ def op_check(corner: str) -> str:
 FIG_COLUMNS = ["corner", "temp_c", "vdd_v", "r_ohm", "x_ohm", "z2", "gp_ss_db", "gp_ss_check_db", "p1db_dbm",
                "p1db_p_av_dbm", "psat_dbm", "psat_minus_p1db_db", "flattened", "last_slope", "last_two_below_db",
                "p_av_max_dbm", "icc_ratio_p1db", "ic_per_emitter_p1db_ma", "ic_peak_per_emitter_ma", "vcb_peak_v",
-               "veb_reverse_peak_v", "tj_max_c", "pae_p1db_pct", "points", "cut_at_dbm", "runs_max",
+               "veb_reverse_peak_v", "tj_max_c", "vcb_peak_p1db_v", "veb_reverse_peak_p1db_v", "tj_p1db_c", "pae_p1db_pct", "points", "cut_at_dbm", "runs_max",
                "worst_imbalance_k", "dvb_max_mv", "settle_max_pct", "seconds", "missed"]
 POINT_COLUMNS = ["corner", "r_ohm", "x_ohm", "z2", "p_av_dbm", "p_in_dbm", "p_load_dbm", "gain_db", "p_del_dbm",
                  "i_supply_ma", "ic_ma", "ib_out_ma", "vcb_peak_v", "veb_reverse_peak_v", "vc_min_v", "vc_h2_v",

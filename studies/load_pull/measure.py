@@ -232,13 +232,18 @@ def load_figures(points: list[dict], quiescent_ma: float, temp_c: float) -> dict
     if p1 is not None and idx <= sat.index:
         i_sup = [p["i_supply_ma"] for p in points]
         pae = [100 * (p["p_load_w"] - p["p_in_w"]) / p["p_dc_w"] for p in points]
+        through_p1db = points[:math.ceil(idx) + 1]
         fig.update(p1db_dbm=p1, p1db_p_av_dbm=at_index(p_av, idx),
+                   vcb_peak_p1db_v=max(p["vcb_peak_v"] for p in through_p1db),
+                   veb_reverse_peak_p1db_v=max(p["veb_reverse_peak_v"] for p in through_p1db),
+                   tj_p1db_c=temp_c + at_index([p["t_out_k"] for p in points], idx),
                    psat_minus_p1db_db=sat.psat_dbm - p1,
                    icc_ratio_p1db=at_index(i_sup, idx) / quiescent_ma,
                    ic_per_emitter_p1db_ma=at_index([p["ic_ma"] for p in points], idx) / 24,
                    pae_p1db_pct=at_index(pae, idx))
     else:
         fig.update(p1db_dbm=None, p1db_p_av_dbm=None, psat_minus_p1db_db=None, icc_ratio_p1db=None,
-                   ic_per_emitter_p1db_ma=None, pae_p1db_pct=None)
+                   ic_per_emitter_p1db_ma=None, pae_p1db_pct=None, vcb_peak_p1db_v=None,
+                   veb_reverse_peak_p1db_v=None, tj_p1db_c=None)
     fig["missed"] = missed(fig)
     return fig

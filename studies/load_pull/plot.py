@@ -22,6 +22,8 @@ PANELS = [                        # column, title, limit line
     ("gp_ss_db", "G_P at the lowest drive (dB)", 4.0),
     ("icc_ratio_p1db", "supply-current ratio at P1dB", 3.0),
     ("psat_minus_p1db_db", "Psat - P1dB (dB), largest output if not flat", 1.5),
+    ("ic_per_emitter_p1db_ma", "mean Ic per output emitter at P1dB (mA)", 3.5),
+    ("vcb_peak_v", "peak VCB up to the largest output (V)", 3.8),
 ]
 
 
@@ -43,7 +45,7 @@ def main(argv: list[str]) -> int:
     out = pathlib.Path(argv[1]) if len(argv) > 1 else HERE / "load_pull.png"
     rows = [r for r in read(src) if r["z2"] == "short"]
     corners = [c for c in CORNER_ORDER if any(r["corner"] == c for r in rows)]
-    fig, axes = plt.subplots(len(corners), len(PANELS), figsize=(4.2 * len(PANELS), 3.6 * len(corners)),
+    fig, axes = plt.subplots(len(corners), len(PANELS), figsize=(4.0 * len(PANELS), 3.4 * len(corners)),
                              squeeze=False)
     for i, corner in enumerate(corners):
         sel = [r for r in rows if r["corner"] == corner]
@@ -78,7 +80,7 @@ def main(argv: list[str]) -> int:
     fig.suptitle("pa_output device set, load-pull at 60 GHz, 2f0 short (studies/load_pull, lp.py and plot.py); "
                  "red line: the row's limit; star: every row met", fontsize=9)
     fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    fig.savefig(out, dpi=90)
     print(f"wrote {out}")
     return 0
 

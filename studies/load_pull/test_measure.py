@@ -169,6 +169,27 @@ def point(p_av, p_load_mw, p_in_mw, balanced=True):
                 worst_imbalance_k=0.2, dvb_mv=0.1, settle_pct=0.1, i_supply_ma=40.0, ic_ma=33.0, p_dc_w=0.08)
 
 
+def test_load_figures_of_a_compressing_sweep():
+    p_av = [-6.0, -3.0, 0.0, 3.0, 6.0, 8.0, 10.0]
+    p_out = [0.0, 3.0, 6.0, 8.5, 10.0, 10.4, 10.38]          # dBm; P_in = P_av: G 6, 6, 6, 5.5, 4 dB
+    pts = [point(a, 10 ** (o / 10), 10 ** (a / 10)) for a, o in zip(p_av, p_out)]
+    for k, p in enumerate(pts):
+        p.update(vcb_peak_v=2.0 + 0.1 * k, i_supply_ma=20.0 + 10 * k, ic_ma=12.0 + 10 * k)
+    pts[-1]["vcb_peak_v"] = 5.0                              # past the Psat point: not counted
+    f = measure.load_figures(pts, 16.0, 27.0)
+    assert f["gp_ss_db"] == pytest.approx(6.0) and f["gp_ss_check_db"] == pytest.approx(0.0, abs=1e-9)
+    u = 0.5 / 1.5                                            # 0.5 dB at 3 dBm, 2 dB at 6 dBm
+    assert f["p1db_dbm"] == pytest.approx(8.5 + u * 1.5)
+    assert f["icc_ratio_p1db"] == pytest.approx((50.0 + u * 10) / 16.0)
+    assert f["ic_per_emitter_p1db_ma"] == pytest.approx((42.0 + u * 10) / 24)
+    assert f["psat_dbm"] == 10.4 and f["flattened"]
+    assert f["psat_minus_p1db_db"] == pytest.approx(10.4 - 8.5 - u * 1.5)
+    assert f["vcb_peak_v"] == pytest.approx(2.5) and f["vcb_peak_p1db_v"] == pytest.approx(2.4)
+    assert f["missed"] == []
+    pts[3]["i_supply_ma"] = pts[4]["i_supply_ma"] = 44.0     # ratio at P1dB 44 / 16 = 2.75
+    assert measure.load_figures(pts, 16.0, 27.0)["missed"] == ["icc_ratio_p1db"]
+
+
 def test_load_figures_fails_on_unbalanced_point():
     pts = [point(0, 4, 1), point(3, 8, 2), point(6, 16, 4, balanced=False)]
     with pytest.raises(measure.MeasureError):
