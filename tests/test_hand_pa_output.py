@@ -654,3 +654,22 @@ def test_stage_refuses_a_missing_network_table(table):
     del dsn[table]
     with pytest.raises(ValueError):
         hand.stage(dsn)
+
+
+def test_iq_falls_with_the_emitter_stub_resistance(monkeypatch):
+    """The drop in TL_E lowers IQ; with no resistance the core's own hand IQ comes back."""
+    st = hand.stage()
+    base = hand.iq_a(st, 2.0, 27.0)
+    core = hand.hot_iq_a(st, 2.0, 27.0)
+    assert base < core
+    real_model = hand.tm_stub.model
+
+    def scaled(k):
+        def model(*args, **kwargs):
+            m = real_model(*args, **kwargs)
+            return type("M", (), {"r_dc_ohm": k * m.r_dc_ohm})()
+        return model
+    monkeypatch.setattr(hand.tm_stub, "model", scaled(2.0))
+    assert hand.iq_a(st, 2.0, 27.0) < base
+    monkeypatch.setattr(hand.tm_stub, "model", scaled(0.0))
+    assert hand.iq_a(st, 2.0, 27.0) == pytest.approx(core, rel=1e-3)

@@ -305,4 +305,8 @@ def test_operating_point_iq(tmp_path, monkeypatch, text):
     lo, hi = design.spec_window("pa_output", "iq_quiescent")
     assert lo <= figures["iq_ma"] <= hi, figures
     assert "48 units" in (tmp_path / "start.log").read_text()
+    # the hand IQ with TL_E's DC drop; 5 % catches the drop left out (+11 %) or its sign flipped
+    from sg13pa.hand import pa_output as hand
+    iq_hand_ma = 1e3 * hand.iq_a(hand.stage(), 2.0, 27.0)
+    assert iq_hand_ma == pytest.approx(figures["iq_ma"], rel=0.05), (iq_hand_ma, figures["iq_ma"])
     print(f"iq_ma {figures['iq_ma']:.4f}, vb_v {figures['vb_v']:.4f}, ve_mv {figures['ve_mv']:.3f}, {seconds:.1f} s")

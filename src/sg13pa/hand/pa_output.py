@@ -416,20 +416,37 @@ def hot_iq_a(st: Stage, vdd: float, temp_c: float = HOT_TEMP_C) -> float:
     return iq_ma * 1e-3
 
 
+def iq_a(st: Stage, vdd: float, temp_c: float, hbt: str = HBT) -> float:
+    """IQ by the bias core's hand model with TL_E's DC resistance in the output emitters' path, which
+    the reference's emitters do not share (R2-2): the output units' internal VBE sits n_out (I_C + I_B)
+    R_dc under the reference's."""
+    from scipy.optimize import brentq
+    card = vbic.read_card(st.nx, hbt)
+    _, vb = core_hand.iq_ma(st.i_ref_a * 1e3, st.n_ref, st.n_out, vdd, st.sense_drop_v, temp_c, hbt)
+    ref = vbic.at_collector_current(card, st.i_ref_a / st.n_ref, temp_c, vcb_v=vdd - st.sense_drop_v - vb)
+    r_dc = tm_stub.model(st.tl_e.w_um, st.tl_e.s_um, st.tl_e.d_um).r_dc_ohm
+
+    def err(ic: float) -> float:
+        pt = vbic.at_collector_current(card, ic, temp_c, vcb_v=vdd - vb)
+        return pt.vbei_v + st.n_out * (ic + pt.ib_a) * r_dc - ref.vbei_v
+    lo, hi = (x * 1e-3 for x in core_hand.IQ_BRACKET_MA)
+    return st.n_out * brentq(err, lo, hi, xtol=1e-12)
+
+
 # ---- small-signal gain at f0 ----
 
 NODES = ("rfin", "e", "ei", "bi", "bx", "b", "ci", "cx", "c")
 
 
 def two_port(st: Stage, vdd: float, temp_c: float, damped: bool = True, z_load: complex | None = None,
-             iq_a: float | None = None) -> dict[str, complex | float]:
+             iq_a: float | None = None, hbt: str = HBT, cap: str = CAP) -> dict[str, complex | float]:
     """Operating power gain P_load / P_in at f0 of the output units in common base: the unit's
     hybrid-pi (transport derivatives of the card, C_pi = C_je + tf gm, C_mu, the extrinsic cjep,
     overlaps, collector-substrate), re, rbx + rbi, rcx + rci scaled by the unit count; C_in and TL_E
     by their models; the base to ground through C_b (with its damping resistor when damped) in
     parallel with the bias core's R_d; the load at the collectors. Solved by nodal analysis with
-    1 A into RFIN, so the source impedance does not enter."""
-    unit = dev.read_unit(st.nx, HBT, temp_c)
+    1 A into RFIN, so the source impedance does not enter. hbt and cap name the kit's corner sections."""
+    unit = dev.read_unit(st.nx, hbt, temp_c)
     q = quiescent(st, vdd, temp_c, unit)
     iq = st.iq_a if iq_a is None else iq_a
     ss = dev.small_signal(unit, iq / st.n_out, vdd - q.vb_v, temp_c, vcs_v=vdd)
@@ -447,10 +464,10 @@ def two_port(st: Stage, vdd: float, temp_c: float, damped: bool = True, z_load: 
             y[i][j] -= value
             y[j][i] -= value
 
-    cin = cmim.array(st.cin.w_um, st.cin.l_um, st.cin.units, CAP, temp_c, st.f0_hz / 1e9)
+    cin = cmim.array(st.cin.w_um, st.cin.l_um, st.cin.units, cap, temp_c, st.f0_hz / 1e9)
     admit("rfin", "e", 1 / complex(cin.esr_ohm, -cin.x_ohm))
     admit("e", None, 1 / tm_stub.model(st.tl_e.w_um, st.tl_e.s_um, st.tl_e.d_um).z_ohm(st.f0_hz))
-    cb = cmim.array(st.cb.w_um, st.cb.l_um, st.cb.units, CAP, temp_c, st.f0_hz / 1e9)
+    cb = cmim.array(st.cb.w_um, st.cb.l_um, st.cb.units, cap, temp_c, st.f0_hz / 1e9)
     admit("b", None, 1 / complex(cb.esr_ohm + (st.damp_ohm if damped else 0.0), -cb.x_ohm) + 1 / st.rd_ohm)
     r = ss.r
     admit("e", "ei", n / r["re"])
@@ -540,6 +557,7 @@ def figures(dsn: dict | None = None) -> dict:
             "i_need_ma": typ.i_need_a * 1e3, "need_over": typ.i_dc_a / typ.i_need_a,
             "p_need_dbm": dbm(typ.p_need_w), "ratio": typ.ratio,
             "ratio_min": low.ratio, "ratio_min_temp_c": low.temp_c, "hot_iq_ma": hot_iq * 1e3,
+            "iq_ma": iq_a(st, vdd, TYP_TEMP_C) * 1e3,
             "tj_c": typ.tj_c, "hot_tj_c": hot.tj_c,
             "cold_ic_per_emitter_ma": per_emitter_a(cold.i_dc_a, st.emitters) * 1e3,
             "hot_ic_per_emitter_ma": per_emitter_a(hot.i_dc_a, st.emitters) * 1e3,
@@ -590,6 +608,7 @@ def lines(fig: dict) -> list[str]:
             ("P into [load] where the row is just met", "dBm", "p_need_dbm", "{:.2f}"),
             ("supply-current ratio at P1dB", "", "ratio", "{:.2f}"),
             ("least ratio (over temps)", "", "ratio_min", "{:.2f}"),
+            ("IQ with TL_E's DC drop, 27 degC", "mA", "iq_ma", "{:.2f}"),
             ("IQ at 125 degC (bias core hand model)", "mA", "hot_iq_ma", "{:.2f}"),
             ("Tj at P1dB", "degC", "tj_c", "{:.1f}"),
             ("Tj at P1dB, 125 degC", "degC", "hot_tj_c", "{:.1f}"),
