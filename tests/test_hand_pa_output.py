@@ -122,6 +122,7 @@ def test_knee_against_dc_sweep(tmp_path):
     header = (f".lib {models}/cornerHBT.lib hbt_typ\n.option seed=1\n.temp {TEMP:g}\n"
               f".param ie_a={ie:.6e} nx={p['nx']} le={p['le_um']}u we={p['we_um']}u\n.csparam loss={dev.KNEE_LOSS}\n")
     sim = run_deck(tmp_path, "knee.sp", header)
+    print(f"\nknee VCE {k.vce_v:.3f} V hand, {sim['vce_knee_v']:.3f} V sim; VCB {k.vcb_v:.3f}, {sim['vcb_knee_v']:.3f} V")
     assert abs(k.vce_v - sim["vce_knee_v"]) <= 0.05, (k.vce_v, sim)
     assert abs(k.vcb_v - sim["vcb_knee_v"]) <= 0.08, (k.vcb_v, sim)
     assert ref.ic_a == pytest.approx(sim["ic0_a"], rel=0.005)
@@ -153,6 +154,7 @@ def test_gain_against_ac(tmp_path):
     header = corner_header(f".param vdd={VDD} iref_a={st.iref_a:.6e}\n.csparam f0={st.f0_hz:.6e}\n")
     sim = run_deck(tmp_path, "gp.sp", header, input_network(st, "eout") + load_network(st.z_load, st.f0_hz))
     g = hand.two_port(st, VDD, TEMP, damped=False, iq_a=sim["iq_a"])
+    print(f"\nG_P at [load] {g['gp_db']:.2f} dB hand, {sim['gp_db']:.2f} dB sim")
     assert abs(g["gp_db"] - sim["gp_db"]) <= 0.5, (g, sim)
     z_sim = complex(sim["zin_re_ohm"], sim["zin_im_ohm"])
     assert abs(g["z_in"] - z_sim) <= 0.15 * abs(z_sim), (g["z_in"], z_sim)
@@ -237,6 +239,7 @@ def test_clamped_mean_current(transient):
     # simulated mean must lie within 0.7 to 1.1 of the input peak (seen: 0.82); a factor
     # of 2 either way falls outside.
     st, ll, sim = transient
+    print(f"\nclamped mean {sim['icc_ma']:.2f} mA sim at an input peak of {sim['iin_peak_ma']:.2f} mA")
     assert sim["iin_peak_ma"] == pytest.approx(ll.i_need_a * 1e3, rel=0.01)
     assert 0.7 <= sim["icc_ma"] / (ll.i_need_a * 1e3) <= 1.1, (sim["icc_ma"], ll.i_need_a)
     assert sim["icore_ma"] == pytest.approx(st.core_a * 1e3, rel=0.05)
@@ -248,6 +251,7 @@ def test_class_a_power_into_the_load(transient):
     # power (a factor of 2 is 3 dB; seen: hand 0.83 dB above). Before C_out's share was taken out of
     # the hand figure it was 2.2 dB above at [load] 25 + j0.
     st, ll, sim = transient
+    print(f"\nclass-A power into [load] {hand.dbm(ll.p_need_w):.2f} dBm hand, {hand.dbm(sim['pout_w']):.2f} dBm sim")
     assert abs(hand.dbm(ll.p_need_w) - hand.dbm(sim["pout_w"])) <= 1.5, (ll.p_need_w, sim["pout_w"])
 
 
@@ -261,6 +265,7 @@ def test_reverse_veb(transient):
     assert sim["veb_peak_v"] <= ll.veb_reverse_v
     z = hand.z_off_ohm(st, TEMP)
     est = hand.reverse_veb_v(sim["iin_peak_ma"] * 1e-3, sim["itle_ma"] * 1e-3, z, ll.vbe_cut_v)
+    print(f"\nreverse VEB bound {ll.veb_reverse_v:.3f} V, estimate {est:.3f} V, sim {sim['veb_peak_v']:.3f} V")
     assert abs(est - sim["veb_peak_v"]) <= 0.08, (est, sim)
 
 
@@ -295,6 +300,7 @@ def test_p1db_mean_current(p1db):
     # 2.0 V, too). Seen: 75.0 against 71.3 mA at 2.0 V, 83.0 against 78.2 mA at 2.2 V.
     st, drive, sim = p1db
     ll = drive["load_line"]
+    print(f"\nI_dc(P1dB) {ll.i_dc_a * 1e3:.1f} mA hand, {sim['icc_ma']:.1f} mA sim")
     assert 0.8 <= sim["icc_ma"] / (ll.i_dc_a * 1e3) <= 1.25, (sim["icc_ma"], ll.i_dc_a)
     assert sim["icore_ma"] == pytest.approx(st.core_a * 1e3, rel=0.05)
 
@@ -305,6 +311,7 @@ def test_p1db_power_against_class_a(p1db):
     # Seen: 17.75 against 17.35 dBm at 2.0 V, 18.55 against 18.17 dBm at
     # 2.2 V.
     st, drive, sim = p1db
+    print(f"\nP1dB class A {hand.dbm(drive['load_line'].p_class_a_w):.2f} dBm hand, {hand.dbm(sim['pout_w']):.2f} dBm sim")
     assert abs(hand.dbm(sim["pout_w"]) - hand.dbm(drive["load_line"].p_class_a_w)) <= 2.0, (sim, drive)
 
 
@@ -316,6 +323,7 @@ def test_p1db_swing_at_the_knee(p1db):
     # 2.0 V, 1.892 against 1.678 V and 1.06 at 2.2 V.
     st, drive, sim = p1db
     ll = drive["load_line"]
+    print(f"\nswing {ll.swing_v:.3f} V hand, {sim['swing_v']:.3f} V sim")
     assert abs(sim["swing_v"] - ll.swing_v) <= 0.3, (sim["swing_v"], ll.swing_v)
     h1 = sim["swing_v"] / abs(ll.z_c) / (sim["icc_ma"] * 1e-3)
     assert 0.85 <= h1 / hand.H1_OVER_MEAN <= 1.2, h1
@@ -328,6 +336,7 @@ def test_p1db_drive_compresses(p1db):
     st, drive, sim = p1db
     gp_sim = 10 * math.log10(sim["pout_w"] / sim["pin_w"])
     gp_hand = drive["gain"]["gp_db"]
+    print(f"\nG_P at the P1dB drive {gp_hand - hand.COMPRESSION_DB:.2f} dB hand, {gp_sim:.2f} dB sim")
     assert abs(gp_sim - (gp_hand - hand.COMPRESSION_DB)) <= 1.0, (gp_sim, gp_hand)
 
 
@@ -339,6 +348,7 @@ def test_p1db_peak_vcb(p1db):
     # VB 12 and 13 mV under the hand's.
     st, drive, sim = p1db
     ll = drive["load_line"]
+    print(f"\npeak VCB {ll.vcb_peak_v:.3f} V hand, {sim['vcb_peak_v']:.3f} V sim")
     assert abs(ll.vcb_peak_v - sim["vcb_peak_v"]) <= 0.3, (ll.vcb_peak_v, sim)
     assert ll.vb_v == pytest.approx(sim["vb_mean_v"], abs=0.02)
 
