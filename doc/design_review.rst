@@ -55,7 +55,11 @@ The first round read the plan for ordinary operation, limits and budgets.
      - a 50 ohm collector load with no 2f0 termination reaches VCB 4.2 to 4.8 V
      - medium
      - step-down load line, low 2f0 impedance, SOA judged to the Psat point
-     - open: ``block:pa_output`` (steps 6a, 6b)
+     - the load-pull study (studies/load_pull: the 2f0 termination swept at the chosen load);
+       the output network's 2f0 trap, |Z(2f0)| under 5.89 ohm at every cap corner
+       (``tests/test_pa_output_network.py``, an ngspice ac run against the hand network), rows
+       ``tm_stub_inductance_2f`` and ``cmim_array_capacitance_c2f``; VCB and Psat - P1dB on the
+       stage open (``pa_output:spec:soa_vcb_peak``, ``psat_minus_p1db``, step 6b)
    * - DR-4
      - VCC fed both the collector and the bias core, so ``dc.iq_ma`` was not the pair's current
      - high
@@ -91,7 +95,9 @@ The first round read the plan for ordinary operation, limits and budgets.
      - the class-A cross-check at IQ gives 9.3 dBm against 6 to 9 dB more from a correct stage
      - medium
      - the estimate at the clamped operating point
-     - open: pa_output's hand analysis (steps 6a, 6b)
+     - ``sg13pa.hand.pa_output``: I_dc(P1dB) from the load line and the class-A power there, held
+       to one transient per supply within 2 dB (``tests/test_hand_pa_output.py``, 17.35 against
+       17.75 dBm at 2.0 V); the after-sign-off cross-check on the ls rows in step 6b
    * - DR-10
      - zbias at 20 points per decade reads a Q = 10 peak up to 36 % low
      - medium
@@ -103,14 +109,19 @@ The first round read the plan for ordinary operation, limits and budgets.
        Psat - P1dB
      - high
      - the load from hand analysis and load-pull, G_P, ratio and Psat - P1dB solved together
-     - open: ``block:pa_output`` (step 6a)
+     - the load-pull study (studies/load_pull) chose 25 + j0 ohm; no load of its grid meets
+       G_P, Psat - P1dB and the current per emitter together at every corner run (the pa_output
+       datasheet, sections 4 and 7); the stage's first look (studies/pa_output_first_look) misses
+       G_P at the slow corner; the rows stay open in ``signoff/pending`` (steps 6a, 6b)
    * - DR-12
      - 7.3 mA peak per emitter against ICMAX 3.5 mA; Via1 and straps under the clamped current
      - high
      - row ``soa_ic_per_emitter_p1db``; Nx 1 to 10 and 3.2 mA per emitter refused; straps from the
        EM densities
      - ``tests/test_npn_array_params.py``, ``tests/test_tech.py``, ``tests/test_hand_npn_array.py``;
-       the SOA rows open (step 6b)
+       the emitter count by hand at the hot junction (``sg13pa.hand.pa_output``: 3.27 mA per
+       emitter at P1dB at 2.2 V, 23 emitters the least; held to a transient within 0.8 to 1.25 of
+       the mean current, ``tests/test_hand_pa_output.py``); the SOA rows open (step 6b)
    * - DR-13
      - four faults re-running ls rows need 25 minutes of sign-off; cross-checks ran before the
        report existed
@@ -159,9 +170,11 @@ The second round read the bias core and the library's order.
      - t_wilson_bias carries C_b at both ends of its tolerance; phase-margin row; peak and min Re Z
        to 20 GHz printed; C_b's ESL from the plates
      - row ``wilson_bias_loop_pm`` (``tests/test_tian.py``) unmet; ``sg13pa.hand.cmim_esl`` in
-       ``make`` (``tests/test_inductance.py``); the damping resistor in C_b's branch and the
-       closed loop's stability at the 11 points where T(0) < 0 open (``library:wilson_bias``,
-       step 2b)
+       ``make`` (``tests/test_inductance.py``); in pa_output's schematic C_b carries its 1 ohm
+       damping resistor (``tests/test_pa_output_netlist.py``), and K and mu from 1 to 200 GHz
+       read 1.54 and 1.018 or more at three corner points (studies/pa_output_first_look); the
+       damping resistor in t_wilson_bias's C_b branch and the closed loop's stability at the 11
+       points where T(0) < 0 open (``library:wilson_bias``, step 2b)
    * - DR-18
      - 20 s per ls run came from a two-instance toy; the real set costs about 34 minutes
      - low
@@ -277,7 +290,7 @@ named with its reason.
    * - 5r-2
      - the stub's second calculation was tested at sizes the design does not use
      - medium
-     - the tests read the sizes from the design
+     - the tests read the sizes from the design, all four stub tables of pa_output
      - ``tests/test_tm_stub_check.py``, ``tests/test_tm_stub_model.py``, ``tests/test_tm_stub.py``
    * - 5r-3
      - the model's R sat 7 to 16 % under the filament solve (Q 21 and 26 % high), and R x 1.25

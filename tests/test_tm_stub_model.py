@@ -15,7 +15,7 @@ import subprocess
 import pytest
 
 from sg13pa import design
-from sg13pa.hand import tm_stub
+from sg13pa.hand import tm_stub, tm_stub_check
 from sg13pa.hand.kit import KitError
 from sg13pa.prims import tm_stub as prim
 from sg13pa.prims.params import ParamError
@@ -25,7 +25,7 @@ from conftest import ROOT
 
 MODEL = ROOT / "models" / "tm_stub.lib"
 FAULTS = ROOT / "tests" / "faults"
-DESIGN_TABLES = ("tl_e", "tl_out")
+DESIGN_TABLES = tm_stub_check.DESIGN_TABLES        # every stub size of the design
 SIZES = [(p.w_um, p.s_um, p.d_um) for p in (prim.from_design(design.load("pa_output"), t) for t in DESIGN_TABLES)]
 TOL = 0.01
 
@@ -93,9 +93,12 @@ def patched_copy(tmp_path: pathlib.Path, patch: str) -> pathlib.Path:
 
 
 def test_sizes_differ():
-    # two sizes that the model tells apart, or the 1 % test would hold one size twice
-    a, b = (tm_stub.model(*sz) for sz in SIZES)
-    assert not within(a.l_ph(), b.l_ph(), 10 * TOL) and not within(a.r_ohm(), b.r_ohm(), 10 * TOL)
+    # sizes that the model tells apart pairwise, or the 1 % test would hold one size twice
+    models = [tm_stub.model(*sz) for sz in SIZES]
+    assert len(models) >= 2
+    for i, a in enumerate(models):
+        for b in models[i + 1:]:
+            assert not within(a.l_ph(), b.l_ph(), 10 * TOL) or not within(a.r_ohm(), b.r_ohm(), 10 * TOL)
 
 
 def model_param(name: str) -> float:
