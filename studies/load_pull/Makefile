@@ -9,10 +9,10 @@ LP := $(PY) lp.py
 
 # grids as run for the committed tables (README, section "What was run")
 TYP_COARSE := "10,15,20,25,30,40:0,10,20:short"
-TYP_REFINE := "15,20,25:5,15,25,30:short" "30:25,30:short" "35:10,20:short"
-TYP_H2     := "20,25:15:open,-20,+20"
-SLOW_GRID  := "15,20,25,30:10,20:short"
-FAST_GRID  := "15,20,25,30:10,20:short"
+TYP_REFINE := "20,25,30:-5,5:short" "25:-10:short"
+TYP_H2     := "25:5:open,-20,+20"
+SLOW_GRID  := "25:0:short" "20,30:-5,5:short" "20,25,30:10:short"
+FAST_GRID  := "25:5:short" "20,30:0,10:short"
 
 .PHONY: all typ slow fast checks table plot test clean
 all: typ slow fast checks table plot
@@ -26,7 +26,7 @@ fast:
 	$(LP) grid fast $(FAST_GRID) -j $(J)
 
 checks:
-	( $(LP) tunercheck 20 10 short; $(LP) tunercheck 20 15 open; $(LP) tunercheck 20 15 -20; \
+	( $(LP) tunercheck 20 10 short; $(LP) tunercheck 25 5 open; $(LP) tunercheck 25 5 -20; $(LP) tunercheck 25 5 +20; \
 	  for c in typ slow fast; do $(LP) opcheck $$c; done ) > checks.out
 
 table:

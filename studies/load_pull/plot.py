@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 CORNER_ORDER = ["typ", "slow", "fast"]
+RECOMMENDED = (20.0, 10.0)       # the README's recommended load at f0, ohm
 PANELS = [                        # column, title, limit line
     ("p1db_dbm", "output P1dB (dBm)", None),
     ("gp_ss_db", "G_P at the lowest drive (dB)", 4.0),
@@ -74,11 +75,13 @@ def main(argv: list[str]) -> int:
                 if (~flat).any():
                     ax.legend(fontsize=6, loc="upper left")
             ax.scatter(r_ohm[ok], x_ohm[ok], marker="*", c="yellow", edgecolors="black", s=90, zorder=5)
+            ax.scatter([RECOMMENDED[0]], [RECOMMENDED[1]], marker="o", facecolors="none", edgecolors="magenta",
+                       s=140, linewidths=2, zorder=6)
             ax.set_title(f"{head}\n{title}", fontsize=8)
             ax.set_xlabel("R at f0 (ohm)")
             ax.set_ylabel("X at f0 (ohm)")
     fig.suptitle("pa_output device set, load-pull at 60 GHz, 2f0 short (studies/load_pull, lp.py and plot.py); "
-                 "red line: the row's limit; star: every row met", fontsize=9)
+                 "red line: the row's limit; star: every row met; magenta ring: recommended load", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
