@@ -1,8 +1,9 @@
 # -----------------------------------------------------------------------------
-# Makefile  load-pull study of pa_output's device set, not run in CI
+# Makefile  load-pull study of pa_output's device set
 # -----------------------------------------------------------------------------
-# Needs `make all` at the top (build/netlist/t_wilson_bias.spice) and ngspice. Run folders go to
-# build/lp/CORNER/LOAD; a load whose sweep.json exists is not run again (`make clean` to redo).
+# Not run in CI. Needs `make all` at the top (build/netlist/t_wilson_bias.spice) and ngspice.
+# Run folders go to build/lp/CORNER/LOAD; a load whose sweep.json exists is not run again
+# (`make clean` to redo).
 PY ?= ../../.venv/bin/python
 J  ?= 4
 LP := $(PY) lp.py

@@ -1,13 +1,7 @@
 # -----------------------------------------------------------------------------
 # lp.py  load-pull driver: drive sweeps with thermal balance
 # -----------------------------------------------------------------------------
-"""Load-pull of pa_output's device set at 60 GHz, one drive sweep per load.
-
-    python lp.py sweep CORNER R X Z2        one load, its points to build/lp/CORNER/...
-    python lp.py grid CORNER GRIDSPEC -j 4  loads in parallel, e.g. "10,20:0,10:short"
-    python lp.py quiescent CORNER           the RF source at zero, balanced
-    python lp.py table                      build/lp/*/*/sweep.json -> lp_figures.csv
-"""
+"""Load-pull of pa_output's device set at 60 GHz, one drive sweep per load, run folders in build/lp."""
 from __future__ import annotations
 
 import argparse

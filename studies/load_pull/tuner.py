@@ -1,16 +1,12 @@
 # -----------------------------------------------------------------------------
 # tuner.py  ideal collector tuner: element values and impedances
 # -----------------------------------------------------------------------------
-"""Ideal tuner at the collectors for the load-pull study (ideal parts, this study only).
-
-Three parallel paths from the collector node c:
-  feed   vdd -> (R_ch || L_ch) -> parallel tanks at f0, 2f0, 3f0 -> c: a short at DC, open at
-         every harmonic up to 3f0, so that the mean current steps are supplied at once
-  f0     c -> L_f -> C_f -> R_b -> GND: series resonant at f0 apart from the reactance X_b
-  2f0    c -> L_2 -> C_2 -> GND: series resonant at 2f0 apart from the reactance of Z2
-R_b and X_b are solved so that the collectors see exactly R + jX at f0 with the 2f0 path in
-parallel. Z2 is either "short", "open" (path removed) or a reactance in ohm at 2f0.
-"""
+# The feed is a short at DC and open at f0, 2f0 and 3f0 (tanks in series), not a large choke: the
+# clamped stage's mean current steps from 10 to over 100 mA with drive, and a large choke would
+# hold the old current while the collector node's capacitance supplied the step. R_b and the f0
+# path's reactance are solved so that the collectors see exactly R + jX at f0 with the 2f0 path
+# beside it.
+# Ideal parts: valid in the load-pull study only.
 from __future__ import annotations
 
 import dataclasses
