@@ -7,6 +7,7 @@
     python lp.py grid CORNER GRIDSPEC -j 4  loads in parallel, e.g. "10,20:0,10:short"
     python lp.py quiescent CORNER           the RF source at zero, balanced
     python lp.py table                      build/lp/*/*/sweep.json -> lp_figures.csv
+    python lp.py pa typ slow fast -j 2      pa_output itself from 50 ohm into 50 ohm, one sweep per corner
 """
 from __future__ import annotations
 
@@ -67,11 +68,11 @@ class RunFailed(RuntimeError):
 
 # ---- the deck's includes --------------------------------------------------------------
 
-def units() -> list[str]:
+def units(netlist: pathlib.Path = CELL_NETLIST) -> list[str]:
     """Every npn13G2 instance of the array, as ngspice names it under X1."""
-    if not CELL_NETLIST.is_file():
-        raise RunFailed(f"no {CELL_NETLIST}: run `make all` at the top first")
-    text = CELL_NETLIST.read_text()
+    if not netlist.is_file():
+        raise RunFailed(f"no {netlist}: run `make all` at the top first")
+    text = netlist.read_text()
     m = re.search(r"^\.subckt npn_array_mirror .*?^\.ends", text, re.S | re.M | re.I)
     if not m:
         raise RunFailed("the cell netlist holds no npn_array_mirror")
@@ -82,9 +83,9 @@ def units() -> list[str]:
     return [f"x1.xarr.{n}" for n in names]
 
 
-def groups() -> dict[str, list[str]]:
+def groups(netlist: pathlib.Path = CELL_NETLIST) -> dict[str, list[str]]:
     """Output (collector on C_OUT), reference (C_REF) and dummy units."""
-    text = CELL_NETLIST.read_text()
+    text = netlist.read_text()
     out = {"out": [], "ref": [], "dummy": []}
     for ln in text.splitlines():
         w = ln.split()
@@ -140,13 +141,14 @@ def prepare(folder: pathlib.Path, corner: str, tune: tuner.Tuner | None) -> list
 
 # ---- one run and one balanced point -----------------------------------------------------
 
-def run_once(folder: pathlib.Path, p_av_dbm: float | None, start_k: dict[str, float]) -> dict[str, np.ndarray]:
+def run_once(folder: pathlib.Path, p_av_dbm: float | None, start_k: dict[str, float],
+             deck: pathlib.Path = DECK) -> dict[str, np.ndarray]:
     (folder / "drive.inc").write_text(drive_inc(p_av_dbm, start_k))
     raw = folder / "lp.raw"
     raw.unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        r = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                            timeout=RUN_TIMEOUT_S, env=env)
     except subprocess.TimeoutExpired:
         raise RunFailed(f"{folder}: ngspice ran past {RUN_TIMEOUT_S} s") from None
@@ -211,19 +213,21 @@ def point_figures(d: dict[str, np.ndarray], names: list[str], grp: dict[str, lis
 
 
 def balanced_point(folder: pathlib.Path, p_av_dbm: float | None, start_k: dict[str, float],
-                   names: list[str], grp: dict[str, list[str]], vdd: float, r_b: float) -> dict:
+                   names: list[str], grp: dict[str, list[str]], vdd: float, r_b: float,
+                   deck: pathlib.Path = DECK, figures=point_figures) -> dict:
     est, tried = dict(start_k), []
     for run in range(1, RUNS_MAX + 1):
         t0 = time.monotonic()
-        d = run_once(folder, p_av_dbm, est)
-        fig = point_figures(d, names, grp, vdd)
+        d = run_once(folder, p_av_dbm, est, deck)
+        fig = figures(d, names, grp, vdd)
         bal = fig.pop("balance")
         tried.append({"run": run, "worst_k": bal.worst_k, "worst_unit": bal.worst_unit,
                       "seconds": time.monotonic() - t0})
         if bal.balanced:
             break
         est = bal.target
-    fig["p_load_w"] = fig.pop("v_rl_peak") ** 2 / (2 * r_b)
+    if "p_load_w" not in fig:
+        fig["p_load_w"] = fig.pop("v_rl_peak") ** 2 / (2 * r_b)
     fig.update(p_av_dbm=p_av_dbm, runs=len(tried), worst_imbalance_k=bal.worst_k, worst_unit=bal.worst_unit,
                balanced=bal.balanced, tries=tried, start_k=est, next_k=bal.target)
     return fig
@@ -367,6 +371,237 @@ def op_check(corner: str) -> str:
             f"Ic op {v['ic_ma']:.3f} mA, transient {q['ic_ma']:.3f} mA\n")
 
 
+# ---- pa_output on its schematic: 50 ohm source into RFIN, 50 ohm load at RFOUT --------------
+
+PA_NETLIST = ROOT / "build" / "netlist" / "pa_output.spice"
+PA_DECK = HERE / "lp_pa_point.sp"
+PA_STAGE = HERE / "lp_pa_output.inc"
+PA_BUILD = ROOT / "build" / "study_first_look" / "ls"
+PA_LOAD_OHM = 50.0
+PA_EXTEND_MAX = 4
+PA_JOBS_MAX = 3
+# the stubs whose series inductor L0 carries the branch current from LA to LB
+PA_STUBS = {"feed": "xtlo", "trap": "xtl2", "shunt": "xtls", "tl_e": "xtle"}
+PA_VECTORS = ["v(rfin)", "v(rfout)", "v(vb)", "v(x1.c)", "v(x1.e)", "v(x1.c_ref)", "i(vsi)", "i(vscc)",
+              "i(vscco)"] + [f"i(l.x1.{x}.xl1.l0)" for x in PA_STUBS.values()]
+
+
+def pa_cell_inc(names: list[str]) -> str:
+    s = [f".include {PA_NETLIST}", f".include {STUB_MODEL}", ".save " + " ".join(PA_VECTORS)]
+    s += [f".save v({u}.t) @q.{u}.qnpn13g2[p]" for u in names]
+    return "\n".join(s) + "\n"
+
+
+def pa_prepare(folder: pathlib.Path, corner: str) -> list[str]:
+    folder.mkdir(parents=True, exist_ok=True)
+    names = units(PA_NETLIST)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "header.inc").write_text(header_inc(corner))
+    (folder / "cell.inc").write_text(pa_cell_inc(names))
+    for f in (PA_DECK, PA_STAGE):
+        shutil.copy(f, folder / f.name)
+    return names
+
+
+def pa_point_figures(d: dict[str, np.ndarray], names: list[str], grp: dict[str, list[str]], vdd: float) -> dict:
+    """Figures of one drive point of pa_output, the device currents by KCL at its nets C and E."""
+    need = ["time"] + PA_VECTORS + [f"v({u}.t)" for u in names] + [f"@q.{u}.qnpn13g2[p]" for u in names]
+    lost = [k for k in need if k not in d]
+    if lost:
+        raise RunFailed(f"the run wrote no {lost[:3]}")
+    n, pp = WINDOW, PER_PERIOD
+    if len(d["time"]) != PERIODS * pp + 1:
+        raise RunFailed(f"{len(d['time'])} samples, {PERIODS * pp + 1} expected")
+    w = {k: measure.window(d[k], n, pp) for k in need}
+    stub = {k: w[f"i(l.x1.{x}.xl1.l0)"] for k, x in PA_STUBS.items()}
+    vb, vc, ve = w["v(vb)"], w["v(x1.c)"], w["v(x1.e)"]
+
+    # the feed brings the collector current in; the trap and C_s (into the load and shunt stub) take some
+    i_c = -stub["feed"] - stub["trap"] - (w["v(rfout)"] / PA_LOAD_OHM + stub["shunt"])
+    i_e = stub["tl_e"] - w["i(vsi)"]
+
+    half = n // 2 * pp
+    p_load_half = [measure.load_power_w(w["v(rfout)"][a:a + half], PA_LOAD_OHM, n // 2) for a in (0, half)]
+    z = {k: measure.phasor(vc, n, k) / -measure.phasor(i_c, n, k) for k in (1, 2)}
+    out = {
+        "p_in_w": measure.power_w(w["v(rfin)"], w["i(vsi)"], n),
+        "p_load_w": measure.load_power_w(w["v(rfout)"], PA_LOAD_OHM, n),
+        "p_del_w": -measure.power_w(vc, i_c, n),
+        "i_vcc_ma": 1e3 * w["i(vscc)"].mean(),
+        "i_vcco_ma": 1e3 * w["i(vscco)"].mean(),
+        "ic_ma": 1e3 * i_c.mean(),
+        "ie_ma": 1e3 * i_e.mean(),
+        "ic_peak_per_emitter_ma": 1e3 * i_c.max() / OUT_EMITTERS,
+        "vcb_peak_v": float(max((vc - vb).max(), (w["v(x1.c_ref)"] - vb).max())),
+        "veb_reverse_peak_v": float(max((ve - vb).max(), (-vb).max())),
+        "vc_min_v": float(vc.min()),
+        "vc_max_v": float(vc.max()),
+        "vc_h2_v": abs(measure.phasor(vc, n, 2)),
+        "vc_h3_v": abs(measure.phasor(vc, n, 3)),
+        "vb_start_v": float(vb[:pp].mean()),
+        "vb_end_v": float(vb[-pp:].mean()),
+        "z_f0": [z[1].real, z[1].imag],
+        "z_2f0": [z[2].real, z[2].imag],
+        "settle_pct": 100 * abs(p_load_half[1] - p_load_half[0]) / max(p_load_half[1], 1e-30),
+    }
+    out["ib_out_ma"] = out["ie_ma"] - out["ic_ma"]
+    out["ic_per_emitter_ma"] = out["ic_ma"] / OUT_EMITTERS
+    out["dvb_mv"] = 1e3 * (out["vb_end_v"] - out["vb_start_v"])
+    nodes = {u: float(w[f"v({u}.t)"].mean()) for u in names}
+    power = {u: float(w[f"@q.{u}.qnpn13g2[p]"].mean()) for u in names}
+    out["t_out_k"] = float(np.mean([nodes[u] for u in grp["out"]]))
+    out["t_ref_k"] = float(np.mean([nodes[u] for u in grp["ref"]]))
+    out["p_out_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["out"]]))
+    out["p_ref_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["ref"]]))
+    out["balance"] = measure.balance(nodes, power)
+    out["i_supply_ma"] = out["i_vcc_ma"] + out["i_vcco_ma"]
+    out["p_dc_w"] = vdd * out["i_supply_ma"] * 1e-3
+    return out
+
+
+def pa_quiescent(corner: str, root: pathlib.Path = PA_BUILD) -> dict:
+    folder = root / corner / "quiescent"
+    out = folder / "quiescent.json"
+    if out.is_file():
+        return json.loads(out.read_text())
+    t0 = time.monotonic()
+    names = pa_prepare(folder, corner)
+    fig = balanced_point(folder, None, {u: 0.0 for u in names}, names, groups(PA_NETLIST), CORNERS[corner]["vdd"],
+                         PA_LOAD_OHM, PA_DECK, pa_point_figures)
+    if not fig["balanced"]:
+        raise RunFailed(f"{corner}: the quiescent point does not balance ({fig['worst_imbalance_k']:.2f} K)")
+    fig["seconds"] = time.monotonic() - t0
+    (folder / "lp.raw").unlink(missing_ok=True)
+    out.write_text(json.dumps(fig, indent=1))
+    return fig
+
+
+def pa_sweep(corner: str, root: pathlib.Path = PA_BUILD, drive: list[float] | None = None) -> dict:
+    """The drive sweep of pa_output at one corner; the quiescent run first, in the same deck."""
+    folder = root / corner / "sweep"
+    result_file = folder / "sweep.json"
+    if result_file.is_file():
+        return json.loads(result_file.read_text())
+    t0 = time.monotonic()
+    q = pa_quiescent(corner, root)
+    names = pa_prepare(folder, corner)
+    grp = groups(PA_NETLIST)
+    vdd = CORNERS[corner]["vdd"]
+    drive = list(drive or DRIVE_DBM)
+    length = len(drive)
+    (folder / "progress.log").unlink(missing_ok=True)
+    start, points, k = q["next_k"], [], 0
+    while k < len(drive):
+        pt = balanced_point(folder, drive[k], start, names, grp, vdd, PA_LOAD_OHM, PA_DECK, pa_point_figures)
+        points.append(pt)
+        with open(folder / "progress.log", "a") as f:
+            f.write(f"{drive[k]:g} dBm: {pt['runs']} runs, worst {pt['worst_imbalance_k']:.2f} K, "
+                    f"P_load {1e3 * pt['p_load_w']:.3f} mW, {time.monotonic() - t0:.0f} s\n")
+        if not pt["balanced"]:
+            break
+        start = pt["next_k"]
+        k += 1
+        if k == len(drive) and len(drive) < length + PA_EXTEND_MAX:
+            p_out = [measure.dbm(p["p_load_w"]) for p in points]
+            if not measure.saturation(drive[:k], p_out).flattened:
+                drive.append(drive[-1] + EXTEND_DB)
+    for p in points:
+        p.pop("next_k")
+        p.pop("start_k")
+    res = {"corner": corner, **CORNERS[corner], "load_ohm": PA_LOAD_OHM, "netlist": str(PA_NETLIST),
+           "quiescent_ma": q["i_supply_ma"], "quiescent_ic_ma": q["ic_ma"], "quiescent_seconds": q["seconds"],
+           "quiescent_runs": q["runs"], "seconds": time.monotonic() - t0, "points": points}
+    (folder / "lp.raw").unlink(missing_ok=True)
+    result_file.write_text(json.dumps(res, indent=1))
+    return res
+
+
+def pa_sweeps(corners: list[str], jobs: int, root: pathlib.Path = PA_BUILD) -> int:
+    if not 1 <= jobs <= PA_JOBS_MAX:
+        raise SystemExit(f"at most {PA_JOBS_MAX} sweeps at once")
+    print(f"pa_output: {' '.join(corners)}, {jobs} jobs, start {time.strftime('%Y-%m-%d %H:%M:%S')}", flush=True)
+    fails, t0 = 0, time.monotonic()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(pa_sweep, c, root): c for c in corners}
+        for f in concurrent.futures.as_completed(futs):
+            c = futs[f]
+            try:
+                res = f.result()
+                print(f"pa_output {c}: {len(res['points'])} points, {res['seconds']:.0f} s", flush=True)
+            except (RunFailed, measure.MeasureError, ValueError) as e:
+                fails += 1
+                print(f"pa_output {c}: FAILED {e}", flush=True)
+    print(f"pa_output: end {time.strftime('%Y-%m-%d %H:%M:%S')}, {time.monotonic() - t0:.0f} s", flush=True)
+    return 1 if fails else 0
+
+
+PA_FIG_COLUMNS = ["corner", "temp_c", "vdd_v", "gp_ss_db", "gp_ss_check_db", "p1db_dbm", "p1db_p_av_dbm", "psat_dbm",
+                  "flattened", "psat_minus_p1db_db", "last_slope", "last_two_below_db", "p_av_max_dbm",
+                  "quiescent_ma", "icc_ratio_p1db", "ic_per_emitter_p1db_ma", "ic_peak_per_emitter_p1db_ma",
+                  "ib_out_p1db_ma", "vcb_peak_v", "veb_reverse_peak_v", "tj_max_c", "tj_p1db_c", "pae_p1db_pct",
+                  "points", "cut_at_dbm", "runs_max", "runs_total", "worst_imbalance_k", "dvb_max_mv",
+                  "settle_max_pct", "seconds", "missed"]
+PA_POINT_COLUMNS = ["corner", "p_av_dbm", "p_in_dbm", "p_load_dbm", "gain_db", "pae_pct", "i_supply_ma", "icc_ratio",
+                    "ic_per_emitter_ma", "ic_peak_per_emitter_ma", "ib_out_ma", "vcb_peak_v", "veb_reverse_peak_v",
+                    "vc_min_v", "vc_max_v", "vc_h2_v", "z_f0_re", "z_f0_im", "z_2f0_re", "z_2f0_im", "tj_c",
+                    "t_ref_k", "runs", "worst_imbalance_k", "balanced", "dvb_mv", "settle_pct", "seconds"]
+
+
+def pa_figures(res: dict) -> tuple[dict, list[dict]]:
+    """One sweep's row and its points' rows."""
+    points = res["points"]
+    ok = [p for p in points if p["balanced"]]
+    row = {"corner": res["corner"], "temp_c": res["temp"], "vdd_v": res["vdd"], "quiescent_ma": res["quiescent_ma"],
+           "points": len(ok), "seconds": res["seconds"], "runs_total": sum(p["runs"] for p in points),
+           "cut_at_dbm": None if len(ok) == len(points) else points[-1]["p_av_dbm"]}
+    try:
+        row.update(measure.load_figures(ok, res["quiescent_ma"], res["temp"]))
+        if row["p1db_dbm"] is not None:
+            at = measure.at_p1db(ok, ["ic_peak_per_emitter_ma", "ib_out_ma"])
+            row.update(ic_peak_per_emitter_p1db_ma=at["ic_peak_per_emitter_ma"], ib_out_p1db_ma=at["ib_out_ma"])
+    except measure.MeasureError as e:
+        row["missed"] = f"error: {e}"
+    if isinstance(row.get("missed"), list):
+        row["missed"] = " ".join(row["missed"]) or "none"
+    pts = []
+    for p in points:
+        pts.append({"corner": res["corner"], "p_av_dbm": p["p_av_dbm"], "p_in_dbm": measure.dbm(p["p_in_w"]),
+                    "p_load_dbm": measure.dbm(p["p_load_w"]), "gain_db": 10 * math.log10(p["p_load_w"] / p["p_in_w"]),
+                    "pae_pct": 100 * (p["p_load_w"] - p["p_in_w"]) / p["p_dc_w"], "i_supply_ma": p["i_supply_ma"],
+                    "icc_ratio": p["i_supply_ma"] / res["quiescent_ma"], "ic_per_emitter_ma": p["ic_per_emitter_ma"],
+                    "ic_peak_per_emitter_ma": p["ic_peak_per_emitter_ma"], "ib_out_ma": p["ib_out_ma"],
+                    "vcb_peak_v": p["vcb_peak_v"], "veb_reverse_peak_v": p["veb_reverse_peak_v"],
+                    "vc_min_v": p["vc_min_v"], "vc_max_v": p["vc_max_v"], "vc_h2_v": p["vc_h2_v"],
+                    "z_f0_re": p["z_f0"][0], "z_f0_im": p["z_f0"][1], "z_2f0_re": p["z_2f0"][0],
+                    "z_2f0_im": p["z_2f0"][1], "tj_c": res["temp"] + p["t_out_k"], "t_ref_k": p["t_ref_k"],
+                    "runs": p["runs"], "worst_imbalance_k": p["worst_imbalance_k"], "balanced": p["balanced"],
+                    "dvb_mv": p["dvb_mv"], "settle_pct": p["settle_pct"],
+                    "seconds": sum(t["seconds"] for t in p["tries"])})
+    return row, pts
+
+
+def pa_tables(root: pathlib.Path, fig_csv: pathlib.Path, point_csv: pathlib.Path, by: str) -> int:
+    rows, pts = [], []
+    for corner in CORNERS:
+        f = root / corner / "sweep" / "sweep.json"
+        if not f.is_file():
+            raise RunFailed(f"no {f}: the {corner} sweep has not run")
+        row, p = pa_figures(json.loads(f.read_text()))
+        rows.append(row)
+        pts += p
+    root = root.resolve()
+    where = root.relative_to(ROOT) if root.is_relative_to(ROOT) else root
+    for path, table, cols in ((fig_csv, rows, PA_FIG_COLUMNS), (point_csv, pts, PA_POINT_COLUMNS)):
+        with open(path, "w", newline="") as f:
+            f.write(f"# generated by {by} (studies/load_pull/lp.py patable) from {where}/*/sweep/sweep.json\n")
+            wr = csv.writer(f)
+            wr.writerow(cols)
+            for r in table:
+                wr.writerow([_fmt(r.get(c)) for c in cols])
+    print(f"{len(rows)} sweeps, {len(pts)} points")
+    return 0
+
+
 # ---- the tables ------------------------------------------------------------------------------
 
 FIG_COLUMNS = ["corner", "temp_c", "vdd_v", "r_ohm", "x_ohm", "z2", "gp_ss_db", "gp_ss_check_db", "p1db_dbm",
@@ -457,7 +692,20 @@ def main(argv: list[str] | None = None) -> int:
     a = sub.add_parser("table")
     a.add_argument("--figures", default=str(HERE / "lp_figures.csv"))
     a.add_argument("--points", default=str(HERE / "lp_points.csv"))
+    a = sub.add_parser("pa")
+    a.add_argument("corner", nargs="+", choices=CORNERS)
+    a.add_argument("-j", type=int, default=1)
+    a.add_argument("--run", default=str(PA_BUILD))
+    a = sub.add_parser("patable")
+    a.add_argument("--run", default=str(PA_BUILD))
+    a.add_argument("--figures", required=True)
+    a.add_argument("--points", required=True)
+    a.add_argument("--by", default="lp.py patable")
     args = ap.parse_args(argv)
+    if args.cmd == "pa":
+        return pa_sweeps(args.corner, args.j, pathlib.Path(args.run))
+    if args.cmd == "patable":
+        return pa_tables(pathlib.Path(args.run), pathlib.Path(args.figures), pathlib.Path(args.points), args.by)
     if args.cmd == "tunercheck":
         print(tuner_check(args.r, args.x, args.z2), end="")
     elif args.cmd == "opcheck":

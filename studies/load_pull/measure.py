@@ -81,6 +81,15 @@ def power_w(v: np.ndarray, i: np.ndarray, periods: int, k: int = 1) -> float:
     return 0.5 * (phasor(v, periods, k) * phasor(i, periods, k).conjugate()).real
 
 
+def load_power_w(v: np.ndarray, r_ohm: float, periods: int, k: int = 1) -> float:
+    """Power of harmonic k into a resistor r_ohm from the voltage across it."""
+    if not (r_ohm > 0 and math.isfinite(r_ohm)):
+        raise MeasureError(f"load of {r_ohm} ohm")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("a load voltage that is not a number")
+    return abs(phasor(v, periods, k)) ** 2 / (2.0 * r_ohm)
+
+
 def dbm(p_w: float) -> float:
     if not p_w > 0:
         raise MeasureError(f"power {p_w} W has no dBm")
@@ -171,6 +180,19 @@ def saturation(p_av_dbm: list[float], p_out_dbm: list[float]) -> Saturation:
     below = top - min(p_out_dbm[-2:])
     slope = (p_out_dbm[-1] - p_out_dbm[-2]) / (p_av_dbm[-1] - p_av_dbm[-2])
     return Saturation(top, k, below <= FLAT_DB and slope < FLAT_SLOPE, slope, below)
+
+
+def at_p1db(points: list[dict], keys: list[str]) -> dict:
+    """Each key's per-point value at the P1dB point, interpolated between points as P1dB is."""
+    missing = [k for k in keys for p in points if not isinstance(p.get(k), (int, float))]
+    if missing:
+        raise MeasureError(f"points without {sorted(set(missing))}")
+    if not all(isinstance(p.get("p_in_w"), (int, float)) and p["p_in_w"] > 0 for p in points):
+        raise MeasureError("a point without input power")
+    p_out = [dbm(p["p_load_w"]) for p in points]
+    gain = [10 * math.log10(p["p_load_w"] / p["p_in_w"]) for p in points]
+    _, idx = p1db(p_out, gain)
+    return {k: at_index([p[k] for p in points], idx) for k in keys}
 
 
 # ---- one load's figures --------------------------------------------------------------------

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lp  # noqa: E402
 import measure  # noqa: E402
 import tuner  # noqa: E402
 
@@ -238,3 +239,128 @@ def test_tuner_short_at_2f0_and_bad_terminations():
     for r, x, z2 in ((0.0, 0.0, "short"), (-5.0, 0.0, "short"), (20.0, 0.0, "shrt"), (20.0, float("nan"), "open")):
         with pytest.raises(ValueError):
             tuner.design(r, x, z2)
+
+
+# ---- pa_output on its schematic
+
+def test_load_power_of_known_sinusoid():
+    v = wave(16, (1, 3.0, 0.7), (2, 0.4, 0.0), (3, 0.1, 1.0)) + 0.2
+    assert measure.load_power_w(v, 50.0, 16) == pytest.approx(9.0 / 100.0, rel=1e-9)
+    assert measure.load_power_w(v, 50.0, 16, 2) == pytest.approx(0.16 / 100.0, rel=1e-9)
+    assert measure.load_power_w(np.full(16 * PP, 1.3), 50.0, 16) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_load_power_garbled_input_fails():
+    v = wave(16, (1, 1.0, 0.0))
+    for r in (0.0, -50.0, float("nan"), float("inf")):
+        with pytest.raises(measure.MeasureError):
+            measure.load_power_w(v, r, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.load_power_w(np.append(v, [0.0, 0.0, 0.0]), 50.0, 16)
+    bad = v.copy()
+    bad[5] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.load_power_w(bad, 50.0, 16)
+
+
+def sweep_points(values):
+    p_av = [-6.0, -3.0, 0.0, 3.0, 6.0]
+    p_out = [0.0, 3.0, 6.0, 8.5, 10.0]                       # G 6, 6, 6, 5.5, 4 dB: P1dB a third past 3 dBm
+    return [dict(p_av_dbm=a, p_load_w=1e-3 * 10 ** (o / 10), p_in_w=1e-3 * 10 ** (a / 10), peak=v)
+            for a, o, v in zip(p_av, p_out, values)]
+
+
+def test_at_p1db_interpolates_in_both_orders():
+    u = 0.5 / 1.5
+    assert measure.at_p1db(sweep_points([1.0, 1.0, 1.0, 2.0, 5.0]), ["peak"])["peak"] == pytest.approx(2.0 + 3 * u)
+    assert measure.at_p1db(sweep_points([1.0, 1.0, 1.0, 5.0, 2.0]), ["peak"])["peak"] == pytest.approx(5.0 - 3 * u)
+
+
+def test_at_p1db_garbled_input_fails():
+    pts = sweep_points([1.0, 1.0, 1.0, 2.0, 5.0])
+    with pytest.raises(measure.MeasureError):
+        measure.at_p1db(pts, ["missing"])
+    with pytest.raises(measure.MeasureError):
+        measure.at_p1db(pts[:3], ["peak"])                   # never compresses by 1 dB
+    pts[1]["peak"] = None
+    with pytest.raises(measure.MeasureError):
+        measure.at_p1db(pts, ["peak"])
+    pts = sweep_points([1.0] * 5)
+    pts[0]["p_in_w"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.at_p1db(pts, ["peak"])
+
+
+def pa_run(**change):
+    """A run's vectors with known waveforms: Ic 24 mA + 50 mA at f0 into 20 ohm, 2 V peak at RFOUT."""
+    n = np.arange(lp.PERIODS * PP + 1)
+    th = 2 * np.pi * n / PP
+    d = {"time": n * 1e-12, "v(rfout)": 2.0 * np.cos(th), "v(rfin)": 0.1 * np.cos(th),
+         "i(vsi)": 0.02 * np.cos(th + 0.3), "v(vb)": np.full(len(n), 0.85), "v(x1.c)": 2.0 - 1.0 * np.cos(th),
+         "v(x1.c_ref)": np.full(len(n), 1.8), "v(x1.e)": 0.05 + 0.3 * np.cos(th), "i(vscc)": np.full(len(n), 0.007),
+         "i(vscco)": np.full(len(n), 0.024)}
+    i_c = 0.024 + 0.05 * np.cos(th)
+    shunt, trap = 0.01 * np.sin(th), 0.005 * np.cos(2 * th)
+    d["i(l.x1.xtls.xl1.l0)"] = shunt
+    d["i(l.x1.xtl2.xl1.l0)"] = trap
+    d["i(l.x1.xtlo.xl1.l0)"] = -(i_c + trap + d["v(rfout)"] / 50.0 + shunt)
+    d["i(l.x1.xtle.xl1.l0)"] = 0.0245 + 0.05 * np.cos(th) + d["i(vsi)"]
+    for unit, p_w in (("x1.xarr.xq1", 0.6e-3), ("x1.xarr.xq2", 1.0e-3)):
+        d[f"@q.{unit}.qnpn13g2[p]"] = np.full(len(n), p_w)
+        d[f"v({unit}.t)"] = np.full(len(n), measure.RTH_NX1 * p_w)
+    d.update(change)
+    return d
+
+
+PA_UNITS = ["x1.xarr.xq1", "x1.xarr.xq2"]
+PA_GROUPS = {"out": ["x1.xarr.xq2"], "ref": ["x1.xarr.xq1"], "dummy": []}
+
+
+def test_pa_point_figures_of_known_run():
+    f = lp.pa_point_figures(pa_run(), PA_UNITS, PA_GROUPS, 2.0)
+    assert f["p_load_w"] == pytest.approx(0.04, rel=1e-9)
+    assert f["p_in_w"] == pytest.approx(0.5 * 0.1 * 0.02 * math.cos(0.3), rel=1e-9)
+    assert f["ic_ma"] == pytest.approx(24.0) and f["ic_per_emitter_ma"] == pytest.approx(1.0)
+    assert f["ic_peak_per_emitter_ma"] == pytest.approx(74.0 / 24)
+    assert f["ib_out_ma"] == pytest.approx(0.5)
+    assert f["i_supply_ma"] == pytest.approx(31.0) and f["p_dc_w"] == pytest.approx(0.062)
+    assert f["z_f0"] == pytest.approx([20.0, 0.0], abs=1e-9)
+    assert f["p_del_w"] == pytest.approx(0.5 * 1.0 * 0.05, rel=1e-9)
+    assert f["vcb_peak_v"] == pytest.approx(2.15) and f["veb_reverse_peak_v"] == pytest.approx(-0.5)
+    assert f["balance"].balanced and f["t_out_k"] == pytest.approx(measure.RTH_NX1 * 1e-3)
+
+
+def test_pa_point_figures_peaks_in_both_orders():
+    flat = np.full(lp.PERIODS * PP + 1, 1.0)
+    f = lp.pa_point_figures(pa_run(**{"v(x1.c_ref)": flat * 3.1}), PA_UNITS, PA_GROUPS, 2.0)
+    assert f["vcb_peak_v"] == pytest.approx(3.1 - 0.85)
+    f = lp.pa_point_figures(pa_run(**{"v(vb)": flat * -0.2}), PA_UNITS, PA_GROUPS, 2.0)
+    assert f["veb_reverse_peak_v"] == pytest.approx(0.35 + 0.2)
+    assert f["vcb_peak_v"] == pytest.approx(3.0 + 0.2)
+    f = lp.pa_point_figures(pa_run(**{"v(vb)": flat * -0.5, "v(x1.e)": flat * -0.4}), PA_UNITS, PA_GROUPS, 2.0)
+    assert f["veb_reverse_peak_v"] == pytest.approx(0.5)
+
+
+def test_pa_point_figures_missing_or_short_run_fails():
+    d = pa_run()
+    d.pop("i(l.x1.xtl2.xl1.l0)")
+    with pytest.raises(lp.RunFailed):
+        lp.pa_point_figures(d, PA_UNITS, PA_GROUPS, 2.0)
+    d = pa_run()
+    d.pop("v(x1.xarr.xq2.t)")
+    with pytest.raises(lp.RunFailed):
+        lp.pa_point_figures(d, PA_UNITS, PA_GROUPS, 2.0)
+    d = {k: v[:-PP] for k, v in pa_run().items()}
+    with pytest.raises(lp.RunFailed):
+        lp.pa_point_figures(d, PA_UNITS, PA_GROUPS, 2.0)
+
+
+def test_pa_run_without_raw_output_fails(tmp_path):
+    (tmp_path / "silent.sp").write_text("silent: writes no raw file\nV1 a 0 1\nR1 a 0 1\n.op\n.end\n")
+    with pytest.raises(lp.RunFailed):
+        lp.run_once(tmp_path, None, {}, tmp_path / "silent.sp")
+
+
+def test_pa_tables_without_a_sweep_fail(tmp_path):
+    with pytest.raises(lp.RunFailed):
+        lp.pa_tables(tmp_path, tmp_path / "f.csv", tmp_path / "p.csv", "test")
