@@ -538,9 +538,10 @@ def pa_sweeps(corners: list[str], jobs: int, root: pathlib.Path = PA_BUILD) -> i
 PA_FIG_COLUMNS = ["corner", "temp_c", "vdd_v", "gp_ss_db", "gp_ss_check_db", "p1db_dbm", "p1db_p_av_dbm", "psat_dbm",
                   "flattened", "psat_minus_p1db_db", "last_slope", "last_two_below_db", "p_av_max_dbm",
                   "quiescent_ma", "icc_ratio_p1db", "ic_per_emitter_p1db_ma", "ic_peak_per_emitter_p1db_ma",
-                  "ib_out_p1db_ma", "vcb_peak_v", "veb_reverse_peak_v", "tj_max_c", "tj_p1db_c", "pae_p1db_pct",
-                  "points", "cut_at_dbm", "runs_max", "runs_total", "worst_imbalance_k", "dvb_max_mv",
-                  "settle_max_pct", "seconds", "missed"]
+                  "ib_out_p1db_ma", "vcb_peak_v", "veb_reverse_peak_v", "vcb_peak_p1db_v", "veb_reverse_peak_p1db_v",
+                  "tj_max_c", "tj_p1db_c", "pae_p1db_pct", "points", "cut_at_dbm", "runs_max", "runs_total",
+                  "worst_imbalance_k", "dvb_max_mv", "dvb_p1db_mv", "settle_max_pct", "quiescent_runs",
+                  "quiescent_seconds", "seconds", "missed"]
 PA_POINT_COLUMNS = ["corner", "p_av_dbm", "p_in_dbm", "p_load_dbm", "gain_db", "pae_pct", "i_supply_ma", "icc_ratio",
                     "ic_per_emitter_ma", "ic_peak_per_emitter_ma", "ib_out_ma", "vcb_peak_v", "veb_reverse_peak_v",
                     "vc_min_v", "vc_max_v", "vc_h2_v", "z_f0_re", "z_f0_im", "z_2f0_re", "z_2f0_im", "tj_c",
@@ -553,12 +554,14 @@ def pa_figures(res: dict) -> tuple[dict, list[dict]]:
     ok = [p for p in points if p["balanced"]]
     row = {"corner": res["corner"], "temp_c": res["temp"], "vdd_v": res["vdd"], "quiescent_ma": res["quiescent_ma"],
            "points": len(ok), "seconds": res["seconds"], "runs_total": sum(p["runs"] for p in points),
+           "quiescent_runs": res["quiescent_runs"], "quiescent_seconds": res["quiescent_seconds"],
            "cut_at_dbm": None if len(ok) == len(points) else points[-1]["p_av_dbm"]}
     try:
         row.update(measure.load_figures(ok, res["quiescent_ma"], res["temp"]))
         if row["p1db_dbm"] is not None:
-            at = measure.at_p1db(ok, ["ic_peak_per_emitter_ma", "ib_out_ma"])
-            row.update(ic_peak_per_emitter_p1db_ma=at["ic_peak_per_emitter_ma"], ib_out_p1db_ma=at["ib_out_ma"])
+            at = measure.at_p1db(ok, ["ic_peak_per_emitter_ma", "ib_out_ma", "dvb_mv"])
+            row.update(ic_peak_per_emitter_p1db_ma=at["ic_peak_per_emitter_ma"], ib_out_p1db_ma=at["ib_out_ma"],
+                       dvb_p1db_mv=at["dvb_mv"])
     except measure.MeasureError as e:
         row["missed"] = f"error: {e}"
     if isinstance(row.get("missed"), list):
