@@ -36,7 +36,6 @@ STUB_NODES = {"tl_out": ("C", "VCCO"), "tl_2f": ("C", "T"), "tl_sh": ("RFOUT", "
 CAP_NODES = {"cdec": ("VCCO", "0"), "c2f": ("T", "0"), "cout": ("RFOUT", "C")}
 ROWS = {"tm_stub_inductance_out": "tl_out", "tm_stub_inductance_sh": "tl_sh", "tm_stub_inductance_2f": "tl_2f",
         "cmim_array_capacitance_cout": "cout", "cmim_array_capacitance_c2f": "c2f"}
-KEPT = {"tm_stub_inductance_out"}      # the feed stub was not re-sized: its row keeps a narrower, earlier window
 
 
 @pytest.fixture(scope="module")
@@ -170,10 +169,7 @@ def test_rows_hold_the_synthesis_windows(net):
         rows = {r["name"]: r for r in tomllib.load(f)["spec"]}
     for row, name in ROWS.items():
         lo, hi = pon.window(net, name).row_rounded()
-        if row in KEPT:
-            assert lo - 1e-9 <= rows[row]["min"] < rows[row]["max"] <= hi + 1e-9, (row, lo, hi)
-        else:
-            assert (rows[row]["min"], rows[row]["max"]) == pytest.approx((lo, hi), abs=1e-9), row
+        assert (rows[row]["min"], rows[row]["max"]) == pytest.approx((lo, hi), abs=1e-9), row
 
 
 def test_esl_left_out_is_small(net):
@@ -300,7 +296,7 @@ def test_missing_table_fails(dsg, table):
         pon.from_design(d)
 
 
-@pytest.mark.parametrize("table, key, value", [("tl_sh", "d_um", 56.51), ("tl_2f", "s_um", 24.47), ("c2f", "units", 0),
+@pytest.mark.parametrize("table, key, value", [("tl_sh", "d_um", 52.51), ("tl_2f", "s_um", 21.79), ("c2f", "units", 0),
                                                ("cout", "w_um", 1.0), ("cdec", "l_um", "18u"), ("tl_sh", "d_um", KeyError)])
 def test_illegal_size_fails(dsg, table, key, value):
     with pytest.raises(pon.NetworkError, match=rf"\[{table}\]"):
