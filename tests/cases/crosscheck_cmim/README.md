@@ -2,13 +2,13 @@
 
 Each folder holds a report.json and the spec/values.csv beside it, as a signoff run writes them,
 written by hand for sg13pa.hand.crosscheck_cmim. The hand figures of design/pa_output.toml at typ,
-27 degC are 1.9555 pF for C_b (t_cmim_array), 0.4956 pF for C_in (t_cmim_array_cin), 0.1008 pF for
-C_s (t_cmim_array_cout) and 0.0401 pF for the 2f0 trap's C (t_cmim_array_c2f). The table lists each
+27 degC are 1.9555 pF for C_b (t_cmim_array), 0.4956 pF for C_in (t_cmim_array_cin), 0.2049 pF for
+C_s (t_cmim_array_cout) and 0.0482 pF for the 2f0 trap's C (t_cmim_array_c2f). The table lists each
 case and the outcome the tests expect.
 
 | Case | Verdict | Spec items `cmim_array_capacitance`, `_cin`, `_cout`, `_c2f` | values.csv at typ, 27 degC (layout) | The cross-check |
 |---|---|---|---|---|
-| pass | PASS | all pass | C_b 1.9612 pF, C_in 0.4981 pF, C_s 0.1028 pF, the trap's C 0.0416 pF, a slow value beside them | passes |
+| pass | PASS | all pass | C_b 1.9612 pF, C_in 0.4981 pF, C_s 0.2080 pF, the trap's C 0.0495 pF, a slow value beside them | passes |
 | off | PASS | all pass | C_b 2.20 pF, the hand figure 11 % under it | fails on the C_b comparison |
 | items_failed | FAIL | all fail, no pending text | as pass | fails on the four items alone |
 | missing | PASS | all pass | no C_b value at the compared point | fails |
