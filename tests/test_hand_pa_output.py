@@ -10,8 +10,8 @@ driven from 50 ohm at the hand's available power for P1dB. Then the product code
 past, worst and least picks in both orders, missing and garbled inputs. The decks are in
 tests/cases/hand_pa_output; the sizes reach them through header.inc and network.inc (ls_p1db.sp,
 run by sg13pa.measure.two_pass, takes header.inc only), written here from design/pa_output.toml.
-The figures "seen" in the comments are from this file's run on 2026-12-21 with [load] set to
-25 + j0 ohm in the working copy (the design file at commit 9d8017c still held 20 + j10)."""
+The figures "seen" in the comments are from this file's run on 2026-12-21 (16:38 to 16:41 UTC) at
+[load] 20 + j10 ohm, the design tables of commit ba870d7."""
 import copy
 import dataclasses
 import math
@@ -110,8 +110,8 @@ def test_knee_against_dc_sweep(tmp_path):
     # One unit at the clamped peak per unit (2 I_dc(P1dB) / 24 at 2.0 V), self-heated as a DC run
     # is. Tolerances: knee VCE within 0.05 V of the sweep's (a factor of 2 is 0.2 V off), knee VCB
     # within 0.08 V (a factor of 2 or a swapped sign is 0.4 V or more off), I_C at VCB = 0 within
-    # 0.5 %. Seen: VCE 0.475 against 0.479 V, VCB -0.768 against
-    # -0.704 V at 5.94 mA.
+    # 0.5 %. Seen: VCE 0.424 against 0.427 V, VCB -0.792 against
+    # -0.735 V.
     st = hand.stage()
     ie = 2 * hand.load_line(st, VDD, TEMP).i_dc_a / st.n_out
     unit = dev.read_unit(st.nx, hand.HBT, TEMP)
@@ -149,7 +149,7 @@ def load_network(z: complex, f0_hz: float) -> str:
 def test_gain_against_ac(tmp_path):
     # t_wilson_bias has no damping resistor yet, so the hand two-port runs undamped, at the IQ the
     # simulation reached. Tolerance 0.5 dB on G_P (a factor of 2 in power is 3 dB) and 15 % on
-    # |Z_in|. Seen: 4.96 against 4.99 dB, |Z_in| 2.8 % apart.
+    # |Z_in|. Seen: 6.19 against 6.21 dB.
     st = hand.stage()
     header = corner_header(f".param vdd={VDD} iref_a={st.iref_a:.6e}\n.csparam f0={st.f0_hz:.6e}\n")
     sim = run_deck(tmp_path, "gp.sp", header, input_network(st, "eout") + load_network(st.z_load, st.f0_hz))
@@ -236,7 +236,7 @@ def transient(tmp_path_factory):
 def test_clamped_mean_current(transient):
     # The clamping argument: the mean collector current rises to about the input current's peak.
     # The junction conducts for part of the cycle only, so the mean stays under the peak: the
-    # simulated mean must lie within 0.7 to 1.1 of the input peak (seen: 0.82); a factor
+    # simulated mean must lie within 0.7 to 1.1 of the input peak (seen: 0.80); a factor
     # of 2 either way falls outside.
     st, ll, sim = transient
     print(f"\nclamped mean {sim['icc_ma']:.2f} mA sim at an input peak of {sim['iin_peak_ma']:.2f} mA")
@@ -248,7 +248,7 @@ def test_clamped_mean_current(transient):
 @pytest.mark.slow
 def test_class_a_power_into_the_load(transient):
     # A fundamental of I_need through [load] with C_out: within 1.5 dB of the simulated fundamental
-    # power (a factor of 2 is 3 dB; seen: hand 0.83 dB above). Before C_out's share was taken out of
+    # power (a factor of 2 is 3 dB; seen: hand 1.03 dB above). Before C_out's share was taken out of
     # the hand figure it was 2.2 dB above at [load] 25 + j0.
     st, ll, sim = transient
     print(f"\nclass-A power into [load] {hand.dbm(ll.p_need_w):.2f} dBm hand, {hand.dbm(sim['pout_w']):.2f} dBm sim")
@@ -259,7 +259,7 @@ def test_class_a_power_into_the_load(transient):
 def test_reverse_veb(transient):
     # The bound (the whole input peak into the off node) lies above the simulated peak V_E - V_B,
     # and the estimate from the simulated excess of the input peak over the TL_E current lies within
-    # 0.08 V of it (seen: -0.478 against -0.463 V; with |Z_off| doubled or halved it is 0.14 V or more off, with
+    # 0.08 V of it (seen: -0.468 against -0.464 V; with |Z_off| doubled or halved it is 0.14 V or more off, with
     # the cut-off VBE's sign swapped 1.4 V).
     st, ll, sim = transient
     assert sim["veb_peak_v"] <= ll.veb_reverse_v
@@ -297,7 +297,7 @@ def p1db(request, tmp_path_factory):
 def test_p1db_mean_current(p1db):
     # The simulated mean collector current at the hand's P1dB drive within 0.8 to 1.25 of the hand
     # I_dc(P1dB) (a factor of 2 either way falls outside; the ratio row's need, 0.61 of it at
-    # 2.0 V, too). Seen: 75.0 against 71.3 mA at 2.0 V, 83.0 against 78.2 mA at 2.2 V.
+    # 2.0 V, too). Seen: 61.6 against 63.4 mA at 2.0 V, 68.2 against 69.7 mA at 2.2 V.
     st, drive, sim = p1db
     ll = drive["load_line"]
     print(f"\nI_dc(P1dB) {ll.i_dc_a * 1e3:.1f} mA hand, {sim['icc_ma']:.1f} mA sim")
@@ -308,7 +308,7 @@ def test_p1db_mean_current(p1db):
 @pytest.mark.slow
 def test_p1db_power_against_class_a(p1db):
     # DR-9: the simulated fundamental output power within 2 dB of 1/2 I_dc(P1dB) (VCCO - V_knee).
-    # Seen: 17.75 against 17.35 dBm at 2.0 V, 18.55 against 18.17 dBm at
+    # Seen: 17.74 against 16.98 dBm at 2.0 V, 18.57 against 17.81 dBm at
     # 2.2 V.
     st, drive, sim = p1db
     print(f"\nP1dB class A {hand.dbm(drive['load_line'].p_class_a_w):.2f} dBm hand, {hand.dbm(sim['pout_w']):.2f} dBm sim")
@@ -319,8 +319,8 @@ def test_p1db_power_against_class_a(p1db):
 def test_p1db_swing_at_the_knee(p1db):
     # The collectors' fundamental amplitude within 0.3 V of VCCO - V_knee (a doubled or halved swing
     # is 0.7 V or more off), and that amplitude over |Z| against the mean within 0.85 to 1.2 of
-    # H1_OVER_MEAN (a half-sine pulse train's pi / 2 falls outside). Seen: 1.726 against 1.524 V and 1.08 at
-    # 2.0 V, 1.892 against 1.678 V and 1.06 at 2.2 V.
+    # H1_OVER_MEAN (a half-sine pulse train's pi / 2 falls outside). Seen: 1.724 against 1.575 V at
+    # 2.0 V, 1.897 against 1.734 V at 2.2 V.
     st, drive, sim = p1db
     ll = drive["load_line"]
     print(f"\nswing {ll.swing_v:.3f} V hand, {sim['swing_v']:.3f} V sim")
@@ -332,7 +332,7 @@ def test_p1db_swing_at_the_knee(p1db):
 @pytest.mark.slow
 def test_p1db_drive_compresses(p1db):
     # The drive is near P1dB: the simulated G_P there within 1 dB of the hand small-signal G_P less
-    # 1 dB (a drive 3 dB off either way moves it further). Seen: 4.12 against 4.03 dB at 2.0 V, 4.21 against 4.07 dB at 2.2 V.
+    # 1 dB (a drive 3 dB off either way moves it further). Seen: 5.62 against 5.26 dB at 2.0 V, 5.71 against 5.27 dB at 2.2 V.
     st, drive, sim = p1db
     gp_sim = 10 * math.log10(sim["pout_w"] / sim["pin_w"])
     gp_hand = drive["gain"]["gp_db"]
@@ -344,8 +344,7 @@ def test_p1db_drive_compresses(p1db):
 def test_p1db_peak_vcb(p1db):
     # VCCO + (VCCO - V_knee) - VB, the tuner's 2f0 short leaving no ripple, within 0.3 V of the
     # simulated peak (a doubled or halved swing is 0.7 V off, a swapped sign 3 V); VB within 20 mV.
-    # Seen: 2.868 against 2.689 V at 2.0 V, 3.255 against 3.045 V at 2.2 V;
-    # VB 12 and 13 mV under the hand's.
+    # Seen: 2.741 against 2.677 V at 2.0 V, 3.101 against 3.025 V at 2.2 V.
     st, drive, sim = p1db
     ll = drive["load_line"]
     print(f"\npeak VCB {ll.vcb_peak_v:.3f} V hand, {sim['vcb_peak_v']:.3f} V sim")
@@ -354,24 +353,18 @@ def test_p1db_peak_vcb(p1db):
 
 
 
-XFAIL_LOW = ("the hand swing stops at VCCO - V_knee (10 % knee at the clamped peak); the simulated "
-             "fundamental goes about 0.2 V past it at the hand's drive, so the hand's mean and peak VCB are low")
-
-
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=XFAIL_LOW)
 def test_p1db_mean_current_not_under_the_simulated(p1db):
     # ICMAX is a row: the hand's current per emitter at P1dB should not lie under the simulation's
-    # (seen: 5 to 6 % under at the hand's drive)
+    # (seen: 2.2 to 2.9 % over at the hand's drive; at [load] 25 + j0 it was 5 to 6 % under)
     st, drive, sim = p1db
     assert drive["load_line"].i_dc_a * 1e3 >= sim["icc_ma"], (drive["load_line"].i_dc_a, sim["icc_ma"])
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason=XFAIL_LOW)
 def test_p1db_peak_vcb_not_under_the_simulated(p1db):
     # BVCBO is a row: the hand's peak VCB at P1dB should not lie under the simulation's (seen:
-    # 0.18 and 0.21 V under)
+    # 0.06 and 0.08 V over; at [load] 25 + j0 it was 0.18 and 0.21 V under)
     st, drive, sim = p1db
     assert drive["load_line"].vcb_peak_v >= sim["vcb_peak_v"], (drive["load_line"].vcb_peak_v, sim["vcb_peak_v"])
 
