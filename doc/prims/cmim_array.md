@@ -15,7 +15,7 @@ the layout record and the netlist parameters; `python -m sg13pa.prims.cmim_array
 OUT.gds`), layout `sg13pa.prims.cmim_array_layout`, netlist
 `src/sg13pa/netlist/templates/cmim_array.spice.j2` (one `cap_cmim` line per unit, top plate
 first). Sizes: design/pa_output.toml [cb], [cin], [cdec], [cout] and [c2f]; the output network's
-three come from `sg13pa.hand.pa_output_network` for the load 25 + j0 ohm.
+three come from `sg13pa.hand.pa_output_network` for the load 20 + j10 ohm.
 
 ## 1. Parameters
 
@@ -23,8 +23,8 @@ The legal ranges and the four test cells' sizes are given in the table below.
 
 | parameter | legal range (read from the kit at run time) | t_cmim_array ([cb], [cdec]) | t_cmim_array_cin ([cin]) | t_cmim_array_cout ([cout]) | t_cmim_array_c2f ([c2f]) |
 |---|---|---|---|---|---|
-| w_um, l_um (unit sides) | cmim_minLW to cmim_maxLW, 1.14 to 1000 um, on the 5 nm grid | 18 x 18 | 12.8 x 12.8 | 8.145 x 8.145 | 5.12 x 5.12 |
-| unit C | at most cmim_maxC, 8 pF (a square unit up to 72.975 um) | 0.489 pF | 0.248 pF | 0.1008 pF | 0.0401 pF |
+| w_um, l_um (unit sides) | cmim_minLW to cmim_maxLW, 1.14 to 1000 um, on the 5 nm grid | 18 x 18 | 12.8 x 12.8 | 11.635 x 11.635 | 5.615 x 5.615 |
+| unit C | at most cmim_maxC, 8 pF (a square unit up to 72.975 um) | 0.489 pF | 0.248 pF | 0.2049 pF | 0.0482 pF |
 | units | 1 to 64 (an 8 x 8 grid at most), or derived from c_pf | 4 | 2 (derived) | 1 | 1 |
 | c_pf (target) | met by a whole number of 1 to 64 units within 5 %; exactly one of units and c_pf | | 0.5 pF | | |
 | top, bottom | net names, not equal | VB, GND | RFIN, E | RFOUT, C | T, GND |
@@ -73,11 +73,12 @@ are given in the table below.
 |---|---|---|---|
 | cmim_array_capacitance | cmim_array.cb_c_pf (t_cmim_array) | 1.77 to 2.17 pF, every corner | the span over which wilson_bias_loop_pm holds the bias loop (DR-17): t_wilson_bias carries this array, and its corners put C_b at 0.9x (cap_bcs, -40 degC) and 1.1x (cap_wcs, 125 degC) of the area term, 1.761 and 2.151 pF by hand, plus the 18 fF of plate wiring across the ports in Magic's extraction, rounded outward to 10 fF |
 | cmim_array_capacitance_cin | cmim_array.cin_c_pf (t_cmim_array_cin) | 0.45 to 0.56 pF, every corner | provisional, as pa_output is not designed yet: the planned 0.5 pF (5.3 ohm at 60 GHz) at the kit's cap corners (0.446 to 0.545 pF by hand) plus 7 fF of extracted wiring, rounded outward; it catches a lost unit or a wrong size, not a loss of match |
-| cmim_array_capacitance_cout | cmim_array.cout_c_pf (t_cmim_array_cout) | 0.0867 to 0.1222 pF, every corner | the span of C_s over which the output network keeps Z(f0) at the collectors within 2.50 ohm of 25 + j0 ohm and \|Z(2f0)\| under 5.89 ohm, C_s alone moved, at each cap corner: 0.0867 pF (cap_bcs) to 0.1222 pF (cap_wcs), rounded inward to 0.1 fF |
-| cmim_array_capacitance_c2f | cmim_array.c2f_c_pf (t_cmim_array_c2f) | 0.0326 to 0.0503 pF, every corner | the same for the trap's C: 32.6 fF (cap_bcs) to 50.3 fF (cap_wcs) |
+| cmim_array_capacitance_cout | cmim_array.cout_c_pf (t_cmim_array_cout) | 0.1635 to 0.2565 pF, every corner | the span of C_s over which the output network keeps Z(f0) at the collectors within 2.24 ohm of 20 + j10 ohm and \|Z(2f0)\| under 5.27 ohm, C_s alone moved, at each cap corner: 0.1635 pF (cap_bcs) to 0.2565 pF (cap_wcs), rounded inward to 0.1 fF |
+| cmim_array_capacitance_c2f | cmim_array.c2f_c_pf (t_cmim_array_c2f) | 0.0393 to 0.0550 pF, every corner | the same for the trap's C: 39.3 fF (cap_bcs) to 55.0 fF (cap_wcs) |
 
 The output network's windows leave out the plate wiring that Magic extracts across the ports
-(2.0 fF for C_s, 1.4 fF for C_2f in the run of section 4), which the readings hold.
+(3.1 fF for C_s, 1.3 fF for C_2f in the run of section 4), which the readings hold. C_2f's reading at
+slow, 125 degC lies 0.74 fF under its row's upper end.
 
 C_b's and C_in's windows were first written with 1 % of the design value for wiring; Magic's
 extraction then showed 18 fF across C_b's ports (top plate to plane outside the MIM 12.9 fF, top
@@ -108,16 +109,15 @@ The rows' worst figures in those runs are given in the table below.
 | cmim_array_capacitance | 1.77 to 2.17 pF | 2.16887 pF (1.1 fF under the limit) and 1.77886 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
 | cmim_array_capacitance_cin | 0.45 to 0.56 pF | 0.55192 pF and 0.45330 pF | slow 125 degC; fast -40 degC | met |
 
-C_s and C_2f were first read in the whole-library run `signoff run signoff/prims.toml -j 2 --only
-drc,lvs,pex,spec,rebuilt` at commit f4239c6 (2026-12-21 15:50 to 15:55 UTC, 308 s), on Magic's
-extraction of their test cells. The same run read C_b and C_in as the tables above give them, to
+C_s and C_2f at the load of 20 + j10 ohm were read in the whole-library run
+`signoff run signoff/prims.toml -j 2 --only drc,lvs,pex,spec,rebuilt` at commit e1aee1d (2026-12-21 16:41 to 16:45 UTC, 233 s, the whole library), on Magic's extraction of their test cells. The same run read C_b and C_in as the tables above give them, to
 the digits shown. Its C_s and C_2f figures are given in the following table.
 
 | corner | C_s, pF (-40 / 27 / 125 degC) | C_2f, pF | C_s ESR, mohm / X, ohm / Q at 60 GHz (27 degC) | C_2f ESR / X / Q | SRF found below 200 GHz |
 |---|---|---|---|---|---|
-| typ | 0.10277 / 0.10280 / 0.10283 | 0.041574 / 0.041584 / 0.041598 | 52.90 / 25.80 / 487.8 | 51.25 / 63.79 / 1244.7 | no (the model has no L) |
-| slow | 0.11272 / 0.11275 / 0.11279 | 0.045505 / 0.045516 / 0.045532 | 53.08 / 23.53 / 443.2 | 51.57 / 58.28 / 1130.1 | no |
-| fast | 0.092824 / 0.092845 / 0.092879 | 0.037643 / 0.037651 / 0.037665 | 52.68 / 28.57 / 542.4 | 50.87 / 70.45 / 1385.0 | no |
+| typ | 0.20800 / 0.20805 / 0.20813 | 0.049503 / 0.049514 / 0.049532 | 53.36 / 12.75 / 238.9 | 52.10 / 53.57 / 1028.3 | no (the model has no L) |
+| slow | 0.22831 / 0.22836 / 0.22844 | 0.054231 / 0.054243 / 0.054263 | 53.50 / 11.62 / 217.1 | 52.35 / 48.90 / 934.1 | no |
+| fast | 0.18770 / 0.18775 / 0.18781 | 0.044775 / 0.044785 / 0.044801 | 53.18 / 14.13 / 265.7 | 51.80 / 59.23 / 1143.5 | no |
 | slowhbt_fastpassive | as fast | as fast | as fast | as fast | no |
 | fasthbt_slowpassive | as slow | as slow | as slow | as slow | no |
 
@@ -125,8 +125,8 @@ Their rows in that run are given in the table below.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| cmim_array_capacitance_cout | 0.0867 to 0.1222 pF | 0.11279 pF and 0.092824 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
-| cmim_array_capacitance_c2f | 0.0326 to 0.0503 pF | 0.045532 pF and 0.037643 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
+| cmim_array_capacitance_cout | 0.1635 to 0.2565 pF | 0.22844 pF and 0.18770 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
+| cmim_array_capacitance_c2f | 0.0393 to 0.0550 pF | 0.054263 pF and 0.044775 pF | slow / fasthbt_slowpassive 125 degC; fast / slowhbt_fastpassive -40 degC | met |
 
 The ESR of C_s and C_2f reads under the model's 55 mohm because the extracted wiring capacitance
 lies across the unit, which scales the series R by about (C / (C + C_wiring))^2.
@@ -143,15 +143,15 @@ beneath, cut into 2 um segments, each carrying the current still to pass into th
 of it (both pins are on the south edge). The top electrode's current is taken either in the
 TopMetal1 cover (upper figure) or in the MIM plate just over Metal5 (lower); uniform current in
 each bar, no skin effect, nothing beyond the pins (`make hand`, commit 63fd774; the rows of C_s
-and C_2f from `python -m sg13pa.hand.summary` at commit a5b68d9, 2026-12-21 15:57 UTC). The table
+and C_2f from `python -m sg13pa.hand.summary` in `make all` on the design tables of commit ba870d7, 2026-12-21 16:37 UTC). The table
 below gives the figures.
 
 | cell | C (hand, typ) | ESL | self-resonance |
 |---|---|---|---|
 | t_cmim_array (C_b) | 1.956 pF | 0.09 to 0.55 pH | 372 to 153 GHz |
 | t_cmim_array_cin (C_in) | 0.496 pF | 0.03 to 0.18 pH | 1231 to 540 GHz |
-| t_cmim_array_cout (C_s) | 0.101 pF | 0.05 to 0.23 pH | 2202 to 1047 GHz |
-| t_cmim_array_c2f (C_2f) | 0.040 pF | 0.04 to 0.14 pH | 4096 to 2116 GHz |
+| t_cmim_array_cout (C_s) | 0.205 pF | 0.06 to 0.32 pH | 1385 to 621 GHz |
+| t_cmim_array_c2f (C_2f) | 0.048 pF | 0.04 to 0.14 pH | 3729 to 1915 GHz |
 
 Beside the loop budget: 10 pH between the output bases and C_b's ground took mu from 1.09 to
 0.49 in a probe (architecture, section 3.2). The plates themselves take well under a tenth of
@@ -180,10 +180,10 @@ table below.
 |---|---|---|---|---|---|
 | t_cmim_array (C_b) | 1.9555 pF | 1.7611 / 2.1499 pF | 13.75 mohm | 1.356 ohm | 98.7 |
 | t_cmim_array_cin (C_in) | 0.4956 pF | 0.4465 / 0.5448 pF | 27.5 mohm | 5.352 ohm | 194.6 |
-| t_cmim_array_cout (C_s) | 0.1008 pF | 0.0909 / 0.1108 pF | 55.0 mohm | 26.311 ohm | 478.4 |
-| t_cmim_array_c2f (C_2f) | 0.0401 pF | 0.0362 / 0.0441 pF | 55.0 mohm | 66.082 ohm | 1201.5 |
+| t_cmim_array_cout (C_s) | 0.2049 pF | 0.1846 / 0.2252 pF | 55.0 mohm | 12.944 ohm | 235.4 |
+| t_cmim_array_c2f (C_2f) | 0.0482 pF | 0.0435 / 0.0529 pF | 55.0 mohm | 55.043 ohm | 1000.8 |
 
-(`python -m sg13pa.hand.summary`; the rows of C_s and C_2f at commit a5b68d9.) R and Q hold only
+(`python -m sg13pa.hand.summary`; the rows of C_s and C_2f on the design tables of commit ba870d7.) R and Q hold only
 the model's R1: no plate, via or feed resistance and no inductance. `sg13pa.hand.crosscheck_cmim`
 holds the hand C to each of the four rows' extracted figure at typ, 27 degC, within 10 % (pytest
 marker after_signoff, reading build/signoff/prims/report.json); a missing or garbled report fails

@@ -10,14 +10,14 @@ simulation model for it and Magic cannot extract it: the project writes the mode
 
 In pa_output TL_E [tl_e] resonates the emitter node near 60 GHz. The collector feed stub [tl_out]
 feeds the collectors from VCCO, which [cdec] holds at RF ground. The shunt stub [tl_sh] at RFOUT,
-with the series C_s [cout], steps 50 ohm down to the collector load of 25 + j0 ohm. The trap stub
+with the series C_s [cout], steps 50 ohm down to the collector load of 20 + j10 ohm. The trap stub
 [tl_2f], in series with [c2f], holds the collectors at a low impedance at 2f0.
 
 Generator: `sg13pa.prims.tm_stub` (klayout.db), test cells `sg13pa.prims.tm_stub_layout`, netlist
 `src/sg13pa/netlist/templates/tm_stub.spice.j2` (the simulation form `XL1 LA LB GND inductor2 w s d
 nr_r=1`, which signoff's LVS takes, and the kit deck's own form `L1 LA LB GND inductor ...` for the
 LVS studies). Sizes: design/pa_output.toml [tl_e], [tl_out], [tl_sh] and [tl_2f]; the last two come
-from `sg13pa.hand.pa_output_network` for the load 25 + j0 ohm.
+from `sg13pa.hand.pa_output_network` for the load 20 + j10 ohm.
 
 ## 1. Parameters
 
@@ -25,16 +25,17 @@ The legal ranges and the four design sizes are given in the table below.
 
 | parameter | legal range | t_tm_stub ([tl_e]) | t_tm_stub_out ([tl_out]) | t_tm_stub_sh ([tl_sh]) | t_tm_stub_2f ([tl_2f]) |
 |---|---|---|---|---|---|
-| w_um | 2.0 um (TM2.a, the PCell's minimum) to 30 um (wider needs slits, Slt.c), 5 nm grid | 6 | 10 | 6 | 6 |
+| w_um | 2.0 um (TM2.a, the PCell's minimum) to 30 um (wider needs slits, Slt.c), 5 nm grid | 6 | 10 | 10 | 6 |
 | s_um | 2.1 um (the PCell's minimum) to under d, 10 nm step: the deck reads the narrowest space as s, and s >= d reads back d = 0 | 4 | 6 | 6 | 4 |
-| d_um | 15.48 um (the PCell's minimum) to 62.5 um - w (mean perimeter 4 (d + w) <= 250 um, a tenth of the wavelength at 60 GHz, so that a lumped model holds), 10 nm step | 28.2 | 46.5 | 55.01 | 24.47 |
+| d_um | 15.48 um (the PCell's minimum) to 62.5 um - w (mean perimeter 4 (d + w) <= 250 um, a tenth of the wavelength at 60 GHz, so that a lumped model holds), 10 nm step | 28.2 | 46.5 | 49.54 | 21.79 |
 
-The shunt stub is drawn at w 6 um because at w 10 um the load of 25 + j0 ohm needs d 52.48 um,
-20 nm under that width's largest legal d; at w 6 um its d of 55.01 um leaves 1.49 um.
+The shunt stub is drawn at the feed stub's w of 10 um, because the output power flows through it.
+At the load of 20 + j10 ohm its d of 49.54 um lies 2.96 um under that width's largest legal d of
+52.5 um.
 
 Each illegal size is refused with its range before anything is drawn (tests/test_tm_stub.py, one
 case just past each limit). The model is fitted for w / (d + w) up to about 0.3 (section 3.2), a
-narrower range than the generator's; the four design sizes lie at 0.10 to 0.20.
+narrower range than the generator's; the four design sizes lie at 0.17 to 0.22.
 
 The test cells hold the stub alone inside a 1 um p-tap ring on GND (guard_ring), 10 um clear of
 it: the kit's LVS gives the stub's substrate terminal through the PWell around the block, and the
@@ -133,23 +134,23 @@ gives the model against the filament solve at them.
 The model's figures of TL_E and the feed stub come from `python -m sg13pa.hand.tm_stub W S D` at
 commit 2938e28 (2026-12-21 12:01 UTC), the second calculation's from `python -m
 sg13pa.hand.tm_stub_check --design` at commit e67b5da (2026-12-21 12:05 UTC), whose model is the
-same. Those of the shunt and trap stubs come from the same two commands at commit a5b68d9
-(2026-12-21 15:56 UTC), whose run of `--design` gave TL_E's and the feed stub's figures again
-unchanged. The table below gives both.
+same. Those of the shunt and trap stubs come from the same two commands on the design tables of
+commit ba870d7 (2026-12-21 16:38 UTC), whose run of `--design` gave TL_E's and the feed stub's
+figures again unchanged. The table below gives both.
 
 | stub | w / s / d, um | model L, pH | model R, ohm | model Q | second calculation L / R / Q | model against it | L_dc, pH | R_dc, ohm | trace C, fF |
 |---|---|---|---|---|---|---|---|---|---|
 | TL_E (t_tm_stub) | 6 / 4 / 28.2 | 47.84 | 0.877 | 20.6 | 48.04 pH / 0.882 ohm / 20.5 | L -0.4 %, R -0.5 % | 54.91 | 0.244 | 11.23 |
 | feed stub (t_tm_stub_out) | 10 / 6 / 46.5 | 85.58 | 1.047 | 30.8 | 85.06 pH / 1.043 ohm / 30.7 | L +0.6 %, R +0.4 % | 96.62 | 0.242 | 21.45 |
-| shunt stub (t_tm_stub_sh) | 6 / 6 / 55.01 | 114.53 | 1.577 | 27.4 | 114.6 pH / 1.553 ohm / 27.8 | L -0.0 %, R +1.5 % | 124.74 | 0.436 | 19.83 |
-| trap stub (t_tm_stub_2f) | 6 / 4 / 24.47 | 39.57 | 0.777 | 19.2 | 39.7 pH / 0.786 ohm / 19.0 | L -0.3 %, R -1.2 % | 46.13 | 0.216 | 10.01 |
+| shunt stub (t_tm_stub_sh) | 10 / 6 / 49.54 | 92.96 | 1.103 | 31.8 | 92.4 pH / 1.098 ohm / 31.7 | L +0.6 %, R +0.5 % | 104.33 | 0.255 | 22.60 |
+| trap stub (t_tm_stub_2f) | 6 / 4 / 21.79 | 33.89 | 0.704 | 18.1 | 33.93 pH / 0.718 ohm / 17.8 | L -0.1 %, R -1.9 % | 40.06 | 0.197 | 9.13 |
 
 The sizes were chosen so that the inductance the circuit sees at 60 GHz, the model with its
 trace capacitance and the test cell's lead at LA, is the planned value: 50 pH for TL_E and 100 pH
 for the feed stub (design [tl_e], [tl_out]; pa_output is not designed yet). By hand that is
 50.0 and 100.1 pH. The feed stub's 21.5 fF of trace and its 1.1 fF lead lift its 85.6 pH by
 about 14.5 pH at 60 GHz. The shunt and trap stubs are sized by the output network's synthesis,
-which reads them with half their trace and without the lead: 136.5 and 40.7 pH at 60 GHz.
+which reads them with half their trace and without the lead: 109.3 and 34.7 pH at 60 GHz.
 
 The second calculation (`sg13pa.hand.tm_stub_check`) does not use the model's formulas: the drawn
 loop as four sides of 12 x 8 filaments each (the gapped side in two halves), mitred corners,
@@ -157,7 +158,7 @@ partial inductances from `sg13pa.hand.inductance`, and the current sharing solve
 filaments' impedance matrix Z = R + j w M. The model's crowding branch was fitted to it, so their
 agreement at TL_E's and the feed stub's sizes is the fit's residual and not an independent
 confirmation. The shunt and trap stubs' sizes were not fitted, and there the model lies within
-1.5 % of the solve in L and R. The
+1.9 % of the solve in L and R. The
 filament solve itself is held to Rosa's and Wheeler's formulas for a straight bar and to the
 mitred loop's DC resistance by hand (tests/test_tm_stub_check.py, a factor of 2 failing).
 
@@ -194,18 +195,18 @@ name (DR-8).
 
 The extracted netlists of `make extract` at commit 2938e28 (2026-12-21 11:55 UTC) hold the
 elements of the first two rows of the following table, in fF, and those of `make extract` at
-2026-12-21 15:47 to 15:50 UTC, on the design tables committed as ab9e218, the last two.
+2026-12-21 16:38 to 16:40 UTC, on the design tables committed as ba870d7, the last two.
 
 | cell | stub | trace, each port | lead, each port | LA to LB | ring (GND) to substrate | total |
 |---|---|---|---|---|---|---|
 | t_tm_stub | X1_XL1 inductor2 w=6u s=4u d=28.2u nr_r=1 | 5.62 | 0.71 | 0.10 | 20.17 | 32.92 |
 | t_tm_stub_out | X1_XL1 inductor2 w=10u s=6u d=46.5u nr_r=1 | 10.73 | 1.06 | 0.07 | 28.50 | 52.15 |
-| t_tm_stub_sh | X1_XL1 inductor2 w=6u s=6u d=55.01u nr_r=1 | 9.92 | 0.75 | 0.07 | 28.66 | 50.07 |
-| t_tm_stub_2f | X1_XL1 inductor2 w=6u s=4u d=24.47u nr_r=1 | 5.01 | 0.71 | 0.10 | 18.99 | 30.52 |
+| t_tm_stub_sh | X1_XL1 inductor2 w=10u s=6u d=49.54u nr_r=1 | 11.30 | 1.06 | 0.07 | 29.47 | 54.27 |
+| t_tm_stub_2f | X1_XL1 inductor2 w=6u s=4u d=21.79u nr_r=1 | 4.57 | 0.71 | 0.10 | 18.14 | 28.79 |
 
 The total is the figure that signoff's pex reports as wiring, and it includes the two trace
-capacitors written by hand (11.23, 21.45, 19.83 and 10.01 fF); kpex's own share is 21.69, 30.70,
-30.24 and 20.51 fF.
+capacitors written by hand (11.23, 21.45, 22.60 and 9.13 fF); kpex's own share is 21.69, 30.70,
+31.66 and 19.66 fF.
 
 Probe for pa_output's wiring R (architecture section 8, pending row
 `block:pa_output:extracted_wiring_rl`): `kpex --2.5D --mode RC` (klayout-pex 0.6.12) does not
@@ -229,29 +230,27 @@ table below.
 | tm_stub_q_60ghz (t_tm_stub) | >= 15 | 19.67 | met |
 | tm_stub_inductance_out (t_tm_stub_out) | 90 to 103.7 pH | 99.99 pH | met |
 | tm_stub_q_60ghz_out (t_tm_stub_out) | >= 15 | 26.37 | met |
-| tm_stub_inductance_sh (t_tm_stub_sh) | 123.6 to 147.1 pH | 138.73 pH | met |
-| tm_stub_q_60ghz_sh (t_tm_stub_sh) | >= 15 | 22.59 | met |
-| tm_stub_inductance_2f (t_tm_stub_2f) | 36.3 to 46.0 pH | 40.91 pH | met |
-| tm_stub_q_60ghz_2f (t_tm_stub_2f) | >= 15 | 18.58 | met |
+| tm_stub_inductance_sh (t_tm_stub_sh) | 104.2 to 112.6 pH | 111.21 pH | met |
+| tm_stub_q_60ghz_sh (t_tm_stub_sh) | >= 15 | 26.54 | met |
+| tm_stub_inductance_2f (t_tm_stub_2f) | 30.9 to 39.3 pH | 34.78 pH | met |
+| tm_stub_q_60ghz_2f (t_tm_stub_2f) | >= 15 | 17.67 | met |
 
-Figures from `signoff run signoff/prims.toml -j 2 --only drc,lvs,pex,spec,rebuilt` at commit
-f4239c6 (2026-12-21 15:50 to 15:55 UTC, 308 s, the whole library): drc clean, lvs 1 device and
+Figures from `signoff run signoff/prims.toml -j 2 --only drc,lvs,pex,spec,rebuilt` at commit e1aee1d (2026-12-21 16:41 to 16:45 UTC, 233 s, the whole library): drc clean, lvs 1 device and
 3 ports match in each cell, pex as in section 5, accepted as at least half of Magic's capacitance,
 and the committed layout pictures equal to the built ones. The run's verdict was SIGNOFF PARTIAL
-with spec open on rows of other cells only. TL_E's and the feed stub's figures are those of the
-earlier run at commit 2938e28 (2026-12-21 11:56 to 12:01 UTC, 284 s), to the digits shown.
+with spec open on rows of other cells only (wilson_bias and mirror_cc, each on the pending list).
+TL_E's and the feed stub's figures are those of the earlier run at commit 2938e28 (2026-12-21
+11:56 to 12:01 UTC, 284 s), to the digits shown.
 
 The output network's windows (shunt, trap and feed stub) are the span of each stub's L, as the
-bench reads it, over which the network keeps Z(f0) at the collectors within 2.50 ohm of
-25 + j0 ohm and |Z(2f0)| under 5.89 ohm at every cap corner, the stub alone moved, rounded inward
-to 0.1 pH (`python -m sg13pa.hand.pa_output_network`). The feed stub's row keeps the narrower
-90.0 to 103.7 pH of the earlier load of 20 + j10 ohm, because a row's window is never widened; at
-25 + j0 ohm the network tolerates 88.3 to 106.8 pH. The readings hold the test cell's lead at LA,
-which the windows leave out: it lifts the shunt stub's reading about 1.6 % (136.5 pH by the
-network's hand figure, 138.73 pH read).
+bench reads it, over which the network keeps Z(f0) at the collectors within 2.24 ohm of
+20 + j10 ohm and |Z(2f0)| under 5.27 ohm at every cap corner, the stub alone moved, rounded inward
+to 0.1 pH (`python -m sg13pa.hand.pa_output_network`). The readings hold the test cell's lead at
+LA, which the windows leave out: it lifts the shunt stub's reading about 1.8 % (109.3 pH by the
+network's hand figure, 111.21 pH read), which leaves it 1.4 pH under its row's upper end.
 
-The L rows read higher and the Q rows lower than the model (Q 20.6, 30.8, 27.4 and 19.2) because
+The L rows read higher and the Q rows lower than the model (Q 20.6, 30.8, 31.8 and 18.1) because
 the trace and lead capacitance at LA multiplies the apparent L by 1 / (1 - w^2 L C) (1.046,
-1.169, 1.212 and 1.034 by hand) and the apparent Q by 1 - w^2 L C (0.956, 0.856, 0.825 and 0.967).
+1.169, 1.196 and 1.027 by hand) and the apparent Q by 1 - w^2 L C (0.956, 0.856, 0.836 and 0.974).
 The filament solve reads the stub's own Q 0.5 and 0.3 % lower than the model at TL_E's and the
-feed stub's sizes, and 1.5 % higher and 1.0 % lower at the shunt and trap stubs' (section 4).
+feed stub's sizes, and 0.3 % lower and 1.7 % lower at the shunt and trap stubs' (section 4).
