@@ -56,7 +56,7 @@ The first round read the plan for ordinary operation, limits and budgets.
      - medium
      - step-down load line, low 2f0 impedance, SOA judged to the Psat point
      - the load-pull study (studies/load_pull: the 2f0 termination swept at the chosen load);
-       the output network's 2f0 trap, |Z(2f0)| under 5.89 ohm at every cap corner
+       the output network's 2f0 trap, |Z(2f0)| under 5.27 ohm at every cap corner
        (``tests/test_pa_output_network.py``, an ngspice ac run against the hand network), rows
        ``tm_stub_inductance_2f`` and ``cmim_array_capacitance_c2f``; VCB and Psat - P1dB on the
        stage open (``pa_output:spec:soa_vcb_peak``, ``psat_minus_p1db``, step 6b)
@@ -109,10 +109,11 @@ The first round read the plan for ordinary operation, limits and budgets.
        Psat - P1dB
      - high
      - the load from hand analysis and load-pull, G_P, ratio and Psat - P1dB solved together
-     - the load-pull study (studies/load_pull) chose 25 + j0 ohm; no load of its grid meets
-       G_P, Psat - P1dB and the current per emitter together at every corner run (the pa_output
-       datasheet, sections 4 and 7); the stage's first look (studies/pa_output_first_look) misses
-       G_P at the slow corner; the rows stay open in ``signoff/pending`` (steps 6a, 6b)
+     - the load-pull study (studies/load_pull) chose 20 + j10 ohm with a 2f0 short, the gain row
+       binding at the slow corner; no load of its grid meets every row, and Psat - P1dB is unmet
+       at every load (the output never flattens by the definition within the drive list; the
+       slow corner's gain and the fast corner's VCB pull X apart); the pa_output datasheet,
+       sections 4, 6 and 7; the rows stay open in ``signoff/pending`` (steps 6a, 6b)
    * - DR-12
      - 7.3 mA peak per emitter against ICMAX 3.5 mA; Via1 and straps under the clamped current
      - high

@@ -8,9 +8,12 @@ import pathlib
 
 import pytest
 
+from sg13pa import design
 from sg13pa.hand import tm_stub, tm_stub_check as chk
+from sg13pa.prims import tm_stub as prim
 
-from test_tm_stub_model import SIZES
+# the two sizes the crowding branch was fitted at (studies/tm_stub_fit): TL_E and the feed stub
+SIZES = [(p.w_um, p.s_um, p.d_um) for p in (prim.from_design(design.load("pa_output"), t) for t in ("tl_e", "tl_out"))]
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("tm_stub_fit", ROOT / "studies" / "tm_stub_fit" / "fit.py")

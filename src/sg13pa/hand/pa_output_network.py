@@ -19,7 +19,7 @@ it. At 2f0 the stub model reads the trap stub's R about 9 % under the filament s
 (sg13pa.hand.tm_stub_check), which is its range of validity, not a term added here.
 
 Z(f0) must lie within TUNE_RADIUS |Z_load| of [load] r_ohm + j x_ohm (series form). The radius is
-a stated tolerance, not a load-pull contour, because the load-pull has not run. |Z(2f0)| must stay
+a stated tolerance, not a load-pull contour: the load-pull study's grid steps 5 ohm. |Z(2f0)| must stay
 under V2_OVER_V1 |Z_load| / I2_OVER_I1 at every cap corner: for half-sine collector current pulses
 (I2 / I1 = 4 / 3 pi) that holds the 2f0 collector swing to a tenth of the fundamental's, and VCB's
 peak with it (design review DR-3). For 20 + j10 ohm the bound is 5.27 ohm.

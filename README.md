@@ -14,9 +14,9 @@ DRC, LVS and extraction, a bench, characterisation rows and a datasheet in `doc/
 | wilson_bias: the bias core (sensed I_ref against an rppd replica of IREF, lv comparison, VB sinking on demand); test cell t_wilson_bias with pa_output's npn_array and C_b | built; t_wilson_bias DRC and LVS clean, signed off on the own extraction (its fingers joined); rows impedance, IQ and loop margin unmet (see `signoff/pending`); the three recorded attempts and the array's avalanche conductance in studies/wilson_attempts and studies/wilson_avalanche | [wilson_bias datasheet](doc/prims/wilson_bias.md) |
 | guard_ring: closed p-tap (substrate) and n-tap (well) rings, the one generator of every ring; the layout check `sg13pa.checks.guard_ring` (every npn13G2 and MOS inside a closed, contacted ring; a p-tap ring on GND, an n-tap ring on a `--n-net` or on the schematic's pmos bulk, read from build/netlist/CELL.spice and matched by MOS connections) | built; test cell t_guard_ring DRC, LVS and extraction clean; `make rings` runs the check on every built cell with devices; the fault guard_ring_removed is planted in prims | [guard_ring datasheet](doc/prims/guard_ring.md) |
 | rppd: equal rppd units in series or parallel with dummies, as a row (the bias core's units) or a stack (a few ohms); test cells t_rppd (C_b's damping resistor, design [cb.damp]) and t_rppd_ratio (the core's R_s and R_r) | built; DRC, LVS and extraction clean; row rppd_resistance met at every corner, rppd_resistance_mismatch (30 samples, typ only) met; the hand R against the kit model in studies/rppd_unit | [rppd datasheet](doc/prims/rppd.md) |
-| cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb]) and t_cmim_array_cin (C_in, [cin]) DRC, LVS and extraction clean; rows cmim_array_capacitance and cmim_array_capacitance_cin met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [cmim_array datasheet](doc/prims/cmim_array.md) |
-| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]) and t_tm_stub_out (the output shunt stub, [tl_out]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out twins met; the model's crowding branch fitted to the filament solve at the design sizes (within 1 % in L and R at 60 GHz; valid for w / (d + w) up to about 0.3, [studies/tm_stub_fit](studies/tm_stub_fit/README.md)); the kit's KLayout LVS reads back the drawn w, s, d over the legal range and alone accepts a schematic size within about 5 %, signoff's LVS within 1 % ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [tm_stub datasheet](doc/prims/tm_stub.md) |
-| pa_output | not built: see `signoff/pending` | |
+| cmim_array: cap_cmim units with shared plates, sized by count or target C; pins on one wide edge; plates record for the ESL | built; test cells t_cmim_array (C_b, design [cb], and the VCCO decoupling [cdec] of the same size), t_cmim_array_cin (C_in, [cin]), t_cmim_array_cout (C_s, [cout]) and t_cmim_array_c2f (the 2f0 trap's C, [c2f]) DRC, LVS and extraction clean; rows cmim_array_capacitance, _cin, _cout and _c2f met at every corner; ESL of the drawn plates by the partial-inductance code (`sg13pa.hand.cmim_esl`) | [cmim_array datasheet](doc/prims/cmim_array.md) |
+| tm_stub: a TopMetal2 single-turn square loop (w, gap s, inner side d) that the kit's LVS reads as inductor2, with its own lumped L-R model (models/tm_stub.lib) and Python twin; test cells t_tm_stub (TL_E, design [tl_e]), t_tm_stub_out (the collector feed stub, [tl_out]), t_tm_stub_sh (the shunt stub at RFOUT, [tl_sh]) and t_tm_stub_2f (the 2f0 trap's stub, [tl_2f]) | built; DRC, LVS and the own extraction (`make extract`, sg13pa.extract: kit LVS devices, kpex wiring capacitance in a Python 3.12 venv, the trace as explicit capacitors) clean; rows tm_stub_inductance, tm_stub_q_60ghz and their _out, _sh and _2f twins met; the model's crowding branch fitted to the filament solve at the design sizes (within 1 % in L and R at 60 GHz; valid for w / (d + w) up to about 0.3, [studies/tm_stub_fit](studies/tm_stub_fit/README.md)); the kit's KLayout LVS reads back the drawn w, s, d over the legal range and alone accepts a schematic size within about 5 %, signoff's LVS within 1 % ([studies/tm_stub_lvs](studies/tm_stub_lvs/README.md)) | [tm_stub datasheet](doc/prims/tm_stub.md) |
+| pa_output: the common-base output stage at 60 GHz (24 npn13G2 output units in two groups, the bias core, C_b with its damping resistor, C_in, TL_E, an output network stepping 50 ohm down to 25 ohm with a 2f0 trap) | designed on its schematic: hand analysis (`python -m sg13pa.hand.pa_output`, held to simulation in tests), load-pull ([studies/load_pull](studies/load_pull/README.md)), network synthesis (`python -m sg13pa.hand.pa_output_network`), schematic netlist build/netlist/pa_output.spice, a first look at three corner points ([studies/pa_output_first_look](studies/pa_output_first_look/README.md)); no layout, sign-off configuration or benches yet, and every row of its specification open: see `signoff/pending` | [pa_output datasheet](doc/pa_output.md) |
 
 ## Commands
 
@@ -81,6 +81,7 @@ Failing test cases stay in as strict xfails, which do not fail CI; each says its
 |---|---|
 | tests/test_guard_ring_check.py::test_flat_npn_without_ring | an npn13G2 whose PCell shapes lie in the top cell keeps its own diffusion ring as a candidate, so the check names that ring, not a missing one |
 | tests/test_guard_ring_check.py::test_unlabelled_ring_on_lone_drain | a lone pmos whose source and drain reach nothing else: an unlabelled n-ring on its drain passes |
+| tests/test_tm_stub_model.py::test_sizes_differ | the shunt stub at RFOUT ([tl_sh]) and the feed stub ([tl_out]) lie within 10 % of each other in the model's L (8.6 %) and R (5.4 %), the margin the test asks so that the 1 % model check cannot hold one size twice |
 
 The unmet figures are in `signoff/pending`; the weaknesses found without a case are named in the
 datasheets (the stub model's range of validity in the tm_stub datasheet, the guard-ring check's
