@@ -484,9 +484,18 @@ def pa_sweep(corner: str, root: pathlib.Path = PA_BUILD, drive: list[float] | No
     drive = list(drive or DRIVE_DBM)
     length = len(drive)
     (folder / "progress.log").unlink(missing_ok=True)
-    start, points, k = q["next_k"], [], 0
+    start, points, k, failed = q["next_k"], [], 0, None
     while k < len(drive):
-        pt = balanced_point(folder, drive[k], start, names, grp, vdd, PA_LOAD_OHM, PA_DECK, pa_point_figures)
+        try:
+            pt = balanced_point(folder, drive[k], start, names, grp, vdd, PA_LOAD_OHM, PA_DECK, pa_point_figures)
+        except RunFailed as err:
+            # a point of the fixed list must run; an extension past it that ngspice cannot run ends the sweep, recorded
+            if k < length:
+                raise
+            failed = {"p_av_dbm": drive[k], "error": str(err)[:400]}
+            with open(folder / "progress.log", "a") as f:
+                f.write(f"{drive[k]:g} dBm: run failed, sweep ends: {failed['error']}\n")
+            break
         points.append(pt)
         with open(folder / "progress.log", "a") as f:
             f.write(f"{drive[k]:g} dBm: {pt['runs']} runs, worst {pt['worst_imbalance_k']:.2f} K, "
@@ -504,7 +513,7 @@ def pa_sweep(corner: str, root: pathlib.Path = PA_BUILD, drive: list[float] | No
         p.pop("start_k")
     res = {"corner": corner, **CORNERS[corner], "load_ohm": PA_LOAD_OHM, "netlist": str(PA_NETLIST),
            "quiescent_ma": q["i_supply_ma"], "quiescent_ic_ma": q["ic_ma"], "quiescent_seconds": q["seconds"],
-           "quiescent_runs": q["runs"], "seconds": time.monotonic() - t0, "points": points}
+           "quiescent_runs": q["runs"], "seconds": time.monotonic() - t0, "points": points, "failed_extension": failed}
     (folder / "lp.raw").unlink(missing_ok=True)
     result_file.write_text(json.dumps(res, indent=1))
     return res
@@ -550,6 +559,8 @@ def pa_figures(res: dict) -> tuple[dict, list[dict]]:
            "points": len(ok), "seconds": res["seconds"], "runs_total": sum(p["runs"] for p in points),
            "quiescent_runs": res["quiescent_runs"], "quiescent_seconds": res["quiescent_seconds"],
            "cut_at_dbm": None if len(ok) == len(points) else points[-1]["p_av_dbm"]}
+    if res.get("failed_extension"):
+        row["cut_at_dbm"] = res["failed_extension"]["p_av_dbm"]
     try:
         row.update(measure.load_figures(ok, res["quiescent_ma"], res["temp"]))
         if row["p1db_dbm"] is not None:
