@@ -129,7 +129,8 @@ No load of the study meets every row, so the load is chosen by what binds:
 - G_P binds at the slow corner, where it rises with X: 3.23 dB at 25 + j0, 4.59 dB at 20 + j10.
   X must be about 7 ohm or more at R = 20 ohm, 5 ohm or more at R = 30 ohm. A load of 25 + j0,
   which compresses more sharply at typ (Psat - P1dB 1.42 dB or more), was taken first and
-  dropped because the stage's first look through its network read 3.13 dB at slow.
+  dropped because the stage's first look through its network read 3.13 dB at slow
+  (studies/pa_output_first_look at commit 4d7da61, 2026-12-21).
 - Among the X = 10 ohm loads, R = 20 ohm gives the smallest Psat - P1dB and the highest P1dB,
   with the ratio at 4.2 or more and the current per emitter at 3.0 mA or less at every corner run.
 - The 2f0 short is needed: an open or +-j20 ohm at 2f0 raised the peak VCB to 5.0 to 6.5 V, the
@@ -141,7 +142,7 @@ bound, and the clamped current keeps rising with the drive. For the same reason 
 the last point run: at the chosen load VCB stays at 3.24 V or less and the reverse VEB at 0.06 V
 or less up to P1dB, and the limits are passed only 4.4 to 6.6 dB of drive beyond it. VB drifts by
 up to 39 mV over a point's window at high drive, where the bias loop has not settled in 50 periods
-(the study's section 3). The study did not run the sf and fs corners, the other temperature and
+(the load-pull study, section 3). The study did not run the sf and fs corners, the other temperature and
 supply points of the rows, mismatch, or the extracted netlist.
 
 ## 5. Hand analysis against simulation
@@ -260,8 +261,10 @@ run.
 ## 7. What binds
 
 The design review named the trade between G_P, the supply-current ratio and Psat - P1dB as the
-stage's main risk (DR-11), and the first look confirms it. The ratio and the current per emitter
-hold with margin at P1dB. G_P holds at the three points with the chosen load, with the least
+stage's main risk (DR-11), and the first look confirms it. The ratio holds with margin at P1dB.
+The current per emitter holds in the load-pull study at the chosen load (3.0 mA or less) and
+passes ICMAX on the schematic at fast (3.72 mA), whose collectors see a lower load without the
+stub traces' capacitance. G_P holds at the three points with the chosen load, with the least
 margin at the slow corner. Psat - P1dB is unmet: the clamped collector current keeps rising with
 the drive, so the output flattens only deep in overdrive or not at all within the drive list, and
 the voltage rows judged "up to Psat" are then read at that overdrive, past P1dB. The options that
