@@ -32,18 +32,18 @@ needs KLayout on PATH too (the kit's LVS deck runs in it). `make check` also nee
 command below. `.ci/run` is what CI runs: it installs what it uses and calls `make check`; it
 prints the time of `make` and of each sign-off run.
 
-Budgets on two cores, measured by `.ci/run` on a clean clone of commit 39649f5 held to two cores
-(`taskset -c 0,1`) with an empty HOME, 2026-12-21 12:17 to 12:35 UTC, the machine's other cores idle:
+Budgets on two cores, measured by `.ci/run` on a clean clone of commit 1f4919d held to two cores
+(`taskset -c 0,1`) with an empty HOME, 2026-12-21 17:28 to 17:45 UTC, the machine's other cores idle:
 
 | run | measured | budget |
 |---|---|---|
-| `make` (venvs included) | 137 s | |
-| unit tests | 199 s | |
-| `signoff run signoff/prims.toml` | 582 s (spec 337 s, faults 243 s, DRC 53 s, LVS 60 s, extraction 54 s; checks overlap) | 15 min |
-| `.ci/run` | 1055 s | 30 min (the plan keeps 45; the specification allows 60) |
+| `make` (venvs included) | 157 s | |
+| unit tests | 212 s | |
+| `signoff run signoff/prims.toml` | 510 s (spec 261 s, faults 248 s, DRC 29 s, LVS 52 s, extraction 52 s; checks overlap) | 15 min |
+| `.ci/run` | 1028 s | 30 min (the plan keeps 45; the specification allows 60) |
 
-The same run took 362 s of sign-off and 725 s in all at commit 2c72efb, and 514 s and 916 s at
-6a9cd35; the spec check's share grew from 200 s to 337 s over these runs, and the cause was not
+The same run took 582 s of sign-off and 1055 s in all at commit 39649f5, 362 s and 725 s at
+2c72efb, and 514 s and 916 s at 6a9cd35; the spec check's share grew from 200 s to 337 s over these runs, and the cause was not
 isolated (no timed run of one commit was repeated).
 
 The fault check runs the spec check once more on a clean copy, then wilson_open_prims's row in the
