@@ -164,6 +164,29 @@ def _z(w: dict[str, np.ndarray], n: int, k: int) -> list[float]:
     return [z.real, z.imag]
 
 
+def _swing_figures(vc: np.ndarray, vb: np.ndarray, n: int, pp: int) -> dict:
+    """The collectors' swing and harmonics and VB at the window's ends."""
+    return {"vc_min_v": float(vc.min()), "vc_max_v": float(vc.max()),
+            "vc_h2_v": abs(measure.phasor(vc, n, 2)), "vc_h3_v": abs(measure.phasor(vc, n, 3)),
+            "vb_start_v": float(vb[:pp].mean()), "vb_end_v": float(vb[-pp:].mean())}
+
+
+def _common_figures(out: dict, w: dict[str, np.ndarray], names: list[str], grp: dict[str, list[str]],
+                    vdd: float) -> dict:
+    """VB's drift, the thermal nodes and dissipations by group, the balance, the supply figures."""
+    out["dvb_mv"] = 1e3 * (out["vb_end_v"] - out["vb_start_v"])
+    nodes = {u: float(w[f"v({u}.t)"].mean()) for u in names}
+    power = {u: float(w[f"@q.{u}.qnpn13g2[p]"].mean()) for u in names}
+    out["t_out_k"] = float(np.mean([nodes[u] for u in grp["out"]]))
+    out["t_ref_k"] = float(np.mean([nodes[u] for u in grp["ref"]]))
+    out["p_out_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["out"]]))
+    out["p_ref_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["ref"]]))
+    out["balance"] = measure.balance(nodes, power)
+    out["i_supply_ma"] = out["i_vcc_ma"] + out["i_vcco_ma"]
+    out["p_dc_w"] = vdd * out["i_supply_ma"] * 1e-3
+    return out
+
+
 def point_figures(d: dict[str, np.ndarray], names: list[str], grp: dict[str, list[str]], vdd: float) -> dict:
     n, pp = WINDOW, PER_PERIOD
     if len(d["time"]) != PERIODS * pp + 1:
@@ -183,27 +206,12 @@ def point_figures(d: dict[str, np.ndarray], names: list[str], grp: dict[str, lis
         "i_ref_ma": -1e3 * w["i(vjoin)"].mean(),
         "vcb_peak_v": float(max((w["v(c)"] - w["v(vb)"]).max(), (w["v(cq)"] - w["v(vb)"]).max())),
         "veb_reverse_peak_v": float((w["v(eout)"] - w["v(vb)"]).max()),
-        "vc_min_v": float(w["v(c)"].min()),
-        "vc_max_v": float(w["v(c)"].max()),
-        "vc_h2_v": abs(measure.phasor(w["v(c)"], n, 2)),
-        "vc_h3_v": abs(measure.phasor(w["v(c)"], n, 3)),
-        "vb_start_v": float(w["v(vb)"][:pp].mean()),
-        "vb_end_v": float(w["v(vb)"][-pp:].mean()),
+        **_swing_figures(w["v(c)"], w["v(vb)"], n, pp),
         "z_f0": _z(w, n, 1),
         "z_2f0": _z(w, n, 2),
         "settle_pct": 100 * abs(p_load_half[1] - p_load_half[0]) / max(p_load_half[1], 1e-30),
     }
-    out["dvb_mv"] = 1e3 * (out["vb_end_v"] - out["vb_start_v"])
-    nodes = {u: float(w[f"v({u}.t)"].mean()) for u in names}
-    power = {u: float(w[f"@q.{u}.qnpn13g2[p]"].mean()) for u in names}
-    out["t_out_k"] = float(np.mean([nodes[u] for u in grp["out"]]))
-    out["t_ref_k"] = float(np.mean([nodes[u] for u in grp["ref"]]))
-    out["p_out_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["out"]]))
-    out["p_ref_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["ref"]]))
-    out["balance"] = measure.balance(nodes, power)
-    out["i_supply_ma"] = out["i_vcc_ma"] + out["i_vcco_ma"]
-    out["p_dc_w"] = vdd * out["i_supply_ma"] * 1e-3
-    return out
+    return _common_figures(out, w, names, grp, vdd)
 
 
 def balanced_point(folder: pathlib.Path, p_av_dbm: float | None, start_k: dict[str, float],
@@ -428,29 +436,14 @@ def pa_point_figures(d: dict[str, np.ndarray], names: list[str], grp: dict[str, 
         "ic_peak_per_emitter_ma": 1e3 * i_c.max() / OUT_EMITTERS,
         "vcb_peak_v": float(max((vc - vb).max(), (w["v(x1.c_ref)"] - vb).max())),
         "veb_reverse_peak_v": float(max((ve - vb).max(), (-vb).max())),
-        "vc_min_v": float(vc.min()),
-        "vc_max_v": float(vc.max()),
-        "vc_h2_v": abs(measure.phasor(vc, n, 2)),
-        "vc_h3_v": abs(measure.phasor(vc, n, 3)),
-        "vb_start_v": float(vb[:pp].mean()),
-        "vb_end_v": float(vb[-pp:].mean()),
+        **_swing_figures(vc, vb, n, pp),
         "z_f0": [z[1].real, z[1].imag],
         "z_2f0": [z[2].real, z[2].imag],
         "settle_pct": 100 * abs(p_load_half[1] - p_load_half[0]) / max(p_load_half[1], 1e-30),
     }
     out["ib_out_ma"] = out["ie_ma"] - out["ic_ma"]
     out["ic_per_emitter_ma"] = out["ic_ma"] / OUT_EMITTERS
-    out["dvb_mv"] = 1e3 * (out["vb_end_v"] - out["vb_start_v"])
-    nodes = {u: float(w[f"v({u}.t)"].mean()) for u in names}
-    power = {u: float(w[f"@q.{u}.qnpn13g2[p]"].mean()) for u in names}
-    out["t_out_k"] = float(np.mean([nodes[u] for u in grp["out"]]))
-    out["t_ref_k"] = float(np.mean([nodes[u] for u in grp["ref"]]))
-    out["p_out_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["out"]]))
-    out["p_ref_unit_mw"] = 1e3 * float(np.mean([power[u] for u in grp["ref"]]))
-    out["balance"] = measure.balance(nodes, power)
-    out["i_supply_ma"] = out["i_vcc_ma"] + out["i_vcco_ma"]
-    out["p_dc_w"] = vdd * out["i_supply_ma"] * 1e-3
-    return out
+    return _common_figures(out, w, names, grp, vdd)
 
 
 def pa_quiescent(corner: str, root: pathlib.Path = PA_BUILD) -> dict:
