@@ -9,15 +9,25 @@ from __future__ import annotations
 import math
 import pathlib
 import sys
+import tomllib
 
 from sg13pa import design
 from sg13pa.hand import pa_output as hand
 from sg13pa.hand import pa_output_network as network
 
-# point -> (signoff corner, HBT section, cap corner, temperature, supply)
-POINTS = {"tt_27_2.0": ("typ", "hbt_typ", "typ", 27.0, 2.0),
-          "ss_125_1.8": ("slow", "hbt_wcs", "wcs", 125.0, 1.8),
-          "ff_-40_2.2": ("fast", "hbt_bcs", "bcs", -40.0, 2.2)}
+# point -> signoff corner; its HBT and cap sections come from the specification's [[corner]] tables
+POINTS = {"tt_27_2.0": "typ", "ss_125_1.8": "slow", "ff_-40_2.2": "fast"}
+LIMITS = design.ROOT / "signoff" / "pa_output.limits.toml"
+
+
+def corner(name: str) -> tuple[str, str, float, float]:
+    """(HBT section, cap corner, temperature, supply) of a corner of the specification."""
+    with open(LIMITS, "rb") as f:
+        found = [c for c in tomllib.load(f).get("corner", []) if c.get("name") == name]
+    if len(found) != 1:
+        raise SystemExit(f"error: {LIMITS}: {len(found)} corners named {name!r}")
+    c = found[0]
+    return f"hbt_{c.get('hbt', 'typ')}", c.get("cap", "typ"), float(c["temp"]), float(c["vdd"])
 
 
 def read(path: pathlib.Path) -> dict[str, float]:
@@ -44,14 +54,15 @@ def main(run: pathlib.Path) -> int:
     print("| point | IQ sim, mA | IQ hand, mA | G_P sim, dB | G_P hand, dB | K min (at GHz) | mu min (at GHz) |"
           " I(VCC), mA | IREF headroom, V |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for point, (corner, hbt, cap, temp, vdd) in POINTS.items():
+    for point, name in POINTS.items():
+        hbt, cap, temp, vdd = corner(name)
         dc = read(run / "dc" / point / "figures.txt")
         sp = read(run / "sp" / point / "figures.txt")
         z = network.z_collector(net, net.f0_hz, cap)
         gp_hand = hand.two_port(st, vdd, temp, z_load=z, hbt=hbt, cap=cap)["gp_db"] + 10 * math.log10(
             network.efficiency(net, cap))
         iq_hand = 1e3 * hand.iq_a(st, vdd, temp, hbt)
-        p = f"{corner}, {temp:g} degC, {vdd:g} V"
+        p = f"{name}, {temp:g} degC, {vdd:g} V"
         print(f"| {p} | {need(dc, 'iq_ma', point):.2f} | {iq_hand:.2f} | {need(sp, 'gp_db', point):.2f} | {gp_hand:.2f} |"
               f" {need(sp, 'k_min', point):.3f} ({need(sp, 'k_min_ghz', point):g}) |"
               f" {need(sp, 'mu_min', point):.4f} ({need(sp, 'mu_min_ghz', point):g}) |"
