@@ -147,10 +147,12 @@ figures again unchanged. The table below gives both.
 
 The sizes were chosen so that the inductance the circuit sees at 60 GHz, the model with its
 trace capacitance and the test cell's lead at LA, is the planned value: 50 pH for TL_E and 100 pH
-for the feed stub (design [tl_e], [tl_out]; pa_output is not designed yet). By hand that is
+for the feed stub (design [tl_e], [tl_out], sizes kept through pa_output's design). By hand that is
 50.0 and 100.1 pH. The feed stub's 21.5 fF of trace and its 1.1 fF lead lift its 85.6 pH by
-about 14.5 pH at 60 GHz. The shunt and trap stubs are sized by the output network's synthesis,
-which reads them with half their trace and without the lead: 109.3 and 34.7 pH at 60 GHz.
+about 14.5 pH at 60 GHz. The shunt and trap stubs are sized by the output network's synthesis
+(`python -m sg13pa.hand.pa_output_network` at commit 9d7c973), which takes each stub's model with
+half its trace capacitance at each end and without the test cell's lead: 109.3 and 34.7 pH at
+60 GHz.
 
 The second calculation (`sg13pa.hand.tm_stub_check`) does not use the model's formulas: the drawn
 loop as four sides of 12 x 8 filaments each (the gapped side in two halves), mitred corners,
