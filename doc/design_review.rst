@@ -173,9 +173,10 @@ The second round read the bias core and the library's order.
      - row ``wilson_bias_loop_pm`` (``tests/test_tian.py``) unmet; ``sg13pa.hand.cmim_esl`` in
        ``make`` (``tests/test_inductance.py``); in pa_output's schematic C_b carries its 1 ohm
        damping resistor (``tests/test_pa_output_netlist.py``), and K and mu from 1 to 200 GHz
-       read 1.577 and 1.011 or more at three corner points (studies/pa_output_first_look); the
-       damping resistor in t_wilson_bias's C_b branch and the closed loop's stability at the 11
-       points where T(0) < 0 open (``library:wilson_bias``, step 2b)
+       read 1.577 and 1.011 or more at three corner points on the schematic
+       (studies/pa_output_first_look); the damping resistor in t_wilson_bias's C_b branch and
+       the closed loop's stability at the 11 points where T(0) < 0 open (``library:wilson_bias``,
+       step 2b)
    * - DR-18
      - 20 s per ls run came from a two-instance toy; the real set costs about 34 minutes
      - low

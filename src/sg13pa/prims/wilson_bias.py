@@ -11,8 +11,8 @@ V(C_REF) = V(R), so
 
 and the reference's VCE sits sense_drop_v under VCC, which follows VCCO (design review DR-15).
 R_d in series with the MOS capacitor C_d makes VB's impedance resistive near the loop's crossover.
-Every sg13_lv terminal pair stays under 1.32 V at 2.2 V: no lv device stands between VCC and VB
-except M_pu, whose drain-source voltage is VCC - sense_drop_v - VB.
+While IREF flows, every sg13_lv terminal pair stays under 1.32 V at 2.2 V: no lv device stands
+between VCC and VB except M_pu, whose drain-source voltage is VCC - sense_drop_v - VB.
 
 `from_design` validates design/pa_output.toml [wilson.*]; the netlist template reads the result.
 """

@@ -48,7 +48,7 @@ The ports of the block are listed in the table below.
 | RFOUT | output | RF output, 50 ohm load; DC-grounded by the shunt stub |
 | VCC | supply | the bias core's supply, 1.8 to 2.2 V |
 | VCCO | supply | the collectors' feed through the feed stub, 1.8 to 2.2 V (a port of its own, so that IQ is its current) |
-| IREF | input | reference current sunk from the block by the tile, I_ref / 11 = 0.4545 mA at every corner |
+| IREF | input | reference current sunk from the block by the tile, I_ref / 11 = 0.4545 mA at every corner; must flow whenever VCC is on, because without it the bias core's PMOS devices stand across more than 1.32 V |
 | VB | bias node | the output bases; monitor, decoupling and impedance bench |
 | GND | ground | ground and substrate |
 
@@ -218,11 +218,14 @@ point's HBT and cap corner. The dc and sp figures are listed below (figures.md o
 | fast, -40 degC, 2.2 V | 9.89 mA (9.58) | 6.46 dB (7.07) | 1.577, 69.5 GHz | 1.011, 1 GHz | 6.96 mA | 1.285 V |
 
 IQ lies inside the 8.5 to 11.5 mA window and G_P over 4 dB at the three points, with 0.09 dB to
-spare at slow. K and mu stay over 1 from 1 to 200 GHz. The least mu sits at 1 GHz at every point,
-where C_in and C_s leave both ports nearly open and the two-port nearly lossless. The hand G_P is
-0.2 to 0.6 dB above the simulated because the schematic carries no stub trace capacitance (the own
-extraction writes it, and the network is sized with it): the transient reads 14.3 + j10.4 ohm at
-the collectors at typ (15.1 + j11.1 at slow) where the network as sized presents 20 + j10 ohm.
+spare at slow. K and mu stay over 1 from 1 to 200 GHz. With the array's extracted wiring
+capacitance (t_npn_array_split in place of the schematic array), K and mu fall under 1 at every
+corner point. The collector straps' coupling to the emitter buses is the cause. The least mu sits
+at 1 GHz at every point, where C_in and C_s leave both ports nearly open and the two-port nearly
+lossless. The hand G_P is 0.2 to 0.6 dB above the simulated because the schematic carries no
+stub trace capacitance (the own extraction writes it, and the network is sized with it): the
+transient reads 14.3 + j10.4 ohm at the collectors at typ (15.1 + j11.1 at slow) where the
+network as sized presents 20 + j10 ohm.
 
 The large-signal sweep drives RFIN from 50 ohm into 50 ohm at RFOUT, with VCC = VCCO = vdd and the
 thermal nodes balanced at every point. Its figures are listed below (ls_figures.csv of the study);
@@ -261,17 +264,18 @@ run.
 ## 7. What binds
 
 The design review named the trade between G_P, the supply-current ratio and Psat - P1dB as the
-stage's main risk (DR-11), and the first look confirms it. The ratio holds with margin at P1dB.
-The current per emitter holds in the load-pull study at the chosen load (3.0 mA or less) and
-passes ICMAX on the schematic at fast (3.72 mA), whose collectors see a lower load without the
-stub traces' capacitance. G_P holds at the three points with the chosen load, with the least
-margin at the slow corner. Psat - P1dB is unmet: the clamped collector current keeps rising with
-the drive, so the output flattens only deep in overdrive or not at all within the drive list, and
-the voltage rows judged "up to Psat" are then read at that overdrive, past P1dB. The options that
-remain are outside the output network's reach: limiting the input current swing (the driver
-stage, or TL_E and C_in sized so that the emitter's current saturates), a 3f0 termination, or a
-larger emitter count with a lower load. They belong to the large-signal step (architecture,
-section 15, step 6b), with three recorded attempts if the row stays out of reach.
+stage's main risk (DR-11), and the first look confirms it. The ratio holds with margin at P1dB. The
+current per emitter holds in the load-pull study at the chosen load (3.0 mA or less) and passes
+ICMAX on the schematic at fast (3.72 mA), whose collectors see a lower load without the stub
+traces' capacitance. G_P holds at the three points run. It fails on the schematic at
+slowhbt_fastpassive, 125 degC, and with the array's extracted capacitance at the slow and
+slowhbt_fastpassive corners and at 125 degC. Psat - P1dB is unmet: the clamped collector current
+keeps rising with the drive, so the output flattens only deep in overdrive or not at all within the
+drive list, and the voltage rows judged "up to Psat" are then read at that overdrive, past P1dB.
+The options that remain are outside the output network's reach: limiting the input current swing
+(the driver stage, or TL_E and C_in sized so that the emitter's current saturates), a 3f0
+termination, or a larger emitter count with a lower load. They belong to the large-signal step
+(architecture, section 15, step 6b), with three recorded attempts if the row stays out of reach.
 
 ## 8. Not built yet
 

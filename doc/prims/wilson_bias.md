@@ -3,7 +3,7 @@
 The circuit that sets pa_output's quiescent current and holds the bias node VB: the npn_array
 reference group in a loop that drives VB, with the reference's VCE 0.4 V under VCCO at every
 supply and temperature (design review DR-15), VB sinking on demand (DR-16), IREF taken in with a
-gain of 11, and every sg13_lv terminal pair under 1.32 V at 2.2 V.
+gain of 11, and every sg13_lv terminal pair under 1.32 V at 2.2 V while IREF flows.
 
 Generator: `sg13pa.prims.wilson_bias` (parameters, validation, the circuit's net table),
 `sg13pa.prims.wilson_bias_layout` (t_wilson_bias), netlists `src/sg13pa/netlist/templates/wilson_bias.spice.j2`
@@ -34,9 +34,10 @@ Y ── M_dn (sink, gate Y): VB to GND, on demand        VB ── R_d ── V
   under VCC = 1.8 V; an sg13_lv NMOS follower has its gate at VB + VGS, 1.5 to 1.7 V above its
   bulk on GND, over 1.32 V, and would need an isolated p-well. M_pu alone stands between VCC and
   VB: its VSD is VCC - 0.4 V - VB, at most 1.2 V at 2.2 V.
-- Sink on demand: M_dn sinks what the loop asks, against M_pu's standing 0.45 mA; the standing
-  current is sized for the sourcing the bases ask (at most about 0.15 mA at cold P1dB), not for
-  the reversed base current.
+- Sink on demand: M_dn sinks what the loop asks, against M_pu's standing 0.45 mA. The bases'
+  current reverses at cold P1dB. At hot P1dB (slow, 125 degC, 1.8 V) they draw more than the
+  standing 0.45 mA, so the loop no longer holds VB there, and VB and the supply current fall
+  for over 100 ns while the drive is held.
 - Compensation: Y is the dominant node. VB carries C_b (pa_output's RF decoupling) and, through
   R_d = 5 ohm, C_d (147 pF of sg13_lv gate): near the loop's crossover VB looks resistive, which
   gives the phase margin; C_d is the price of holding |Z(VB)| under 1.5 ohm to 100 MHz
