@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# wilson_bias.py  parameters and net table of the bias core
+# -----------------------------------------------------------------------------
 """wilson_bias: the bias core that holds VB for pa_output's npn_array.
 
 The reference group's collector current I_ref is sensed across R_s (sense_units rppd units in
